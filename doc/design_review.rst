@@ -1,0 +1,265 @@
+..
+   ------------------------------------------------------------------------------
+   design_review.rst  design review findings and their cover
+   ------------------------------------------------------------------------------
+
+=====================
+udspine design review
+=====================
+
+udspine finds the boundary timing of sky130 macros whose clock and
+asynchronous pins fan out along long spines, by transistor-level search in
+ngspice. The design review read the plan before any code was written, and each
+of its findings is fixed in the section of the architecture named beside it.
+
+The first cells are built. They are the zero-length characterisation of
+sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_8 and
+sky130_fd_sc_hd__dfrtp_1 at tt. A finding whose part is not built yet names
+the row of the pending list (``signoff/pending``) under which that part will
+land with its cover.
+
+
+1 Findings
+==========
+
+The table below gives each finding of the design review with its failing case,
+severity, fix and covering test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - R1
+     - The hand capacitance leaves out the fringe shielded by neighbours and
+       the overlap to the cells under the spine. On met1 at 0.14 um with
+       neighbours at 0.14 um it gives 310 aF/um against 233 from Magic, and on
+       met2 over four dfrtp_1 it gives 78 against 122, so the extraction and
+       crosstalk checks would fail on clean nets.
+     - high
+     - The hand model applies the tech file's fringe shielding and the overlap
+       to the cells' li1 and met1 over the covered length (the architecture,
+       section 4). It is compared with Magic on a bare wire, a bare pair and a
+       wire over a row, within 10% on capacitance, before the crosstalk check
+       gates.
+     - Not built yet. Rows plan:wire:kit-rc and plan:extraction:totals.
+   * - R2
+     - Extracted over the flattened row, the spine becomes a mesh through the
+       cells (137 resistors, 56 loops) with no node named for any pin, and the
+       driver-to-gate resistance reads 535 to 894 ohm against 38 ohm of spine
+       and vias. Path tracing, Elmore delay and the SPEF pins are then
+       undefined.
+     - high
+     - The driver via and each tap via carry a label, the spine is cut at the
+       tap nodes, and each cell attaches there as its own C-extracted netlist.
+       Elmore delay and moments come from nodal analysis, G·m(k) = C·m(k−1),
+       which accepts loops (the architecture, sections 5 and 6).
+     - Not built yet. Rows plan:extraction:magic-layouts (a 4-tap case whose
+       named nodes survive extraction) and plan:wire:elmore-two-ways (nodal
+       Elmore against both tree forms to 1e-9).
+   * - R3
+     - A step that passes when the output reaches 90% inside the window finds
+       the capture edge, not the kit's 10% push-out. For zero-length dfrtp_1
+       the push-out point lies at 0.20 ns and the capture edge at 0.275 ns, so
+       recovery plus removal came out 0 where the kit has +72 ps.
+     - high
+     - Recovery passes when CLK-to-Q is within 10% of its undisturbed value.
+       Removal passes when Q stays within 10% of its rail and the next edge
+       still captures. Bisection stops at 0.5 ps, and the build stops if
+       recovery plus removal is not positive at a table point (the
+       architecture, section 7.2).
+     - tests/test_search.py (the 10% limit just inside and just past),
+       tests/test_exact.py (one recovery and one removal point at the written
+       value and 2 ps short), and the arcs check of
+       ``signoff run signoff/udspine.toml``. Judging each tap of a macro is
+       not built yet (plan:constraints:dfrtp_1-macro).
+   * - R4
+     - The bracket, taken as the zero-length value plus and minus the Elmore
+       delay and 200 ps, leaves out the delay difference of the two drivers.
+       For a 16-tap dfrtp_1 spine on met2 the expected recovery is +0.24 ns
+       but the bracket is −0.45 to −0.01 ns, and at 64 taps the shift is about
+       0.7 to 1.0 ns.
+     - high
+     - The bracket is centred on the reduced-model estimate for both spines,
+       with a half-width of 50 ps plus four times the playback error, and is
+       doubled up to four times before the point is an error (the
+       architecture, section 7.3).
+     - At zero length the brackets are seeded from the neighbouring point and
+       doubled up to four times, and tests/test_search.py checks that no
+       change of outcome after four widenings is an error. The reduced-model
+       centre and the 64-tap unseen spine in CI are not built yet
+       (plan:constraints:dfrtp_1-macro).
+   * - R5
+     - The regression features (Elmore delay, far-end slew, driver) cannot see
+       the macro-pin transitions. Two samples that differ only in RESET_B
+       transition (0.01 and 1.5 ns) have equal features and targets 187 ps
+       apart.
+     - high
+     - The features include both macro-pin transitions and the modelled
+       driver delays. The target is the residual after the modelled arrival
+       difference and the cell's constraint at the tap slews (the
+       architecture, section 8).
+     - Not built yet. Rows plan:regression:lhs-fit and
+       plan:regression:held-out-scoring, whose scoring on unseen spines spans
+       transitions at both ends of the range.
+   * - R6
+     - A key made of deck text, includes, ngspice version and settings misses
+       stimulus values set from Python and the .spiceinit, so a planted fault
+       in that code is served the clean value from the copied cache. A fault
+       that only moves the reference edge can also leave the bracket empty,
+       which ends in an error rather than a caught fault.
+     - high
+     - The key is the SHA-256 of the complete session input (deck text,
+       included files' contents, .spiceinit, each command and alter value,
+       ngspice version). Only raw output is stored, and searches and tables
+       are recomputed on each run. The recovery window spans a full clock
+       phase, so a moved reference edge still yields a value (the
+       architecture, sections 7.3 and 7.4).
+     - tests/test_spice.py (the key changes with one byte of an alter value,
+       a .spiceinit line or an included file, a failed run leaves no entry,
+       garbled output and a missing ngspice fail), and the faults check of
+       ``signoff run`` with tests/faults/recovery_falling_edge.patch, which
+       must yield a wrong value.
+   * - R7
+     - Planted faults that re-run characterisation in a copy, one entry per
+       check and two at a time on 2 cores, cost 18 to 58 core-minutes for even
+       the smallest sample.
+     - high
+     - Each fault is one entry whose build remakes one small table, and the
+       entry names the item that fails (the architecture, section 10). The
+       falling-edge patch remakes only the dfrtp_1 recovery table.
+     - The faults check of ``signoff run`` and the CI wall time. The other
+       three faults are not built yet (plan:fault:miller-swap,
+       plan:fault:sheet-ohm, plan:fault:reset-nmos-length).
+   * - R8
+     - The CI budget had no run counts behind it. Six cells at zero length and
+       six 8-tap macros cost 41 to 142 core-minutes, and an exactness run on
+       each written point adds 12 to 30.
+     - high
+     - CI runs a named sample, which is buf_2, clkbuf_8 and dfrtp_1 at zero
+       length (about 4000 transients) and one 8-tap and one 64-tap dfrtp_1
+       macro. Exactness is run on one recovery and one removal point. The
+       other cells run in ``udspine study``, whose reports name the run (the
+       architecture, section 11).
+     - The CI wall time against 60 minutes on 2 cores, with
+       ``signoff run signoff/udspine.toml`` run whole, and tests/test_exact.py.
+       The two macros are not built yet (plan:constraints:dfrtp_1-macro), nor
+       is ``udspine study`` (plan:regression:lhs-fit).
+   * - R9
+     - Three points per transition axis miss the constraint between points.
+       Zero-length dfrtp_1 recovery against CLK transition is −275, −352 and
+       −401 ps at 0.01, 0.25 and 0.5 ns, and a linear lookup errs 15 ps at
+       0.25 ns, still 4 ps with five points.
+     - high
+     - Constraint tables start 7 by 7 on the kit's transition index. The
+       midpoint of each interval is then searched on three lines of the other
+       axis, and an interval whose lookup errs by more than 1.5 ps is split,
+       for up to three rounds. Delay and slew tables gain midpoints where a
+       lookup errs by more than half of 5% or 2 ps (the architecture,
+       sections 9 and 10).
+     - ``udspine check offgrid`` in ``make test`` (a fresh search at three
+       points per table, off the grid in both axes and in the last interval,
+       within 3 ps), tests/test_offgrid.py, tests/test_liberty.py
+       (interpolation off the grid in both axes and in the last interval) and
+       the arcs check of ``signoff run``.
+   * - R10
+     - A corner change moves Magic's R and C (hrhc met1 at 145 mohm/sq, +16%)
+       but not the hand model's, and the per-spine outputs have no corner in
+       their path, so a tt Liberty could be judged against ss wires.
+     - medium
+     - The extraction variant is an input of the kit reader and of the layout
+       scripts, and each per-spine output path holds the corner (the
+       architecture, sections 3 and 13).
+     - Not built yet. Row plan:wire:kit-rc, with the ss hand model against the
+       ss extraction. Only tt is built.
+   * - R11
+     - The set and reset spines of dfbbp_1 skew by 0.39 ns at 64 taps, but
+       non_seq_setup_rising and non_seq_hold_rising between SET_B and RESET_B
+       were not planned.
+     - medium
+     - Both are found at the macro pins and judged on Q and Q_N (the
+       architecture, section 7.1).
+     - Not built yet. Row plan:constraints:dfbbp_1.
+   * - R12
+     - On long spines buf_2 exceeds its max_capacitance (0.316 pF), and
+       far-end slews reach 1.7 to 2.8 ns, past the cells' 1.5 ns
+       max_transition and the transient length.
+     - medium
+     - Such a spine is refused with an error that names the load or slew and
+       its limit. The sampling box keeps inside both limits, and the driver is
+       drawn from buf_2 and clkbuf_8 alike (the architecture, section 4).
+     - Not built yet. Rows plan:wire:ladders (spine limits),
+       plan:driver:buf_2 and plan:driver:clkbuf_8.
+   * - R13
+     - The 64-tap study behind the acceptance had no budget, and CI saw only
+       8 to 16 taps, the end with the smallest shift.
+     - medium
+     - The study has a budget line (about 20 training and 10 unseen spines per
+       cell, 2 to 4 hours per corner on 8 cores), and CI runs one 64-tap
+       unseen spine (the architecture, section 11).
+     - Not built yet. Row plan:regression:held-out-scoring, which adds the
+       64-tap spine to the CI wall time.
+
+
+2 Second review cases
+=====================
+
+A second review of the plan found the four cases below, worked from the plan
+alone. C2 was then run at zero length; the other three need spines or cells
+that are not built yet. The table gives each case with its fix and status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - id
+     - failing case
+     - fix
+     - status
+   * - C1
+     - The D pin of a macro gets no setup or hold that includes the delay of
+       the clock spine. A zero-length hold of −30 ps with 250 ps to the far
+       tap shows 80 ps of false slack, because the true hold at the macro pin
+       is about +220 ps.
+     - D setup and hold are characterised at the macro pins through the clock
+       driver and spine, with all taps judged. They are written in the macro
+       Liberty and included in the off-grid and unseen-spine checks.
+     - Not built yet. Row plan:constraints:macro-d-setup-hold.
+   * - C2
+     - The reset pulse-width rule passes a pulse that does not reset the flop.
+       Q falls with its normal delay, but the latch has not stored 0, so Q
+       returns to 1 after RESET_B rises. With CLK high the master must be
+       cleared as well.
+     - A pulse passes only if each output stays within 10% of its new rail
+       after the pulse until the next active edge. The worst case is taken
+       over each clock level at which the cell holds state.
+     - Held at zero length (``udspine check reset-pulse``, reports/reset_pulse_tt.md).
+       With CLK low, pulses of 140 to 180 ps meet the delay-only rule but Q
+       returns to one, and Q is held from 190 ps. With CLK high the same is
+       true from 150 to 290 ps, and Q is held from 300 ps. The pulse widths
+       are not built yet (row plan:constraints:pulse-widths).
+   * - C3
+     - Coupling between the clock and reset spines is never extracted, because
+       each spine is laid out in its own file. 64 dfrtp_1 taps span about
+       590 um, and 0.05 fF/um gives 30 fF, which behind 500 ohm is about
+       10 ps against the 3 ps limit.
+     - The clock and async spines of a macro are laid out and extracted
+       together at a stated spacing. Their mutual capacitors are kept in the
+       macro netlist, which is used for all constraint runs.
+     - Not built yet. Row plan:extraction:clock-reset-coupling.
+   * - C4
+     - The clock-to-output pass rule does not fit latch recovery or clock-gate
+       disable. For dlrtp_1 recovery to falling GATE, Q rises from RESET_B, so
+       the result follows the testbench. For dlclkp_4 a GATE-fall setup gives
+       no GCLK edge, and a hold gives a full GCLK pulse that a stays-at-rail
+       rule rejects.
+     - Each arc gets its own rule. dlrtp_1 recovery is judged by the
+       RESET_B-to-Q delay and by Q held after GATE closes. dlclkp_4 GATE-fall
+       setup is judged by GCLK staying low, and GATE-fall hold by an
+       undisturbed full GCLK pulse.
+     - Not built yet. Rows plan:constraints:dlrtp_1 and
+       plan:constraints:dlclkp_4.

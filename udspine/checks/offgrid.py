@@ -1,0 +1,113 @@
+# ------------------------------------------------------------------------------
+# offgrid.py  fresh constraint searches between table points
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from .. import constraints
+from ..liberty import lookup
+from ..search import Search
+
+LIMIT_PS = {"recovery_rising": 3.0, "removal_rising": 3.0}
+KINDS    = {"recovery_rising": "recovery", "removal_rising": "removal"}
+
+
+class CheckError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# tables and points
+# ------------------------------------------------------------------------------
+
+def _text(value):
+    return str(value).strip('"')
+
+
+def read_tables(path, cell):
+    """Constraint tables of a cell in a written library, by timing type."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"library not found: {path}")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise CheckError(f"{path} does not parse: {error}") from error
+    cells = [group for group in library.get_groups("cell") if group.args and _text(group.args[0]) == cell]
+    if len(cells) != 1:
+        raise CheckError(f"{path} holds {len(cells)} cells named {cell}")
+    tables = {}
+    for pin in cells[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            kind = _text(timing["timing_type"])
+            if kind not in LIMIT_PS:
+                continue
+            table = timing.get_group("rise_constraint")
+            index_1 = [float(value) for value in table.get_array("index_1").ravel()]
+            index_2 = [float(value) for value in table.get_array("index_2").ravel()]
+            values = table.get_array("values").tolist()
+            if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+                raise CheckError(f"{cell} {kind} table is not {len(index_1)} by {len(index_2)}")
+            tables[kind] = {"pin": _text(pin.args[0]), "related_pin": _text(timing["related_pin"]),
+                                 "index_1": index_1, "index_2": index_2, "values": values}
+    missing = set(LIMIT_PS) - set(tables)
+    if missing:
+        raise CheckError(f"{cell} has no {', '.join(sorted(missing))} table in {path}")
+    return tables
+
+
+def off_grid(index_1, index_2):
+    """Points off the grid in both axes, inside and in the last interval."""
+    def at(axis, interval, share):
+        interval %= len(axis) - 1
+        return axis[interval] + share * (axis[interval + 1] - axis[interval])
+    return [(at(index_1, 2, 1 / 3), at(index_2, 3, 2 / 3)),
+            (at(index_1, -1, 1 / 2), at(index_2, -1, 1 / 2)),
+            (at(index_1, 1, 1 / 2), at(index_2, -1, 1 / 3))]
+
+
+def judge(kind, table_ns, fresh_ns):
+    """Error in ps and whether it lies within the limit of its kind."""
+    if table_ns is None or fresh_ns is None:
+        raise CheckError(f"{kind}: a value to compare is missing")
+    error = (table_ns - fresh_ns) * 1000
+    return error, abs(error) <= LIMIT_PS[kind]
+
+
+# ------------------------------------------------------------------------------
+# run
+# ------------------------------------------------------------------------------
+
+def run(root, corner, cell, library):
+    rows = []
+    for kind, table in read_tables(library, cell).items():
+        bench = constraints.SEARCHES[KINDS[kind]](root, corner, cell)
+        try:
+            for related, constrained in off_grid(table["index_1"], table["index_2"]):
+                written = lookup(table["index_1"], table["index_2"], table["values"], related, constrained)
+                search = Search(lambda value: bench.passes(value, related, constrained))
+                fresh = search.run(written, constraints.SEED_WIDTH_NS)
+                error, passed = judge(kind, written, fresh)
+                rows.append({"kind": kind, "related": related, "constrained": constrained,
+                             "table_ps": written * 1000, "fresh_ps": fresh * 1000,
+                             "error_ps": error, "limit_ps": LIMIT_PS[kind], "passed": passed,
+                             "transients": search.steps})
+        finally:
+            bench.bench.close()
+    return rows
+
+
+def report(rows, cell, command, commit):
+    lines = [f"# Constraints off the grid: {cell}", "",
+             f"Made by `{command}` at commit {commit}.", "",
+             "Each point below was searched afresh in ngspice and compared with the table's bilinear value.", "",
+             "| constraint | related_pin_transition (ns) | constrained_pin_transition (ns) | table (ps) "
+             "| search (ps) | error (ps) | limit (ps) | result |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row['kind']} | {row['related']:.4f} | {row['constrained']:.4f} | {row['table_ps']:.1f} "
+                     f"| {row['fresh_ps']:.1f} | {row['error_ps']:+.2f} | {row['limit_ps']:.0f} "
+                     f"| {'pass' if row['passed'] else 'FAIL'} |")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,254 @@
+# ------------------------------------------------------------------------------
+# cli.py  udspine command line
+# ------------------------------------------------------------------------------
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import constraints, liberty
+from .checks import offgrid, reset_pulse
+from .kit import Kit, KitError
+from .search import SearchError
+from .spice import SpiceError, run_jobs
+
+DEFAULT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__dfrtp_1")
+
+
+class BuildError(Exception):
+    pass
+
+
+def commit(root):
+    result = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=12"], cwd=root,
+                            capture_output=True, text=True)
+    return result.stdout.strip() or "no commit"
+
+
+# ------------------------------------------------------------------------------
+# udspine lib
+# ------------------------------------------------------------------------------
+
+def jobs_for(root, corner, cells, cache):
+    jobs = []
+    for cell in cells:
+        spec = constraints.CELLS[cell]
+        if spec["kind"] == "flop":
+            jobs += [(constraints.constraint_table, (root, corner, cell, "recovery", cache)),
+                     (constraints.constraint_table, (root, corner, cell, "removal", cache)),
+                     (constraints.clear_table, (root, corner, cell, cache)),
+                     (constraints.clk_to_q_table, (root, corner, cell, cache))]
+        else:
+            jobs.append((constraints.delay_table, (root, corner, cell, cache)))
+        jobs.append((constraints.pin_caps, (root, corner, cell, cache)))
+    return jobs
+
+
+def assemble(kit, cells, results):
+    """Liberty cell records from the job results; recovery plus removal must be positive."""
+    records = []
+    for cell in cells:
+        mine = [result for result in results if result["cell"] == cell]
+        spec = constraints.CELLS[cell]
+        width, height = kit.size_um(cell)
+        record = {"name": cell, "area": round(width * height, 6), "output": spec["output"],
+                  "max_transition": float(kit.header["default_max_transition"]), "arcs": []}
+        caps = next(result for result in mine if "pins" in result)["pins"]
+        record["inputs"] = caps
+        for result in mine:
+            if "tables" in result:
+                kind = ("combinational" if spec["kind"] == "buffer" else
+                        "clear" if result["related_pin"] == spec.get("clear") else "rising_edge")
+                record["arcs"].append({"kind": kind, **result})
+            elif "kind" in result:
+                record["arcs"].append({**result, "degrade_pct": kit.degrade_pct(cell)})
+        loads = [arc["index_2"][-1] for arc in record["arcs"] if "tables" in arc]
+        record["max_capacitance"] = min(loads)
+        if spec["kind"] == "buffer":
+            record["function"] = spec["input"]
+        else:
+            record["function"] = "IQ"
+            record["clock"] = spec["clock"]
+            record["ff"] = {"clear": f"!{spec['clear']}", "clocked_on": spec["clock"], "next_state": spec["data"]}
+            _check_window(record)
+        records.append(record)
+    return records
+
+
+def _check_window(record):
+    tables = {arc["kind"]: arc for arc in record["arcs"] if arc["kind"] in ("recovery", "removal")}
+    if set(tables) != {"recovery", "removal"}:
+        return
+    for kind, table in tables.items():
+        other = tables["removal" if kind == "recovery" else "recovery"]
+        for i, x in enumerate(table["index_1"]):
+            for j, y in enumerate(table["index_2"]):
+                total = table["values"][i][j] + liberty.lookup(other["index_1"], other["index_2"],
+                                                                other["values"], x, y)
+                if total <= 0:
+                    raise BuildError(f"{record['name']}: recovery plus removal is {total * 1000:.1f} ps "
+                                     f"at related {x} ns, constrained {y} ns; it must be positive")
+
+
+def report(kit, records, results, command, root, seconds):
+    lines = [f"# udspine cells at {kit.corner}", "",
+             f"Made by `{command}` at commit {commit(root)}, in {seconds:.0f} s.", "",
+             "## 1 Tables", "",
+             "The tables below were characterised in ngspice, one session per table.", "",
+             "| cell | table | points | transients | simulated | seconds |",
+             "|---|---|---|---|---|---|"]
+    for result in results:
+        name = result.get("kind") or ("pin capacitance" if "pins" in result else
+                                       f"{result['related_pin']} to {result['pin']}")
+        stats = result["stats"]
+        lines.append(f"| {result['cell']} | {name} | {stats['points']} | {stats['steps']} | "
+                     f"{stats['simulated']} | {stats['seconds']} |")
+    lines += ["", "## 2 Constraints", "",
+              "The table below gives each constraint at the fastest slews of both pins, the transients "
+              "per table point of the search itself, and the midpoint searches that added points.", "",
+              "| cell | constraint | at fastest slews (ps) | transients per point | intervals checked "
+              "| worst midpoint error (ps) | size |",
+              "|---|---|---|---|---|---|---|"]
+    for result in results:
+        if result.get("kind") in ("recovery", "removal"):
+            steps = list(result["steps"].values())
+            worst_ps = max((entry["error_ps"] for entry in result["between"]), default=0.0)
+            lines.append(f"| {result['cell']} | {result['kind']} | {result['values'][0][0] * 1000:.1f} "
+                         f"| {sum(steps) / len(steps):.1f} | {len(result['between'])} | {worst_ps:.2f} "
+                         f"| {len(result['index_1'])} by {len(result['index_2'])} |")
+    return "\n".join(lines) + "\n"
+
+
+def lib(arguments):
+    root = Path(arguments.root).resolve()
+    kit = Kit(corner=arguments.corner, root=root)
+    cells = [kit.cell_name(cell) for cell in arguments.cells]
+    unknown = [cell for cell in cells if cell not in constraints.CELLS]
+    if unknown:
+        raise BuildError(f"no bench for {', '.join(unknown)}")
+    kit.extract(cells)
+    started = time.monotonic()
+    jobs = jobs_for(str(root), arguments.corner, cells, not arguments.no_cache)
+    results = run_jobs(jobs, arguments.jobs)
+    records = assemble(kit, cells, results)
+    name = f"udspine_cells_{kit.corner}"
+    comment = (f"Written by udspine lib from its own ngspice runs at {kit.corner}; "
+               f"header attributes from the kit Liberty of the corner.")
+    folder = root / "build" / "lib" / kit.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.lib").write_text(liberty.write(kit, records, name, comment))
+    (root / "build" / kit.corner).mkdir(parents=True, exist_ok=True)
+    (root / "build" / kit.corner / "results.json").write_text(json.dumps(results, indent=1))
+    seconds = time.monotonic() - started
+    text = report(kit, records, results, f"udspine lib --corner {kit.corner}", root, seconds)
+    (folder / "report.md").write_text(text)
+    print(text)
+    print(f"wrote {folder / (name + '.lib')}")
+
+
+# ------------------------------------------------------------------------------
+# udspine bench
+# ------------------------------------------------------------------------------
+
+PLAIN_WIDTH_NS = 0.4
+
+
+def bench(arguments):
+    root = str(Path(arguments.root).resolve())
+    cell = Kit(corner=arguments.corner, root=root).cell_name(arguments.cell)
+    method = constraints.constraint_table(root, arguments.corner, cell, "recovery", cache=False, refined=False)
+    centres = {}
+    for i, x in enumerate(method["index_1"]):
+        for j, y in enumerate(method["index_2"]):
+            centres[f"{x:g},{y:g}"] = round(method["values"][i][j] * 10) / 10
+    plain = constraints.constraint_table(root, arguments.corner, cell, "recovery", cache=False,
+                                         plain_width_ns=PLAIN_WIDTH_NS, centres=centres)
+    print(f"{cell} recovery_rising table, {method['stats']['points']} points, no cache")
+    print(f"{'search':<48} {'transients per point':>20} {'seconds per table':>18}")
+    for label, result in (("neighbour-seeded bracket", method),
+                          ("plain bisection, 400 ps bracket about the value to 100 ps", plain)):
+        stats = result["stats"]
+        print(f"{label:<48} {stats['steps'] / stats['points']:>20.1f} {stats['seconds']:>18.1f}")
+    worst = max(abs(a - b) for ra, rb in zip(method["values"], plain["values"]) for a, b in zip(ra, rb))
+    print(f"largest difference between the two tables: {worst * 1000:.2f} ps")
+
+
+# ------------------------------------------------------------------------------
+# udspine check offgrid
+# ------------------------------------------------------------------------------
+
+def check_offgrid(arguments):
+    root = Path(arguments.root).resolve()
+    kit = Kit(corner=arguments.corner, root=root)
+    cell = kit.cell_name(arguments.cell)
+    library = Path(arguments.library or root / "build" / "lib" / kit.corner / f"udspine_cells_{kit.corner}.lib")
+    rows = offgrid.run(str(root), kit.corner, cell, library)
+    text = offgrid.report(rows, cell, f"udspine check offgrid --corner {kit.corner}", commit(root))
+    folder = root / "build" / kit.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "offgrid.md").write_text(text)
+    print(text)
+    misses = [row for row in rows if not row["passed"]]
+    if misses:
+        raise BuildError(f"{len(misses)} of {len(rows)} points off the grid miss their limit")
+
+
+def check_reset_pulse(arguments):
+    root = Path(arguments.root).resolve()
+    kit = Kit(corner=arguments.corner, root=root)
+    cell = kit.cell_name(arguments.cell)
+    rows = []
+    for clock_high in (False, True):
+        rows += reset_pulse.run(str(root), kit.corner, cell, clock_high)
+    text = reset_pulse.report(rows, cell, f"udspine check reset-pulse --corner {kit.corner}", commit(root))
+    folder = root / "build" / kit.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "reset_pulse.md").write_text(text)
+    print(text)
+
+
+# ------------------------------------------------------------------------------
+# entry
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="udspine")
+    parser.add_argument("--root", default=os.getcwd())
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("lib", help="characterise the kit cells at zero spine length")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
+    command.add_argument("--jobs", type=int, default=None)
+    command.add_argument("--no-cache", action="store_true")
+    command.set_defaults(run=lib)
+    command = commands.add_parser("bench", help="search cost of a recovery table")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--cell", default="sky130_fd_sc_hd__dfrtp_1")
+    command.set_defaults(run=bench)
+    command = commands.add_parser("check", help="own checks")
+    checks = command.add_subparsers(dest="check", required=True)
+    command = checks.add_parser("offgrid", help="fresh constraint searches between table points")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--cell", default="sky130_fd_sc_hd__dfrtp_1")
+    command.add_argument("--library", default=None)
+    command.set_defaults(run=check_offgrid)
+    command = checks.add_parser("reset-pulse", help="short clear pulses against the delay-only pulse rule")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--cell", default="sky130_fd_sc_hd__dfrtp_1")
+    command.set_defaults(run=check_reset_pulse)
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except (KitError, SpiceError, SearchError, BuildError, constraints.BenchError,
+            offgrid.CheckError) as error:
+        print(f"udspine: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,231 @@
+# ------------------------------------------------------------------------------
+# liberty.py  Liberty writer for the kit cells at zero length
+# ------------------------------------------------------------------------------
+
+import re
+
+HEADER_SKIP = {"revision", "default_wire_load", "default_wire_load_mode", "library_features"}
+
+
+class LibertyError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# formatting
+# ------------------------------------------------------------------------------
+
+def number(value):
+    if value == 0:
+        return "0"
+    return f"{value:.10f}".rstrip("0").rstrip(".") if abs(value) >= 1e-4 else f"{value:.6e}"
+
+
+def _scalar(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return number(float(value))
+    text = str(value)
+    if text.startswith('"'):
+        return text
+    return f'"{text}"'
+
+
+def row(values):
+    return '"' + ", ".join(number(value) for value in values) + '"'
+
+
+class Writer:
+
+    def __init__(self):
+        self.lines = []
+        self.depth = 0
+
+    def line(self, text=""):
+        self.lines.append("  " * self.depth + text if text else "")
+
+    def attribute(self, name, value):
+        self.line(f"{name} : {_scalar(value)};")
+
+    def complex(self, name, *values):
+        self.line(f"{name} ({', '.join(_scalar(value) for value in values)});")
+
+    def open(self, name, *arguments):
+        self.line(f"{name} ({', '.join(_scalar(argument) for argument in arguments)}) {{")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.line("}")
+
+    def table(self, name, template, index_1, index_2, values):
+        self.open(name, template)
+        self.line(f"index_1 ({row(index_1)});")
+        if index_2 is not None:
+            self.line(f"index_2 ({row(index_2)});")
+            self.line("values ( \\")
+            for position, values_row in enumerate(values):
+                end = ", \\" if position < len(values) - 1 else " \\"
+                self.line(f"  {row(values_row)}{end}")
+            self.line(");")
+        else:
+            self.line(f"values ({row(values)});")
+        self.close()
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# library
+# ------------------------------------------------------------------------------
+
+def template_name(kind, index_1, index_2):
+    return f"{kind}_{len(index_1)}x{len(index_2)}"
+
+
+def _templates(cells):
+    shapes = {}
+    for cell in cells:
+        for arc in cell["arcs"]:
+            kind = "delay" if arc["kind"] in ("combinational", "rising_edge", "clear") else "constraint"
+            shapes[template_name(kind, arc["index_1"], arc["index_2"])] = (kind, len(arc["index_1"]),
+                                                                         len(arc["index_2"]))
+    return shapes
+
+
+VARIABLES = {
+    "delay":      ("input_net_transition", "total_output_net_capacitance"),
+    "constraint": ("related_pin_transition", "constrained_pin_transition"),
+}
+
+TABLES = {
+    "combinational": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+    "rising_edge":   ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+    "clear":         ("cell_fall", "fall_transition"),
+}
+
+SENSES = {"combinational": "positive_unate", "rising_edge": "non_unate", "clear": "positive_unate"}
+
+CONSTRAINTS = {"recovery": "recovery_rising", "removal": "removal_rising"}
+
+
+def write(kit, cells, name, comment):
+    """Liberty text of the characterised cells under the kit's header."""
+    header = kit.header
+    out = Writer()
+    out.line(f"/* {comment} */")
+    out.open("library", name)
+    for define in header.defines:
+        out.line(f"define ({define.attribute_name}, {define.group_name}, {define.attribute_type});")
+    for attribute in header.attributes:
+        if attribute.name in HEADER_SKIP:
+            continue
+        if isinstance(attribute.value, list):
+            out.complex(attribute.name, *attribute.value)
+        else:
+            out.attribute(attribute.name, attribute.value)
+    out.attribute("revision", 1.0)
+    conditions = header.get_group("operating_conditions")
+    out.open("operating_conditions", conditions.args[0])
+    for attribute in conditions.attributes:
+        out.attribute(attribute.name, attribute.value)
+    out.close()
+    for template, (kind, size_1, size_2) in sorted(_templates(cells).items()):
+        out.open("lu_table_template", template)
+        out.attribute("variable_1", VARIABLES[kind][0])
+        out.attribute("variable_2", VARIABLES[kind][1])
+        out.line(f"index_1 ({row(range(1, size_1 + 1))});")
+        out.line(f"index_2 ({row(range(1, size_2 + 1))});")
+        out.close()
+    for cell in cells:
+        _cell(out, cell)
+    out.close()
+    return out.text()
+
+
+def _cell(out, cell):
+    out.open("cell", cell["name"])
+    out.attribute("area", cell["area"])
+    for pin, kind, voltage in (("VGND", "primary_ground", "VGND"), ("VNB", "pwell", "VNB"),
+                               ("VPB", "nwell", "VPB"), ("VPWR", "primary_power", "VPWR")):
+        out.open("pg_pin", pin)
+        out.attribute("pg_type", kind)
+        out.attribute("voltage_name", voltage)
+        out.close()
+    if "ff" in cell:
+        out.open("ff", "IQ", "IQ_N")
+        for attribute, value in cell["ff"].items():
+            out.attribute(attribute, value)
+        out.close()
+    for pin, capacitance in cell["inputs"].items():
+        out.open("pin", pin)
+        out.attribute("direction", "input")
+        if pin == cell.get("clock"):
+            out.attribute("clock", "true")
+        out.attribute("capacitance", 0.5 * (capacitance["rise_capacitance"] + capacitance["fall_capacitance"]))
+        out.attribute("rise_capacitance", capacitance["rise_capacitance"])
+        out.attribute("fall_capacitance", capacitance["fall_capacitance"])
+        out.attribute("max_transition", cell["max_transition"])
+        out.attribute("related_power_pin", "VPWR")
+        out.attribute("related_ground_pin", "VGND")
+        for arc in cell["arcs"]:
+            if arc["pin"] == pin and arc["kind"] in CONSTRAINTS:
+                _constraint(out, arc)
+        out.close()
+    out.open("pin", cell["output"])
+    out.attribute("direction", "output")
+    out.attribute("function", cell["function"])
+    out.attribute("max_capacitance", cell["max_capacitance"])
+    out.attribute("related_power_pin", "VPWR")
+    out.attribute("related_ground_pin", "VGND")
+    for arc in cell["arcs"]:
+        if arc["pin"] == cell["output"]:
+            _delay(out, arc)
+    out.close()
+    out.close()
+
+
+def _delay(out, arc):
+    out.open("timing")
+    out.attribute("related_pin", arc["related_pin"])
+    out.attribute("timing_sense", SENSES[arc["kind"]])
+    out.attribute("timing_type", arc["kind"])
+    template = template_name("delay", arc["index_1"], arc["index_2"])
+    for table in TABLES[arc["kind"]]:
+        out.table(table, template, arc["index_1"], arc["index_2"], arc["tables"][table])
+    out.close()
+
+
+def _constraint(out, arc):
+    out.open("timing")
+    out.attribute("related_pin", arc["related_pin"])
+    out.attribute("timing_type", CONSTRAINTS[arc["kind"]])
+    out.attribute("violation_delay_degrade_pct", arc["degrade_pct"])
+    template = template_name("constraint", arc["index_1"], arc["index_2"])
+    out.table("rise_constraint", template, arc["index_1"], arc["index_2"], arc["values"])
+    out.close()
+
+
+# ------------------------------------------------------------------------------
+# reading back
+# ------------------------------------------------------------------------------
+
+def lookup(index_1, index_2, values, x, y):
+    """Table value at (x, y), bilinear inside the grid and linear past its ends."""
+    def locate(axis, value):
+        if len(axis) < 2:
+            raise LibertyError("an index needs two points to interpolate")
+        position = 0
+        while position < len(axis) - 2 and value > axis[position + 1]:
+            position += 1
+        return position, (value - axis[position]) / (axis[position + 1] - axis[position])
+    i, u = locate(index_1, x)
+    j, v = locate(index_2, y)
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+def numbers(text):
+    return [float(value) for value in re.split(r"[,\s\"]+", str(text)) if value]

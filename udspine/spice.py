@@ -1,0 +1,309 @@
+# ------------------------------------------------------------------------------
+# spice.py  ngspice sessions, result cache and job pool
+# ------------------------------------------------------------------------------
+
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from functools import lru_cache
+from pathlib import Path
+
+from jinja2 import Environment, FileSystemLoader, StrictUndefined
+
+SPICEINIT = (
+    "set ngbehavior=hsa",
+    "set ng_nomodcheck",
+    "set num_threads=1",
+)
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+
+FATAL = re.compile(r"(?i)(^\s*(error|fatal)|aborted|timestep too small|singular matrix|"
+                   r"segmentation fault|not available|no such|unknown parameter|cannot open)")
+MEASURE = re.compile(r"^(?P<name>[a-z_][a-z0-9_]*)\s*=\s*(?P<value>\S+)(?:\s|$)", re.I)
+MEASURE_FAILED = re.compile(r"^\s*meas\s+\S+\s+(?P<name>[a-z_][a-z0-9_]*)\s.*failed!\s*$", re.I)
+MEASURE_ERROR = re.compile(r"^Error: measure\s+(?P<name>[a-z_][a-z0-9_]*)\s", re.I)
+PROMPT = re.compile(r"^ngspice \d+ -> ?")
+
+
+class SpiceError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# session input
+# ------------------------------------------------------------------------------
+
+@lru_cache(maxsize=None)
+def ngspice_version(binary="ngspice"):
+    path = shutil.which(binary)
+    if path is None:
+        raise SpiceError(f"ngspice not found: {binary!r} is not on PATH")
+    result = subprocess.run([path, "--version"], capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    match = re.search(r"ngspice-(\S+)", result.stdout + result.stderr)
+    if not match:
+        raise SpiceError(f"{path} --version printed no ngspice version")
+    return match.group(1)
+
+
+INCLUDE = re.compile(r"^[ \t]*\.(include|inc|lib)[ \t]+\"?([^\s\"]+)\"?(?:[ \t]+(\S+))?", re.I | re.M)
+
+
+def _included(text, folder, seen):
+    for match in INCLUDE.finditer(text):
+        keyword, name = match.group(1).lower(), match.group(2)
+        if keyword == "lib" and match.group(3) is None:
+            continue
+        path = (folder / name).resolve()
+        if path in seen:
+            continue
+        if not path.is_file():
+            raise SpiceError(f"included file not found: {path}")
+        seen.add(path)
+        content = path.read_bytes()
+        yield name, hashlib.sha256(content).hexdigest()
+        yield from _included(content.decode(errors="replace"), path.parent, seen)
+
+
+def include_digests(deck, folder):
+    """Content hash of every file the deck includes, nested includes too, by the name written."""
+    return sorted(_included(deck, Path(folder), set()))
+
+
+# ------------------------------------------------------------------------------
+# templates
+# ------------------------------------------------------------------------------
+
+@lru_cache(maxsize=None)
+def _environment(folder):
+    return Environment(loader=FileSystemLoader(folder), undefined=StrictUndefined,
+                       keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+
+
+def template(name, folder=DECKS):
+    return _environment(str(folder)).get_template(name)
+
+
+class Deck:
+    """A deck template rendered with its values, and its step macro."""
+
+    def __init__(self, name, folder=DECKS, **values):
+        source = template(name, folder)
+        self.name = name
+        self.text = source.render(**values)
+        if not self.text.startswith("*"):
+            raise SpiceError(f"deck {name} does not start with its title line")
+        self._module = source.make_module(values)
+
+    def step(self, **values):
+        return str(self._module.step(**values)).strip() + "\n"
+
+
+# ------------------------------------------------------------------------------
+# cache
+# ------------------------------------------------------------------------------
+
+class Cache:
+    """Raw measured values keyed by the complete session input."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder) if folder else None
+
+    def _path(self, key):
+        return self.folder / key[:2] / f"{key}.json"
+
+    def get(self, key):
+        if self.folder is None:
+            return None
+        path = self._path(key)
+        if not path.is_file():
+            return None
+        return json.loads(path.read_text())["values"]
+
+    def put(self, key, values):
+        if self.folder is None:
+            return
+        path = self._path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial = path.with_suffix(f".{os.getpid()}.part")
+        partial.write_text(json.dumps({"values": values}, sort_keys=True))
+        os.replace(partial, path)
+
+
+# ------------------------------------------------------------------------------
+# session
+# ------------------------------------------------------------------------------
+
+def _value(name, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SpiceError(f"measure {name} gave an unreadable value {text!r}") from None
+    if not math.isfinite(value):
+        raise SpiceError(f"measure {name} gave an unreadable value {text!r}")
+    return value
+
+
+def parse_step(lines, measures, may_fail=()):
+    """Measured values of one step; a failed run or an unread line raises."""
+    values = {}
+    failed = set()
+    for raw in lines:
+        line = PROMPT.sub("", raw).rstrip()
+        if not line.strip():
+            continue
+        failure = MEASURE_FAILED.match(line) or MEASURE_ERROR.match(line)
+        if failure:
+            failed.add(failure.group("name").lower())
+            continue
+        if FATAL.search(line):
+            raise SpiceError(f"ngspice: {line.strip()}")
+        match = MEASURE.match(line.strip())
+        if match and match.group("name").lower() in measures:
+            name = match.group("name").lower()
+            values[name] = _value(name, match.group("value"))
+    for name in measures:
+        if name in values:
+            continue
+        if name in failed and name in may_fail:
+            values[name] = None
+        elif name in failed:
+            raise SpiceError(f"measure {name} failed")
+        else:
+            raise SpiceError(f"measure {name} missing from the ngspice output")
+    unexpected = failed - set(may_fail)
+    if unexpected:
+        raise SpiceError(f"measure {sorted(unexpected)[0]} failed")
+    return values
+
+
+class Session:
+    """One ngspice process on one deck, driven one step at a time."""
+
+    def __init__(self, deck, runs, cache, files=None, binary="ngspice", spiceinit=SPICEINIT):
+        self.deck      = deck
+        self.files     = dict(files or {})
+        self.binary    = binary
+        self.spiceinit = tuple(spiceinit)
+        self.cache     = cache
+        self.process   = None
+        self.count     = 0
+        self.simulated = 0
+        self.version   = ngspice_version(binary)
+        base = hashlib.sha256(json.dumps({
+            "deck": deck,
+            "files": self.files,
+            "spiceinit": self.spiceinit,
+            "ngspice": self.version,
+        }, sort_keys=True).encode()).hexdigest()
+        self.folder = Path(runs) / base[:20]
+        self._stage()
+        digests = include_digests(deck, self.folder)
+        self.history = hashlib.sha256((base + json.dumps(digests)).encode()).hexdigest()
+
+    def _stage(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        staged = dict(self.files)
+        staged[".spiceinit"] = "\n".join(self.spiceinit) + "\n"
+        staged["deck.sp"] = self.deck
+        for name, text in staged.items():
+            partial = self.folder / f"{name}.{os.getpid()}.part"
+            partial.write_text(text)
+            os.replace(partial, self.folder / name)
+
+    def _start(self):
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        try:
+            self.process = subprocess.Popen(
+                [self.binary, "-p", "deck.sp"], cwd=self.folder, env=environment,
+                stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                text=True, bufsize=1)
+        except OSError as error:
+            raise SpiceError(f"cannot start {self.binary}: {error}") from error
+        self._exchange("echo @@ready", "@@ready")
+
+    def _exchange(self, commands, marker):
+        try:
+            self.process.stdin.write(commands + f"\necho {marker}\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError) as error:
+            raise SpiceError(f"ngspice in {self.folder} stopped: {error}") from error
+        lines = []
+        for line in self.process.stdout:
+            if PROMPT.sub("", line).strip() == marker:
+                return lines
+            lines.append(line)
+        raise SpiceError(f"ngspice in {self.folder} ended before {marker}:\n" + "".join(lines[-20:]))
+
+    def next_key(self, commands, may_fail=()):
+        """Cache key of the session input up to and with these commands."""
+        allowed = ",".join(sorted(name.lower() for name in may_fail))
+        return hashlib.sha256((self.history + commands + "\0" + allowed).encode()).hexdigest()
+
+    def step(self, commands, measures, may_fail=()):
+        """Runs one step (alters, analysis, measures) and returns its values."""
+        measures = [name.lower() for name in measures]
+        may_fail = {name.lower() for name in may_fail}
+        self.count += 1
+        self.history = self.next_key(commands, may_fail)
+        cached = self.cache.get(self.history) if self.cache else None
+        if cached is not None:
+            return cached
+        if self.process is None:
+            self._start()
+        lines = self._exchange(commands.rstrip("\n"), f"@@step{self.count}")
+        (self.folder / "last_step.txt").write_text(commands + "".join(lines))
+        values = parse_step(lines, measures, may_fail)
+        self.simulated += 1
+        if self.cache:
+            self.cache.put(self.history, values)
+        return values
+
+    def close(self):
+        if self.process is not None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except (BrokenPipeError, OSError):
+                pass
+            self.process.wait()
+            self.process = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+
+# ------------------------------------------------------------------------------
+# job pool
+# ------------------------------------------------------------------------------
+
+def run_jobs(jobs, workers=None, progress=True):
+    """Runs (function, arguments) pairs, one worker per core; returns results in order."""
+    jobs = list(jobs)
+    workers = workers or os.cpu_count() or 1
+    results = [None] * len(jobs)
+    if workers == 1:
+        for index, (function, arguments) in enumerate(jobs):
+            results[index] = function(*arguments)
+        return results
+    from tqdm import tqdm
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(function, *arguments): index
+                   for index, (function, arguments) in enumerate(jobs)}
+        try:
+            for future in tqdm(as_completed(futures), total=len(futures), disable=not progress,
+                               desc="ngspice", unit="table"):
+                results[futures[future]] = future.result()
+        except BaseException:
+            pool.shutdown(wait=False, cancel_futures=True)
+            raise
+    return results
