@@ -167,14 +167,22 @@ def bench(arguments):
             centres[f"{x:g},{y:g}"] = round(method["values"][i][j] * 10) / 10
     plain = constraints.constraint_table(root, arguments.corner, cell, "recovery", cache=False,
                                          plain_width_ns=PLAIN_WIDTH_NS, centres=centres)
-    print(f"{cell} recovery_rising table, {method['stats']['points']} points, no cache")
-    print(f"{'search':<48} {'transients per point':>20} {'seconds per table':>18}")
-    for label, result in (("neighbour-seeded bracket", method),
-                          ("plain bisection, 400 ps bracket about the value to 100 ps", plain)):
-        stats = result["stats"]
-        print(f"{label:<48} {stats['steps'] / stats['points']:>20.1f} {stats['seconds']:>18.1f}")
     worst = max(abs(a - b) for ra, rb in zip(method["values"], plain["values"]) for a, b in zip(ra, rb))
-    print(f"largest difference between the two tables: {worst * 1000:.2f} ps")
+    lines = [f"# Recovery search cost: {cell}", "",
+             f"Made by `udspine bench --corner {arguments.corner}` at commit {commit(root)}.", "",
+             f"Both searches ran the {method['stats']['points']} points of the 7 by 7 recovery_rising table "
+             "without the cache, one ngspice session each. The plain bracket is centred on the value "
+             "rounded to 100 ps, and both counts include the undisturbed run of each CLK slew.", "",
+             "| search | transients per point | seconds per table |", "|---|---|---|"]
+    for label, result in (("neighbour-seeded bracket", method), ("plain bisection, 400 ps bracket", plain)):
+        stats = result["stats"]
+        lines.append(f"| {label} | {stats['steps'] / stats['points']:.1f} | {stats['seconds']:.1f} |")
+    lines += ["", f"The two tables differ by {worst * 1000:.2f} ps at most."]
+    text = "\n".join(lines) + "\n"
+    folder = Path(root) / "build" / arguments.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bench.md").write_text(text)
+    print(text)
 
 
 # ------------------------------------------------------------------------------

@@ -186,30 +186,21 @@ def refine(measure, xs, ys, rounds=REFINE_ROUNDS, share=REFINE_SHARE):
 
 
 # ------------------------------------------------------------------------------
-# combinational delay and slew
+# delay and slew tables
 # ------------------------------------------------------------------------------
 
-def delay_table(root, corner, cell, cache=True):
+def arc_table(root, corner, cell, deck, related, measures, cache=True):
+    """Delay and slew tables of one arc in one session, refined between points."""
     started = time.monotonic()
-    bench = Bench(root, corner, cell, "delay.sp", cache)
-    spec, levels = bench.spec, bench.levels
-    slews, loads = bench.kit.index_values(cell, spec["input"])
-
-    def measure(slew, load):
-        settle = settle_ns(slew, load, levels)
-        first = 0.2 + levels.ramp_ns(slew, True)
-        wave = Wave(levels).edge(first, slew).edge(first + settle, slew)
-        values = bench.run(["cell_rise", "cell_fall", "rise_transition", "fall_transition"],
-                           input=spec["input"], output=spec["output"], input_pwl=wave.pwl(),
-                           load_pf=load, tstop_ns=first + 2 * settle)
-        return _scaled(values, levels)
-
+    bench = Bench(root, corner, cell, deck, cache)
+    slews, loads = bench.kit.index_values(cell, bench.spec[related])
+    notes = {}
     try:
-        xs, ys, tables = refine(measure, slews, loads)
+        xs, ys, tables = refine(measures(bench, notes), slews, loads)
     finally:
         bench.close()
-    return {"cell": bench.cell, "related_pin": spec["input"], "pin": spec["output"],
-            "index_1": xs, "index_2": ys, "tables": tables,
+    return {"cell": bench.cell, "related_pin": bench.spec[related], "pin": bench.spec["output"],
+            "index_1": xs, "index_2": ys, "tables": tables, "notes": notes,
             "stats": _stats(bench, started, len(xs) * len(ys))}
 
 
@@ -221,15 +212,24 @@ def _scaled(values, levels):
     return scaled
 
 
-# ------------------------------------------------------------------------------
-# flop clock-to-output and clear
-# ------------------------------------------------------------------------------
+DELAYS = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 
-def clk_to_q_table(root, corner, cell, cache=True):
-    started = time.monotonic()
-    bench = Bench(root, corner, cell, "clk_to_q.sp", cache)
+
+def _buffer(bench, notes):
     spec, levels = bench.spec, bench.levels
-    slews, loads = bench.kit.index_values(cell, spec["clock"])
+
+    def measure(slew, load):
+        settle = settle_ns(slew, load, levels)
+        first = 0.2 + levels.ramp_ns(slew, True)
+        wave = Wave(levels).edge(first, slew).edge(first + settle, slew)
+        values = bench.run(DELAYS, input=spec["input"], output=spec["output"], input_pwl=wave.pwl(),
+                           load_pf=load, tstop_ns=first + 2 * settle)
+        return _scaled(values, levels)
+    return measure
+
+
+def _clock_to_output(bench, notes):
+    spec, levels = bench.spec, bench.levels
 
     def measure(slew, load):
         settle = max(settle_ns(slew, load, levels), 2.0)
@@ -238,30 +238,19 @@ def clk_to_q_table(root, corner, cell, cache=True):
         data = Wave(levels, start_high=True).edge(rise + levels.ramp_ns(slew, True) / 2 + 0.5, EDGE_NS)
         clear = Wave(levels).edge(0.2, EDGE_NS)
         pwls = {spec["clock"]: clock.pwl(), spec["data"]: data.pwl(), spec["clear"]: clear.pwl()}
-        values = bench.run(["cell_rise", "cell_fall", "rise_transition", "fall_transition"],
-                           clock=spec["clock"], output=spec["output"], pwls=pwls, load_pf=load,
+        values = bench.run(DELAYS, clock=spec["clock"], output=spec["output"], pwls=pwls, load_pf=load,
                            tstop_ns=rise + 3 * settle)
         return _scaled(values, levels)
-
-    try:
-        xs, ys, tables = refine(measure, slews, loads)
-    finally:
-        bench.close()
-    return {"cell": bench.cell, "related_pin": spec["clock"], "pin": spec["output"],
-            "index_1": xs, "index_2": ys, "tables": tables,
-            "stats": _stats(bench, started, len(xs) * len(ys))}
+    return measure
 
 
 SIDE_STATES = ((0, 0), (0, 1), (1, 0), (1, 1))
 
 
-def clear_table(root, corner, cell, cache=True):
+def _clear(bench, notes):
     """Clear arc in the slowest side state of clock and data."""
-    started = time.monotonic()
-    bench = Bench(root, corner, cell, "clear.sp", cache)
     spec, levels = bench.spec, bench.levels
-    slews, loads = bench.kit.index_values(cell, spec["clear"])
-    chosen = {}
+    notes["side_states"] = {}
 
     def side_state(slew, load, clock_high, data_high):
         settle = max(settle_ns(slew, load, levels), 2.0)
@@ -287,17 +276,21 @@ def clear_table(root, corner, cell, cache=True):
         states = [side_state(slew, load, *state) for state in SIDE_STATES]
         delay_at, delay = worst(state["cell_fall"] for state in states)
         slew_at, slew_out = worst(state["fall_transition"] for state in states)
-        chosen[(slew, load)] = (SIDE_STATES[delay_at], SIDE_STATES[slew_at])
+        notes["side_states"][f"{slew:g},{load:g}"] = (SIDE_STATES[delay_at], SIDE_STATES[slew_at])
         return {"cell_fall": delay, "fall_transition": slew_out}
+    return measure
 
-    try:
-        xs, ys, tables = refine(measure, slews, loads)
-    finally:
-        bench.close()
-    return {"cell": bench.cell, "related_pin": spec["clear"], "pin": spec["output"],
-            "index_1": xs, "index_2": ys, "tables": tables,
-            "side_states": {f"{x:g},{y:g}": chosen[(x, y)] for x in xs for y in ys},
-            "stats": _stats(bench, started, len(xs) * len(ys))}
+
+def delay_table(root, corner, cell, cache=True):
+    return arc_table(root, corner, cell, "delay.sp", "input", _buffer, cache)
+
+
+def clk_to_q_table(root, corner, cell, cache=True):
+    return arc_table(root, corner, cell, "clk_to_q.sp", "clock", _clock_to_output, cache)
+
+
+def clear_table(root, corner, cell, cache=True):
+    return arc_table(root, corner, cell, "clear.sp", "clear", _clear, cache)
 
 
 # ------------------------------------------------------------------------------
