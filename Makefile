@@ -7,6 +7,9 @@ CORNER ?= tt
 VENV   := .venv
 BIN    := $(VENV)/bin
 
+# run from the working tree, so that a patched copy of the project runs its own sources
+UDSPINE := $(BIN)/python -m udspine.cli
+
 .PHONY: lib test bench
 
 $(BIN)/udspine: pyproject.toml
@@ -16,12 +19,12 @@ $(BIN)/udspine: pyproject.toml
 	touch $@
 
 lib: $(BIN)/udspine
-	$(BIN)/udspine lib --corner $(CORNER)
+	$(UDSPINE) lib --corner $(CORNER)
 
 test: lib
 	$(BIN)/python -m pytest -q tests
-	$(BIN)/udspine check offgrid --corner $(CORNER)
+	$(UDSPINE) check offgrid --corner $(CORNER)
 	signoff run signoff/udspine.toml
 
 bench: $(BIN)/udspine
-	$(BIN)/udspine bench --corner $(CORNER)
+	$(UDSPINE) bench --corner $(CORNER)

@@ -11,20 +11,29 @@ from .liberty import lookup
 from .search import Search, SearchError, delay_within, held_and_captured, worst
 from .spice import Cache, Deck, Session
 
-PHASE_NS       = 4.0
-EDGE_NS        = 0.01
-MAX_SLEW_NS    = 1.5
-SEED_WIDTH_NS  = 0.010
-SEED_SHARE     = 0.1
-REFINE_ROUNDS  = 2
+# bench timing
+PHASE_NS      = 4.0
+EDGE_NS       = 0.01
+MAX_SLEW_NS   = 1.5
+CAP_SLEW_NS   = 0.1
+
+# bracket seeds
+SEED_WIDTH_NS = 0.010
+SEED_SHARE    = 0.1
+
+# points added between delay and slew entries
+REFINE_ROUNDS = 2
+REFINE_SHARE  = 0.5
+ARC_PCT       = 5.0
+ARC_PS        = 2.0
+
+# points added between constraint entries
 CONSTRAINT_ROUNDS   = 3
 CONSTRAINT_LIMIT_PS = 3.0
 CONSTRAINT_SHARE    = 0.5
-REFINE_SHARE   = 0.5
-ARC_PCT        = 5.0
-ARC_PS         = 2.0
-POWERS         = ("VPWR", "VPB")
-GROUNDS        = ("VGND", "VNB")
+
+POWERS  = ("VPWR", "VPB")
+GROUNDS = ("VGND", "VNB")
 
 CELLS = {
     "sky130_fd_sc_hd__buf_2":    {"kind": "buffer", "input": "A", "output": "X"},
@@ -108,6 +117,7 @@ def constant(levels, high):
 
 
 def settle_ns(slew_ns, load_pf, levels):
+    # 20 ns per pF covers the weakest output of the sample at its largest load
     return 1.0 + levels.ramp_ns(slew_ns, True) + 20.0 * load_pf
 
 
@@ -122,7 +132,7 @@ class Bench:
         self.kit    = kit or Kit(corner=corner, root=root)
         self.cell   = self.kit.cell_name(cell)
         self.spec   = CELLS[self.cell]
-        self.levels = Level = Levels.of(self.kit)
+        self.levels = Levels.of(self.kit)
         ports       = self.kit.ports(self.cell)
         outputs     = [self.spec["output"]]
         inputs      = [port for port in ports if port not in POWERS + GROUNDS + tuple(outputs)]
@@ -134,7 +144,7 @@ class Bench:
         self.session = Session(self.deck.text, root / "build" / "runs",
                                Cache(root / "build" / "cache") if cache else None,
                                files={"cell.spice": self.kit.netlist(self.cell)})
-        self.thresholds = Level.template()
+        self.thresholds = self.levels.template()
 
     def run(self, measures, may_fail=(), **values):
         return self.session.step(self.deck.step(t=self.thresholds, **values), measures, may_fail)
@@ -166,7 +176,7 @@ def refine(measure, xs, ys, rounds=REFINE_ROUNDS, share=REFINE_SHARE):
             values[(x, y)] = measure(x, y)
         return values[(x, y)]
 
-    for _ in range(rounds + 1):
+    for round_index in range(rounds + 1):
         grid = {(x, y): at(x, y) for x in xs for y in ys}
         names = list(next(iter(grid.values())))
         tables = {name: [[grid[(x, y)][name] for y in ys] for x in xs] for name in names}
@@ -180,7 +190,7 @@ def refine(measure, xs, ys, rounds=REFINE_ROUNDS, share=REFINE_SHARE):
                     if error > share * allowed_ns(between[name]):
                         add_x.add(x)
                         add_y.add(y)
-        if not add_x or _ == rounds:
+        if not add_x or round_index == rounds:
             return xs, ys, tables
         xs, ys = sorted(set(xs) | add_x), sorted(set(ys) | add_y)
 
@@ -296,9 +306,6 @@ def clear_table(root, corner, cell, cache=True):
 # ------------------------------------------------------------------------------
 # pin capacitance
 # ------------------------------------------------------------------------------
-
-CAP_SLEW_NS = 0.1
-
 
 def pin_caps(root, corner, cell, cache=True):
     """Charge over swing of each input, worst over the other inputs' levels."""

@@ -289,7 +289,7 @@ class Session:
 def run_jobs(jobs, workers=None, progress=True):
     """Runs (function, arguments) pairs, one worker per core; returns results in order."""
     jobs = list(jobs)
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
     results = [None] * len(jobs)
     if workers == 1:
         for index, (function, arguments) in enumerate(jobs):

@@ -10,7 +10,7 @@ from .. import constraints
 from ..liberty import lookup
 from ..search import Search
 
-LIMIT_PS = {"recovery_rising": 3.0, "removal_rising": 3.0}
+LIMIT_PS = {"recovery_rising": constraints.CONSTRAINT_LIMIT_PS, "removal_rising": constraints.CONSTRAINT_LIMIT_PS}
 KINDS    = {"recovery_rising": "recovery", "removal_rising": "removal"}
 
 
