@@ -27,3 +27,25 @@ def test_no_edge_fails_the_rule():
 def test_missing_level_fails():
     with pytest.raises(BenchError):
         classify(0.16, 0.16, None, VDD, 10)
+
+
+# ------------------------------------------------------------------------------
+# against the written clear arc
+# ------------------------------------------------------------------------------
+
+@pytest.mark.spice
+def test_undisturbed_clear_matches_the_library(built_library):
+    from conftest import FLOP, ROOT
+    from udspine import liberty
+    from udspine.checks import reset_pulse
+
+    timing = [group for group in built_library().get_group("cell", FLOP).get_group("pin", "Q").get_groups("timing")
+              if str(group["timing_type"]).strip('"') == "clear"][0]
+    table = timing.get_group("cell_fall")
+    index_1 = [float(value) for value in table.get_array("index_1").ravel()]
+    index_2 = [float(value) for value in table.get_array("index_2").ravel()]
+    written_ps = liberty.lookup(index_1, index_2, table.get_array("values").tolist(), 0.01, index_2[0]) * 1000
+
+    rows = reset_pulse.run(str(ROOT), "tt", FLOP, False, widths_ps=(300,))
+    assert rows[0]["undisturbed_ps"] == pytest.approx(written_ps, abs=2.0)
+    assert rows[0]["held"]

@@ -18,7 +18,7 @@ def classify(delay, undisturbed, end, vdd, degrade_pct):
     return delay_within(delay, undisturbed, degrade_pct), end <= vdd * degrade_pct / 100
 
 
-def run(root, corner, cell, clock_high):
+def run(root, corner, cell, clock_high, widths_ps=WIDTHS_PS):
     bench = Bench(root, corner, cell, "pulse.sp")
     spec, levels = bench.spec, bench.levels
     load = bench.kit.index_values(cell, spec["clock"])[1][0]
@@ -42,7 +42,7 @@ def run(root, corner, cell, clock_high):
     rows = []
     try:
         undisturbed = step(None)["cell_fall"]
-        for width_ps in WIDTHS_PS:
+        for width_ps in widths_ps:
             values = step(width_ps / 1000)
             rule, held = classify(values["cell_fall"], undisturbed, values["q_end"], levels.vdd, pct)
             rows.append({"clock": int(clock_high), "width_ps": width_ps, "undisturbed_ps": undisturbed * 1e12,

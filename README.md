@@ -44,6 +44,17 @@ The library holds the cells, arcs and tables below, all from ngspice at tt (1.80
 
 Delay and slew tables start from the kit's index values and gain midpoints where a lookup between points errs by more than half of 5% or 2 ps. Constraint tables start from the kit's seven-point transition index and gain midpoints where a fresh search between points differs from the lookup by more than 1.5 ps, half of the 3 ps limit of the off-grid check. Recovery passes while CLK-to-Q is within 10% (violation_delay_degrade_pct) of its undisturbed value, and removal passes while Q stays within 10% of its rail and the next edge still captures. Each point is bisected to 0.5 ps. `lib/udspine_cells_tt.lib` is the committed sample, and the sign-off compares it with the one just built.
 
-## 4 Other commands
+## 4 Reports
+
+The reports below are committed under `reports/`. Each names the command and commit that made it, and its command writes a fresh copy under `build/` on every run.
+
+| report | command |
+|---|---|
+| `reports/cells_tt.md` | `make lib` (written as `build/lib/tt/report.md`) |
+| `reports/offgrid_tt.md` | `udspine check offgrid` (written as `build/tt/offgrid.md`) |
+| `reports/bench_tt.md` | `make bench` (written as `build/tt/bench.md`) |
+| `reports/reset_pulse_tt.md` | `udspine check reset-pulse` (written as `build/tt/reset_pulse.md`) |
+
+## 5 Other commands
 
 `udspine check reset-pulse` runs short RESET_B pulses on dfrtp_1 and reports whether each meets the delay-only pulse rule and whether Q keeps its new state. `make bench` prints the transients per point and the seconds per table of dfrtp_1's recovery table, against a plain bisection over a 400 ps bracket on the same points. `udspine --help` lists the subcommands.
