@@ -2,8 +2,6 @@
 # liberty.py  Liberty writer for the kit cells at zero length
 # ------------------------------------------------------------------------------
 
-import re
-
 HEADER_SKIP = {"revision", "default_wire_load", "default_wire_load_mode", "library_features"}
 
 
@@ -226,6 +224,3 @@ def lookup(index_1, index_2, values, x, y):
     return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
             + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
 
-
-def numbers(text):
-    return [float(value) for value in re.split(r"[,\s\"]+", str(text)) if value]
