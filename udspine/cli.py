@@ -23,6 +23,13 @@ class BuildError(Exception):
     pass
 
 
+def write_report(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(text)
+
+
 def commit(root):
     result = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=12"], cwd=root,
                             capture_output=True, text=True)
@@ -144,9 +151,8 @@ def lib(arguments):
     (root / "build" / kit.corner).mkdir(parents=True, exist_ok=True)
     (root / "build" / kit.corner / "results.json").write_text(json.dumps(results, indent=1))
     seconds = time.monotonic() - started
-    text = report(kit, records, results, f"udspine lib --corner {kit.corner}", root, seconds)
-    (folder / "report.md").write_text(text)
-    print(text)
+    write_report(folder / "report.md", report(kit, records, results, f"udspine lib --corner {kit.corner}",
+                                              root, seconds))
     print(f"wrote {folder / (name + '.lib')}")
 
 
@@ -178,11 +184,7 @@ def bench(arguments):
         stats = result["stats"]
         lines.append(f"| {label} | {stats['steps'] / stats['points']:.1f} | {stats['seconds']:.1f} |")
     lines += ["", f"The two tables differ by {worst * 1000:.2f} ps at most."]
-    text = "\n".join(lines) + "\n"
-    folder = Path(root) / "build" / arguments.corner
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "bench.md").write_text(text)
-    print(text)
+    write_report(Path(root) / "build" / arguments.corner / "bench.md", "\n".join(lines) + "\n")
 
 
 # ------------------------------------------------------------------------------
@@ -195,11 +197,8 @@ def check_offgrid(arguments):
     cell = kit.cell_name(arguments.cell)
     library = Path(arguments.library or root / "build" / "lib" / kit.corner / f"udspine_cells_{kit.corner}.lib")
     rows = offgrid.run(str(root), kit.corner, cell, library)
-    text = offgrid.report(rows, cell, f"udspine check offgrid --corner {kit.corner}", commit(root))
-    folder = root / "build" / kit.corner
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "offgrid.md").write_text(text)
-    print(text)
+    write_report(root / "build" / kit.corner / "offgrid.md",
+                 offgrid.report(rows, cell, f"udspine check offgrid --corner {kit.corner}", commit(root)))
     misses = [row for row in rows if not row["passed"]]
     if misses:
         raise BuildError(f"{len(misses)} of {len(rows)} points off the grid miss their limit")
@@ -212,11 +211,8 @@ def check_reset_pulse(arguments):
     rows = []
     for clock_high in (False, True):
         rows += reset_pulse.run(str(root), kit.corner, cell, clock_high)
-    text = reset_pulse.report(rows, cell, f"udspine check reset-pulse --corner {kit.corner}", commit(root))
-    folder = root / "build" / kit.corner
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "reset_pulse.md").write_text(text)
-    print(text)
+    write_report(root / "build" / kit.corner / "reset_pulse.md",
+                 reset_pulse.report(rows, cell, f"udspine check reset-pulse --corner {kit.corner}", commit(root)))
 
 
 # ------------------------------------------------------------------------------
