@@ -237,7 +237,8 @@ that are not built yet. The table gives each case with its fix and status.
      - A pulse passes only if each output stays within 10% of its new rail
        after the pulse until the next active edge. The worst case is taken
        over each clock level at which the cell holds state.
-     - Held at zero length (``udspine check reset-pulse``, reports/reset_pulse_tt.md).
+     - Held at zero length (``udspine check reset-pulse`` at commit 94d1df3,
+       reports/reset_pulse_tt.md).
        With CLK low, pulses of 140 to 180 ps meet the delay-only rule but Q
        returns to one, and Q is held from 190 ps. With CLK high the same is
        true from 150 to 290 ps, and Q is held from 300 ps. The pulse widths

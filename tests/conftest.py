@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+from udspine import liberty
 from udspine.kit import Kit
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -35,25 +36,14 @@ def built_library():
 # constraint tables of the built library
 # ------------------------------------------------------------------------------
 
-def plain(value):
-    """Liberty string attribute without its quotes."""
-    return str(value).strip('"')
+plain = liberty.text
 
 
 def constraint_tables(library, cell=FLOP, pin="RESET_B"):
     """Index and values of each rising constraint timing group on a pin, by timing type."""
-    tables = {}
-    for timing in library.get_group("cell", cell).get_group("pin", pin).get_groups("timing"):
-        if not timing.get_groups("rise_constraint"):
-            continue
-        table = timing.get_group("rise_constraint")
-        tables[plain(timing["timing_type"])] = {
-            "related_pin": plain(timing["related_pin"]),
-            "index_1":     [float(value) for value in table.get_array("index_1").ravel()],
-            "index_2":     [float(value) for value in table.get_array("index_2").ravel()],
-            "values":      table.get_array("values").tolist(),
-        }
-    return tables
+    return {kind: {"related_pin": timing["related_pin"], **timing["tables"]["rise_constraint"]}
+            for kind, timing in liberty.timing_tables(library, cell, pin).items()
+            if "rise_constraint" in timing["tables"]}
 
 
 @pytest.fixture

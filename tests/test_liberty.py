@@ -156,3 +156,12 @@ def test_built_library_recovery_and_removal(built_library):
                                                                 other["values"], x, y)
                 assert window > 0, f"recovery plus removal is {window * 1000:.1f} ps at CLK {x} ns, RESET_B {y} ns"
 
+
+
+def test_reader_refuses_a_missing_cell_or_pin(kit):
+    library = parse_liberty(liberty.write(kit, [made_up_flop()], "udspine_cells_test", "made-up"))
+    assert set(liberty.timing_tables(library, FLOP, "Q")) == {"clear", "rising_edge"}
+    with pytest.raises(liberty.LibertyError, match="0 cells"):
+        liberty.timing_tables(library, "sky130_fd_sc_hd__buf_2", "X")
+    with pytest.raises(liberty.LibertyError, match="0 pins"):
+        liberty.timing_tables(library, FLOP, "Q_N")

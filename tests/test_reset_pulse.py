@@ -3,7 +3,10 @@
 # ------------------------------------------------------------------------------
 
 import pytest
+from conftest import FLOP, ROOT
 
+from udspine import liberty
+from udspine.checks import reset_pulse
 from udspine.checks.reset_pulse import classify
 from udspine.constraints import BenchError
 
@@ -35,16 +38,9 @@ def test_missing_level_fails():
 
 @pytest.mark.spice
 def test_undisturbed_clear_matches_the_library(built_library):
-    from conftest import FLOP, ROOT
-    from udspine import liberty
-    from udspine.checks import reset_pulse
-
-    timing = [group for group in built_library().get_group("cell", FLOP).get_group("pin", "Q").get_groups("timing")
-              if str(group["timing_type"]).strip('"') == "clear"][0]
-    table = timing.get_group("cell_fall")
-    index_1 = [float(value) for value in table.get_array("index_1").ravel()]
-    index_2 = [float(value) for value in table.get_array("index_2").ravel()]
-    written_ps = liberty.lookup(index_1, index_2, table.get_array("values").tolist(), 0.01, index_2[0]) * 1000
+    clear = liberty.timing_tables(built_library(), FLOP, "Q")["clear"]["tables"]["cell_fall"]
+    written_ps = liberty.lookup(clear["index_1"], clear["index_2"], clear["values"],
+                                0.01, clear["index_2"][0]) * 1000
 
     rows = reset_pulse.run(str(ROOT), "tt", FLOP, False, widths_ps=(300,))
     assert rows[0]["undisturbed_ps"] == pytest.approx(written_ps, abs=2.0)

@@ -224,3 +224,36 @@ def lookup(index_1, index_2, values, x, y):
     return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
             + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
 
+
+
+def text(value):
+    """Liberty string value without its quotes."""
+    return str(value).strip('"')
+
+
+def timing_tables(library, cell, pin):
+    """Tables of each timing group of a pin in a parsed library, by timing type."""
+    cells = [group for group in library.get_groups("cell") if group.args and text(group.args[0]) == cell]
+    if len(cells) != 1:
+        raise LibertyError(f"the library holds {len(cells)} cells named {cell}")
+    pins = [group for group in cells[0].get_groups("pin") if group.args and text(group.args[0]) == pin]
+    if len(pins) != 1:
+        raise LibertyError(f"{cell} holds {len(pins)} pins named {pin}")
+    timings = {}
+    for timing in pins[0].get_groups("timing"):
+        kind = text(timing["timing_type"])
+        if kind in timings:
+            raise LibertyError(f"{cell}/{pin} holds more than one {kind} timing group")
+        tables = {}
+        for group in timing.groups:
+            if group.get_attribute("values") is None:
+                continue
+            index_1 = [float(value) for value in group.get_array("index_1").ravel()]
+            index_2 = [float(value) for value in group.get_array("index_2").ravel()]
+            values = group.get_array("values").tolist()
+            if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+                raise LibertyError(f"{cell}/{pin} {kind} {group.group_name} is not "
+                                   f"{len(index_1)} by {len(index_2)}")
+            tables[group.group_name] = {"index_1": index_1, "index_2": index_2, "values": values}
+        timings[kind] = {"related_pin": text(timing["related_pin"]), "tables": tables}
+    return timings

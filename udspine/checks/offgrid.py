@@ -7,7 +7,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from .. import constraints
-from ..liberty import lookup
+from ..liberty import LibertyError, lookup, timing_tables
 from ..search import Search
 
 LIMIT_PS = {"recovery_rising": constraints.CONSTRAINT_LIMIT_PS, "removal_rising": constraints.CONSTRAINT_LIMIT_PS}
@@ -22,10 +22,6 @@ class CheckError(Exception):
 # tables and points
 # ------------------------------------------------------------------------------
 
-def _text(value):
-    return str(value).strip('"')
-
-
 def read_tables(path, cell):
     """Constraint tables of a cell in a written library, by timing type."""
     path = Path(path)
@@ -35,23 +31,17 @@ def read_tables(path, cell):
         library = parse_liberty(path.read_text())
     except Exception as error:
         raise CheckError(f"{path} does not parse: {error}") from error
-    cells = [group for group in library.get_groups("cell") if group.args and _text(group.args[0]) == cell]
-    if len(cells) != 1:
-        raise CheckError(f"{path} holds {len(cells)} cells named {cell}")
+    if "clear" not in constraints.CELLS.get(cell, {}):
+        raise CheckError(f"{cell} has no asynchronous pin to check")
+    pin = constraints.CELLS[cell]["clear"]
     tables = {}
-    for pin in cells[0].get_groups("pin"):
-        for timing in pin.get_groups("timing"):
-            kind = _text(timing["timing_type"])
-            if kind not in LIMIT_PS:
-                continue
-            table = timing.get_group("rise_constraint")
-            index_1 = [float(value) for value in table.get_array("index_1").ravel()]
-            index_2 = [float(value) for value in table.get_array("index_2").ravel()]
-            values = table.get_array("values").tolist()
-            if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
-                raise CheckError(f"{cell} {kind} table is not {len(index_1)} by {len(index_2)}")
-            tables[kind] = {"pin": _text(pin.args[0]), "related_pin": _text(timing["related_pin"]),
-                                 "index_1": index_1, "index_2": index_2, "values": values}
+    try:
+        for kind, timing in timing_tables(library, cell, pin).items():
+            if kind in LIMIT_PS:
+                tables[kind] = {"pin": pin, "related_pin": timing["related_pin"],
+                                **timing["tables"]["rise_constraint"]}
+    except (LibertyError, KeyError) as error:
+        raise CheckError(f"{path}: {cell}/{pin}: {error}") from error
     missing = set(LIMIT_PS) - set(tables)
     if missing:
         raise CheckError(f"{cell} has no {', '.join(sorted(missing))} table in {path}")
