@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# Makefile  set-up, library build, tests and benchmark
+# Makefile  set-up, library build, checks and benchmark
 # ------------------------------------------------------------------------------
 
 PYTHON ?= python3
@@ -10,7 +10,7 @@ BIN    := $(VENV)/bin
 # run from the working tree, so that a patched copy of the project runs its own sources
 UDSPINE := $(BIN)/python -m udspine.cli
 
-.PHONY: lib test bench
+.PHONY: lib test bench calibration lecture
 
 $(BIN)/udspine: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -24,7 +24,15 @@ lib: $(BIN)/udspine
 test: lib
 	$(BIN)/python -m pytest -q tests
 	$(UDSPINE) check offgrid --corner $(CORNER)
+	$(UDSPINE) check calibration --corner $(CORNER)
+	$(UDSPINE) lecture
 	signoff run signoff/udspine.toml
+
+calibration: $(BIN)/udspine
+	$(UDSPINE) check calibration --corner $(CORNER)
+
+lecture: $(BIN)/udspine
+	$(UDSPINE) lecture
 
 bench: $(BIN)/udspine
 	$(UDSPINE) bench --corner $(CORNER)

@@ -14,9 +14,12 @@ of its findings is fixed in the section of the architecture named beside it.
 
 The first cells are built. They are the zero-length characterisation of
 sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_8 and
-sky130_fd_sc_hd__dfrtp_1 at tt. A finding whose part is not built yet names
-the row of the pending list (``signoff/pending``) under which that part will
-land with its cover.
+sky130_fd_sc_hd__dfrtp_1 at tt. The wire model is built as well: the kit's
+wire terms, the spine description and its limits, the hand model, its ladders
+and Elmore delay, the lecture claims measured in ngspice, and the hand model's
+calibration against Magic. A finding whose part is not built yet names the row
+of the pending list (``signoff/pending``) under which that part will land with
+its cover.
 
 
 1 Findings
@@ -46,7 +49,11 @@ severity, fix and covering test or run.
        section 4). It is compared with Magic on a bare wire, a bare pair and a
        wire over a row, within 10% on capacitance, before the crosstalk check
        gates.
-     - Not built yet. Rows plan:wire:kit-rc and plan:extraction:totals.
+     - ``udspine check calibration`` (reports/calibration_tt.md): the hand
+       model against Magic on the twelve calibration layouts, met1 to met4.
+       tests/test_calibration.py works the bare, pair and plate terms by hand.
+       The per-net totals of the spines themselves are not built yet
+       (plan:extraction:totals).
    * - R2
      - Extracted over the flattened row, the spine becomes a mesh through the
        cells (137 resistors, 56 loops) with no node named for any pin, and the
@@ -58,9 +65,12 @@ severity, fix and covering test or run.
        tap nodes, and each cell attaches there as its own C-extracted netlist.
        Elmore delay and moments come from nodal analysis, G·m(k) = C·m(k−1),
        which accepts loops (the architecture, sections 5 and 6).
-     - Not built yet. Rows plan:extraction:magic-layouts (a 4-tap case whose
-       named nodes survive extraction) and plan:wire:elmore-two-ways (nodal
-       Elmore against both tree forms to 1e-9).
+     - Elmore delay by nodal analysis agrees with both tree forms to 1e-9 on
+       the five-capacitor tree of Lecture 11 and on the spine ladders, and
+       matches the low-frequency group delay of an ngspice AC run on a network
+       with a loop (tests/test_network.py, tests/test_wire.py). The named
+       nodes of an extracted spine are not built yet
+       (plan:extraction:magic-layouts).
    * - R3
      - A step that passes when the output reaches 90% inside the window finds
        the capture edge, not the kit's 10% push-out. For zero-length dfrtp_1
@@ -174,8 +184,12 @@ severity, fix and covering test or run.
      - The extraction variant is an input of the kit reader and of the layout
        scripts, and each per-spine output path holds the corner (the
        architecture, sections 3 and 13).
-     - Not built yet. Row plan:wire:kit-rc, with the ss hand model against the
-       ss extraction. Only tt is built.
+     - The kit reader and the layout scripts take the variant, and a layout is
+       refused when its variant is not the corner's. A met1 wire extracted by
+       Magic with ngspice(hrhc) lies within the calibration limits of the hand
+       model read at hrhc (tests/test_calibration.py). Only the tt corner is
+       built, so the ss hand model against the ss extraction waits for the ss
+       corner.
    * - R11
      - The set and reset spines of dfbbp_1 skew by 0.39 ns at 64 taps, but
        non_seq_setup_rising and non_seq_hold_rising between SET_B and RESET_B
@@ -192,8 +206,11 @@ severity, fix and covering test or run.
      - Such a spine is refused with an error that names the load or slew and
        its limit. The sampling box keeps inside both limits, and the driver is
        drawn from buf_2 and clkbuf_8 alike (the architecture, section 4).
-     - Not built yet. Rows plan:wire:ladders (spine limits),
-       plan:driver:buf_2 and plan:driver:clkbuf_8.
+     - tests/test_wire.py refuses a load just over max_capacitance and a
+       far-end slew just over max_transition, and passes both just inside.
+       The far-end slew is an estimate from the driver's zero-length table and
+       the spine's Elmore delay until the driver model lands
+       (plan:driver:buf_2 and plan:driver:clkbuf_8).
    * - R13
      - The 64-tap study behind the acceptance had no budget, and CI saw only
        8 to 16 taps, the end with the smallest shift.
@@ -264,3 +281,69 @@ that are not built yet. The table gives each case with its fix and status.
        undisturbed full GCLK pulse.
      - Not built yet. Rows plan:constraints:dlrtp_1 and
        plan:constraints:dlclkp_4.
+
+
+3 Findings of the wire model
+============================
+
+Building the wire model turned up the cases below. The table gives each with
+its severity, fix or reason for none, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - W1
+     - Magic 8.3 parses ``fringeshieldhalo`` and ignores it. The fringe of an
+       edge is shielded by shapes inside ``sidehalo``, spread as
+       0.6366·atan(0.02·C·d) with C the area or overlap capacitance beneath.
+       A hand model that used ``fringeshieldhalo`` would shield by the wrong
+       halo on a kit that sets the two apart.
+     - low
+     - The kit reader reads ``sidehalo`` only, and the hand model spreads the
+       fringe by Magic's own form.
+     - ``udspine check calibration``, pair layouts.
+   * - W2
+     - A hierarchical Magic extraction keeps the wire's full substrate
+       capacitance over the cells (146.6 aF/um on met2 over dfrtp_1 where the
+       flat extraction gives 122.3) and writes the cells' .ext files into the
+       installed kit.
+     - medium
+     - The layout scripts flatten the row before extracting.
+     - tests/test_extract.py (a hierarchical .ext line is refused) and the
+       row layouts of ``udspine check calibration``.
+   * - W3
+     - On met1 no track over dfrtp_1 clears the cell's met1 for a spine with
+       two neighbours at minimum spacing, so that spine cannot be laid out.
+       The nearest clear track for a lone met1 spine lies at 1.515 um.
+     - medium
+     - None yet. The met1 spine with neighbours over dfrtp_1 is refused with
+       an error, and the extraction issue must drop it or move it off the row.
+     - tests/test_calibration.py; row plan:extraction:magic-layouts.
+   * - W4
+     - The L ladder needs 20 sections, not about 10, to come within 5% of the
+       distributed line, read on the 50% delay against the URC element and the
+       1000-section pi ladder and on the Elmore delay against RC/2.
+     - low
+     - None. The L ladder is not used by any later stage, and the report
+       states that the claim does not hold.
+     - ``udspine lecture`` (reports/lecture_claims.md).
+   * - W5
+     - Over fets, Magic matches two side-overlap rules for met3 (diffusion and
+       poly) and removes the shielded fringe from ground twice. The hand model
+       takes the poly rule alone, so it reads 1.2% under Magic on the met3 row
+       layout.
+     - low
+     - None. The difference lies well inside the 10% limit.
+     - ``udspine check calibration``, met3 row layout.
+   * - W6
+     - Lecture 11's resistance table gives MCON as 152000 mohm, the tech file's
+       value for the poly contact, where the tech file gives mcon 9300 mohm.
+     - low
+     - None. The lecture table is printed for comparison and never used.
+     - reports/calibration_tt.md, section 2.

@@ -10,8 +10,12 @@ import sys
 import time
 from pathlib import Path
 
-from . import constraints, liberty
-from .checks import offgrid, reset_pulse
+from . import constraints, lecture, liberty, network, wire
+from .checks import calibration, offgrid, reset_pulse
+from .extract import ExtractError
+from .layout import LayoutError
+from .network import NetworkError
+from .wire import SpineError
 from .kit import Kit, KitError
 from .search import SearchError
 from .spice import SpiceError, run_jobs
@@ -204,6 +208,17 @@ def check_offgrid(arguments):
         raise BuildError(f"{len(misses)} of {len(rows)} points off the grid miss their limit")
 
 
+def check_calibration(arguments):
+    root = Path(arguments.root).resolve()
+    kit = Kit(corner=arguments.corner, root=root)
+    rows = calibration.run(root, kit, arguments.jobs)
+    write_report(root / "build" / kit.corner / "calibration.md",
+                 calibration.report(rows, kit, f"udspine check calibration --corner {kit.corner}", commit(root)))
+    misses = calibration.misses(rows)
+    if misses:
+        raise BuildError(f"{len(misses)} calibration figures miss their limit: {'; '.join(misses)}")
+
+
 def check_reset_pulse(arguments):
     root = Path(arguments.root).resolve()
     kit = Kit(corner=arguments.corner, root=root)
@@ -213,6 +228,54 @@ def check_reset_pulse(arguments):
         rows += reset_pulse.run(str(root), kit.corner, cell, clock_high)
     write_report(root / "build" / kit.corner / "reset_pulse.md",
                  reset_pulse.report(rows, cell, f"udspine check reset-pulse --corner {kit.corner}", commit(root)))
+
+
+# ------------------------------------------------------------------------------
+# udspine spine
+# ------------------------------------------------------------------------------
+
+def spine(arguments):
+    root = Path(arguments.root).resolve()
+    kit = Kit(corner=arguments.corner, root=root)
+    described = wire.describe(kit, arguments.layer, arguments.width, arguments.cell, arguments.taps,
+                              arguments.neighbours, arguments.driver, arguments.lead, arguments.pin)
+    hand = wire.HandModel(kit, described, root)
+    limits = hand.check_limits()
+    ladder = hand.network(arguments.kind, arguments.sections, arguments.miller)
+    far = ladder.taps[f"tap{described.taps}"]
+    delays = {"per resistor": network.elmore_per_resistor(ladder), "per capacitor": network.elmore_per_capacitor(ladder),
+              "nodal": network.elmore_nodal(ladder)}
+    folder = root / "build" / kit.corner / "spines" / described.name
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"ladder_{arguments.kind}{arguments.sections}_m{arguments.miller:g}.sp"
+    path.write_text(ladder.subcircuit(f"spine_{arguments.kind}{arguments.sections}",
+                                      f"{described.name}, {arguments.kind} ladder of {arguments.sections} "
+                                      f"sections a segment, Miller factor {arguments.miller:g}, written by "
+                                      f"udspine spine"))
+    lines = [f"# Spine {described.name} at {kit.corner}", "",
+             "| figure | value |", "|---|---|",
+             f"| length | {hand.length_um:.2f} um |",
+             f"| resistance | {hand.ohm_per_um * hand.length_um:.3f} ohm |",
+             *(f"| wire capacitance, M = {miller:g} | {hand.wire_farad(miller) * 1e15:.3f} fF |"
+               for miller in (0.0, 1.0, 2.0)),
+             f"| tap pin capacitance ({described.pin}) | {hand.tap_farad * 1e15:.4f} fF |",
+             f"| driver load, M = 1 | {limits['load_pf']:.4f} pF (max_capacitance {limits['max_capacitance_pf']:g}) |",
+             f"| far-end slew estimate, M = 1 | {limits['far_slew_ns']:.4f} ns (max_transition "
+             f"{limits['max_transition_ns']:g}) |",
+             *(f"| Elmore delay to tap{described.taps}, {method} | {values[far] * 1e12:.3f} ps |"
+               for method, values in delays.items()),
+             "", f"wrote {path}"]
+    print("\n".join(lines))
+
+
+# ------------------------------------------------------------------------------
+# udspine lecture
+# ------------------------------------------------------------------------------
+
+def lecture_claims(arguments):
+    root = Path(arguments.root).resolve()
+    text = lecture.report(lecture.run(str(root)), "udspine lecture", commit(root))
+    write_report(root / "build" / "lecture_claims.md", text)
 
 
 # ------------------------------------------------------------------------------
@@ -233,6 +296,22 @@ def main(argv=None):
     command.add_argument("--corner", default="tt")
     command.add_argument("--cell", default="sky130_fd_sc_hd__dfrtp_1")
     command.set_defaults(run=bench)
+    command = commands.add_parser("spine", help="hand model, limits and ladder of one spine")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--layer", default="met2")
+    command.add_argument("--width", type=float, default=0.14)
+    command.add_argument("--cell", default="sky130_fd_sc_hd__dfrtp_1")
+    command.add_argument("--pin", default=None)
+    command.add_argument("--taps", type=int, default=8)
+    command.add_argument("--neighbours", action="store_true")
+    command.add_argument("--driver", default="sky130_fd_sc_hd__clkbuf_8")
+    command.add_argument("--lead", type=float, default=0.0)
+    command.add_argument("--kind", choices=network.LADDERS, default="pi")
+    command.add_argument("--sections", type=int, default=1)
+    command.add_argument("--miller", type=float, default=1.0)
+    command.set_defaults(run=spine)
+    command = commands.add_parser("lecture", help="the lecture's wire claims measured in ngspice")
+    command.set_defaults(run=lecture_claims)
     command = commands.add_parser("check", help="own checks")
     checks = command.add_subparsers(dest="check", required=True)
     command = checks.add_parser("offgrid", help="fresh constraint searches between table points")
@@ -240,6 +319,10 @@ def main(argv=None):
     command.add_argument("--cell", default="sky130_fd_sc_hd__dfrtp_1")
     command.add_argument("--library", default=None)
     command.set_defaults(run=check_offgrid)
+    command = checks.add_parser("calibration", help="hand wire model against Magic on calibration layouts")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--jobs", type=int, default=None)
+    command.set_defaults(run=check_calibration)
     command = checks.add_parser("reset-pulse", help="short clear pulses against the delay-only pulse rule")
     command.add_argument("--corner", default="tt")
     command.add_argument("--cell", default="sky130_fd_sc_hd__dfrtp_1")
@@ -248,7 +331,8 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except (KitError, SpiceError, SearchError, BuildError, constraints.BenchError,
-            offgrid.CheckError) as error:
+            offgrid.CheckError, lecture.LectureError, calibration.CalibrationError, ExtractError,
+            LayoutError, NetworkError, SpineError) as error:
         print(f"udspine: {error}", file=sys.stderr)
         return 1
     return 0

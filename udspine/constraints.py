@@ -128,13 +128,13 @@ def settle_ns(slew_ns, load_pf, levels):
 class Bench:
     """One session on one deck of one cell."""
 
-    def __init__(self, root, corner, cell, deck, cache=True, kit=None):
+    def __init__(self, root, corner, cell, deck, cache=True, kit=None, spec=None):
         self.kit    = kit or Kit(corner=corner, root=root)
         self.cell   = self.kit.cell_name(cell)
-        self.spec   = CELLS[self.cell]
+        self.spec   = spec or CELLS[self.cell]
         self.levels = Levels.of(self.kit)
         ports       = self.kit.ports(self.cell)
-        outputs     = [self.spec["output"]]
+        outputs     = self.spec.get("outputs") or [self.spec["output"]]
         inputs      = [port for port in ports if port not in POWERS + GROUNDS + tuple(outputs)]
         self.inputs = inputs
         self.deck = Deck(deck, model_file=str(self.kit.model_file), section=self.kit.model_section,
@@ -307,10 +307,10 @@ def clear_table(root, corner, cell, cache=True):
 # pin capacitance
 # ------------------------------------------------------------------------------
 
-def pin_caps(root, corner, cell, cache=True):
+def pin_caps(root, corner, cell, cache=True, spec=None):
     """Charge over swing of each input, worst over the other inputs' levels."""
     started = time.monotonic()
-    bench = Bench(root, corner, cell, "pin_cap.sp", cache)
+    bench = Bench(root, corner, cell, "pin_cap.sp", cache, spec=spec)
     levels = bench.levels
     result = {}
     try:

@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass, field
 from functools import cached_property
 from pathlib import Path
 
@@ -25,11 +26,15 @@ KITS = {
 }
 
 CORNERS = {
-    "tt": {"process": "tt", "liberty": "tt_025C_1v80", "vdd": 1.8, "temp": 25.0},
+    "tt": {"process": "tt", "liberty": "tt_025C_1v80", "vdd": 1.8, "temp": 25.0, "variant": ""},
 }
 
 MODEL_FILE = "libs.tech/combined/sky130.lib.spice"
+TECH_FILE  = "libs.tech/magic/sky130A.tech"
 CONFIG     = "signoff/udspine.toml"
+
+# Magic extraction variants: nominal, high R and C, low R and C
+VARIANTS = ("", "hrhc", "lrlc")
 
 HEADER_THRESHOLDS = (
     "input_threshold_pct_rise",
@@ -70,6 +75,209 @@ def _numbers(text):
     return [float(value) for value in re.split(r"[,\s]+", text.strip()) if value]
 
 
+# ------------------------------------------------------------------------------
+# Magic technology: wire resistance and capacitance
+# ------------------------------------------------------------------------------
+
+MILLIOHM  = 1e-3
+ATTOFARAD = 1e-18
+
+# tech-file type groups and via types, by layer name
+TECH_LAYERS = {
+    "allm1": "met1", "allm2": "met2", "allm3": "met3", "allm4": "met4", "allm5": "met5",
+    "allli": "li1", "*poly": "poly", "allpolynonres": "poly",
+    "allactivenonfet": "diff", "allactive": "diff", "nwell,pwell": "well",
+}
+TECH_VIAS = {"mcon": "mcon", "m2c": "via", "m3c": "via2", "via3": "via3", "via4": "via4"}
+READ_LAYERS = ("poly", "li1", "met1", "met2", "met3", "met4")
+
+
+@dataclass
+class LayerTerms:
+    """One routing layer's terms, in ohm, farad and um."""
+    sheet_ohm:          float = None
+    area_f_um2:         float = None
+    fringe_f_um:        float = None
+    sidewall_f:         float = None
+    sidewall_offset_um: float = None
+    overlap_f_um2:      dict = field(default_factory=dict)
+    sideoverlap_f_um:   dict = field(default_factory=dict)
+
+    def coupling_f_um(self, spacing_um):
+        """Sidewall coupling per um of parallel run to a wire spacing_um away."""
+        return self.sidewall_f / (spacing_um + self.sidewall_offset_um)
+
+
+@dataclass
+class WireTechnology:
+    variant:      str
+    layers:       dict
+    via_ohm:      dict
+    side_halo_um: float
+    source:       str
+
+
+def _tech_number(text, line_number, line):
+    try:
+        return float(text)
+    except ValueError:
+        raise KitError(f"tech file line {line_number} is garbled: {line.strip()!r}") from None
+
+
+def _variants(text):
+    text = text.strip()
+    if text == "*":
+        return None
+    names = re.findall(r"\(([^)]*)\)", text)
+    if not names:
+        raise KitError(f"unreadable variants list {text!r} in the tech file")
+    return set(names)
+
+
+def _ngspice_style(text):
+    """Numbered lines of the extract style ngspice, and its variants."""
+    lines = text.splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.strip() == "extract")
+    except StopIteration:
+        raise KitError("the tech file has no extract section") from None
+    style, body = None, []
+    for index in range(start + 1, len(lines)):
+        words = lines[index].split("#", 1)[0].split()
+        if words[:1] == ["end"]:
+            break
+        if words[:1] == ["style"]:
+            if style is not None:
+                break
+            if words[1:2] == ["ngspice"]:
+                style = _variants(" ".join(words[3:])) if words[2:3] == ["variants"] else {""}
+            continue
+        if style is not None:
+            body.append((index + 1, lines[index]))
+    if style is None:
+        raise KitError("the tech file has no extract style ngspice")
+    return style, body
+
+
+def read_wire_terms(text, variant="", source="tech file", layers=READ_LAYERS):
+    """Wire R and C terms of one variant of the ngspice extract style."""
+    style, body = _ngspice_style(text)
+    if variant not in style:
+        raise KitError(f"extract style ngspice has no variant {variant!r}; it has "
+                       f"{', '.join(repr(name) for name in sorted(style))}")
+    raw = {layer: {"overlap": {}, "sideoverlap": {}} for layer in layers}
+    vias, halos, units, active = {}, {}, None, None
+    for number, line in body:
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        keyword, fields = words[0], words[1:]
+        if keyword == "variants":
+            active = _variants(" ".join(fields))
+            continue
+        if active is not None and variant not in active:
+            continue
+        value = lambda position: _tech_number(fields[position] if position < len(fields) else "",
+                                               number, line)
+        if keyword == "units":
+            units = fields[0] if fields else None
+        elif keyword == "sidehalo":
+            halos[keyword] = value(0)
+        elif keyword == "resist":
+            match = re.fullmatch(r"\(([^)]*)\)/\S+", fields[0]) if fields else None
+            layer = TECH_LAYERS.get(match.group(1)) if match else None
+            if layer in raw:
+                raw[layer]["sheet"] = value(1)
+        elif keyword == "contact":
+            if fields and fields[0] in TECH_VIAS:
+                vias[TECH_VIAS[fields[0]]] = value(1)
+        elif keyword in ("defaultareacap", "defaultperimeter", "defaultsidewall"):
+            layer = TECH_LAYERS.get(fields[0]) if fields else None
+            if layer not in raw:
+                continue
+            if keyword == "defaultsidewall":
+                raw[layer]["sidewall"] = (value(2), value(3) if len(fields) > 3 else 0.0)
+            else:
+                raw[layer][keyword[7:]] = value(2)
+        elif keyword in ("defaultoverlap", "defaultsideoverlap"):
+            if len(fields) < 5:
+                raise KitError(f"tech file line {number} is garbled: {line.strip()!r}")
+            layer, other = TECH_LAYERS.get(fields[0]), TECH_LAYERS.get(fields[2])
+            if layer in raw and other is not None:
+                raw[layer][keyword[7:]][other] = value(4)
+    if units != "microns":
+        raise KitError(f"extract style ngspice gives units {units!r}; the terms are read as microns")
+    return _converted(raw, vias, halos, variant, source)
+
+
+def _converted(raw, vias, halos, variant, source):
+    """The one place where tech-file units become ohm and farad."""
+    layers = {}
+    for layer, terms in raw.items():
+        missing = [name for name in ("sheet", "areacap", "perimeter", "sidewall") if name not in terms]
+        if missing:
+            raise KitError(f"{source}: {layer} has no {', '.join(missing)} term in variant {variant!r}")
+        layers[layer] = LayerTerms(
+            sheet_ohm          = terms["sheet"] * MILLIOHM,
+            area_f_um2         = terms["areacap"] * ATTOFARAD,
+            fringe_f_um        = terms["perimeter"] * ATTOFARAD,
+            sidewall_f         = terms["sidewall"][0] * ATTOFARAD,
+            sidewall_offset_um = terms["sidewall"][1],
+            overlap_f_um2      = {other: af * ATTOFARAD for other, af in terms["overlap"].items()},
+            sideoverlap_f_um   = {other: af * ATTOFARAD for other, af in terms["sideoverlap"].items()})
+    # Magic 8.3 parses fringeshieldhalo and ignores it; sidehalo bounds both the
+    # side overlap and the fringe shielding, so only sidehalo is read.
+    if "sidehalo" not in halos:
+        raise KitError(f"{source}: no sidehalo in extract style ngspice")
+    return WireTechnology(variant=variant, layers=layers,
+                          via_ohm={name: mohm * MILLIOHM for name, mohm in vias.items()},
+                          side_halo_um=halos["sidehalo"], source=source)
+
+
+# ------------------------------------------------------------------------------
+# technology LEF and cell layouts
+# ------------------------------------------------------------------------------
+
+def read_routing_rules(text):
+    """Width, spacing and pitch of each routing layer of a technology LEF, in um."""
+    rules = {}
+    for match in re.finditer(r"^LAYER (\S+)\s*$(.*?)^END \1\s*$", text, re.M | re.S):
+        body = "\n".join(line.split("#", 1)[0] for line in match.group(2).splitlines())
+        if not re.search(r"\bTYPE ROUTING\b", body):
+            continue
+        width = re.search(r"^\s*WIDTH ([0-9.]+) ;", body, re.M)
+        spacing = (re.search(r"^\s*SPACING ([0-9.]+) ;", body, re.M)
+                   or re.search(r"SPACINGTABLE.*?WIDTH 0 ([0-9.]+)", body, re.S))
+        pitch = re.search(r"^\s*PITCH ([0-9.]+)", body, re.M)
+        if not (width and spacing and pitch):
+            raise KitError(f"routing layer {match.group(1)} of the technology LEF lacks width, spacing or pitch")
+        rules[match.group(1)] = {"width_um": float(width.group(1)), "spacing_um": float(spacing.group(1)),
+                                 "pitch_um": float(pitch.group(1))}
+    return rules
+
+
+def read_mag_shapes(text, width_um, height_um, name="layout"):
+    """Rectangles of a Magic layout by layer, in um, scaled by its fixed bounding box."""
+    box = re.search(r"^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$", text, re.M)
+    if not box:
+        raise KitError(f"{name} has no FIXED_BBOX to scale it by")
+    x1, y1, x2, y2 = (int(value) for value in box.groups())
+    unit = width_um / (x2 - x1)
+    if abs(unit * (y2 - y1) - height_um) > 1e-6:
+        raise KitError(f"{name}: bounding box {x2 - x1} by {y2 - y1} does not scale to "
+                       f"{width_um} by {height_um} um")
+    shapes, layer = {}, None
+    for line in text.splitlines():
+        heading = re.fullmatch(r"<< (\S+) >>", line.strip())
+        if heading:
+            layer = heading.group(1)
+            continue
+        if line.startswith("rect ") and layer not in (None, "labels", "properties"):
+            corners = [int(value) * unit for value in line.split()[1:5]]
+            shapes.setdefault(layer, []).append(tuple(corners))
+    return shapes
+
+
 class Kit:
     """The kit's files for one corner, read at run time."""
 
@@ -106,6 +314,19 @@ class Kit:
     @property
     def model_section(self):
         return self.process
+
+    @property
+    def tech_path(self):
+        return _need(self.pdk / TECH_FILE, "Magic tech file")
+
+    @property
+    def tech_lef_path(self):
+        return _need(self.pdk / "libs.ref" / self.library / "techlef" / f"{self.library}__nom.tlef",
+                     "technology LEF")
+
+    def mag_path(self, cell):
+        return _need(self.pdk / "libs.ref" / self.library / "mag" / f"{self.cell_name(cell)}.mag",
+                     "cell layout")
 
     def cell_name(self, short):
         return short if short.startswith(self.library) else f"{self.library}__{short}"
@@ -160,6 +381,69 @@ class Kit:
             raise KitError(f"violation_delay_degrade_pct of {self.cell_name(cell)} is not one value: {sorted(values)}")
         return float(values.pop())
 
+    # --------------------------------------------------------------------------
+    # wire data
+    # --------------------------------------------------------------------------
+
+    @property
+    def variant(self):
+        return CORNERS[self.corner]["variant"]
+
+    def wire(self, variant=None):
+        """Wire R and C terms of the corner's Magic variant, or of the one given."""
+        variant = self.variant if variant is None else variant
+        if variant not in VARIANTS:
+            raise KitError(f"unknown extraction variant {variant!r}; known: "
+                           f"{', '.join(repr(name) for name in VARIANTS)}")
+        if variant not in self._wire:
+            self._wire[variant] = read_wire_terms(self.tech_path.read_text(), variant, str(self.tech_path))
+        return self._wire[variant]
+
+    @cached_property
+    def _wire(self):
+        return {}
+
+    @cached_property
+    def routing(self):
+        return read_routing_rules(self.tech_lef_path.read_text())
+
+    def rules(self, layer):
+        if layer not in self.routing:
+            raise KitError(f"no routing layer {layer} in {self.tech_lef_path}")
+        return self.routing[layer]
+
+    def shapes(self, cell):
+        """Layout rectangles of a kit cell by Magic layer, in um."""
+        width, height = self.size_um(cell)
+        return read_mag_shapes(self.mag_path(cell).read_text(), width, height, self.cell_name(cell))
+
+    def max_capacitance(self, cell, pin):
+        """Output limit of a kit cell pin, in pF, from the kit Liberty's cell entry."""
+        return self._pin_limit(cell, pin, "max_capacitance")
+
+    def max_transition(self, cell, pin):
+        """Input limit of a kit cell pin, in ns, from the kit Liberty's cell entry."""
+        return self._pin_limit(cell, pin, "max_transition")
+
+    def outputs(self, cell):
+        """Output pins of a kit cell, from the kit Liberty."""
+        text = self.kit_cell(cell)
+        pins = re.findall(r'pin \("(\w+)"\) \{[^{}]*?direction : "output"', text)
+        if not pins:
+            raise KitError(f"{self.cell_name(cell)} has no output pin in the kit Liberty")
+        return pins
+
+    def _pin_limit(self, cell, pin, name):
+        text = self.kit_cell(cell)
+        start = text.find(f'pin ("{pin}")')
+        if start < 0:
+            raise KitError(f"{self.cell_name(cell)} has no pin {pin} in the kit Liberty")
+        following = text.find("pin (", start + 5)
+        match = re.search(rf"\b{name} : ([0-9.eE+-]+);", text[start:following if following > 0 else None])
+        if not match:
+            raise KitError(f"{self.cell_name(cell)}/{pin} has no {name} in the kit Liberty")
+        return float(match.group(1))
+
     @cached_property
     def _lef_text(self):
         return _need(self.pdk / "libs.ref" / self.library / "lef" / f"{self.library}.lef", "cell LEF").read_text()
@@ -170,6 +454,25 @@ class Kit:
         if not match:
             raise KitError(f"no SIZE for {self.cell_name(cell)} in the cell LEF")
         return float(match.group(1)), float(match.group(2))
+
+    def pin_rects(self, cell, pin):
+        """Port rectangles of a cell pin in the cell LEF, by layer, in um."""
+        name = re.escape(self.cell_name(cell))
+        macro = re.search(rf"^MACRO {name}\s*$(.*?)^END {name}\s*$", self._lef_text, re.M | re.S)
+        body = macro and re.search(rf"^\s*PIN {re.escape(pin)}\s*$(.*?)^\s*END {re.escape(pin)}\s*$",
+                                   macro.group(1), re.M | re.S)
+        if not body:
+            raise KitError(f"no pin {pin} of {self.cell_name(cell)} in the cell LEF")
+        rects, layer = {}, None
+        for line in body.group(1).splitlines():
+            words = line.replace(";", " ").split()
+            if words[:1] == ["LAYER"]:
+                layer = words[1]
+            elif words[:1] == ["RECT"] and layer:
+                rects.setdefault(layer, []).append(tuple(float(value) for value in words[1:5]))
+        if not rects:
+            raise KitError(f"pin {pin} of {self.cell_name(cell)} has no port rectangle in the cell LEF")
+        return rects
 
     # --------------------------------------------------------------------------
     # cell netlists

@@ -5,7 +5,7 @@ README.md  udspine set-up and use
 -->
 # udspine
 
-udspine characterises the boundary timing of sky130 macros whose clock and asynchronous reset or set pins run along long spines to rows of sky130_fd_sc_hd flops. Every number it writes comes from its own ngspice runs on the installed kit. The first release characterises the kit cells at zero spine length: sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__dfrtp_1 at the tt corner, with dfrtp_1's recovery and removal found by bisection.
+udspine characterises the boundary timing of sky130 macros whose clock and asynchronous reset or set pins run along long spines to rows of sky130_fd_sc_hd flops. Every number it writes comes from its own ngspice runs on the installed kit. The first release characterises the kit cells at zero spine length: sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__dfrtp_1 at the tt corner, with dfrtp_1's recovery and removal found by bisection. It also holds the hand model of a spine, read from Magic's own technology terms and calibrated against Magic, with its pi, T and L ladders and its Elmore delay.
 
 ## 1 Set-up
 
@@ -16,7 +16,7 @@ make lib
 make test
 ```
 
-`make lib` characterises the default sample at tt and writes `build/lib/tt/udspine_cells_tt.lib` with a short report, `build/lib/tt/report.md`. `make test` builds the library, runs the pytest suite, the off-grid constraint check `udspine check offgrid`, and then `signoff run signoff/udspine.toml`. Results are cached in `build/cache/` by the complete input of each ngspice session, so a second run simulates only what changed.
+`make lib` characterises the default sample at tt and writes `build/lib/tt/udspine_cells_tt.lib` with a short report, `build/lib/tt/report.md`. `make test` builds the library, runs the pytest suite, the off-grid constraint check `udspine check offgrid`, the wire calibration `udspine check calibration`, the lecture claims `udspine lecture`, and then `signoff run signoff/udspine.toml`. Results are cached in `build/cache/` by the complete input of each ngspice session, so a second run simulates only what changed.
 
 ## 2 Tools
 
@@ -25,7 +25,7 @@ The project needs the machine's tools below. The Python packages come from PyPI 
 | tool | used for |
 |---|---|
 | ngspice | every simulation, one session per table, in pipe mode |
-| Magic | cell extraction, called by `signoff extract` |
+| Magic | cell extraction, called by `signoff extract`, and extraction of the calibration wires |
 | OpenSTA | reading the written Liberty, in the sign-off |
 | Yosys | reading the written Liberty, in the sign-off |
 | signoff | the project's sign-off |
@@ -44,7 +44,15 @@ The library holds the cells, arcs and tables below, all from ngspice at tt (1.80
 
 Delay and slew tables start from the kit's index values and gain midpoints where a lookup between points errs by more than half of 5% or 2 ps. Constraint tables start from the kit's seven-point transition index and gain midpoints where a fresh search between points differs from the lookup by more than 1.5 ps, half of the 3 ps limit of the off-grid check. Recovery passes while CLK-to-Q is within 10% (violation_delay_degrade_pct) of its undisturbed value, and removal passes while Q stays within 10% of its rail and the next edge still captures. Each point is bisected to 0.5 ps. `lib/udspine_cells_tt.lib` is the committed sample, and the sign-off compares it with the one just built.
 
-## 4 Reports
+## 4 Spine model
+
+A spine is described by its layer (met1 to met4), width (1 to 4 times the layer minimum), tap cell and pin, number of taps (8 to 64, one cell each at the cell's LEF width), neighbours (none, or two at minimum spacing), driver (clkbuf_8 or buf_2) and lead (0 to 20 um from the driver pin to the first tap). A field out of range is refused with an error that names it and its range. A spine whose driver load exceeds the driver's max_capacitance, or whose far-end slew would exceed the tap pin's max_transition, is refused in the same way. The far-end slew is estimated as the root sum of squares of the driver's slowest output transition at the whole load and ln 4 times the spine's Elmore delay, both with quiet neighbours (M = 1).
+
+The hand model reads the corner's variant of Magic's extract style ngspice from the installed tech file: nominal for tt, with hrhc and lrlc selectable. Resistance per um is the sheet resistance over the width. Capacitance carries the terms that Magic applies: area and fringe to the substrate, fringe shielded by a neighbour inside the side halo, sidewall coupling to each neighbour scaled by the Miller factor M, and, over the tap cells, overlap and side overlap to their poly, diffusion, li1 and met1 together with the fringe of those shapes' edges up into the spine. A met2 to met4 spine runs over the centre of the tap pin, and a met1 spine takes the nearest track inside the cell that clears the cell's own met1. Tap pin capacitances come from the zero-length library where it holds the cell, and from the pin-capacitance deck otherwise.
+
+The spine becomes a ladder of pi, T or L sections between the driver node and each tap node (`tap1` to `tapN`), in memory and as a SPICE subcircuit. Elmore delay is computed per resistor, per capacitor and by nodal analysis (G·m(k) = C·m(k−1)), which also accepts loops. `udspine spine` prints the figures and limits of one spine and writes its ladder under `build/CORNER/spines/ID/`.
+
+## 5 Reports
 
 The reports below are committed under `reports/`. Each names the command and commit that made it, and its command writes a fresh copy under `build/` on every run.
 
@@ -54,7 +62,15 @@ The reports below are committed under `reports/`. Each names the command and com
 | `reports/offgrid_tt.md` | `udspine check offgrid` (written as `build/tt/offgrid.md`) |
 | `reports/bench_tt.md` | `make bench` (written as `build/tt/bench.md`) |
 | `reports/reset_pulse_tt.md` | `udspine check reset-pulse` (written as `build/tt/reset_pulse.md`) |
+| `reports/calibration_tt.md` | `udspine check calibration` (written as `build/tt/calibration.md`) |
+| `reports/lecture_claims.md` | `udspine lecture` (written as `build/lecture_claims.md`) |
 
-## 5 Other commands
+## 6 Checks of the wire model
+
+`udspine check calibration` lays out twelve wires as generated Magic scripts, one net per file under `build/CORNER/calibration/ID/`: a bare wire, a wire between two neighbours at minimum spacing, and a wire over four dfrtp_1 cells, on each of met1 to met4 at minimum width. Each is extracted flat by Magic, and its resistance between the end labels and its total capacitance are compared with the hand model. The limits are 5% on resistance and 10% on capacitance and on neighbour coupling. The command fails when any figure misses.
+
+`udspine lecture` measures the wire claims of the lectures in ngspice: lumped and distributed RC delay and slew against the URC element and a 1000-section pi ladder, the Elmore delay of pi and T ladders of 1 to 20 sections, and the number of L sections needed to come within 5% of the distributed line. Every figure is given at 50%, 10-90% and 20-80%. A claim that does not hold is reported as such and does not fail the command.
+
+## 7 Other commands
 
 `udspine check reset-pulse` runs short RESET_B pulses on dfrtp_1 and reports whether each meets the delay-only pulse rule and whether Q keeps its new state. `make bench` prints the transients per point and the seconds per table of dfrtp_1's recovery table, against a plain bisection over a 400 ps bracket on the same points. `udspine --help` lists the subcommands.
