@@ -274,7 +274,8 @@ def spine(arguments):
 
 def lecture_claims(arguments):
     root = Path(arguments.root).resolve()
-    text = lecture.report(lecture.run(str(root)), "udspine lecture", commit(root))
+    command = "udspine lecture" + (" --no-cache" if arguments.no_cache else "")
+    text = lecture.report(lecture.run(str(root), cache=not arguments.no_cache), command, commit(root))
     write_report(root / "build" / "lecture_claims.md", text)
 
 
@@ -311,6 +312,7 @@ def main(argv=None):
     command.add_argument("--miller", type=float, default=1.0)
     command.set_defaults(run=spine)
     command = commands.add_parser("lecture", help="the lecture's wire claims measured in ngspice")
+    command.add_argument("--no-cache", action="store_true")
     command.set_defaults(run=lecture_claims)
     command = commands.add_parser("check", help="own checks")
     checks = command.add_subparsers(dest="check", required=True)

@@ -95,7 +95,7 @@ def _deck_line(line):
             "subcircuit": line.ladder().subcircuit(f"{line.name}_line")}
 
 
-def simulate(root, title, lines, binary="ngspice"):
+def simulate(root, title, lines, binary="ngspice", cache=True):
     """Far-end figures of each line in RC from one ngspice transient, and the session's cost."""
     root = Path(root)
     deck = Deck("lecture.sp", title=title, lines=[_deck_line(line) for line in lines], ohm=OHM, farad=FARAD)
@@ -103,7 +103,8 @@ def simulate(root, title, lines, binary="ngspice"):
     measures = [f"{name}_{figure}" for name in names for figure in FIGURES]
 
     started = time.monotonic()
-    with Session(deck.text, root / "build" / "runs", Cache(root / "build" / "cache"), binary=binary) as session:
+    with Session(deck.text, root / "build" / "runs", Cache(root / "build" / "cache" if cache else None),
+                 binary=binary) as session:
         values = session.step(deck.step(names=names, thresholds=THRESHOLDS), measures)
         simulated = session.simulated
     seconds = time.monotonic() - started
@@ -121,10 +122,10 @@ def simulate(root, title, lines, binary="ngspice"):
     return rows, session_row
 
 
-def run(root, binary="ngspice"):
+def run(root, binary="ngspice", cache=True):
     rows = []
     for group, (title, lines) in GROUPS.items():
-        figures, session_row = simulate(root, title, lines, binary)
+        figures, session_row = simulate(root, title, lines, binary, cache)
         rows += [dict(row, group=group) for row in figures + [session_row]]
     return rows
 
