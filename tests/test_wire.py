@@ -2,8 +2,10 @@
 # test_wire.py  spine fields, limits and the hand model
 # ------------------------------------------------------------------------------
 
+import subprocess
+
 import pytest
-from conftest import FLOP, ROOT
+from conftest import CASES, FLOP, ROOT
 
 from udspine import constraints, network, wire
 from udspine.wire import HandModel, SpineError, describe
@@ -246,3 +248,42 @@ def test_library_transition_is_the_slowest_table_entry(tmp_path, rise_slower):
     assert library.transition_ns("sky130_fd_sc_hd__buf_2", "X", 0.3) == pytest.approx(0.90)
     assert library.transition_ns("sky130_fd_sc_hd__buf_2", "X", 0.01) == pytest.approx(0.20)
     assert library.max_capacitance_pf("sky130_fd_sc_hd__buf_2", "X") == 0.3
+
+
+# ------------------------------------------------------------------------------
+# far-end slew against ngspice
+# ------------------------------------------------------------------------------
+
+SLEW_AGREEMENT = 0.2
+
+
+@pytest.mark.spice
+def test_far_slew_estimate_against_ngspice(kit, built_library, tmp_path):
+    """The estimate and a transient of buf_2 into the spine's ladder, both at the 1.5 ns input edge."""
+    built_library()
+    library = wire.CellLibrary(wire.library_path(ROOT, "tt"))
+    hand = HandModel(kit, describe(kit, **{**FIELDS, "layer": "met1", "taps": 64, "driver": "buf_2",
+                                           "lead_um": 0.0}), ROOT, library=library)
+    ladder = hand.network("pi", 4)
+    far = ladder.taps["tap64"]
+    ramp_ns = 1.5 / 0.6
+    ports = [port.lower() for port in kit.ports(hand.spine.driver)]
+    deck = (CASES / "far_slew.sp").read_text().format(
+        model_file=kit.model_file, section=kit.model_section, netlist=kit.netlist_path(hand.spine.driver),
+        ladder=ladder.subcircuit("spine"), temp=kit.temp, vdd=kit.vdd, driver=hand.spine.driver,
+        driver_ports=" ".join("driver" if port == "x" else port for port in ports),
+        spine_ports=" ".join([ladder.source, *(node for node in ladder.taps.values() if node != ladder.source)]),
+        ramp_end=1 + ramp_ns, fall_start=20, fall_end=20 + ramp_ns, far=far,
+        low=0.2 * kit.vdd, high=0.8 * kit.vdd)
+    (tmp_path / "deck.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL, timeout=300)
+    measured = {}
+    for text in result.stdout.splitlines():
+        words = text.replace("=", " ").split()
+        if len(words) >= 2 and words[0] in ("far_rise", "far_fall"):
+            measured[words[0]] = float(words[1]) * 1e9
+    assert set(measured) == {"far_rise", "far_fall"}, result.stdout[-2000:] + result.stderr[-2000:]
+    slowest = wire.slowest(measured.values())
+    assert abs(hand.far_slew_ns() / slowest - 1) <= SLEW_AGREEMENT, (hand.far_slew_ns(), measured)

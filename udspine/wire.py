@@ -443,6 +443,10 @@ class HandModel:
         return per_um["lead"] * self.spine.lead_um + per_um["row"] * self.row_um
 
     @cached_property
+    def driver_pin(self):
+        return self.kit.outputs(self.spine.driver)[0]
+
+    @cached_property
     def tap_farad(self):
         return pin_capacitance_pf(self.kit, self.root, self.library, self.spine.cell, self.spine.pin) * 1e-12
 
@@ -465,7 +469,7 @@ class HandModel:
             if span > 0:
                 add_line(network, previous, node, kind, sections, self.ohm_per_um * span, farad_um * span)
             else:
-                node = previous if index == 1 else node
+                node = previous
             network.capacitor(node, self.tap_farad)
             network.tap(f"tap{index}", node)
             previous = node
@@ -479,13 +483,13 @@ class HandModel:
         """Far-end 20-80% slew: driver transition at the whole load, with the wire's own step slew."""
         network = self.network("pi", 4, miller)
         wire_ns = POLE_SLEW * elmore_nodal(network)[network.taps[f"tap{self.spine.taps}"]] * 1e9
-        driver_ns = self.library.transition_ns(self.spine.driver, "X", self.load_farad(miller) * 1e12)
+        driver_ns = self.library.transition_ns(self.spine.driver, self.driver_pin, self.load_farad(miller) * 1e12)
         return math.hypot(driver_ns, wire_ns)
 
     def check_limits(self):
         """Refuses a spine whose driver load or far-end slew passes its limit."""
         load_pf = self.load_farad() * 1e12
-        limit_pf = self.library.max_capacitance_pf(self.spine.driver, "X")
+        limit_pf = self.library.max_capacitance_pf(self.spine.driver, self.driver_pin)
         if load_pf > limit_pf:
             raise SpineError(f"{self.spine.name}: driver load {load_pf:.4f} pF exceeds the max_capacitance "
                              f"{limit_pf:g} pF of {self.spine.driver}")
