@@ -111,7 +111,8 @@ def test_missing_figures_fail():
 def test_misses_name_the_layout_and_figure():
     rows = [{"layout": "met2_bare", "errors": {"resistance": 5.2, "capacitance": -1.0}},
             {"layout": "met3_row", "errors": {"resistance": 0.1, "capacitance": -10.5}}]
-    assert calibration.misses(rows) == ["met2_bare resistance +5.2%", "met3_row capacitance -10.5%"]
+    assert calibration.misses(rows) == ["calibration miss: resistance of met2_bare +5.2%",
+                                        "calibration miss: capacitance of met3_row -10.5%"]
 
 
 def test_hand_figures_of_a_bare_layout(kit):

@@ -216,7 +216,7 @@ def check_calibration(arguments):
                  calibration.report(rows, kit, f"udspine check calibration --corner {kit.corner}", commit(root)))
     misses = calibration.misses(rows)
     if misses:
-        raise BuildError(f"{len(misses)} calibration figures miss their limit: {'; '.join(misses)}")
+        raise BuildError(f"{len(misses)} figures miss their limit:\n" + "\n".join(misses))
 
 
 def check_reset_pulse(arguments):

@@ -82,7 +82,7 @@ def run(root, kit, workers=None):
 
 
 def misses(rows):
-    return [f"{row['layout']} {figure} {error:+.1f}%" for row in rows
+    return [f"calibration miss: {figure} of {row['layout']} {error:+.1f}%" for row in rows
             for figure, error in row["errors"].items() if abs(error) > LIMIT_PCT[figure]]
 
 
