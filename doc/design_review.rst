@@ -309,10 +309,9 @@ its severity, fix or reason for none, and the test or run that covers it.
        fringe by Magic's own form.
      - ``udspine check calibration``, pair layouts.
    * - W2
-     - A hierarchical Magic extraction keeps the wire's full substrate
-       capacitance over the cells (146.6 aF/um on met2 over dfrtp_1 where the
-       flat extraction gives 122.3) and writes the cells' .ext files into the
-       installed kit.
+     - A hierarchical Magic extraction keeps the wire's substrate capacitance
+       over the cells instead of moving it to the cells' shapes, so the wire
+       reads high, and it writes the cells' .ext files into the installed kit.
      - medium
      - The layout scripts flatten the row before extracting.
      - tests/test_extract.py (a hierarchical .ext line is refused) and the
@@ -320,7 +319,9 @@ its severity, fix or reason for none, and the test or run that covers it.
    * - W3
      - On met1 no track over dfrtp_1 clears the cell's met1 for a spine with
        two neighbours at minimum spacing, so that spine cannot be laid out.
-       The nearest clear track for a lone met1 spine lies at 1.515 um.
+       A lone met1 spine takes the clear track at 1.515 um (layout
+       met1_row_w0p14_l36p8_4xdfrtp_1_y1p515 of ``udspine check calibration``
+       at commit 36ea499).
      - medium
      - None yet. The met1 spine with neighbours over dfrtp_1 is refused with
        an error, and the extraction issue must drop it or move it off the row.
@@ -328,7 +329,8 @@ its severity, fix or reason for none, and the test or run that covers it.
    * - W4
      - The L ladder needs 20 sections, not about 10, to come within 5% of the
        distributed line, read on the 50% delay against the URC element and the
-       1000-section pi ladder and on the Elmore delay against RC/2.
+       1000-section pi ladder and on the Elmore delay against RC/2
+       (``udspine lecture --no-cache`` at commit 36ea499).
      - low
      - None. The L ladder is not used by any later stage, and the report
        states that the claim does not hold.
@@ -337,7 +339,7 @@ its severity, fix or reason for none, and the test or run that covers it.
      - Over fets, Magic matches two side-overlap rules for met3 (diffusion and
        poly) and removes the shielded fringe from ground twice. The hand model
        takes the poly rule alone, so it reads 1.2% under Magic on the met3 row
-       layout.
+       layout (``udspine check calibration`` at commit 36ea499).
      - low
      - None. The difference lies well inside the 10% limit.
      - ``udspine check calibration``, met3 row layout.
