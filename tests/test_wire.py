@@ -287,3 +287,23 @@ def test_far_slew_estimate_against_ngspice(kit, built_library, tmp_path):
     assert set(measured) == {"far_rise", "far_fall"}, result.stdout[-2000:] + result.stderr[-2000:]
     slowest = wire.slowest(measured.values())
     assert abs(hand.far_slew_ns() / slowest - 1) <= SLEW_AGREEMENT, (hand.far_slew_ns(), measured)
+
+
+# ------------------------------------------------------------------------------
+# command
+# ------------------------------------------------------------------------------
+
+def test_spine_command_writes_its_ladder(built_library, capsys):
+    from udspine import cli
+    built_library()
+    assert cli.main(["--root", str(ROOT), "spine", "--taps", "8", "--kind", "T", "--sections", "2"]) == 0
+    printed = capsys.readouterr().out
+    assert "Elmore delay to tap8, nodal" in printed
+    path = ROOT / printed.strip().splitlines()[-1].split("wrote ", 1)[1]
+    assert ".subckt spine_T2 driver tap2 tap3 tap4 tap5 tap6 tap7 tap8" in path.read_text()
+
+
+def test_spine_command_refuses_a_bad_field(capsys):
+    from udspine import cli
+    assert cli.main(["--root", str(ROOT), "spine", "--taps", "65"]) == 1
+    assert "taps 65 lies outside 8 to 64" in capsys.readouterr().err
