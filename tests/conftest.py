@@ -12,7 +12,7 @@ from udspine.kit import Kit
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = Path(__file__).resolve().parent / "cases"
-LIBRARY = ROOT / "build" / "lib" / "tt" / "udspine_cells_tt.lib"
+LIBRARY = liberty.library_path(ROOT, "tt")
 FLOP    = "sky130_fd_sc_hd__dfrtp_1"
 
 

@@ -132,7 +132,6 @@ def test_cell_layout_scales_to_its_lef_size(kit):
 
 
 def test_kit_liberty_limits(kit):
-    assert kit.max_capacitance("buf_2", "X") == pytest.approx(0.315867)
     assert kit.max_transition(FLOP, "CLK") == 1.5
     assert kit.outputs("dfbbp_1") == ["Q", "Q_N"]
     with pytest.raises(KitError, match="no pin NOPE"):

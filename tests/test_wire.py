@@ -7,7 +7,8 @@ import subprocess
 import pytest
 from conftest import CASES, FLOP, ROOT
 
-from udspine import constraints, network, wire
+from udspine import constraints, liberty, network, wire
+from udspine.spice import SPICEINIT
 from udspine.wire import HandModel, SpineError, describe
 
 FIELDS = dict(layer="met2", width_um=0.14, cell="dfrtp_1", taps=16, neighbours=False,
@@ -117,7 +118,7 @@ def test_missing_library_fails(tmp_path):
 
 def test_pin_capacitance_from_the_built_library(kit, built_library):
     built_library()
-    library = wire.CellLibrary(wire.library_path(ROOT, "tt"))
+    library = wire.CellLibrary(liberty.library_path(ROOT, "tt"))
     farad = HandModel(kit, describe(kit, **FIELDS), ROOT, library=library).tap_farad
     assert farad == pytest.approx(library.capacitance_pf(FLOP, "CLK") * 1e-12)
     assert 1e-15 < farad < 5e-15
@@ -164,7 +165,7 @@ def test_zero_lead_puts_the_first_tap_at_the_driver(kit):
 
 @pytest.mark.spice
 def test_pin_capacitance_from_the_deck_where_the_library_lacks_the_cell(kit, built_library):
-    library = wire.CellLibrary(wire.library_path(ROOT, "tt"))
+    library = wire.CellLibrary(liberty.library_path(ROOT, "tt"))
     cell = "sky130_fd_sc_hd__dfstp_2"
     assert not library.has(cell, "SET_B")
     measured = constraints.pin_caps(str(ROOT), "tt", cell, spec={"kind": "tap", "outputs": ["Q"]})["pins"]["SET_B"]
@@ -261,7 +262,7 @@ SLEW_AGREEMENT = 0.2
 def test_far_slew_estimate_against_ngspice(kit, built_library, tmp_path):
     """The estimate and a transient of buf_2 into the spine's ladder, both at the 1.5 ns input edge."""
     built_library()
-    library = wire.CellLibrary(wire.library_path(ROOT, "tt"))
+    library = wire.CellLibrary(liberty.library_path(ROOT, "tt"))
     hand = HandModel(kit, describe(kit, **{**FIELDS, "layer": "met1", "taps": 64, "driver": "buf_2",
                                            "lead_um": 0.0}), ROOT, library=library)
     ladder = hand.network("pi", 4)
@@ -276,7 +277,7 @@ def test_far_slew_estimate_against_ngspice(kit, built_library, tmp_path):
         ramp_end=1 + ramp_ns, fall_start=20, fall_end=20 + ramp_ns, far=far,
         low=0.2 * kit.vdd, high=0.8 * kit.vdd)
     (tmp_path / "deck.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (tmp_path / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL, timeout=300)
     measured = {}

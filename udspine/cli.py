@@ -146,18 +146,18 @@ def lib(arguments):
     jobs = jobs_for(str(root), arguments.corner, cells, not arguments.no_cache)
     results = run_jobs(jobs, arguments.jobs)
     records = assemble(kit, cells, results)
-    name = f"udspine_cells_{kit.corner}"
+    path = liberty.library_path(root, kit.corner)
     comment = (f"Written by udspine lib from its own ngspice runs at {kit.corner}; "
                f"header attributes from the kit Liberty of the corner.")
-    folder = root / "build" / "lib" / kit.corner
+    folder = path.parent
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.lib").write_text(liberty.write(kit, records, name, comment))
+    path.write_text(liberty.write(kit, records, path.stem, comment))
     (root / "build" / kit.corner).mkdir(parents=True, exist_ok=True)
     (root / "build" / kit.corner / "results.json").write_text(json.dumps(results, indent=1))
     seconds = time.monotonic() - started
     write_report(folder / "report.md", report(kit, records, results, f"udspine lib --corner {kit.corner}",
                                               root, seconds))
-    print(f"wrote {folder / (name + '.lib')}")
+    print(f"wrote {path}")
 
 
 # ------------------------------------------------------------------------------
@@ -199,7 +199,7 @@ def check_offgrid(arguments):
     root = Path(arguments.root).resolve()
     kit = Kit(corner=arguments.corner, root=root)
     cell = kit.cell_name(arguments.cell)
-    library = Path(arguments.library or root / "build" / "lib" / kit.corner / f"udspine_cells_{kit.corner}.lib")
+    library = Path(arguments.library or liberty.library_path(root, kit.corner))
     rows = offgrid.run(str(root), kit.corner, cell, library)
     write_report(root / "build" / kit.corner / "offgrid.md",
                  offgrid.report(rows, cell, f"udspine check offgrid --corner {kit.corner}", commit(root)))

@@ -417,10 +417,6 @@ class Kit:
         width, height = self.size_um(cell)
         return read_mag_shapes(self.mag_path(cell).read_text(), width, height, self.cell_name(cell))
 
-    def max_capacitance(self, cell, pin):
-        """Output limit of a kit cell pin, in pF, from the kit Liberty's cell entry."""
-        return self._pin_limit(cell, pin, "max_capacitance")
-
     def max_transition(self, cell, pin):
         """Input limit of a kit cell pin, in ns, from the kit Liberty's cell entry."""
         return self._pin_limit(cell, pin, "max_transition")
@@ -449,18 +445,22 @@ class Kit:
         return _need(self.pdk / "libs.ref" / self.library / "lef" / f"{self.library}.lef", "cell LEF").read_text()
 
     def size_um(self, cell):
-        name = re.escape(self.cell_name(cell))
-        match = re.search(rf"^MACRO {name}\s*$.*?^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", self._lef_text, re.M | re.S)
+        match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", self._macro(cell), re.M)
         if not match:
             raise KitError(f"no SIZE for {self.cell_name(cell)} in the cell LEF")
         return float(match.group(1)), float(match.group(2))
 
-    def pin_rects(self, cell, pin):
-        """Port rectangles of a cell pin in the cell LEF, by layer, in um."""
+    def _macro(self, cell):
         name = re.escape(self.cell_name(cell))
         macro = re.search(rf"^MACRO {name}\s*$(.*?)^END {name}\s*$", self._lef_text, re.M | re.S)
-        body = macro and re.search(rf"^\s*PIN {re.escape(pin)}\s*$(.*?)^\s*END {re.escape(pin)}\s*$",
-                                   macro.group(1), re.M | re.S)
+        if not macro:
+            raise KitError(f"no MACRO {self.cell_name(cell)} in the cell LEF")
+        return macro.group(1)
+
+    def pin_rects(self, cell, pin):
+        """Port rectangles of a cell pin in the cell LEF, by layer, in um."""
+        body = re.search(rf"^\s*PIN {re.escape(pin)}\s*$(.*?)^\s*END {re.escape(pin)}\s*$",
+                         self._macro(cell), re.M | re.S)
         if not body:
             raise KitError(f"no pin {pin} of {self.cell_name(cell)} in the cell LEF")
         rects, layer = {}, None

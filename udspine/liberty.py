@@ -2,6 +2,8 @@
 # liberty.py  Liberty writer for the kit cells at zero length
 # ------------------------------------------------------------------------------
 
+from pathlib import Path
+
 HEADER_SKIP = {"revision", "default_wire_load", "default_wire_load_mode", "library_features"}
 
 
@@ -231,16 +233,26 @@ def text(value):
     return str(value).strip('"')
 
 
-def timing_tables(library, cell, pin):
-    """Tables of each timing group of a pin in a parsed library, by timing type."""
+def library_path(root, corner):
+    """The zero-length library that `udspine lib` writes for a corner."""
+    return Path(root) / "build" / "lib" / corner / f"udspine_cells_{corner}.lib"
+
+
+def pin_group(library, cell, pin):
+    """The group of one pin of one cell in a parsed library."""
     cells = [group for group in library.get_groups("cell") if group.args and text(group.args[0]) == cell]
     if len(cells) != 1:
         raise LibertyError(f"the library holds {len(cells)} cells named {cell}")
     pins = [group for group in cells[0].get_groups("pin") if group.args and text(group.args[0]) == pin]
     if len(pins) != 1:
         raise LibertyError(f"{cell} holds {len(pins)} pins named {pin}")
+    return pins[0]
+
+
+def timing_tables(library, cell, pin):
+    """Tables of each timing group of a pin in a parsed library, by timing type."""
     timings = {}
-    for timing in pins[0].get_groups("timing"):
+    for timing in pin_group(library, cell, pin).get_groups("timing"):
         kind = text(timing["timing_type"])
         if kind in timings:
             raise LibertyError(f"{cell}/{pin} holds more than one {kind} timing group")

@@ -286,7 +286,7 @@ class Session:
 # job pool
 # ------------------------------------------------------------------------------
 
-def run_jobs(jobs, workers=None, progress=True, unit="table"):
+def run_jobs(jobs, workers=None, progress=True, label="ngspice", unit="table"):
     """Runs (function, arguments) pairs, one worker per core; returns results in order."""
     jobs = list(jobs)
     workers = workers or len(os.sched_getaffinity(0))
@@ -301,7 +301,7 @@ def run_jobs(jobs, workers=None, progress=True, unit="table"):
                    for index, (function, arguments) in enumerate(jobs)}
         try:
             for future in tqdm(as_completed(futures), total=len(futures), disable=not progress,
-                               desc="ngspice" if unit == "table" else unit + "s", unit=unit):
+                               desc=label, unit=unit):
                 results[futures[future]] = future.result()
         except BaseException:
             pool.shutdown(wait=False, cancel_futures=True)

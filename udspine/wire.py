@@ -98,10 +98,6 @@ def describe(kit, layer, width_um, cell, taps, neighbours, driver, lead_um, pin=
 # zero-length library
 # ------------------------------------------------------------------------------
 
-def library_path(root, corner):
-    return Path(root) / "build" / "lib" / corner / f"udspine_cells_{corner}.lib"
-
-
 class CellLibrary:
     """The project's zero-length library of one corner, read once."""
 
@@ -115,13 +111,10 @@ class CellLibrary:
             raise SpineError(f"{self.path} does not parse: {error}") from error
 
     def _pin(self, cell, pin):
-        for group in self.library.get_groups("cell"):
-            if group.args and liberty.text(group.args[0]) == cell:
-                for candidate in group.get_groups("pin"):
-                    if candidate.args and liberty.text(candidate.args[0]) == pin:
-                        return candidate
-                return None
-        return None
+        try:
+            return liberty.pin_group(self.library, cell, pin)
+        except liberty.LibertyError:
+            return None
 
     def has(self, cell, pin):
         return self._pin(cell, pin) is not None
@@ -397,7 +390,7 @@ class HandModel:
 
     @cached_property
     def library(self):
-        return self._library or CellLibrary(library_path(self.root, self.kit.corner))
+        return self._library or CellLibrary(liberty.library_path(self.root, self.kit.corner))
 
     @property
     def pitch_um(self):

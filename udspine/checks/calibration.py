@@ -62,7 +62,7 @@ def run(root, kit, workers=None):
     """Each calibration layout extracted by Magic and judged against the hand model."""
     descriptions = layout.calibration(kit)
     magic = run_jobs([(_magic, (str(root), kit.corner, description)) for description in descriptions],
-                     workers, unit="layout")
+                     workers, label="Magic", unit="layout")
     rows = []
     for description, figures in zip(descriptions, magic):
         model = hand(kit, description)
