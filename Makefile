@@ -10,7 +10,7 @@ BIN    := $(VENV)/bin
 # run from the working tree, so that a patched copy of the project runs its own sources
 UDSPINE := $(BIN)/python -m udspine.cli
 
-.PHONY: lib test bench calibration lecture
+.PHONY: lib test bench calibration extraction crosstalk study lecture
 
 $(BIN)/udspine: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -25,11 +25,23 @@ test: lib
 	$(BIN)/python -m pytest -q tests
 	$(UDSPINE) check offgrid --corner $(CORNER)
 	$(UDSPINE) check calibration --corner $(CORNER)
+	$(UDSPINE) check extraction --corner $(CORNER)
+	$(UDSPINE) check crosstalk --corner $(CORNER)
 	$(UDSPINE) lecture
 	signoff run signoff/udspine.toml
 
 calibration: $(BIN)/udspine
 	$(UDSPINE) check calibration --corner $(CORNER)
+
+extraction: $(BIN)/udspine
+	$(UDSPINE) check extraction --corner $(CORNER)
+
+# SPINES picks LAYER:TAPS spines, for example SPINES=met2:8; the CI set when empty
+crosstalk: $(BIN)/udspine
+	$(UDSPINE) check crosstalk --corner $(CORNER) $(addprefix --spine ,$(SPINES))
+
+study: $(BIN)/udspine
+	$(UDSPINE) study crosstalk --corner $(CORNER)
 
 lecture: $(BIN)/udspine
 	$(UDSPINE) lecture

@@ -268,7 +268,13 @@ that are not built yet. The table gives each case with its fix and status.
      - The clock and async spines of a macro are laid out and extracted
        together at a stated spacing. Their mutual capacitors are kept in the
        macro netlist, which is used for all constraint runs.
-     - Not built yet. Row plan:extraction:clock-reset-coupling.
+     - Laid out and extracted together: each spine runs over its own pin,
+       which puts dfrtp_1's CLK and RESET_B spines on met2 0.31 um apart.
+       Magic gives 6.55 fF of coupling at 8 taps and 51.6 fF at 64, against
+       6.10 and 48.3 fF of hand sidewall coupling (−6.9% and −6.4%,
+       ``udspine check extraction``, reports/extraction_tt.md). The mutual
+       capacitors are kept in the pair's network.sp. The macro testbenches
+       that will use it are not built yet.
    * - C4
      - The clock-to-output pass rule does not fit latch recovery or clock-gate
        disable. For dlrtp_1 recovery to falling GATE, Q rises from RESET_B, so
@@ -324,8 +330,11 @@ its severity, fix or reason for none, and the test or run that covers it.
        at commit 36ea499).
      - medium
      - None yet. The met1 spine with neighbours over dfrtp_1 is refused with
-       an error, and the extraction issue must drop it or move it off the row.
-     - tests/test_calibration.py; row plan:extraction:magic-layouts.
+       an error naming the track, and both such layouts of the extraction
+       set stand in the pending list as refused.
+     - tests/test_calibration.py; rows
+       extraction:met1_w0p14_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 and
+       extraction:met1_w0p14_dfrtp_1_CLK_t64_n2_clkbuf_8_l10.
    * - W4
      - The L ladder needs 20 sections, not about 10, to come within 5% of the
        distributed line, read on the 50% delay against the URC element and the
@@ -349,3 +358,100 @@ its severity, fix or reason for none, and the test or run that covers it.
      - low
      - None. The lecture table is printed for comparison and never used.
      - reports/calibration_tt.md, section 2.
+
+
+4 Findings of the spine extraction
+==================================
+
+Laying out and extracting the spines turned up the cases below. The table
+gives each with its severity, fix or reason for none, and the test or run that
+covers it. The figures are from ``udspine check extraction`` and
+``udspine check crosstalk`` as reported in reports/extraction_tt.md and
+reports/crosstalk_tt.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - X1
+     - Magic's extresist spreads a net's capacitance over its resistor nodes
+       where it does not lie. On the 8-tap met2 spine with neighbours, nodes
+       inside the cells took 10 of the net's 24 fF, although the coupling to
+       the neighbours lies on the spine wire, so a cut by node would hand
+       spine capacitance to the cells. Its node capacitances also leave out
+       the net's own substrate term.
+     - high
+     - The spine's capacitance is taken from the net's totals: the whole net
+       less each cell netlist's pin capacitance, spread along the spine by
+       length, its coupling to each other drawn net placed on that net's
+       nearest node. Extresist gives the resistance alone.
+     - tests/test_spine_extraction.py (written row, four-tap cut in Magic).
+   * - X2
+     - Magic puts a label's node on top of the contact that the label marks,
+       the lowest of the via stack, so the mcon of a li1 pin and the via1 of
+       a met1 pin fall on the cell's side of the tap node.
+     - low
+     - The hand model's stack resistance runs from the stack's second
+       contact up, and the lowest contact is counted in the in-cell
+       resistance reported per tap.
+     - tests/test_spine_extraction.py (stack resistance);
+       ``udspine check extraction``, resistance within 1.8% on every net.
+   * - X3
+     - Extresist names a node after any label whose point lies on the net's
+       tiles, whatever net the label was put on. A tap label placed on the
+       pin's li1 under a neighbour wire became a node of the neighbour. A
+       label in the top cell over a subcell's paint only is moved to space.
+     - medium
+     - Each tap label sits on its own via stack, which is top-cell paint of
+       the spine's net only, and each neighbour label on the neighbour wire.
+       The reader fails when a label is missing or lies on another net.
+     - tests/test_spine_extraction.py (missing label, label on another net,
+       no path).
+   * - X4
+     - Without its via stacks the hand model reads the spine's capacitance
+       low above met1, by 5% on met2 to 27% on met4 at 8 taps, and its
+       resistance low by the vias.
+     - high
+     - The hand model carries each stack's resistance and its pads'
+       capacitance by Magic's terms over the cell. The worst errors left are
+       −9.0% and −8.6% on the met4 spines without neighbours at 8 and 64
+       taps. The fringe of the cells' edges up into the pads and the pads'
+       bulge beyond the spine wire are not modelled.
+     - ``udspine check extraction``.
+   * - X5
+     - A Miller factor of 2 does not bound neighbours that switch against
+       the spine when their edge is faster or slower than the spine's.
+       clkbuf_8 falls faster than it rises: the rising spine's slew at the far
+       tap of the met2 8-tap spine is 105 ps against 84.5 ps for M = 2, and
+       the falling spine's is 50.1 ps against 63.5 ps. The worst error over
+       the CI set is +27.1% (met4, tap8, falling slew). The rising spine's
+       delay shift from M = 0 to 2 is 25.8 ps against 34.2 ps for 2 Cc lumped
+       at the driver.
+     - medium
+     - None. The limit of 10% stands and M = 2 is listed as a miss. A bound
+       that holds needs the neighbours' own edges, which the macro
+       testbenches will have.
+     - ``udspine check crosstalk``; tests/test_crosstalk.py, rising edge
+       expected to fail; row crosstalk:m2.
+   * - X6
+     - The via1 pad of a minimum-width met2 spine stands 0.06 um beyond the
+       wire on each side, so a neighbour at minimum spacing is 0.08 um from
+       it at every tap, a spacing error though no short.
+     - low
+     - None. The layouts serve extraction only, and Magic's figures hold the
+       pads' coupling to the neighbours.
+     - ``udspine check extraction``, layouts with neighbours.
+   * - X7
+     - A 64-tap row of transistor-level tap cells takes about four minutes
+       for one 6 ns transient, and the hand ladders' three rows longer still,
+       so the 64-tap crosstalk runs do not fit in CI.
+     - low
+     - CI runs the 8-tap spines on met2 to met4; ``udspine study crosstalk``
+       runs the 64-tap spines.
+     - ``udspine study crosstalk`` (reports/crosstalk_study_tt.md).
+

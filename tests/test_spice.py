@@ -3,10 +3,12 @@
 # ------------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import pytest
 
-from udspine.spice import SPICEINIT, Cache, Session, SpiceError, parse_step
+from udspine import spice
+from udspine.spice import SPICEINIT, Cache, Session, SpiceError, count_transient, parse_step, run_jobs
 
 RC_DECK = """* rc step response
 v1 in 0 pwl(0 0 1n 0 1.1n 1 10n 1)
@@ -45,6 +47,21 @@ def step(ohms=1000, stop="10n", target=0.5):
 
 def entries(folder):
     return sorted(folder.rglob("*.json"))
+
+
+def bump(times):
+    for _ in range(times):
+        count_transient()
+    return times
+
+
+def fail(message):
+    raise ValueError(message)
+
+
+def rc_steps(folder, ohms):
+    with Session(RC_DECK, Path(folder) / "runs", Cache(Path(folder) / "cache")) as session:
+        return [session.step(step(ohms=value), ["delay"])["delay"] for value in ohms]
 
 
 # ------------------------------------------------------------------------------
@@ -149,3 +166,45 @@ def test_parse_step_refuses_garbled_lines(lines, message):
 def test_missing_binary(tmp_path):
     with pytest.raises(SpiceError, match="'no-such-ngspice-binary' is not on PATH"):
         Session(RC_DECK, tmp_path / "runs", None, binary="no-such-ngspice-binary")
+
+
+# ------------------------------------------------------------------------------
+# job pool
+# ------------------------------------------------------------------------------
+
+def test_pool_counts_the_transients_of_every_worker(capsys):
+    counts = {}
+    results = run_jobs([(bump, (n,)) for n in range(1, 6)], workers=2, counts=counts)
+    assert results == [1, 2, 3, 4, 5]
+    assert counts == {"jobs": 5, "transients": 15}
+    assert "transients=15" in capsys.readouterr().err
+
+
+def test_inline_jobs_count_transients_too(capsys):
+    counts = {}
+    assert run_jobs([(bump, (2,)), (bump, (3,))], workers=1, progress=False, counts=counts) == [2, 3]
+    assert counts == {"jobs": 2, "transients": 5}
+    assert spice._transients is None
+    assert capsys.readouterr().err == ""
+
+
+def test_pool_without_progress_prints_nothing(capsys):
+    counts = {}
+    run_jobs([(bump, (4,)), (bump, (4,))], workers=2, progress=False, counts=counts)
+    assert counts["transients"] == 8
+    assert capsys.readouterr().err == ""
+
+
+def test_pool_counts_session_steps_cached_or_simulated(tmp_path):
+    jobs = [(rc_steps, (str(tmp_path / "a"), [1000, 2000])), (rc_steps, (str(tmp_path / "b"), [1500]))]
+    first, again = {}, {}
+    delays = run_jobs(jobs, workers=2, progress=False, counts=first)
+    assert run_jobs(jobs, workers=2, progress=False, counts=again) == delays
+    assert first["transients"] == again["transients"] == 3
+    assert len(entries(tmp_path)) == 3
+
+
+def test_failed_job_raises_from_the_pool():
+    jobs = [(bump, (1,)), (fail, ("bench broke",)), (bump, (2,))]
+    with pytest.raises(ValueError, match="bench broke"):
+        run_jobs(jobs, workers=2, progress=False)

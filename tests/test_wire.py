@@ -149,8 +149,13 @@ def test_spine_ladder_holds_the_model_totals(kit, kind):
     hand = model(kit, neighbours=True)
     net = hand.network(kind, 3, miller=1.0)
     assert list(net.taps) == [f"tap{index}" for index in range(1, 17)]
-    assert net.total_resistance() == pytest.approx(hand.ohm_per_um * hand.length_um, rel=1e-9)
+    stacks = hand.driver_stack_ohm + 16 * hand.tap_stack_ohm
+    assert hand.tap_stack_ohm == pytest.approx(kit.wire().via_ohm["via"])
+    assert net.total_resistance() == pytest.approx(hand.ohm_per_um * hand.length_um + stacks, rel=1e-9)
+    assert network.resistance(net, net.taps["tap16"]) == pytest.approx(hand.resistance_ohm, rel=1e-9)
     assert net.total_capacitance() == pytest.approx(hand.load_farad(1.0), rel=1e-9)
+    assert hand.network(kind, 3, 1.0, pins=False).total_capacitance() == pytest.approx(
+        hand.spine_farad(1.0), rel=1e-9)
     delays = network.elmore_nodal(net)
     far = delays[net.taps["tap16"]]
     assert far == pytest.approx(network.elmore_per_resistor(net)[net.taps["tap16"]], rel=1e-9)
@@ -159,6 +164,12 @@ def test_spine_ladder_holds_the_model_totals(kit, kind):
 
 def test_zero_lead_puts_the_first_tap_at_the_driver(kit):
     net = model(kit, lead_um=0.0).network("pi", 2)
+    assert network.resistance(net, net.taps["tap1"]) == pytest.approx(2 * kit.wire().via_ohm["via"])
+    assert ".subckt spine driver tap1 tap2" in net.subcircuit("spine")
+
+
+def test_zero_lead_on_met1_puts_the_first_tap_at_the_driver(kit):
+    net = model(kit, layer="met1", lead_um=0.0).network("pi", 2)
     assert net.taps["tap1"] == "driver"
     assert ".subckt spine driver tap2" in net.subcircuit("spine")
 
@@ -301,7 +312,7 @@ def test_spine_command_writes_its_ladder(built_library, capsys):
     printed = capsys.readouterr().out
     assert "Elmore delay to tap8, nodal" in printed
     path = ROOT / printed.strip().splitlines()[-1].split("wrote ", 1)[1]
-    assert ".subckt spine_T2 driver tap2 tap3 tap4 tap5 tap6 tap7 tap8" in path.read_text()
+    assert ".subckt spine_T2 driver tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8" in path.read_text()
 
 
 def test_spine_command_refuses_a_bad_field(capsys):

@@ -10,8 +10,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import constraints, lecture, liberty, network, wire
-from .checks import calibration, offgrid, reset_pulse
+from . import constraints, histogram, lecture, liberty, network, wire
+from .checks import calibration, crosstalk, extraction, offgrid, pending, reset_pulse
 from .extract import ExtractError
 from .layout import LayoutError
 from .network import NetworkError
@@ -219,6 +219,65 @@ def check_calibration(arguments):
         raise BuildError(f"{len(misses)} figures miss their limit:\n" + "\n".join(misses))
 
 
+def check_extraction(arguments):
+    root = Path(arguments.root).resolve()
+    kit = Kit(corner=arguments.corner, root=root)
+    rows = pending.read(root)
+    results = extraction.run(root, kit, arguments.jobs)
+    found = extraction.misses(results)
+    write_report(root / "build" / kit.corner / "extraction.md",
+                 extraction.report(results, kit, f"udspine check extraction --corner {kit.corner}", commit(root),
+                                   found, rows))
+    _reconcile(rows, extraction.AREA, found)
+
+
+def check_crosstalk(arguments):
+    root = Path(arguments.root).resolve()
+    kit = Kit(corner=arguments.corner, root=root)
+    rows = pending.read(root)
+    chosen = [_spine_choice(text) for text in arguments.spine] or list(crosstalk.CI_SPINES)
+    command = f"udspine check crosstalk --corner {kit.corner}" + "".join(f" --spine {text}" for text in arguments.spine)
+    found = _crosstalk(root, kit, chosen, arguments, "crosstalk", command, rows)
+    _reconcile(rows, crosstalk.AREA, found, stale=not arguments.spine)
+
+
+def study_crosstalk(arguments):
+    root = Path(arguments.root).resolve()
+    kit = Kit(corner=arguments.corner, root=root)
+    _crosstalk(root, kit, list(crosstalk.STUDY_SPINES), arguments, "crosstalk_study",
+               f"udspine study crosstalk --corner {kit.corner}", pending.read(root))
+
+
+def _crosstalk(root, kit, chosen, arguments, stem, command, rows):
+    results = crosstalk.run(root, kit, chosen, arguments.jobs, not arguments.no_cache)
+    folder = root / "build" / kit.corner / "crosstalk"
+    summaries = crosstalk.write(results, folder, f"{stem}_{kit.corner}")
+    found = crosstalk.misses(summaries)
+    write_report(folder / f"{stem}_{kit.corner}.md",
+                 crosstalk.report(results, summaries, kit, command, commit(root), found, f"{stem}_{kit.corner}", rows))
+    return found
+
+
+def _spine_choice(text):
+    layer, _, taps = text.partition(":")
+    if not taps.isdigit():
+        raise BuildError(f"spine {text!r} is not LAYER:TAPS, for example met2:8")
+    return layer, int(taps)
+
+
+def _reconcile(rows, area, found, stale=True):
+    """Fails on a miss that stands on no pending row, and on a row under which nothing misses."""
+    unlisted, stale_rows = pending.reconcile(rows, area, found)
+    stale = stale_rows if stale else []
+    for key in unlisted:
+        print(f"{area} miss: {key.split(':', 1)[1]}: {found[key.split(':', 1)[1]]}")
+    if unlisted or stale:
+        text = [f"{len(unlisted)} misses stand on no row of signoff/pending"] if unlisted else []
+        if stale:
+            text.append(f"rows under which nothing misses: {', '.join(stale)}")
+        raise BuildError("; ".join(text))
+
+
 def check_reset_pulse(arguments):
     root = Path(arguments.root).resolve()
     kit = Kit(corner=arguments.corner, root=root)
@@ -255,8 +314,10 @@ def spine(arguments):
     lines = [f"# Spine {described.name} at {kit.corner}", "",
              "| figure | value |", "|---|---|",
              f"| length | {hand.length_um:.2f} um |",
-             f"| resistance | {hand.ohm_per_um * hand.length_um:.3f} ohm |",
-             *(f"| wire capacitance, M = {miller:g} | {hand.wire_farad(miller) * 1e15:.3f} fF |"
+             f"| resistance, driver node to tap{described.taps} | {hand.resistance_ohm:.3f} ohm |",
+             f"| via stack, driver | {hand.driver_stack_ohm:.3f} ohm, {hand.driver_stack_farad * 1e15:.4f} fF |",
+             f"| via stack, each tap | {hand.tap_stack_ohm:.3f} ohm, {hand.tap_stack_farad * 1e15:.4f} fF |",
+             *(f"| wire capacitance with the stacks, M = {miller:g} | {hand.spine_farad(miller) * 1e15:.3f} fF |"
                for miller in (0.0, 1.0, 2.0)),
              f"| tap pin capacitance ({described.pin}) | {hand.tap_farad * 1e15:.4f} fF |",
              f"| driver load, M = 1 | {limits['load_pf']:.4f} pF (max_capacitance {limits['max_capacitance_pf']:g}) |",
@@ -325,16 +386,35 @@ def main(argv=None):
     command.add_argument("--corner", default="tt")
     command.add_argument("--jobs", type=int, default=None)
     command.set_defaults(run=check_calibration)
+    command = checks.add_parser("extraction", help="hand spine totals against Magic on the fixed set of spines")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--jobs", type=int, default=None)
+    command.set_defaults(run=check_extraction)
+    command = checks.add_parser("crosstalk", help="hand ladders at M = 0, 1, 2 against coupled runs")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--jobs", type=int, default=None)
+    command.add_argument("--spine", action="append", default=[], help="LAYER:TAPS of a dfrtp_1 spine with "
+                                                                      "neighbours; the CI set when not given")
+    command.add_argument("--no-cache", action="store_true")
+    command.set_defaults(run=check_crosstalk)
     command = checks.add_parser("reset-pulse", help="short clear pulses against the delay-only pulse rule")
     command.add_argument("--corner", default="tt")
     command.add_argument("--cell", default="sky130_fd_sc_hd__dfrtp_1")
     command.set_defaults(run=check_reset_pulse)
+    command = commands.add_parser("study", help="runs that do not fit in CI")
+    studies = command.add_subparsers(dest="study", required=True)
+    command = studies.add_parser("crosstalk", help="crosstalk runs of the 64-tap spines")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--jobs", type=int, default=None)
+    command.add_argument("--no-cache", action="store_true")
+    command.set_defaults(run=study_crosstalk)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
     except (KitError, SpiceError, SearchError, BuildError, constraints.BenchError,
             offgrid.CheckError, lecture.LectureError, calibration.CalibrationError, ExtractError,
-            LayoutError, NetworkError, SpineError) as error:
+            LayoutError, NetworkError, SpineError, extraction.ExtractionCheckError,
+            pending.PendingError, crosstalk.CrosstalkError, histogram.HistogramError) as error:
         print(f"udspine: {error}", file=sys.stderr)
         return 1
     return 0

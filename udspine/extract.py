@@ -9,7 +9,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from .kit import Kit, KitError
+from .kit import ATTOFARAD, Kit, KitError
 from .layout import FLAT_CELL, WIRE
 from .network import Network, NetworkError
 from .network import resistance as network_resistance
@@ -36,7 +36,13 @@ class ExtractError(Exception):
 # ------------------------------------------------------------------------------
 
 def run(script, kit=None, timeout_s=TIMEOUT_S):
-    """Runs Magic on a layout script in its own folder and reads the wire's figures."""
+    """Runs Magic on a calibration script in its own folder and reads the wire's figures."""
+    folder, style = magic(script, kit, timeout_s)
+    return read(folder / EXT, folder / RES_EXT, style=style)
+
+
+def magic(script, kit=None, timeout_s=TIMEOUT_S):
+    """Runs Magic on a layout script in its own folder; returns the folder and extract style."""
     script = Path(script)
     if not script.is_file():
         raise ExtractError(f"Magic script not found: {script}")
@@ -71,8 +77,7 @@ def run(script, kit=None, timeout_s=TIMEOUT_S):
     if result.returncode != 0:
         tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-12:])
         raise ExtractError(f"Magic exited with {result.returncode} on {script} (log {log}):\n{tail}")
-
-    return read(folder / EXT, folder / RES_EXT, style=style.group(1))
+    return folder, style.group(1)
 
 
 # ------------------------------------------------------------------------------
@@ -144,16 +149,29 @@ def read_ext(path):
 
 def read_res_ext(path):
     """Resistors of a .res.ext file, in ohm, with the names of their two nodes."""
-    scale, resistors = None, []
+    return read_res_network(path)["resistors"]
+
+
+def read_res_network(path):
+    """Nodes with their capacitance and place, resistors, and device terminals of a .res.ext file."""
+    scale, resistors, rnodes, devices = None, [], {}, []
     for number, fields, line in _lines(path):
         keyword = fields[0]
         value = lambda text: _number(path, number, line, text)
         if keyword == "scale":
             _expect(path, number, line, fields, 4)
             scale = value(fields[1])
+            cap_scale, lambda_um = value(fields[2]), value(fields[3]) * 1e-8
         elif keyword == "rnode":
             _expect(path, number, line, fields, 7)
-            value(fields[3])
+            if scale is None:
+                raise ExtractError(f"{path}:{number}: node before the scale line")
+            # A name that comes twice is one node with two places; its first place is kept.
+            farad = value(fields[3]) * cap_scale * ATTOFARAD
+            place = rnodes.get(fields[1], (0.0, value(fields[4]) * lambda_um, value(fields[5]) * lambda_um))
+            rnodes[fields[1]] = (place[0] + farad, place[1], place[2])
+        elif keyword == "device":
+            devices.append(fields[1:])
         elif keyword == "resist":
             _expect(path, number, line, fields, 4)
             if scale is None:
@@ -161,10 +179,13 @@ def read_res_ext(path):
             ohm = value(fields[3]) * scale * 1e-3
             if not ohm > 0:
                 raise ExtractError(f"{path}:{number}: resistor of {ohm} ohm")
-            resistors.append((fields[1], fields[2], ohm))
+            # both places of a name that comes twice are one node, so a resistor between them is dropped
+            if fields[1] != fields[2]:
+                resistors.append((fields[1], fields[2], ohm))
         else:
             raise ExtractError(f"{path}:{number}: unparsed line {line!r}")
-    return resistors
+    terminals = {field for fields in devices for field in fields if field in rnodes}
+    return {"rnodes": rnodes, "resistors": resistors, "terminals": terminals}
 
 
 # ------------------------------------------------------------------------------
@@ -250,3 +271,251 @@ def read(ext_path, res_path, style=None):
 
     wire = figures.pop(WIRE)
     return {"style": ext["style"], **wire, "neighbours": figures}
+
+
+# ------------------------------------------------------------------------------
+# spine networks
+# ------------------------------------------------------------------------------
+
+CUT_LIMIT = 1e-3
+
+
+def spice_name(name):
+    """A Magic node name as a SPICE node name."""
+    return re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
+class _Union:
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, name):
+        self.parent.setdefault(name, name)
+        while self.parent[name] != name:
+            self.parent[name] = self.parent[self.parent[name]]
+            name = self.parent[name]
+        return name
+
+    def join(self, first, second):
+        self.parent[self.find(first)] = self.find(second)
+
+
+def _components(names, resistors):
+    union = _Union()
+    for name in names:
+        union.find(name)
+    for first, second, _ in resistors:
+        if first in names and second in names:
+            union.join(first, second)
+    groups = {}
+    for name in names:
+        groups.setdefault(union.find(name), set()).add(name)
+    return list(groups.values())
+
+
+def _nodal(resistors, start, end, net):
+    try:
+        network = Network(spice_name(start))
+        for first, second, ohm in resistors:
+            network.resistor(spice_name(first), spice_name(second), ohm)
+        return network_resistance(network, spice_name(end))
+    except NetworkError as error:
+        raise ExtractError(f"net {net}: {error}") from None
+
+
+def netlist_pin_farad(text, cell, pin):
+    """Capacitance on one pin of a cell's C-extracted subcircuit, in all and to each other node."""
+    body = re.search(rf"^\.subckt {re.escape(cell)} [^\n]*\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise ExtractError(f"no subcircuit {cell} in its netlist")
+    total, to = 0.0, {}
+    for line in body.group(1).splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "Cc" or pin not in words[1:3] or words[1] == words[2]:
+            continue
+        match = re.fullmatch(r"([0-9.eE+-]+)([afpn]?)", words[3], re.I) if len(words) >= 4 else None
+        if not match:
+            raise ExtractError(f"{cell}: capacitor line {line.strip()!r} is garbled")
+        farad = float(match.group(1)) * {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}[match.group(2).lower()]
+        other = words[2] if words[1] == pin else words[1]
+        total += farad
+        to[other] = to.get(other, 0.0) + farad
+    if not to:
+        raise ExtractError(f"{cell}: no capacitor on pin {pin} in its netlist")
+    return {"total": total, "to": to}
+
+
+def read_spine(folder, nets, cells_farad, style=None):
+    """The spine networks of one extracted row, cut at their labels.
+
+    nets maps each drawn net to its labels, the driver or port label first. Resistance comes
+    from Magic's network between the labels. Magic's node capacitances are not placed where
+    the capacitance lies (it lumps much of a spine's coupling on nodes inside the cells), so a
+    net's capacitance is taken from its totals: the whole net, less the pin capacitance of the
+    cell netlist at each label (cells_farad: its total, and the part of it to each other drawn
+    net), is spread along the spine by length, its coupling to each other drawn net to that
+    net's nearest node.
+    """
+    folder = Path(folder)
+    ext = read_ext(folder / EXT)
+    if style is not None and ext["style"] != style:
+        raise ExtractError(f"{folder / EXT} was extracted with style {ext['style']}, not {style}")
+    res = read_res_network(folder / RES_EXT)
+    femto = ext["scale"][1] * 1e-3
+    group = _groups(ext)
+    rnodes, resistors = res["rnodes"], res["resistors"]
+
+    # nets and their nodes
+    members = _components(set(rnodes), resistors)
+    node_of = {}
+    for net, labels in nets.items():
+        if group.get(net) is None or group[net] not in ext["nodes"]:
+            raise ExtractError(f"{folder / EXT}: net {net} has no node")
+        for label in labels:
+            if group.get(label) != group[net]:
+                raise ExtractError(f"{folder / EXT}: net {net}: label {label} is not on the net")
+        home = next((nodes for nodes in members if net in nodes), None)
+        if home is None:
+            raise ExtractError(f"{folder / RES_EXT}: net {net} has no node")
+        for label in labels:
+            if label not in rnodes:
+                raise ExtractError(f"{folder / RES_EXT}: net {net}: node {label} is missing")
+            if label not in home:
+                raise ExtractError(f"{folder / RES_EXT}: net {net}: no path from {labels[0]} to {label}")
+        node_of[net] = home
+
+    # the net's capacitance, by what it couples to
+    drawn = {group[net]: net for net in nets}
+    cuts = {}
+    for net, labels in nets.items():
+        node = group[net]
+        whole = ext["nodes"][node] * femto * 1e-15
+        coupling = {}
+        for first, second, value in ext["caps"]:
+            first, second = group.get(first, first), group.get(second, second)
+            if node not in (first, second) or first == second:
+                continue
+            other = second if first == node else first
+            farad = value * femto * 1e-15
+            whole += farad
+            if other in drawn:
+                coupling[drawn[other]] = coupling.get(drawn[other], 0.0) + farad
+        cells = {label: cells_farad[label] for label in labels if label in cells_farad}
+        for label, entry in cells.items():
+            for other, farad in entry.get("to", {}).items():
+                if other not in coupling:
+                    raise ExtractError(f"net {net}: the cell at {label} couples to {other}, which the row "
+                                       f"does not couple to")
+                coupling[other] -= farad
+        ground = whole - sum(entry["total"] for entry in cells.values()) - sum(coupling.values())
+        if not ground > 0:
+            raise ExtractError(f"net {net}: the cells' netlists hold "
+                           f"{sum(entry['total'] for entry in cells.values()) * 1e15:.3f} fF of the "
+                               f"net's {whole * 1e15:.3f} fF, which leaves the spine no ground capacitance")
+        cuts[net] = _cut(net, labels, node_of[net], resistors, res["terminals"])
+        cuts[net].update(whole_farad=whole, cells_farad=cells, coupling_farad=coupling, ground_total=ground)
+
+    return {net: _network(cuts[net], cuts, rnodes) for net in nets}
+
+
+def _cut(net, labels, nodes, resistors, terminals):
+    """Spine nodes between the net's labels, and the in-cell resistance off each tap label."""
+    own = [(first, second, ohm) for first, second, ohm in resistors if first in nodes]
+    boundary = set(labels)
+    spine, stubs = set(boundary), {label: set() for label in labels}
+    rest = nodes - boundary
+    inner = [(first, second, ohm) for first, second, ohm in own if first in rest and second in rest]
+    for part in _components(rest, inner):
+        touched = {label for first, second, _ in own for label, other in ((first, second), (second, first))
+                   if label in boundary and other in part}
+        if len(touched) >= 2 or len(labels) == 1:
+            spine |= part
+        elif len(touched) == 1:
+            stubs[touched.pop()] |= part
+        else:
+            raise ExtractError(f"net {net}: node {sorted(part)[0]} joins no label")
+
+    in_cell = {}
+    for label in labels[1:]:
+        stub = stubs[label]
+        if not stub:
+            continue
+        found = sorted(stub & terminals)
+        if not found:
+            raise ExtractError(f"net {net}: no device terminal hangs off {label}")
+        wires = [(a, b, ohm) for a, b, ohm in own if a in stub | {label} and b in stub | {label}]
+        in_cell[label] = max(_nodal(wires, label, terminal, net) for terminal in found)
+    wires = [(first, second, ohm) for first, second, ohm in own if first in spine and second in spine]
+    return {"net": net, "labels": list(labels), "spine": spine, "resistors": wires, "in_cell_ohm": in_cell}
+
+
+def _weights(cut, rnodes):
+    """Share of the spine's length at each node: half of each wire's run along the row."""
+    weight = {name: 0.0 for name in cut["spine"]}
+    for first, second, _ in cut["resistors"]:
+        run = abs(rnodes[first][1] - rnodes[second][1])
+        weight[first] += run / 2
+        weight[second] += run / 2
+    total = sum(weight.values())
+    if not total > 0:
+        raise ExtractError(f"net {cut['net']}: its spine has no length along the row")
+    return {name: value / total for name, value in weight.items()}
+
+
+def _network(cut, cuts, rnodes):
+    """The spine part of one net as a network driven at its first label."""
+    labels = cut["labels"]
+    weight = _weights(cut, rnodes)
+    network = Network(spice_name(labels[0]))
+    for first, second, ohm in cut["resistors"]:
+        network.resistor(spice_name(first), spice_name(second), ohm)
+    for name in sorted(weight):
+        network.capacitor(spice_name(name), cut["ground_total"] * weight[name])
+    couplings = []
+    for other, farad in sorted(cut["coupling_farad"].items()):
+        targets = [name for name, share in _weights(cuts[other], rnodes).items() if share > 0]
+        for name in sorted(weight):
+            if weight[name] == 0:
+                continue
+            x, y = rnodes[name][1:]
+            nearest = min(targets, key=lambda target: (abs(rnodes[target][1] - x), abs(rnodes[target][2] - y), target))
+            network.capacitor(spice_name(name), farad * weight[name], spice_name(nearest))
+            couplings.append((spice_name(name), other, spice_name(nearest), farad * weight[name]))
+    for label in labels:
+        network.tap(label, spice_name(label))
+    ohm = _nodal(cut["resistors"], labels[0], labels[-1], cut["net"]) if len(labels) > 1 else None
+    spine_farad = cut["ground_total"] + sum(cut["coupling_farad"].values())
+    return {"net": cut["net"], "network": network, "resistance_ohm": ohm, "total_farad": spine_farad,
+            "ground_farad": cut["ground_total"], "coupling_farad": dict(cut["coupling_farad"]),
+            "couplings": couplings, "in_cell_ohm": cut["in_cell_ohm"], "whole_farad": cut["whole_farad"],
+            "cells_farad": sum(entry["total"] for entry in cut["cells_farad"].values())}
+
+
+def subcircuit(networks, name, title):
+    """Drawn nets of one row as one subcircuit: each net's labels are its ports, in order.
+
+    A coupling capacitor is written once, from the earlier of its two nets.
+    """
+    order = list(networks)
+    home = {}
+    for net, entry in networks.items():
+        for node in entry["network"].nodes:
+            home[node] = net
+    ports = [node for entry in networks.values() for node in entry["network"].taps.values()]
+    lines = [f"* {title}", f".subckt {name} {' '.join(ports)}"]
+    count = {"r": 0, "c": 0}
+    for net, entry in networks.items():
+        lines.append(f"* net {net}")
+        for first, second, ohm in entry["network"].resistors:
+            count["r"] += 1
+            lines.append(f"r{count['r']} {first} {second} {ohm:.9g}")
+        for node, other, farad in entry["network"].capacitors:
+            if other != "0":
+                if other not in home:
+                    raise ExtractError(f"net {net}: coupling to {other}, which is on no drawn net")
+                if order.index(home[other]) < order.index(net):
+                    continue
+            count["c"] += 1
+            lines.append(f"c{count['c']} {node} {other} {farad:.9e}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"

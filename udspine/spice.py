@@ -5,11 +5,12 @@
 import hashlib
 import json
 import math
+import multiprocessing
 import os
 import re
 import shutil
 import subprocess
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from functools import lru_cache
 from pathlib import Path
 
@@ -29,6 +30,8 @@ MEASURE = re.compile(r"^(?P<name>[a-z_][a-z0-9_]*)\s*=\s*(?P<value>\S+)(?:\s|$)"
 MEASURE_FAILED = re.compile(r"^\s*meas\s+\S+\s+(?P<name>[a-z_][a-z0-9_]*)\s.*failed!\s*$", re.I)
 MEASURE_ERROR = re.compile(r"^Error: measure\s+(?P<name>[a-z_][a-z0-9_]*)\s", re.I)
 PROMPT = re.compile(r"^ngspice \d+ -> ?")
+
+POLL_SECONDS = 0.5
 
 
 class SpiceError(Exception):
@@ -254,6 +257,7 @@ class Session:
         self.history = self.next_key(commands, may_fail)
         cached = self.cache.get(self.history) if self.cache else None
         if cached is not None:
+            count_transient()
             return cached
         if self.process is None:
             self._start()
@@ -263,6 +267,7 @@ class Session:
         self.simulated += 1
         if self.cache:
             self.cache.put(self.history, values)
+        count_transient()
         return values
 
     def close(self):
@@ -283,27 +288,74 @@ class Session:
 
 
 # ------------------------------------------------------------------------------
+# transient count
+# ------------------------------------------------------------------------------
+
+_transients = None
+
+
+def _share_transients(counter):
+    global _transients
+    _transients = counter
+
+
+def count_transient():
+    """Adds one finished transient, cached or simulated, to the count of the running jobs."""
+    if _transients is not None:
+        with _transients.get_lock():
+            _transients.value += 1
+
+
+# ------------------------------------------------------------------------------
 # job pool
 # ------------------------------------------------------------------------------
 
-def run_jobs(jobs, workers=None, progress=True, label="ngspice", unit="table"):
-    """Runs (function, arguments) pairs, one worker per core; returns results in order."""
+def run_jobs(jobs, workers=None, progress=True, label="ngspice", unit="table", counts=None):
+    """Runs (function, arguments) pairs, one worker per core; returns results in order.
+
+    The bar counts finished jobs and shows the transients finished so far beside them.
+    A counts dictionary, if given, receives the final number of jobs and transients.
+    """
     jobs = list(jobs)
     workers = workers or len(os.sched_getaffinity(0))
     results = [None] * len(jobs)
+    counter = multiprocessing.Value("q", 0)
+
+    # inline jobs
     if workers == 1:
-        for index, (function, arguments) in enumerate(jobs):
-            results[index] = function(*arguments)
+        previous = _transients
+        _share_transients(counter)
+        try:
+            for index, (function, arguments) in enumerate(jobs):
+                results[index] = function(*arguments)
+        finally:
+            _share_transients(previous)
+        if counts is not None:
+            counts.update(jobs=len(jobs), transients=counter.value)
         return results
+
+    # pooled jobs
     from tqdm import tqdm
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    shown = 0
+    with ProcessPoolExecutor(max_workers=workers, initializer=_share_transients,
+                             initargs=(counter,)) as pool:
         futures = {pool.submit(function, *arguments): index
                    for index, (function, arguments) in enumerate(jobs)}
-        try:
-            for future in tqdm(as_completed(futures), total=len(futures), disable=not progress,
-                               desc=label, unit=unit):
-                results[futures[future]] = future.result()
-        except BaseException:
-            pool.shutdown(wait=False, cancel_futures=True)
-            raise
+        pending = set(futures)
+        with tqdm(total=len(futures), disable=not progress, desc=label, unit=unit) as bar:
+            try:
+                while pending:
+                    done, pending = wait(pending, timeout=POLL_SECONDS, return_when=FIRST_COMPLETED)
+                    for future in done:
+                        results[futures[future]] = future.result()
+                    transients = counter.value
+                    if transients != shown:
+                        shown = transients
+                        bar.set_postfix(transients=shown)
+                    bar.update(len(done))
+            except BaseException:
+                pool.shutdown(wait=False, cancel_futures=True)
+                raise
+    if counts is not None:
+        counts.update(jobs=len(jobs), transients=counter.value)
     return results

@@ -30,6 +30,9 @@ SPINE_PINS = {
     "sky130_fd_sc_hd__dlclkp_4": ("CLK", "GATE"),
 }
 
+# Miller factor of the coupling to the neighbours, by how they switch against the spine
+MILLER = {"same": 0.0, "quiet": 1.0, "opposite": 2.0}
+
 # 20-80% share of a single-pole step response, ln(0.8 / 0.2)
 POLE_SLEW = math.log(4.0)
 RELATIVE  = 1e-9
@@ -188,6 +191,9 @@ MAG_TYPES = {
 CLASSES = ("diff", "poly", "li1", "met1", "met2", "met3")
 PLANE_OF = {"diff": "active", "poly": "active", "li1": "li1", "met1": "met1", "met2": "met2", "met3": "met3"}
 
+# class of a shape on the spine's own net, which takes no capacitance from it
+OWN = len(CLASSES) + 1
+
 
 def multiplier(farad_um2):
     return FRINGE_MULT * farad_um2 / ATTOFARAD
@@ -198,19 +204,43 @@ def fringe_share(m, near_um, far_um):
     return FRINGE_SHARE * (math.atan(m * far_um) - math.atan(m * near_um))
 
 
-def bare_terms(tech, layer, width_um, spacing_um, miller):
-    """Per-um capacitance of a wire on a bare substrate, with or without two neighbours."""
+def bare_terms(tech, layer, width_um, spacing_um, miller, others=()):
+    """Per-um capacitance of a wire on a bare substrate, with two neighbours, one, or none.
+
+    spacing_um places a neighbour on each side; others holds the spacing of a wire on one side.
+    """
     terms = tech.layers[layer]
-    fringe, coupling = 2 * terms.fringe_f_um, 0.0
-    if spacing_um is not None and spacing_um < tech.side_halo_um:
-        fringe *= fringe_share(multiplier(terms.area_f_um2), 0.0, spacing_um)
-        coupling = 2 * terms.coupling_f_um(spacing_um)
+    sides = [spacing_um, spacing_um] if spacing_um is not None else []
+    sides += list(others)
+    if len(sides) > 2:
+        raise SpineError(f"a wire has two sides, not {len(sides)} neighbours")
+    sides += [None] * (2 - len(sides))
+    fringe = coupling = 0.0
+    for spacing in sides:
+        if spacing is not None and spacing < tech.side_halo_um:
+            fringe += terms.fringe_f_um * fringe_share(multiplier(terms.area_f_um2), 0.0, spacing)
+            coupling += terms.coupling_f_um(spacing)
+        else:
+            fringe += terms.fringe_f_um
     ground = terms.area_f_um2 * width_um + fringe
     return {"ground_f_um": ground, "cells_f_um": 0.0, "coupling_f_um": coupling,
             "total_f_um": ground + miller * coupling}
 
 
-def _raster(kit, cell, layer, width_um, spacing_um, track_um, halo_um, periods):
+def pin_shapes(kit, cell, pin):
+    """Magic shapes of a cell's pin net on li1 and met1: those that touch the pin's port rectangles."""
+    ports = kit.pin_rects(cell, pin)
+    shapes = kit.shapes(cell)
+    found = {}
+    for layer, name in (("li1", "locali"), ("met1", "metal1")):
+        rects = ports.get(layer, [])
+        mine = [shape for shape in shapes.get(name, []) if any(gap_um(shape, rect) <= 1e-9 for rect in rects)]
+        if mine:
+            found[name] = mine
+    return found
+
+
+def _raster(kit, cell, layer, width_um, spacing_um, track_um, halo_um, periods, others=(), own=None):
     """Class of the topmost shape below the wire on each pixel, and same-layer shapes, over a few pitches."""
     pitch = kit.size_um(cell)[0]
     columns = round(pitch / PIXEL_UM)
@@ -232,30 +262,47 @@ def _raster(kit, cell, layer, width_um, spacing_um, track_um, halo_um, periods):
                     left = max(0, round(x1 / PIXEL_UM) + period * columns)
                     right = min(columns * periods, round(x2 / PIXEL_UM) + period * columns)
                     planes[plane][low:top, left:right] = CLASSES.index(kind) + 1
+    for name, rects in (own or {}).items():
+        plane = PLANE_OF[MAG_TYPES[name][next(iter(MAG_TYPES[name]))]]
+        for x1, y1, x2, y2 in rects:
+            top = min(rows, round((y2 - bottom) / PIXEL_UM))
+            low = max(0, round((y1 - bottom) / PIXEL_UM))
+            for period in range(periods):
+                left = max(0, round(x1 / PIXEL_UM) + period * columns)
+                right = min(columns * periods, round(x2 / PIXEL_UM) + period * columns)
+                if top > low and right > left:
+                    planes[plane][low:top, left:right] = OWN
     wire = (round(halo_um / PIXEL_UM), round((halo_um + width_um) / PIXEL_UM))
     neighbour = numpy.zeros((rows, columns * periods), bool)
+    centres = list(others)
     if spacing_um is not None:
-        for centre in (track_um - width_um - spacing_um, track_um + width_um + spacing_um):
-            low = max(0, round((centre - width_um / 2 - bottom) / PIXEL_UM))
-            top = min(rows, round((centre + width_um / 2 - bottom) / PIXEL_UM))
-            neighbour[low:top, :] = True
+        centres += [track_um - width_um - spacing_um, track_um + width_um + spacing_um]
+    for centre in centres:
+        low = max(0, round((centre - width_um / 2 - bottom) / PIXEL_UM))
+        top = min(rows, round((centre + width_um / 2 - bottom) / PIXEL_UM))
+        neighbour[low:top, :] = True
     return planes, wire, neighbour, columns
 
 
 _ROWS = {}
 
 
-def row_terms(kit, tech, layer, width_um, spacing_um, cell, track_um, miller):
-    """Per-um capacitance of a wire over a row of one kit cell, averaged over one pitch."""
-    key = (str(kit.pdk), tech.source, tech.variant, layer, width_um, spacing_um, cell, track_um)
+def row_terms(kit, tech, layer, width_um, spacing_um, cell, track_um, miller, others=(), pin=None):
+    """Per-um capacitance of a wire over a row of one kit cell, averaged over one pitch.
+
+    spacing_um places a neighbour on each side; others holds the centre of each further
+    wire of the same layer along the row, such as the second spine of a pair. The shapes of
+    the cells' pin on the spine's net, when pin is given, take nothing.
+    """
+    key = (str(kit.pdk), tech.source, tech.variant, layer, width_um, spacing_um, cell, track_um, tuple(others), pin)
     if key not in _ROWS:
-        _ROWS[key] = _row_terms(kit, tech, layer, width_um, spacing_um, cell, track_um)
+        _ROWS[key] = _row_terms(kit, tech, layer, width_um, spacing_um, cell, track_um, tuple(others), pin)
     row = dict(_ROWS[key])
     row["total_f_um"] = row["ground_f_um"] + row["cells_f_um"] + miller * row["coupling_f_um"]
     return row
 
 
-def _row_terms(kit, tech, layer, width_um, spacing_um, cell, track_um):
+def _row_terms(kit, tech, layer, width_um, spacing_um, cell, track_um, others=(), pin=None):
     """Ground, cell and neighbour terms per um over one pitch of the row.
 
     The area under the wire couples to the topmost shape below it, each long edge's
@@ -265,8 +312,9 @@ def _row_terms(kit, tech, layer, width_um, spacing_um, cell, track_um):
     terms, halo = tech.layers[layer], tech.side_halo_um
     pitch = kit.size_um(cell)[0]
     periods = 2 * math.ceil(halo / pitch) + 1
+    own = pin_shapes(kit, cell, pin) if pin else None
     planes, (low, high), neighbour, columns = _raster(kit, cell, layer, width_um, spacing_um, track_um,
-                                                      halo, periods)
+                                                      halo, periods, others, own)
     middle = slice((periods // 2) * columns, (periods // 2 + 1) * columns)
     below = PLANES[:PLANES.index(layer)]
     topmost = numpy.zeros_like(planes["active"])
@@ -287,10 +335,12 @@ def _row_terms(kit, tech, layer, width_um, spacing_um, cell, track_um):
         cells += (under == CLASSES.index(kind) + 1).sum() * terms.overlap_f_um2[kind] * PIXEL_UM ** 2
 
     # long edges
-    for strip, same, beside in ((topmost[high:high + reach, middle], own[high:high + reach, middle],
-                                 neighbour[high:high + reach, middle]),
-                                (topmost[low - reach:low, middle][::-1], own[low - reach:low, middle][::-1],
-                                 neighbour[low - reach:low, middle][::-1])):
+    level = planes[layer]
+    for strip, same, beside, strip_layer in (
+            (topmost[high:high + reach, middle], own[high:high + reach, middle],
+             neighbour[high:high + reach, middle], level[high:high + reach, middle]),
+            (topmost[low - reach:low, middle][::-1], own[low - reach:low, middle][::-1],
+             neighbour[low - reach:low, middle][::-1], level[low - reach:low, middle][::-1])):
         blocked = same | beside
         hit = blocked.any(axis=0)
         stop = numpy.where(hit, blocked.argmax(axis=0), reach)
@@ -305,8 +355,9 @@ def _row_terms(kit, tech, layer, width_um, spacing_um, cell, track_um):
         separation = stop[hit] * PIXEL_UM
         sidewall = terms.sidewall_f * PIXEL_UM / (separation + terms.sidewall_offset_um)
         by_neighbour = beside[stop[hit], numpy.nonzero(hit)[0]]
+        by_own = strip_layer[stop[hit], numpy.nonzero(hit)[0]] == OWN
         coupling += sidewall[by_neighbour].sum()
-        cells += sidewall[~by_neighbour].sum()
+        cells += sidewall[~by_neighbour & ~by_own].sum()
 
     # lower edges up into the wire
     for kind in classes:
@@ -373,19 +424,294 @@ def track_um(kit, layer, cell, pin, width_um, spacing_um=None):
 
 
 # ------------------------------------------------------------------------------
+# via stacks
+# ------------------------------------------------------------------------------
+
+STACK        = ("li1", "met1", "met2", "met3", "met4")
+PIN_TYPES    = {"li1": "locali", "met1": "metal1"}
+
+# contact below each layer: Magic type and drawn square, which holds the
+# enclosure of both metals, in um
+CONTACTS = {"met1": ("mcon", 0.17), "met2": ("via1", 0.26), "met3": ("via2", 0.28), "met4": ("via3", 0.32)}
+
+# met1 pad over an mcon, which needs 0.06 um of met1 on two opposite sides
+MCON_PAD_UM = (0.23, 0.29)
+
+
+@dataclass(frozen=True)
+class Landing:
+    """Where a via stack meets a cell pin, in cell coordinates."""
+
+    x_um:    float
+    y_um:    float
+    layer:   str
+
+
+def snap_um(value):
+    return round(round(value / PIXEL_UM) * PIXEL_UM, 6)
+
+
+def box_um(x, y, width, height):
+    return (x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def gap_um(first, second):
+    """Separation of two rectangles; negative when they overlap."""
+    dx = max(second[0] - first[2], first[0] - second[2])
+    dy = max(second[1] - first[3], first[1] - second[3])
+    if dx < 0 and dy < 0:
+        return max(dx, dy)
+    return math.hypot(max(dx, 0.0), max(dy, 0.0)) if dx > 0 and dy > 0 else max(dx, dy)
+
+
+def covered(square, rects):
+    """Whether the union of rects covers a square, checked on Magic's grid."""
+    x1, y1, x2, y2 = square
+    steps = round((x2 - x1) / PIXEL_UM)
+    for i in range(steps + 1):
+        for j in range(steps + 1):
+            x, y = x1 + i * (x2 - x1) / steps, y1 + j * (y2 - y1) / steps
+            if not any(r[0] - 1e-9 <= x <= r[2] + 1e-9 and r[1] - 1e-9 <= y <= r[3] + 1e-9 for r in rects):
+                return False
+    return True
+
+
+def stack_pads(pin_layer, spine_layer):
+    """Magic layer and size of each contact of a stack from the pin layer up to the spine."""
+    low, high = STACK.index(pin_layer), STACK.index(spine_layer)
+    return [(STACK[level], *CONTACTS[STACK[level]]) for level in range(low + 1, high + 1)]
+
+
+def landing(kit, cell, pin, spine_layer, track_um, width_um):
+    """The point of a cell pin where the spine's via stack lands.
+
+    The point nearest the spine's track is taken, then the one nearest the centre of the
+    pin's largest rectangle. Its contact must lie on the pin, and its met1 must keep the
+    layer's spacing to every met1 shape of the cell that is not the pin.
+    """
+    ports = kit.pin_rects(cell, pin)
+    shapes = kit.shapes(cell)
+    layers = [layer for layer in ports if layer in PIN_TYPES]
+    if not layers:
+        raise SpineError(f"{cell}/{pin} has no port on {' or '.join(PIN_TYPES)}")
+    pin_layer = "met1" if "met1" in layers else "li1"
+    if STACK.index(spine_layer) < STACK.index(pin_layer):
+        raise SpineError(f"spine on {spine_layer} lies below the {pin_layer} pin {cell}/{pin}")
+    rects = ports[pin_layer]
+    largest = max(rects, key=lambda rect: (rect[2] - rect[0]) * (rect[3] - rect[1]))
+    centre = ((largest[0] + largest[2]) / 2, (largest[1] + largest[3]) / 2)
+
+    spacing = kit.rules("met1")["spacing_um"]
+    own = ports.get("met1", [])
+    foreign = [shape for shape in shapes.get("metal1", [])
+               if not any(gap_um(shape, rect) <= 1e-9 for rect in own)]
+    if pin_layer == "li1" and spine_layer == "met1":
+        pad = MCON_PAD_UM
+    elif pin_layer == "li1":
+        pad = (max(MCON_PAD_UM[0], CONTACTS["met2"][1]), max(MCON_PAD_UM[1], CONTACTS["met2"][1]))
+    else:
+        pad = (CONTACTS["met2"][1], CONTACTS["met2"][1])
+    contact = CONTACTS["met1"][1] if pin_layer == "li1" else 0.0
+
+    candidates = set()
+    for x1, y1, x2, y2 in rects:
+        for i in range(math.ceil(x1 / PIXEL_UM), math.floor(x2 / PIXEL_UM) + 1):
+            for j in range(math.ceil(y1 / PIXEL_UM), math.floor(y2 / PIXEL_UM) + 1):
+                candidates.add((snap_um(i * PIXEL_UM), snap_um(j * PIXEL_UM)))
+    if spine_layer == "met1":
+        candidates = {point for point in candidates if abs(point[1] - track_um) < 1e-9}
+    order = sorted(candidates, key=lambda point: (round(abs(point[1] - track_um), 6),
+                                                 round(math.hypot(point[0] - centre[0], point[1] - centre[1]), 6),
+                                                 point))
+    for x, y in order:
+        if contact and not covered(box_um(x, y, contact, contact), rects):
+            continue
+        reach = [box_um(x, y, *pad)]
+        if spine_layer == "met1":
+            reach.append((x - 0.5, track_um - width_um / 2, x + 0.5, track_um + width_um / 2))
+        if all(gap_um(part, shape) >= spacing - 1e-9 for part in reach for shape in foreign):
+            return Landing(x, y, pin_layer)
+    raise SpineError(f"no point of {cell}/{pin} takes a via stack to {spine_layer} clear of the cell's met1")
+
+
+def stack_ohm(tech, pin_layer, spine_layer):
+    """Resistance of a via stack from its tap node up to the spine.
+
+    Magic puts a label's node on top of the contact it marks, which is the stack's lowest,
+    so that contact is left to the cell.
+    """
+    names = {"met2": "via", "met3": "via2", "met4": "via3"}
+    levels = STACK[STACK.index(pin_layer) + 2:STACK.index(spine_layer) + 1]
+    return sum(tech.via_ohm[names[level]] for level in levels)
+
+
+def stack_shapes(point, pin_layer, spine_layer):
+    """Rectangles of each layer's pad in a via stack below the spine layer, in um."""
+    x, y = point
+    shapes = {}
+    if pin_layer == "li1" and spine_layer != "met1":
+        shapes.setdefault("met1", []).append(box_um(x, y, *MCON_PAD_UM))
+    for level, _, side in stack_pads(pin_layer, spine_layer):
+        if level != spine_layer:
+            shapes.setdefault(level, []).append(box_um(x, y, side, side))
+        below = STACK[STACK.index(level) - 1]
+        if below != pin_layer:
+            shapes.setdefault(below, []).append(box_um(x, y, side, side))
+    return shapes
+
+
+_STACKS = {}
+
+
+def stack_farad(kit, tech, cell, pin, spine_layer, width_um, track):
+    """Capacitance of one via stack's pads below the spine layer, by Magic's terms, in F.
+
+    Each pad is rastered over the cell row: its area couples to the topmost shape below it,
+    and each edge's fringe is shared out over the shapes below until a met1 shape of the
+    cell ends it, which then takes sidewall coupling. The pin and the stack's own pads are
+    the spine's net and take nothing.
+    """
+    key = (str(kit.pdk), tech.source, tech.variant, cell, pin, spine_layer, width_um, track)
+    if key not in _STACKS:
+        _STACKS[key] = _stack_farad(kit, tech, cell, pin, spine_layer, width_um, track)
+    return _STACKS[key]
+
+
+def _stack_farad(kit, tech, cell, pin, spine_layer, width_um, track):
+    spot = landing(kit, cell, pin, spine_layer, track, width_um)
+    pads = stack_shapes((spot.x_um, spot.y_um), spot.layer, spine_layer)
+    if not pads:
+        return 0.0
+    halo = tech.side_halo_um
+    pitch = kit.size_um(cell)[0]
+    x0, x1 = spot.x_um - halo - 1.0, spot.x_um + halo + 1.0
+    y0, y1 = spot.y_um - halo - 1.0, spot.y_um + halo + 1.0
+    columns, rows = round((x1 - x0) / PIXEL_UM), round((y1 - y0) / PIXEL_UM)
+
+    def paint(grid, rect, value, repeat=True):
+        periods = range(math.floor((x0 - rect[2]) / pitch), math.ceil((x1 - rect[0]) / pitch) + 1) if repeat \
+            else [0]
+        low = max(0, round((rect[1] - y0) / PIXEL_UM))
+        top = min(rows, round((rect[3] - y0) / PIXEL_UM))
+        for period in periods:
+            left = max(0, round((rect[0] + period * pitch - x0) / PIXEL_UM))
+            right = min(columns, round((rect[2] + period * pitch - x0) / PIXEL_UM))
+            if top > low and right > left:
+                grid[low:top, left:right] = value
+
+    # cell shapes, with the spine's own net marked apart
+    planes = {plane: numpy.zeros((rows, columns), numpy.int8) for plane in PLANES}
+    for name, rects in kit.shapes(cell).items():
+        if name not in MAG_TYPES:
+            raise SpineError(f"layout of {cell} holds Magic layer {name}, which the hand model does not place")
+        for plane, kind in MAG_TYPES[name].items():
+            for rect in rects:
+                paint(planes[plane], rect, CLASSES.index(kind) + 1)
+    own = {plane: numpy.zeros((rows, columns), bool) for plane in PLANES}
+    for name, rects in pin_shapes(kit, cell, pin).items():
+        for rect in rects:
+            paint(own[PLANE_OF[MAG_TYPES[name][next(iter(MAG_TYPES[name]))]]], rect, True)
+    for layer, rects in pads.items():
+        for rect in rects:
+            paint(own[layer], rect, True, repeat=False)
+
+    def beneath(below, index):
+        topmost = numpy.zeros(planes["active"][index].shape, numpy.int8)
+        mine = numpy.zeros(topmost.shape, bool)
+        for plane in reversed(below):
+            shape, owned = planes[plane][index], own[plane][index]
+            fresh = (topmost == 0) & ~mine & ((shape != 0) | owned)
+            mine |= fresh & owned
+            topmost = numpy.where(fresh & ~owned, shape, topmost)
+        return topmost, mine
+
+    farad = 0.0
+    reach = round(halo / PIXEL_UM)
+    steps = numpy.arange(reach + 1) * PIXEL_UM
+    share = lambda m: numpy.diff(FRINGE_SHARE * numpy.arctan(m * steps))
+    offsets = numpy.arange(1, reach + 1)
+    for layer in pads:
+        if layer == spine_layer:
+            continue
+        terms = tech.layers[layer]
+        below = PLANES[:PLANES.index(layer)]
+        pad = own[layer]
+        classes = [name for name in CLASSES if name in terms.overlap_f_um2]
+        m0 = multiplier(terms.area_f_um2)
+
+        # pad's bounding box
+        # The shapes below are stacked only on the pixels read, not over the whole window.
+        box_rows = numpy.arange(rows)[pad.any(axis=1)]
+        box_columns = numpy.arange(columns)[pad.any(axis=0)]
+        box = numpy.ix_(box_rows, box_columns)
+
+        # area
+        topmost, mine = beneath(below, box)
+        under = pad[box] & ~mine
+        farad += (under & (topmost == 0)).sum() * terms.area_f_um2 * PIXEL_UM ** 2
+        for kind in classes:
+            farad += (under & (topmost == CLASSES.index(kind) + 1)).sum() * terms.overlap_f_um2[kind] * PIXEL_UM ** 2
+
+        # edges, each boundary pixel scanned straight out
+        fringe = share(m0)
+        side = {kind: share(multiplier(terms.overlap_f_um2[kind])) for kind in classes}
+        for axis, step in ((0, 1), (0, -1), (1, 1), (1, -1)):
+
+            # boundary pixels
+            # The neighbour wraps round the window as numpy.roll does.
+            if axis == 0:
+                beyond = pad[numpy.ix_((box_rows + step) % rows, box_columns)]
+            else:
+                beyond = pad[numpy.ix_(box_rows, (box_columns + step) % columns)]
+            found_rows, found_columns = numpy.nonzero(pad[box] & ~beyond)
+            edge_rows, edge_columns = box_rows[found_rows], box_columns[found_columns]
+
+            # strips out to the halo
+            # A strip that leaves the window ends there, so its pixels past the border are masked off.
+            if axis == 0:
+                along = edge_rows[:, None] + step * offsets
+                inside = (along >= 0) & (along < rows)
+                cut = (numpy.clip(along, 0, rows - 1), edge_columns[:, None])
+            else:
+                along = edge_columns[:, None] + step * offsets
+                inside = (along >= 0) & (along < columns)
+                cut = (edge_rows[:, None], numpy.clip(along, 0, columns - 1))
+            foreign = (planes[layer][cut] != 0) & ~pad[cut]
+            blocked = (foreign | pad[cut]) & inside
+            strip, same = beneath(below, cut)
+            hit = blocked.any(axis=1)
+            stop = numpy.where(hit, blocked.argmax(axis=1), inside.sum(axis=1))
+            live = numpy.arange(reach)[None, :] < stop[:, None]
+
+            # fringe to ground and to cell shapes
+            kept = numpy.where(hit, FRINGE_SHARE * numpy.arctan(m0 * stop * PIXEL_UM), 1.0)
+            taken = (((strip != 0) | same) & live) * fringe
+            farad += terms.fringe_f_um * PIXEL_UM * (kept - taken.sum(axis=1)).sum()
+            for kind in classes:
+                selected = (strip == CLASSES.index(kind) + 1) & live
+                farad += terms.sideoverlap_f_um[kind] * PIXEL_UM * (selected * side[kind]).sum()
+
+            # sidewall to cell metal
+            walled = hit & numpy.take_along_axis(foreign, numpy.minimum(stop, reach - 1)[:, None], axis=1)[:, 0]
+            farad += (terms.sidewall_f * PIXEL_UM / (stop[walled] * PIXEL_UM + terms.sidewall_offset_um)).sum()
+    return farad
+
+
+# ------------------------------------------------------------------------------
 # hand model
 # ------------------------------------------------------------------------------
 
 class HandModel:
     """Resistance and capacitance of a spine from the tech file's own terms."""
 
-    def __init__(self, kit, spine, root=None, variant=None, library=None):
+    def __init__(self, kit, spine, root=None, variant=None, library=None, partner_track_um=None):
         self.kit     = kit
         self.spine   = spine
         self.root    = Path(root or kit.root)
         self.tech    = kit.wire(variant)
         self.terms   = self.tech.layers[spine.layer]
         self.rules   = kit.rules(spine.layer)
+        self.partner = partner_track_um
         self._library = library
 
     @cached_property
@@ -415,7 +741,8 @@ class HandModel:
 
     def bare(self, miller=1.0):
         """Ground and coupling capacitance per um of spine away from the cells, in F/um."""
-        return bare_terms(self.tech, self.spine.layer, self.spine.width_um, self.spacing_um, miller)
+        others = () if self.partner is None else (abs(self.partner - self.track_um) - self.spine.width_um,)
+        return bare_terms(self.tech, self.spine.layer, self.spine.width_um, self.spacing_um, miller, others)
 
     @cached_property
     def track_um(self):
@@ -424,8 +751,9 @@ class HandModel:
 
     def over_row(self, miller=1.0):
         """Capacitance per um of spine over the tap cells, averaged over one pitch, in F/um."""
+        others = () if self.partner is None else (self.partner,)
         return row_terms(self.kit, self.tech, self.spine.layer, self.spine.width_um, self.spacing_um,
-                         self.spine.cell, self.track_um, miller)
+                         self.spine.cell, self.track_um, miller, others, self.spine.pin)
 
     def per_um(self, miller=1.0):
         bare, row = self.bare(miller), self.over_row(miller)
@@ -434,6 +762,47 @@ class HandModel:
     def wire_farad(self, miller=1.0):
         per_um = self.per_um(miller)
         return per_um["lead"] * self.spine.lead_um + per_um["row"] * self.row_um
+
+    # --------------------------------------------------------------------------
+    # via stacks
+    # --------------------------------------------------------------------------
+
+    @cached_property
+    def driver_landing(self):
+        return landing(self.kit, self.spine.driver, self.driver_pin, self.spine.layer, self.track_um,
+                       self.spine.width_um)
+
+    @cached_property
+    def tap_landing(self):
+        return landing(self.kit, self.spine.cell, self.spine.pin, self.spine.layer, self.track_um,
+                       self.spine.width_um)
+
+    @property
+    def driver_stack_ohm(self):
+        return stack_ohm(self.tech, self.driver_landing.layer, self.spine.layer)
+
+    @property
+    def tap_stack_ohm(self):
+        return stack_ohm(self.tech, self.tap_landing.layer, self.spine.layer)
+
+    @cached_property
+    def driver_stack_farad(self):
+        return stack_farad(self.kit, self.tech, self.spine.driver, self.driver_pin, self.spine.layer,
+                           self.spine.width_um, self.track_um)
+
+    @cached_property
+    def tap_stack_farad(self):
+        return stack_farad(self.kit, self.tech, self.spine.cell, self.spine.pin, self.spine.layer,
+                           self.spine.width_um, self.track_um)
+
+    def spine_farad(self, miller=1.0):
+        """The wire with the via stacks at the driver and at every tap."""
+        return self.wire_farad(miller) + self.driver_stack_farad + self.spine.taps * self.tap_stack_farad
+
+    @property
+    def resistance_ohm(self):
+        """Driver node to the far tap node."""
+        return self.driver_stack_ohm + self.ohm_per_um * self.length_um + self.tap_stack_ohm
 
     @cached_property
     def driver_pin(self):
@@ -444,28 +813,43 @@ class HandModel:
         return pin_capacitance_pf(self.kit, self.root, self.library, self.spine.cell, self.spine.pin) * 1e-12
 
     def load_farad(self, miller=1.0):
-        return self.wire_farad(miller) + self.spine.taps * self.tap_farad
+        return self.spine_farad(miller) + self.spine.taps * self.tap_farad
 
     # --------------------------------------------------------------------------
     # ladders
     # --------------------------------------------------------------------------
 
-    def network(self, kind="pi", sections=1, miller=1.0):
-        """The spine as a ladder: driver node, then a line of n sections to each tap."""
+    def network(self, kind="pi", sections=1, miller=1.0, pins=True):
+        """The spine as a ladder: driver node, then a line of n sections to each tap.
+
+        Where the spine lies above met1, the driver and every tap reach it through a via
+        stack, whose pads hang at the spine's end of the stack. Without pins, the taps carry
+        no pin capacitance, for a testbench that places the tap cells themselves.
+        """
         per_um = self.per_um(miller)
         network = Network("driver")
-        previous = "driver"
+        junction = "driver"
+        if self.driver_stack_ohm > 0:
+            junction = "driver_via"
+            network.resistor("driver", junction, self.driver_stack_ohm)
+        network.capacitor(junction, self.driver_stack_farad)
         for index in range(1, self.spine.taps + 1):
-            node = f"tap{index}"
+            node = f"tap{index}_via" if self.tap_stack_ohm > 0 else f"tap{index}"
             span, farad_um = ((self.spine.lead_um, per_um["lead"]) if index == 1 else
                               (self.pitch_um, per_um["row"]))
             if span > 0:
-                add_line(network, previous, node, kind, sections, self.ohm_per_um * span, farad_um * span)
+                add_line(network, junction, node, kind, sections, self.ohm_per_um * span, farad_um * span)
             else:
-                node = previous
-            network.capacitor(node, self.tap_farad)
-            network.tap(f"tap{index}", node)
-            previous = node
+                node = junction
+            network.capacitor(node, self.tap_stack_farad)
+            tap = node
+            if self.tap_stack_ohm > 0:
+                tap = f"tap{index}"
+                network.resistor(node, tap, self.tap_stack_ohm)
+            if pins:
+                network.capacitor(tap, self.tap_farad)
+            network.tap(f"tap{index}", tap)
+            junction = node
         return network
 
     # --------------------------------------------------------------------------

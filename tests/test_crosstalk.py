@@ -1,0 +1,101 @@
+# ------------------------------------------------------------------------------
+# test_crosstalk.py  crosstalk waves, misses and one run against a hand figure
+# ------------------------------------------------------------------------------
+
+import pytest
+from conftest import ROOT
+from liberty.parser import parse_liberty
+
+from udspine import liberty, wire
+from udspine.checks import crosstalk
+from udspine.constraints import Levels
+
+DRIVER = "sky130_fd_sc_hd__clkbuf_8"
+
+
+def test_miller_table():
+    assert wire.MILLER == {"same": 0.0, "quiet": 1.0, "opposite": 2.0}
+
+
+def test_aggressor_directions(kit):
+    levels = Levels.of(kit)
+    victim, aggressors, tstop = crosstalk.waves(levels, 2.0)
+    assert aggressors["same"].points == victim.points
+    assert [volts for _, volts in aggressors["opposite"].points] == \
+        [kit.vdd - volts for _, volts in victim.points]
+    assert [time for time, _ in aggressors["opposite"].points] == [time for time, _ in victim.points]
+    assert all(volts == 0.0 for _, volts in aggressors["quiet"].points)
+    assert tstop > victim.points[-1][0]
+
+
+def summary(miller, worst_pct):
+    return {"miller": miller, "points": 10, "worst_pct": worst_pct, "worst_node": "tap8", "worst_figure": "slew"}
+
+
+@pytest.mark.parametrize("worst_pct, missed", [(9.99, False), (10.01, True), (-10.01, True), (-9.99, False)])
+def test_limit_per_miller_factor(worst_pct, missed):
+    found = crosstalk.misses([summary(0.0, 1.0), summary(2.0, worst_pct)])
+    assert ("m2" in found) is missed
+    assert "m0" not in found
+
+
+def test_tap_cells_tied_off(kit):
+    nodes = crosstalk._ties(kit, "sky130_fd_sc_hd__dfrtp_1", {"CLK": "tap3"}, "x_")
+    ports = kit.ports("sky130_fd_sc_hd__dfrtp_1")
+    tied = dict(zip(ports, nodes))
+    assert tied["CLK"] == "tap3" and tied["RESET_B"] == "vdd" and tied["D"] == "0"
+    assert tied["VPWR"] == "vdd" and tied["VGND"] == "0" and tied["Q"] == "x_q"
+
+
+# ------------------------------------------------------------------------------
+# M = 2 against M = 0: the delay shift of 2 Cc at the driver, by hand
+# ------------------------------------------------------------------------------
+
+SHIFT_AGREEMENT = 0.2
+
+
+@pytest.fixture(scope="module")
+def shifts(kit):
+    """Delay at the far tap, M = 2 less M = 0, in each run and by hand, in ps, for each edge."""
+    spine = crosstalk.spine(kit, "met2", 8)
+    result = crosstalk.run_spine(str(ROOT), "tt", spine)
+    rows = {(row["miller"], row["node"], row["figure"], row["edge"]): row for row in result["rows"]}
+    hand = wire.HandModel(kit, spine, ROOT)
+
+    # the 2 Cc step of load at the driver, read off the library's delay table at the input slew
+    path = liberty.library_path(ROOT, "tt")
+    if not path.is_file():
+        pytest.fail(f"built library {path} is missing; run `make lib` before these tests", pytrace=False)
+    library = parse_liberty(path.read_text())
+    coupling_pf = (hand.spine_farad(1.0) - hand.spine_farad(0.0)) * 1e12
+    base_pf = hand.load_farad(0.0) * 1e12
+    found = {}
+    for edge, name in (("rise", "cell_rise"), ("fall", "cell_fall")):
+        table = liberty.timing_tables(library, DRIVER, "X")["combinational"]["tables"][name]
+        at = lambda load_pf: liberty.lookup(table["index_1"], table["index_2"], table["values"],
+                                            crosstalk.INPUT_NS, load_pf)
+        found[edge] = {"expected": (at(base_pf + 2 * coupling_pf) - at(base_pf)) * 1000}
+        for source in ("extracted_ps", "hand_ps"):
+            found[edge][source] = (rows[(2.0, "tap8", "delay", edge)][source]
+                                   - rows[(0.0, "tap8", "delay", edge)][source])
+    return found
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_hand_ladder_adds_twice_the_coupling(shifts, edge):
+    found = shifts[edge]
+    assert found["expected"] > 0
+    assert abs(found["hand_ps"] / found["expected"] - 1) <= SHIFT_AGREEMENT, found
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("edge", [
+    pytest.param("rise", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: the falling neighbours finish before the rising spine's 50% point, "
+                            "so the shift is 25.8 ps against 34.2 ps for 2 Cc (-24.6%)")),
+    "fall"])
+def test_opposite_neighbours_add_twice_the_coupling(shifts, edge):
+    found = shifts[edge]
+    assert found["expected"] > 0
+    assert abs(found["extracted_ps"] / found["expected"] - 1) <= SHIFT_AGREEMENT, found

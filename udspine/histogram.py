@@ -1,0 +1,281 @@
+# ------------------------------------------------------------------------------
+# histogram.py  crosstalk error histograms and their CSV
+# ------------------------------------------------------------------------------
+
+import csv
+import math
+import numbers
+from pathlib import Path
+
+import numpy as np
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+
+TEXT_FIELDS   = ("spine", "node", "figure", "edge")
+NUMBER_FIELDS = ("extracted_ps", "hand_ps")
+FIELDS        = ("spine", "miller", "node", "figure", "edge", "extracted_ps", "hand_ps")
+COLUMNS       = FIELDS + ("error_pct",)
+
+# CSV decimals
+PS_DECIMALS   = 3
+PCT_DECIMALS  = 3
+
+# plot
+SIZE_IN       = (5.0, 3.5)
+DPI           = 100
+TITLE_POINTS  = 8
+
+# bin edges
+EDGE_SHARE    = 1e-9
+MOST_BINS     = 10000
+
+
+class HistogramError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# errors and worst picks
+# ------------------------------------------------------------------------------
+
+def _miller(value):
+    """Miller factor as an int when whole, so that 2 and 2.0 share one file."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value < 0:
+        raise HistogramError(f"Miller factor {value!r} is not a finite number of zero or more")
+    return int(value) if float(value).is_integer() else float(value)
+
+
+def _where(row):
+    return f"spine {row.get('spine', '?')} M={row.get('miller', '?')} node {row.get('node', '?')}"
+
+
+def error_pct(row):
+    """(hand - extracted) / extracted in percent."""
+    missing = [name for name in FIELDS if name not in row or row[name] is None]
+    if missing:
+        raise HistogramError(f"{_where(row)}: missing {', '.join(missing)}")
+
+    for name in NUMBER_FIELDS:
+        value = row[name]
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise HistogramError(f"{_where(row)}: {name} {value!r} is not a finite number")
+    try:
+        _miller(row["miller"])
+    except HistogramError as error:
+        raise HistogramError(f"{_where(row)}: {error}") from None
+
+    extracted = row["extracted_ps"]
+    if extracted <= 0:
+        raise HistogramError(f"{_where(row)}: extracted value {extracted} ps is not positive")
+    return (row["hand_ps"] - extracted) / extracted * 100
+
+
+def _pick(rows, errors):
+    """Per M, the row of greatest absolute error; the first one wins a tie."""
+    picks = {}
+    for row, error in zip(rows, errors):
+        miller = _miller(row["miller"])
+        if miller not in picks or abs(error) > abs(picks[miller][1]):
+            picks[miller] = (row, error)
+    return dict(sorted(picks.items()))
+
+
+def worst(rows):
+    """{M: (row, error_pct)} of the greatest absolute error per Miller factor."""
+    rows = list(rows)
+    if not rows:
+        raise HistogramError("no row to pick the worst from")
+    return _pick(rows, [error_pct(row) for row in rows])
+
+
+# ------------------------------------------------------------------------------
+# bins
+# ------------------------------------------------------------------------------
+
+def bins(errors, width_pct):
+    """Edges at multiples of the width covering every error, and the counts.
+
+    A bin holds its lower edge and not its upper one, so an error on an edge
+    counts in the bin above it, the top one included.
+    """
+    if isinstance(width_pct, bool) or not isinstance(width_pct, numbers.Real) \
+            or not math.isfinite(width_pct) or width_pct <= 0:
+        raise HistogramError(f"bin width {width_pct!r} % must be a positive number")
+    errors = np.asarray(list(errors), dtype=float)
+    if errors.size == 0:
+        raise HistogramError("no error to bin")
+    if not np.all(np.isfinite(errors)):
+        raise HistogramError("an error to bin is not a finite number")
+
+    # Snap quotients that lie on an edge before taking the floor, since 0.3 / 0.1
+    # comes out as 2.9999999999999996 and would fall in the bin below.
+    quotients = errors / width_pct
+    nearest   = np.round(quotients)
+    on_edge   = np.abs(quotients - nearest) <= EDGE_SHARE * np.maximum(1.0, np.abs(nearest))
+    indices   = np.where(on_edge, nearest, np.floor(quotients)).astype(np.int64)
+
+    # edges and counts
+    low    = int(indices.min())
+    high   = int(indices.max()) + 1
+    if high - low > MOST_BINS:
+        raise HistogramError(f"{high - low} bins of {width_pct} % exceed {MOST_BINS}; widen the bins")
+    edges  = np.arange(low, high + 1) * width_pct
+    counts = np.bincount(indices - low, minlength=high - low)
+    return edges, counts
+
+
+# ------------------------------------------------------------------------------
+# CSV
+# ------------------------------------------------------------------------------
+
+def _line(row, error):
+    return {"spine":        row["spine"],
+            "miller":       _miller(row["miller"]),
+            "node":         row["node"],
+            "figure":       row["figure"],
+            "edge":         row["edge"],
+            "extracted_ps": f"{row['extracted_ps']:.{PS_DECIMALS}f}",
+            "hand_ps":      f"{row['hand_ps']:.{PS_DECIMALS}f}",
+            "error_pct":    f"{error:.{PCT_DECIMALS}f}"}
+
+
+def _write_csv(path, rows, errors):
+    with open(path, "w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        for row, error in zip(rows, errors):
+            writer.writerow(_line(row, error))
+
+
+def _number(text, path, line_number, column):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise HistogramError(f"{path} line {line_number}: {column} {text!r} is not a number")
+    return value
+
+
+def read_csv(path):
+    """Rows of a written CSV with miller, the times and the error as numbers."""
+    path = Path(path)
+    rows = []
+    try:
+        with open(path, newline="") as stream:
+            reader = csv.reader(stream, strict=True)
+
+            # header
+            header = next(reader, None)
+            if header is None:
+                raise HistogramError(f"{path} line 1: no header")
+            missing = [name for name in COLUMNS if name not in header]
+            if missing:
+                raise HistogramError(f"{path} line 1: missing column {', '.join(missing)}")
+            if len(set(header)) != len(header):
+                raise HistogramError(f"{path} line 1: a column is repeated")
+
+            # rows
+            for fields in reader:
+                line_number = reader.line_num
+                if len(fields) != len(header):
+                    raise HistogramError(f"{path} line {line_number}: {len(fields)} fields where the "
+                                         f"header has {len(header)}")
+                row = dict(zip(header, fields))
+                for name in TEXT_FIELDS:
+                    if not row[name]:
+                        raise HistogramError(f"{path} line {line_number}: {name} is empty")
+                for name in NUMBER_FIELDS + ("error_pct",):
+                    row[name] = _number(row[name], path, line_number, name)
+                try:
+                    row["miller"] = _miller(_number(row["miller"], path, line_number, "miller"))
+                except HistogramError as error:
+                    raise HistogramError(f"{path} line {line_number}: {error}") from None
+                rows.append(row)
+    except csv.Error as error:
+        raise HistogramError(f"{path} line {reader.line_num}: {error}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise HistogramError(f"{path} cannot be read: {error}") from None
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# plot
+# ------------------------------------------------------------------------------
+
+def _title(rows, miller):
+    spines = list(dict.fromkeys(row["spine"] for row in rows))
+    named  = spines[0] if len(spines) == 1 else f"{len(spines)} spines"
+    return f"{named}, M = {miller}"
+
+
+def _write_png(path, rows, errors, miller, width_pct, limit_pct):
+    edges, counts = bins(errors, width_pct)
+
+    # Draw on a bare Figure with its own Agg canvas rather than through pyplot,
+    # so that the caller's backend and open figures are left alone.
+    figure = Figure(figsize=SIZE_IN, dpi=DPI)
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    axes.stairs(counts, edges, fill=True, alpha=0.7)
+    axes.stairs(counts, edges, color="black", linewidth=0.6)
+
+    # limit lines
+    if limit_pct is not None:
+        for side in (-limit_pct, limit_pct):
+            axes.axvline(side, color="red", linestyle="--", linewidth=1)
+
+    # axes and labels
+    axes.set_xlabel("error (%)")
+    axes.set_ylabel("points")
+    axes.set_title(_title(rows, miller), fontsize=TITLE_POINTS)
+    axes.yaxis.get_major_locator().set_params(integer=True)
+    figure.tight_layout()
+    figure.savefig(path, format="png", dpi=DPI)
+
+
+# ------------------------------------------------------------------------------
+# per-M files
+# ------------------------------------------------------------------------------
+
+def write(rows, folder, stem, width_pct=1.0, limit_pct=None):
+    """Writes {stem}_m{M}.csv and .png per Miller factor and returns their summaries."""
+    rows = list(rows)
+    if not rows:
+        raise HistogramError("no row to write")
+    if limit_pct is not None and (isinstance(limit_pct, bool) or not isinstance(limit_pct, numbers.Real)
+                                  or not math.isfinite(limit_pct) or limit_pct <= 0):
+        raise HistogramError(f"limit {limit_pct!r} % must be a positive number")
+
+    # rows checked first
+    errors = [error_pct(row) for row in rows]
+    bins(errors, width_pct)
+
+    # The worst is picked from the errors as rounded for the CSV, so that a
+    # reader picking it again from the file lands on the same row and value.
+    # Adding zero turns a printed -0.000 into 0.000.
+    written = [float(f"{error:.{PCT_DECIMALS}f}") + 0.0 for error in errors]
+    picks   = _pick(rows, written)
+
+    # files per M
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    summaries = []
+    for miller, (worst_row, worst_pct) in picks.items():
+        members = [(row, error) for row, error in zip(rows, written) if _miller(row["miller"]) == miller]
+        group   = [row for row, _ in members]
+        values  = [error for _, error in members]
+
+        csv_path = folder / f"{stem}_m{miller}.csv"
+        png_path = folder / f"{stem}_m{miller}.png"
+        _write_csv(csv_path, group, values)
+        _write_png(png_path, group, values, miller, width_pct, limit_pct)
+
+        summaries.append({"miller":       miller,
+                          "points":       len(group),
+                          "worst_pct":    worst_pct,
+                          "worst_node":   worst_row["node"],
+                          "worst_figure": worst_row["figure"],
+                          "csv":          csv_path,
+                          "png":          png_path})
+    return summaries

@@ -5,7 +5,7 @@ README.md  udspine set-up and use
 -->
 # udspine
 
-udspine characterises the boundary timing of sky130 macros whose clock and asynchronous reset or set pins run along long spines to rows of sky130_fd_sc_hd flops. Every number it writes comes from its own ngspice runs on the installed kit. The first release characterises the kit cells at zero spine length: sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__dfrtp_1 at the tt corner, with dfrtp_1's recovery and removal found by bisection. It also holds the hand model of a spine, read from Magic's own technology terms and calibrated against Magic, with its pi, T and L ladders and its Elmore delay.
+udspine characterises the boundary timing of sky130 macros whose clock and asynchronous reset or set pins run along long spines to rows of sky130_fd_sc_hd flops. Every number it writes comes from its own ngspice runs on the installed kit. The first release characterises the kit cells at zero spine length: sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__dfrtp_1 at the tt corner, with dfrtp_1's recovery and removal found by bisection. It also holds the hand model of a spine, read from Magic's own technology terms and calibrated against Magic, with its pi, T and L ladders and its Elmore delay, and the spines themselves, laid out and extracted by Magic as networks with a named node at the driver and at every tap.
 
 ## 1 Set-up
 
@@ -16,7 +16,7 @@ make lib
 make test
 ```
 
-`make lib` characterises the default sample at tt and writes `build/lib/tt/udspine_cells_tt.lib` with a short report, `build/lib/tt/report.md`. `make test` builds the library, runs the pytest suite, the off-grid constraint check `udspine check offgrid`, the wire calibration `udspine check calibration`, the lecture claims `udspine lecture`, and then `signoff run signoff/udspine.toml`. Results are cached in `build/cache/` by the complete input of each ngspice session, so a second run simulates only what changed.
+`make lib` characterises the default sample at tt and writes `build/lib/tt/udspine_cells_tt.lib` with a short report, `build/lib/tt/report.md`. `make test` builds the library, runs the pytest suite, the off-grid constraint check `udspine check offgrid`, the wire calibration `udspine check calibration`, the spine extraction check `udspine check extraction`, the crosstalk check `udspine check crosstalk`, the lecture claims `udspine lecture`, and then `signoff run signoff/udspine.toml`. `make study` runs what does not fit in CI, today the crosstalk runs of the 64-tap spines. Results are cached in `build/cache/` by the complete input of each ngspice session, so a second run simulates only what changed.
 
 ## 2 Tools
 
@@ -25,7 +25,8 @@ The project needs the machine's tools below. The Python packages come from PyPI 
 | tool | used for |
 |---|---|
 | ngspice | every simulation, one session per table, in pipe mode |
-| Magic | cell extraction, called by `signoff extract`, and extraction of the calibration wires |
+| Magic | cell extraction, called by `signoff extract`, and extraction of the calibration wires and the spines |
+| matplotlib | the crosstalk error histograms |
 | OpenSTA | reading the written Liberty, in the sign-off |
 | Yosys | reading the written Liberty, in the sign-off |
 | signoff | the project's sign-off |
@@ -50,7 +51,7 @@ A spine is described by its layer (met1 to met4), width (1 to 4 times the layer 
 
 The hand model reads the corner's variant of Magic's extract style ngspice from the installed tech file: nominal for tt, with hrhc and lrlc selectable. Resistance per um is the sheet resistance over the width. Capacitance carries the terms that Magic applies: area and fringe to the substrate, fringe shielded by a neighbour inside the side halo, sidewall coupling to each neighbour scaled by the Miller factor M, and, over the tap cells, overlap and side overlap to their poly, diffusion, li1 and met1 together with the fringe of those shapes' edges up into the spine. A met2 to met4 spine runs over the centre of the tap pin, and a met1 spine takes the nearest track inside the cell that clears the cell's own met1. Tap pin capacitances come from the zero-length library where it holds the cell, and from the pin-capacitance deck otherwise.
 
-The spine becomes a ladder of pi, T or L sections between the driver node and each tap node (`tap1` to `tapN`), in memory and as a SPICE subcircuit. Elmore delay is computed per resistor, per capacitor and by nodal analysis (G·m(k) = C·m(k−1)), which also accepts loops. `udspine spine` prints the figures and limits of one spine and writes its ladder under `build/CORNER/spines/ID/`.
+Above met1 the driver and every tap reach the spine through a via stack, whose resistance from the stack's second contact up and whose pad capacitance, by Magic's terms over the cell, belong to the spine. The spine becomes a ladder of pi, T or L sections between the driver node and each tap node (`tap1` to `tapN`), in memory and as a SPICE subcircuit. Elmore delay is computed per resistor, per capacitor and by nodal analysis (G·m(k) = C·m(k−1)), which also accepts loops. `udspine spine` prints the figures and limits of one spine and writes its ladder under `build/CORNER/spines/ID/`.
 
 ## 5 Reports
 
@@ -63,11 +64,18 @@ The reports below are committed under `reports/`. Each names the command and com
 | `reports/bench_tt.md` | `make bench` (written as `build/tt/bench.md`) |
 | `reports/reset_pulse_tt.md` | `udspine check reset-pulse` (written as `build/tt/reset_pulse.md`) |
 | `reports/calibration_tt.md` | `udspine check calibration` (written as `build/tt/calibration.md`) |
+| `reports/extraction_tt.md` | `udspine check extraction` (written as `build/tt/extraction.md`) |
+| `reports/crosstalk_tt.md`, with `crosstalk_tt_m0.png` to `_m2.png` and their CSV | `udspine check crosstalk` (written under `build/tt/crosstalk/`) |
+| `reports/crosstalk_study_tt.md`, with its histograms and CSV | `udspine study crosstalk` (written under `build/tt/crosstalk/`) |
 | `reports/lecture_claims.md` | `udspine lecture` (written as `build/lecture_claims.md`) |
 
 ## 6 Checks of the wire model
 
 `udspine check calibration` lays out twelve wires as generated Magic scripts, one net per file under `build/CORNER/calibration/ID/`: a bare wire, a wire between two neighbours at minimum spacing, and a wire over four dfrtp_1 cells, on each of met1 to met4 at minimum width. Each is extracted flat by Magic, and its resistance between the end labels and its total capacitance are compared with the hand model. The limits are 5% on resistance and 10% on capacitance and on neighbour coupling. The command fails when any figure misses.
+
+`udspine check extraction` lays out the fixed set of spines, one row per file under `build/CORNER/spines/ID/`: dfrtp_1 CLK spines on met1 to met4 at minimum width with 8 and 64 taps, with and without neighbours, one 16-tap met2 spine for each of the other five tap cells, and a clock spine beside dfrtp_1's RESET_B spine at 8 and 64 taps. Each row holds the driver (clkbuf_8 for a clock spine, buf_2 for the second spine of a pair) with a 10 um lead, the tap cells at their LEF pitch, a via stack to each pin and the neighbours with their own ports. It is flattened and extracted with extresist, which gives the spine's resistor network between the labels on the via stacks. The network is cut at those labels: what hangs below a tap label stays with the cell, and its resistance to the cell's transistors is reported per tap. The spine's capacitance is the whole net's, less each cell netlist's pin capacitance, spread along the spine by length, and its coupling to each neighbour or to the other spine of a pair is kept as capacitors to that net's nearest node. Each row's networks are written as one subcircuit, `network.sp`, whose ports are the labels in order (`driver`, `tap1` to `tapN`, then `north`, `north1` and the rest of each neighbour, and for a pair `reset_b_driver`, `reset_b_tap1` and so on). Resistance from the driver node to the far tap node and total capacitance are compared with the hand model within 5% and 10%. A layout that is refused or misses must stand in `signoff/pending` as `extraction:ID`, and a row under which nothing misses must go; the command fails otherwise.
+
+`udspine check crosstalk` runs each 8-tap dfrtp_1 spine with neighbours in ngspice from its driver cell, with the tap cells' netlists at the taps, while the neighbours switch with the spine, stay low, or switch against it. The hand ladder with Miller factors 0, 1 and 2 runs with the same cells. The 50% delay and the 20-80% slew at the driver pin and every tap are compared, and each Miller factor's errors are drawn as a histogram with the CSV beside it. The limit is 10% worst per Miller factor. A miss must stand in `signoff/pending` as `crosstalk:mM`. `udspine study crosstalk` runs the 64-tap spines in the same way, without gating.
 
 `udspine lecture` measures the wire claims of the lectures in ngspice: lumped and distributed RC delay and slew against the URC element and a 1000-section pi ladder, the Elmore delay of pi and T ladders of 1 to 20 sections, and the number of L sections needed to come within 5% of the distributed line. Every figure is given at 50%, 10-90% and 20-80%. A claim that does not hold is reported as such and does not fail the command.
 
