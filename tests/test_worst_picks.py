@@ -1,0 +1,247 @@
+# ------------------------------------------------------------------------------
+# test_worst_picks.py  each worst pick at its call site, both orders
+# ------------------------------------------------------------------------------
+
+from types import SimpleNamespace
+
+import pytest
+from conftest import CASES
+
+from udspine import cli, constraints, extract, wire
+from udspine.constraints import SIDE_STATES, Levels
+
+FLOP = "sky130_fd_sc_hd__dfrtp_1"
+PCT = {"slew_derate_from_library": 1.0,
+       "slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
+       "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0,
+       "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0}
+LEVELS = Levels(1.8, PCT)
+
+
+def final_high(pwl):
+    """Level a PWL source holds at its end: the side state it sets."""
+    return float(pwl.split()[-1]) > LEVELS.vdd / 2
+
+
+# ------------------------------------------------------------------------------
+# clear arc: side states of CLK and D
+# ------------------------------------------------------------------------------
+
+class ClearBench:
+    """Stub of the clear deck: fixed delay and slew per side state, in seconds."""
+
+    def __init__(self, delays, slews):
+        self.spec, self.levels, self.cell = constraints.CELLS[FLOP], LEVELS, FLOP
+        self.delays, self.slews = delays, slews
+
+    def run(self, names, pwls, **_):
+        state = (int(final_high(pwls[self.spec["clock"]])), int(final_high(pwls[self.spec["data"]])))
+        return {"q_before": LEVELS.vdd, "cell_fall": self.delays[state] * 1e-9,
+                "fall_transition": self.slews[state] * 1e-9}
+
+
+def unequal(order):
+    values = (0.160, 0.1606, 0.1602, 0.1604)
+    values = values if order == "rising" else tuple(reversed(values))
+    return dict(zip(SIDE_STATES, values))
+
+
+@pytest.mark.parametrize("delay_order, slew_order",
+                         [("rising", "falling"), ("falling", "rising"), ("rising", "rising")])
+def test_clear_writes_the_greatest_side_state(delay_order, slew_order):
+    delays, slews = unequal(delay_order), unequal(slew_order)
+    notes = {}
+    measured = constraints._clear(ClearBench(delays, slews), notes)(0.01, 0.0005)
+    delay_state = max(delays, key=delays.get)
+    slew_state = max(slews, key=slews.get)
+    assert measured["cell_fall"] == pytest.approx(delays[delay_state], rel=1e-9)
+    assert measured["fall_transition"] == pytest.approx(slews[slew_state], rel=1e-9)
+    assert notes["side_states"]["0.01,0.0005"] == (delay_state, slew_state)
+
+
+def test_clear_side_state_decoder_sees_all_four_states():
+    seen = []
+
+    class Recorder(ClearBench):
+        def run(self, names, pwls, **kw):
+            seen.append((int(final_high(pwls[self.spec["clock"]])), int(final_high(pwls[self.spec["data"]]))))
+            return super().run(names, pwls, **kw)
+
+    constraints._clear(Recorder(unequal("rising"), unequal("rising")), {})(0.01, 0.0005)
+    assert sorted(seen) == sorted(SIDE_STATES)
+
+
+# ------------------------------------------------------------------------------
+# pin capacitance: levels of the other inputs
+# ------------------------------------------------------------------------------
+
+class ChargeBench:
+    """Stub of the pin-capacitance deck: charge per level of the other inputs."""
+
+    def __init__(self, inputs, capacitance_pf):
+        self.inputs, self.cell, self.capacitance_pf = inputs, FLOP, capacitance_pf
+
+    def run(self, names, pin, pwls, **_):
+        state = tuple(int(final_high(pwls[other])) for other in self.inputs if other != pin)
+        rise_pf, fall_pf = self.capacitance_pf[pin][state]
+        return {"charge_rise": -rise_pf * 1e-12 * LEVELS.vdd, "charge_fall": fall_pf * 1e-12 * LEVELS.vdd}
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_pin_capacitance_writes_the_greatest_state_of_the_others(order):
+    inputs = ["CLK", "D", "RESET_B"]
+    states = [(0, 0), (1, 0), (0, 1), (1, 1)]
+    rises = [0.0017, 0.0019, 0.0018, 0.00175]
+    falls = [0.0016, 0.00155, 0.00165, 0.0015]
+    if order == "falling":
+        rises, falls = rises[::-1], falls[::-1]
+    table = {pin: dict(zip(states, zip(rises, falls))) for pin in inputs}
+    result = {}
+    constraints._charges(ChargeBench(inputs, table), LEVELS, result)
+    for pin in inputs:
+        assert result[pin]["rise_capacitance"] == pytest.approx(max(rises), rel=1e-9)
+        assert result[pin]["fall_capacitance"] == pytest.approx(max(falls), rel=1e-9)
+
+
+def test_pin_capacitance_refuses_a_non_positive_charge():
+    table = {pin: {state: (0.0017, 0.0016) for state in [(0, 0), (1, 0), (0, 1), (1, 1)]}
+             for pin in ["CLK", "D", "RESET_B"]}
+    table["D"][(1, 1)] = (0.0017, -0.0001)
+    with pytest.raises(constraints.BenchError, match="D: charge over swing is not positive"):
+        constraints._charges(ChargeBench(["CLK", "D", "RESET_B"], table), LEVELS, {})
+
+
+# ------------------------------------------------------------------------------
+# max_capacitance: the least largest load over the arcs
+# ------------------------------------------------------------------------------
+
+def arc(related, loads):
+    return {"cell": FLOP, "related_pin": related, "pin": "Q", "index_1": [0.01, 1.5], "index_2": loads,
+            "tables": {}}
+
+
+@pytest.mark.parametrize("clock_last, clear_last", [(0.17, 0.18), (0.18, 0.17)])
+def test_max_capacitance_is_the_least_last_load(clock_last, clear_last):
+    kit = SimpleNamespace(size_um=lambda cell: (9.2, 2.72), header={"default_max_transition": "1.5"},
+                          degrade_pct=lambda cell: 10.0)
+    results = [{"cell": FLOP, "pins": {}}, arc("CLK", [0.0005, clock_last]), arc("RESET_B", [0.0005, clear_last])]
+    record = cli.assemble(kit, [FLOP], results)[0]
+    assert record["max_capacitance"] == min(clock_last, clear_last)
+
+
+# ------------------------------------------------------------------------------
+# recovery and removal: the worst midpoint error over three lines
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("errors_ns", [(0.0005, 0.0013, 0.0009), (0.0009, 0.0013, 0.0005)])
+def test_midpoint_check_keeps_the_greatest_error(monkeypatch, errors_ns):
+    clock_slews, clear_slews = [0.1, 0.3], [0.1, 0.5, 0.9]
+    found = {(x, y): 0.2 for x in clock_slews for y in clear_slews}
+    off = dict(zip(clear_slews, errors_ns))
+
+    def search_point(bench, kind, clock_slew, clear_slew, seed):
+        return 0.2 + (off[clear_slew] if clock_slew == 0.2 else 0.0)
+
+    monkeypatch.setattr(constraints, "_search_point", search_point)
+    checked = []
+    add_clock, add_clear = constraints._check_between(SimpleNamespace(), clock_slews, clear_slews, found, checked)
+    along_clock = [entry for entry in checked if entry["axis"] == 0]
+    assert along_clock == [{"axis": 0, "low": 0.1, "high": 0.3, "error_ps": 1.3}]
+    assert add_clock == set() and add_clear == set()
+
+
+@pytest.mark.parametrize("first, second", [(0.0014, 0.0016), (0.0016, 0.0014)])
+def test_midpoint_check_adds_the_interval_when_the_greatest_is_past_the_share(monkeypatch, first, second):
+    clock_slews, clear_slews = [0.1, 0.3], [0.1, 0.5, 0.9]
+    found = {(x, y): 0.2 for x in clock_slews for y in clear_slews}
+    off = {0.1: first, 0.5: 0.0, 0.9: second}
+
+    def search_point(bench, kind, clock_slew, clear_slew, seed):
+        return 0.2 + (off[clear_slew] if clock_slew == 0.2 else 0.0)
+
+    monkeypatch.setattr(constraints, "_search_point", search_point)
+    add_clock, _ = constraints._check_between(SimpleNamespace(), clock_slews, clear_slews, found, [])
+    assert constraints.CONSTRAINT_SHARE * constraints.CONSTRAINT_LIMIT_PS == 1.5
+    assert add_clock == {0.2}
+
+
+# ------------------------------------------------------------------------------
+# reports: worst midpoint error and worst table difference
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("errors", [(0.4, 2.6, 1.1), (1.1, 2.6, 0.4)])
+def test_cell_report_prints_the_worst_midpoint_error(tmp_path, errors):
+    result = {"cell": FLOP, "kind": "recovery", "values": [[0.1]], "steps": {"0.01,0.01": 9},
+              "between": [{"error_ps": error} for error in errors], "index_1": [0.01], "index_2": [0.01],
+              "stats": {"points": 1, "steps": 9, "simulated": 9, "seconds": 1}}
+    text = cli.report(SimpleNamespace(corner="tt"), [], [result], "udspine lib", tmp_path, 1.0)
+    assert "| 2.60 |" in text
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_bench_report_prints_the_worst_difference(monkeypatch, tmp_path, sign):
+    method = {"index_1": [0.1, 0.2], "index_2": [0.1, 0.2], "values": [[0.1, 0.2], [0.3, 0.4]],
+              "stats": {"points": 4, "steps": 40, "seconds": 4.0}}
+    deltas = [[0.0005, -0.0021 * sign], [0.0012 * sign, 0.0]]
+    plain = {**method, "values": [[v + d for v, d in zip(row, drow)]
+                                  for row, drow in zip(method["values"], deltas)]}
+    tables = iter([method, plain])
+    monkeypatch.setattr(constraints, "constraint_table", lambda *a, **k: next(tables))
+    monkeypatch.setattr(cli, "Kit", lambda **k: SimpleNamespace(cell_name=lambda cell: FLOP))
+    cli.bench(SimpleNamespace(root=str(tmp_path), corner="tt", cell="dfrtp_1"))
+    text = (tmp_path / "build" / "tt" / "bench.md").read_text()
+    assert "differ by 2.10 ps at most" in text
+
+
+# ------------------------------------------------------------------------------
+# spine extraction: in-cell resistance, nearest coupling node, via landing
+# ------------------------------------------------------------------------------
+
+NETS  = {"driver": ["driver", "tap1", "tap2"], "north": ["north", "north1", "north2"]}
+CELLS = {"driver": {"total": 0.4e-15, "to": {}}, "tap1": {"total": 0.5e-15, "to": {}},
+         "tap2": {"total": 0.5e-15, "to": {}}}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_in_cell_resistance_is_the_greatest_and_nodes_the_nearest(tmp_path, swap, reverse):
+    text = (CASES / "spine_row.res.ext").read_text()
+    if swap:
+        text = text.replace('"driver.t1" 100', '"driver.t1" 150').replace('"driver.t2" 150', '"driver.t2" 100')
+    lines = text.splitlines()
+    if reverse:
+        head = [line for line in lines if line.startswith(("#", "scale"))]
+        lines = head + [line for line in lines if line not in head][::-1]
+    (tmp_path / "flat.res.ext").write_text("\n".join(lines) + "\n")
+    (tmp_path / "flat.ext").write_text((CASES / "spine_row.ext").read_text())
+    spine = extract.read_spine(tmp_path, NETS, CELLS, "ngspice()")["driver"]
+    assert spine["in_cell_ohm"]["tap2"] == pytest.approx(159.3)
+    targets = {node: other for node, other, farad in spine["network"].capacitors if other != "0"}
+    assert targets == {"driver_n0": "north", "driver_n1": "north1", "driver_n2": "north2"}
+
+
+class PinKit:
+    """Stand-in kit with one li1 pin of two rectangles and no met1."""
+
+    def __init__(self, rects):
+        self.rects = rects
+
+    def pin_rects(self, cell, pin):
+        return {"li1": self.rects}
+
+    def shapes(self, cell):
+        return {}
+
+    def rules(self, layer):
+        return {"width_um": 0.14, "spacing_um": 0.14}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("off_track, expected_x", [
+    ((0.0, 0.0, 0.4, 0.4), 2.2),      # the on-track rectangle is the largest: its centre
+    ((0.0, 0.0, 0.6, 0.6), 2.085),    # the off-track one is: the on-track point nearest its centre
+])
+def test_landing_takes_the_point_nearest_the_track(order, off_track, expected_x):
+    rects = [off_track, (2.0, 1.1, 2.4, 1.6)][::order]
+    spot = wire.landing(PinKit(rects), "cell", "A", "met2", 1.3, 0.14)
+    assert (spot.x_um, spot.y_um) == (pytest.approx(expected_x), pytest.approx(1.3))
