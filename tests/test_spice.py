@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import threading
 from pathlib import Path
 
 import pytest
@@ -117,6 +118,28 @@ def test_step_writes_one_entry_and_replays(tmp_path):
         assert second.step(step(), ["delay"]) == values
     assert second.simulated == 0
     assert len(entries(tmp_path / "cache")) == 1
+
+
+def test_step_longer_than_the_pipe_buffer(tmp_path):
+    # 3000 measures of about 90 characters each, in and out, well past a 64 kB pipe
+    names = [f"delay_{index:04d}" for index in range(3000)]
+    commands = "alter r1 = 1000\ntran 10p 10n\n" + "".join(
+        f"meas tran {name} trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1\n" for name in names)
+    assert len(commands) > 3 * 65536
+    session = Session(RC_DECK, tmp_path / "runs", None)
+    found = {}
+    worker = threading.Thread(target=lambda: found.update(session.step(commands, names)), daemon=True)
+    worker.start()
+    worker.join(timeout=120)
+
+    # a step that hangs is killed, so that the test fails instead of waiting
+    if worker.is_alive():
+        session.process.kill()
+        pytest.fail("the step did not finish within 120 s")
+    session.close()
+    values = found
+    assert len(values) == 3000
+    assert values["delay_2999"] == pytest.approx(1e3 * 1e-12 * math.log(2), rel=0.05)
 
 
 @pytest.mark.parametrize("commands, message", [

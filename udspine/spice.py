@@ -10,6 +10,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from functools import lru_cache
 from pathlib import Path
@@ -232,16 +233,29 @@ class Session:
         self._exchange("echo @@ready", "@@ready")
 
     def _exchange(self, commands, marker):
-        try:
-            self.process.stdin.write(commands + f"\necho {marker}\n")
-            self.process.stdin.flush()
-        except (BrokenPipeError, OSError) as error:
-            raise SpiceError(f"ngspice in {self.folder} stopped: {error}") from error
+        # The commands go in from a thread of their own, because a step longer than the
+        # pipe's buffer would otherwise block both ends: ngspice on its full output, and
+        # this side on its input.
+        failed = []
+
+        def send():
+            try:
+                self.process.stdin.write(commands + f"\necho {marker}\n")
+                self.process.stdin.flush()
+            except (BrokenPipeError, OSError) as error:
+                failed.append(error)
+
+        writer = threading.Thread(target=send, daemon=True)
+        writer.start()
         lines = []
         for line in self.process.stdout:
             if PROMPT.sub("", line).strip() == marker:
+                writer.join()
                 return lines
             lines.append(line)
+        writer.join()
+        if failed:
+            raise SpiceError(f"ngspice in {self.folder} stopped: {failed[0]}")
         raise SpiceError(f"ngspice in {self.folder} ended before {marker}:\n" + "".join(lines[-20:]))
 
     def next_key(self, commands, may_fail=()):
