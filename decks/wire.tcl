@@ -36,26 +36,7 @@ if {[catch {
 {% for net, bottom, top in wires %}
 {{ wire(net, bottom, top) }}
 {% endfor %}
-    # ------------------------------------------------------------------------------
-    # extraction
-    # ------------------------------------------------------------------------------
-
-    # Flatten before extracting, because a hierarchical extraction keeps the
-    # wire's full substrate capacitance over the cells and writes the cells'
-    # .ext files into the kit. The cells' ports become plain labels, so that
-    # extresist takes only the wires' own ports as drive points.
-    flatten -noports {{ flat_cell }}
-    load {{ flat_cell }}
-    save {{ flat_cell }}
-
-    extract style {{ style }}
-    if {[extract list style] ne "{{ style }}"} {
-        error "extract style {{ style }} is not known to Magic"
-    }
-    extract do capacitance
-    extract do coupling
-    extract do resistance
-    extract all
+{% include "_extract.tcl" %}
 
 } message]} {
     puts stderr "wire.tcl: $message"

@@ -137,7 +137,7 @@ def test_layout_path_holds_the_corner(tmp_path, kit):
 @pytest.mark.parametrize("pin, layer", [("CLK", "met1"), ("RESET_B", "met1")])
 def test_landing_on_the_pin(kit, pin, layer):
     track = wire.track_um(kit, "met2", FLOP, pin, 0.14)
-    spot = wire.landing(kit, FLOP, pin, "met2", track, 0.14)
+    spot = wire.landing(kit, FLOP, pin, "met2", track)
     rects = kit.pin_rects(FLOP, pin)
     assert any(x1 <= spot.x_um <= x2 and y1 <= spot.y_um <= y2 for rects_of in rects.values()
                for x1, y1, x2, y2 in rects_of)
@@ -146,7 +146,7 @@ def test_landing_on_the_pin(kit, pin, layer):
 
 def test_no_landing_clear_of_the_cell_met1(kit):
     with pytest.raises(SpineError, match="no point of sky130_fd_sc_hd__dlclkp_4/GATE"):
-        wire.landing(kit, "sky130_fd_sc_hd__dlclkp_4", "GATE", "met2", 0.89, 0.14)
+        wire.landing(kit, "sky130_fd_sc_hd__dlclkp_4", "GATE", "met2", 0.89)
 
 
 def test_stack_resistance(kit):

@@ -243,5 +243,5 @@ class PinKit:
 ])
 def test_landing_takes_the_point_nearest_the_track(order, off_track, expected_x):
     rects = [off_track, (2.0, 1.1, 2.4, 1.6)][::order]
-    spot = wire.landing(PinKit(rects), "cell", "A", "met2", 1.3, 0.14)
+    spot = wire.landing(PinKit(rects), "cell", "A", "met2", 1.3)
     assert (spot.x_um, spot.y_um) == (pytest.approx(expected_x), pytest.approx(1.3))

@@ -211,6 +211,14 @@ def _groups(ext):
     return {name: root(name) for name in list(parent)}
 
 
+def _node_caps(ext, group, node):
+    """Each capacitor of the .ext file on one node, as the other node and its value."""
+    for first, second, value in ext["caps"]:
+        first, second = group.get(first, first), group.get(second, second)
+        if node in (first, second) and first != second:
+            yield (second if first == node else first), value
+
+
 def resistance(resistors, start, end):
     """Resistance between two nodes of a resistor network, by nodal analysis."""
     try:
@@ -252,11 +260,7 @@ def read(ext_path, res_path, style=None):
     for net, node in node_of.items():
         ground = ext["nodes"][node]
         coupling = {}
-        for first, second, attofarad in ext["caps"]:
-            first, second = group.get(first, first), group.get(second, second)
-            if node not in (first, second) or first == second:
-                continue
-            other = second if first == node else first
+        for other, attofarad in _node_caps(ext, group, node):
             if other == ext["substrate"]:
                 ground += attofarad
             else:
@@ -391,11 +395,7 @@ def read_spine(folder, nets, cells_farad, style=None):
         node = group[net]
         whole = ext["nodes"][node] * femto * 1e-15
         coupling = {}
-        for first, second, value in ext["caps"]:
-            first, second = group.get(first, first), group.get(second, second)
-            if node not in (first, second) or first == second:
-                continue
-            other = second if first == node else first
+        for other, value in _node_caps(ext, group, node):
             farad = value * femto * 1e-15
             whole += farad
             if other in drawn:

@@ -245,10 +245,9 @@ def spine_geometry(kit, layout):
     except SpineError as error:
         raise LayoutError(f"{layout.name}: {error}") from error
     try:
-        tap_landing = {member: landing(kit, spine.cell, member.pin, layer, tracks[member], width)
-                       for member in drivers}
-        driver_landing = {member: landing(kit, member.driver, kit.outputs(member.driver)[0], layer,
-                                          tracks[member], width) for member in drivers}
+        tap_landing = {member: landing(kit, spine.cell, member.pin, layer, tracks[member]) for member in drivers}
+        driver_landing = {member: landing(kit, member.driver, kit.outputs(member.driver)[0], layer, tracks[member])
+                          for member in drivers}
     except (SpineError, KitError) as error:
         raise LayoutError(f"{layout.name}: {error}") from error
 
@@ -387,11 +386,10 @@ def pair(kit, spine, pin, driver):
         track = track_um(kit, spine.layer, cell, spine.pin, spine.width_um)
         second_track = track_um(kit, spine.layer, cell, pin, spine.width_um)
         start = kit.size_um(first_driver)[0] + landing(kit, spine.driver, kit.outputs(spine.driver)[0], spine.layer,
-                                                       track, spine.width_um).x_um
-        row = start + spine.lead_um - landing(kit, cell, spine.pin, spine.layer, track, spine.width_um).x_um
-        lead = (row + landing(kit, cell, pin, spine.layer, second_track, spine.width_um).x_um
-                - landing(kit, first_driver, kit.outputs(first_driver)[0], spine.layer, second_track,
-                          spine.width_um).x_um)
+                                                       track).x_um
+        row = start + spine.lead_um - landing(kit, cell, spine.pin, spine.layer, track).x_um
+        lead = (row + landing(kit, cell, pin, spine.layer, second_track).x_um
+                - landing(kit, first_driver, kit.outputs(first_driver)[0], spine.layer, second_track).x_um)
         partner = describe(kit, spine.layer, spine.width_um, cell, spine.taps, False, first_driver,
                            _snap(lead), pin)
     except (SpineError, KitError) as error:

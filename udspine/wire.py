@@ -482,7 +482,7 @@ def stack_pads(pin_layer, spine_layer):
     return [(STACK[level], *CONTACTS[STACK[level]]) for level in range(low + 1, high + 1)]
 
 
-def landing(kit, cell, pin, spine_layer, track_um, width_um):
+def landing(kit, cell, pin, spine_layer, track_um):
     """The point of a cell pin where the spine's via stack lands.
 
     The point nearest the spine's track is taken, then the one nearest the centre of the
@@ -526,10 +526,7 @@ def landing(kit, cell, pin, spine_layer, track_um, width_um):
     for x, y in order:
         if contact and not covered(box_um(x, y, contact, contact), rects):
             continue
-        reach = [box_um(x, y, *pad)]
-        if spine_layer == "met1":
-            reach.append((x - 0.5, track_um - width_um / 2, x + 0.5, track_um + width_um / 2))
-        if all(gap_um(part, shape) >= spacing - 1e-9 for part in reach for shape in foreign):
+        if all(gap_um(box_um(x, y, *pad), shape) >= spacing - 1e-9 for shape in foreign):
             return Landing(x, y, pin_layer)
     raise SpineError(f"no point of {cell}/{pin} takes a via stack to {spine_layer} clear of the cell's met1")
 
@@ -578,7 +575,7 @@ def stack_farad(kit, tech, cell, pin, spine_layer, width_um, track):
 
 
 def _stack_farad(kit, tech, cell, pin, spine_layer, width_um, track):
-    spot = landing(kit, cell, pin, spine_layer, track, width_um)
+    spot = landing(kit, cell, pin, spine_layer, track)
     pads = stack_shapes((spot.x_um, spot.y_um), spot.layer, spine_layer)
     if not pads:
         return 0.0
@@ -769,13 +766,11 @@ class HandModel:
 
     @cached_property
     def driver_landing(self):
-        return landing(self.kit, self.spine.driver, self.driver_pin, self.spine.layer, self.track_um,
-                       self.spine.width_um)
+        return landing(self.kit, self.spine.driver, self.driver_pin, self.spine.layer, self.track_um)
 
     @cached_property
     def tap_landing(self):
-        return landing(self.kit, self.spine.cell, self.spine.pin, self.spine.layer, self.track_um,
-                       self.spine.width_um)
+        return landing(self.kit, self.spine.cell, self.spine.pin, self.spine.layer, self.track_um)
 
     @property
     def driver_stack_ohm(self):
