@@ -169,7 +169,7 @@ def run_spine(root, corner, described, cache=True):
 
     lines, nodes = extracted_instances(kit, described, hand.tap_farad)
     deck, session = _session(kit, root, f"{described.name} extracted", network_text, (lines, cells), cache)
-    extracted = {}
+    extracted, sessions = {}, [session]
     try:
         for case in CASES:
             extracted[case] = _measure(deck, session, levels, victim, aggressors[case], tstop, nodes)
@@ -179,6 +179,7 @@ def run_spine(root, corner, described, cache=True):
     text, names = hand_networks(hand)
     lines, hand_nodes = hand_instances(kit, described, names)
     deck, session = _session(kit, root, f"{described.name} hand ladders", text, (lines, cells), cache)
+    sessions.append(session)
     try:
         values = _measure(deck, session, levels, victim, aggressors["quiet"], tstop,
                           [node for case in CASES for node in
@@ -195,7 +196,8 @@ def run_spine(root, corner, described, cache=True):
                                  "figure": figure, "edge": edge,
                                  "extracted_ps": extracted[case][f"{name}_{figure}_{edge}"],
                                  "hand_ps": values[f"{case}_{name}_{figure}_{edge}"]})
-    return {"spine": described.name, "rows": rows, "transients": 4}
+    return {"spine": described.name, "rows": rows, "transients": sum(item.count for item in sessions),
+            "simulated": sum(item.simulated for item in sessions)}
 
 
 # ------------------------------------------------------------------------------
@@ -235,10 +237,12 @@ def report(results, summaries, kit, command, commit, found, stem, pending_rows):
              f"driver and tap cells. The input slew is {INPUT_NS * 1000:g} ps. Compared are the 50% delay from "
              f"the driver's input and the 20-80% slew, rising and falling, at the driver pin and every tap. "
              f"The limit is {LIMIT_PCT:g}% worst per Miller factor.", "",
-             "## 1 Spines", "", "The table below lists the spines run.", "",
-             "| spine | points | transients |", "|---|---|---|"]
+             "## 1 Spines", "", "The table below lists the spines run, with the transients that were simulated "
+             "rather than read from the cache.", "",
+             "| spine | points | transients | simulated in this run |", "|---|---|---|---|"]
     for result in results:
-        lines.append(f"| {result['spine']} | {len(result['rows'])} | {result['transients']} |")
+        lines.append(f"| {result['spine']} | {len(result['rows'])} | {result['transients']} "
+                     f"| {result['simulated']} |")
     lines += ["", "## 2 Worst error per Miller factor", "",
               "The table below gives the worst error of each Miller factor, with the histogram and the CSV it "
               "was drawn from.", "",

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 from .. import extract, layout, wire
+from ..kit import Kit
 from ..spice import run_jobs
 
 # Lecture 9, "Wire extraction": extraction is good to 5-10%
@@ -85,7 +86,6 @@ def cells_farad(kit, drawn, nets):
 
 def extract_layout(root, corner, drawn, kit=None):
     """Magic's networks of one layout and their figures against the hand model."""
-    from ..kit import Kit
     kit = kit or Kit(corner=corner, root=root)
     try:
         script = layout.write_spine(root, corner, drawn, kit)
