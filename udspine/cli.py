@@ -10,8 +10,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import constraints, histogram, lecture, liberty, network, wire
-from .checks import calibration, crosstalk, extraction, offgrid, pending, reset_pulse
+from . import constraints, driver, histogram, lecture, liberty, network, reduce, wire
+from .checks import calibration, crosstalk, extraction, offgrid, pending, playback, reset_pulse
 from .extract import ExtractError
 from .layout import LayoutError
 from .network import NetworkError
@@ -258,6 +258,23 @@ def _crosstalk(root, kit, chosen, arguments, stem, command, rows):
     return found
 
 
+def check_playback(arguments):
+    root = Path(arguments.root).resolve()
+    kit = Kit(corner=arguments.corner, root=root)
+    kit.extract(sorted(set(playback_cells(kit))))
+    results = playback.run(root, kit, arguments.jobs, not arguments.no_cache)
+    found = playback.misses(results)
+    write_report(root / "build" / kit.corner / "playback.md",
+                 playback.report(results, kit, f"udspine check playback --corner {kit.corner}", commit(root), found))
+    if found:
+        raise BuildError(f"playback misses its limit for {len(found)} drivers and spines:\n"
+                         + "\n".join(f"playback miss: {key}: {reason}" for key, reason in found.items()))
+
+
+def playback_cells(kit):
+    return [kit.cell_name(cell) for cell in (*wire.DRIVERS, extraction.FLOP)]
+
+
 def _spine_choice(text):
     layer, _, taps = text.partition(":")
     if not taps.isdigit():
@@ -397,6 +414,11 @@ def main(argv=None):
                                                                       "neighbours; the CI set when not given")
     command.add_argument("--no-cache", action="store_true")
     command.set_defaults(run=check_crosstalk)
+    command = checks.add_parser("playback", help="driver and pi models against the transistor netlist")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--jobs", type=int, default=None)
+    command.add_argument("--no-cache", action="store_true")
+    command.set_defaults(run=check_playback)
     command = checks.add_parser("reset-pulse", help="short clear pulses against the delay-only pulse rule")
     command.add_argument("--corner", default="tt")
     command.add_argument("--cell", default="sky130_fd_sc_hd__dfrtp_1")
@@ -414,7 +436,8 @@ def main(argv=None):
     except (KitError, SpiceError, SearchError, BuildError, constraints.BenchError,
             offgrid.CheckError, lecture.LectureError, calibration.CalibrationError, ExtractError,
             LayoutError, NetworkError, SpineError, extraction.ExtractionCheckError,
-            pending.PendingError, crosstalk.CrosstalkError, histogram.HistogramError) as error:
+            pending.PendingError, crosstalk.CrosstalkError, histogram.HistogramError, playback.PlaybackError,
+            reduce.ReduceError, driver.DriverError) as error:
         print(f"udspine: {error}", file=sys.stderr)
         return 1
     return 0

@@ -307,34 +307,59 @@ def clear_table(root, corner, cell, cache=True):
 # pin capacitance
 # ------------------------------------------------------------------------------
 
-def pin_caps(root, corner, cell, cache=True, spec=None):
-    """Charge over swing of each input, worst over the other inputs' levels."""
+def pin_caps(root, corner, cell, cache=True, spec=None, window="swing", slew_ns=CAP_SLEW_NS):
+    """Charge over swing of each input, worst over the other inputs' levels.
+
+    The window "middle" takes the charge and swing up to the input's threshold crossing,
+    the load that a driver sees up to its own middle crossing, and "slew" those between the
+    lower and upper slew thresholds, the load it sees over its slew.
+    """
     started = time.monotonic()
     bench = Bench(root, corner, cell, "pin_cap.sp", cache, spec=spec)
     levels = bench.levels
     result = {}
     try:
-        _charges(bench, levels, result)
+        _charges(bench, levels, result, window, slew_ns)
     finally:
         bench.close()
     return {"cell": bench.cell, "pins": result, "stats": _stats(bench, started, len(result))}
 
 
-def _charges(bench, levels, result):
+def _charges(bench, levels, result, window="swing", slew_ns=CAP_SLEW_NS):
+    if window not in ("swing", "middle", "slew"):
+        raise BenchError(f"no pin capacitance window {window!r}")
+    ramp = levels.ramp_ns(slew_ns, True)
+
+    # edge times that hold the ramps of any slew with 3 ns to settle after each
+    rise, fall, stop = (1.0, 4.0, 7.0) if ramp <= 1.0 else (ramp, 2 * ramp + 3.0, 3 * ramp + 6.0)
+    share = {edge: levels.pct[f"input_threshold_pct_{edge}"] / 100 for edge in ("rise", "fall")}
+    low = {edge: levels.pct[f"slew_lower_threshold_pct_{edge}"] / 100 for edge in ("rise", "fall")}
+    high = {edge: levels.pct[f"slew_upper_threshold_pct_{edge}"] / 100 for edge in ("rise", "fall")}
     for pin in bench.inputs:
         others = [other for other in bench.inputs if other != pin]
         rises, falls = [], []
         for state in range(2 ** len(others)):
-            rise, fall, stop = 1.0, 4.0, 7.0
-            pwls = {pin: Wave(levels).edge(rise, CAP_SLEW_NS).edge(fall, CAP_SLEW_NS).pwl()}
+            pwls = {pin: Wave(levels).edge(rise, slew_ns).edge(fall, slew_ns).pwl()}
             for bit, other in enumerate(others):
                 pwls[other] = constant(levels, bool(state >> bit & 1))
-            ramp = levels.ramp_ns(CAP_SLEW_NS, True)
-            values = bench.run(["charge_rise", "charge_fall"], pin=pin, pwls=pwls, tstop_ns=stop,
-                               rise_from_ns=rise - ramp, rise_to_ns=fall - ramp,
-                               fall_from_ns=fall - ramp, fall_to_ns=stop)
-            rises.append(-values["charge_rise"] / levels.vdd * 1e12)
-            falls.append(values["charge_fall"] / levels.vdd * 1e12)
+
+            # ramp starts, from which each window is measured in shares of the ramp
+            rise_start, fall_start = rise - ramp * share["rise"], fall - ramp * (1 - share["fall"])
+            if window == "middle":
+                windows = dict(rise_from_ns=rise_start, rise_to_ns=rise, fall_from_ns=fall_start, fall_to_ns=fall)
+                swings = (share["rise"] * levels.vdd, (1 - share["fall"]) * levels.vdd)
+            elif window == "slew":
+                windows = dict(rise_from_ns=rise_start + ramp * low["rise"], rise_to_ns=rise_start + ramp * high["rise"],
+                               fall_from_ns=fall_start + ramp * (1 - high["fall"]),
+                               fall_to_ns=fall_start + ramp * (1 - low["fall"]))
+                swings = ((high["rise"] - low["rise"]) * levels.vdd, (high["fall"] - low["fall"]) * levels.vdd)
+            else:
+                windows = dict(rise_from_ns=rise - ramp, rise_to_ns=fall - ramp, fall_from_ns=fall - ramp,
+                               fall_to_ns=stop)
+                swings = (levels.vdd, levels.vdd)
+            values = bench.run(["charge_rise", "charge_fall"], pin=pin, pwls=pwls, tstop_ns=stop, **windows)
+            rises.append(-values["charge_rise"] / swings[0] * 1e12)
+            falls.append(values["charge_fall"] / swings[1] * 1e12)
         if min(rises + falls) <= 0:
             raise BenchError(f"{bench.cell}/{pin}: charge over swing is not positive: {rises} {falls}")
         result[pin] = {"rise_capacitance": worst(rises)[1], "fall_capacitance": worst(falls)[1]}

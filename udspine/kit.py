@@ -421,6 +421,10 @@ class Kit:
         """Input limit of a kit cell pin, in ns, from the kit Liberty's cell entry."""
         return self._pin_limit(cell, pin, "max_transition")
 
+    def max_capacitance(self, cell, pin):
+        """Output limit of a kit cell pin, in pF, from the kit Liberty's cell entry."""
+        return self._pin_limit(cell, pin, "max_capacitance")
+
     def outputs(self, cell):
         """Output pins of a kit cell, from the kit Liberty."""
         text = self.kit_cell(cell)

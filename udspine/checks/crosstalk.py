@@ -71,7 +71,7 @@ def _instance(kit, name, cell, connect, prefix):
     return f"x{name} {' '.join(_ties(kit, cell, connect, prefix))} {cell}"
 
 
-def _row(kit, described, prefix, spine_nodes, taps, subckt, input_node):
+def row_instances(kit, described, prefix, spine_nodes, taps, subckt, input_node):
     """Driver, spine subcircuit and tap cells of one row."""
     driver = kit.cell_name(described.driver)
     lines = [_instance(kit, f"{prefix}driver", driver, {"A": input_node, "X": spine_nodes[0]}, f"{prefix}driver_"),
@@ -87,7 +87,7 @@ def extracted_instances(kit, described, tap_farad):
     nets = extraction.members(layout.SpineLayout(described, variant=kit.variant))
     ports = [label for _, labels in nets.values() for label in labels]
     victim = nets["driver"][1]
-    lines = _row(kit, described, "", ports, victim[1:], "spine", "in")
+    lines = row_instances(kit, described, "", ports, victim[1:], "spine", "in")
     driver = kit.cell_name(described.driver)
     for name in layout.NEIGHBOURS:
         lines.append(_instance(kit, f"{name}driver", driver, {"A": "aggressor", "X": name}, f"{name}driver_"))
@@ -116,7 +116,7 @@ def hand_instances(kit, described, names):
         ports = [f"{prefix}{node}" for node in [network.source] + [tap for tap in network.taps.values()
                                                                     if tap != network.source]]
         taps = [f"{prefix}{network.taps[f'tap{index}']}" for index in range(1, described.taps + 1)]
-        lines += _row(kit, described, prefix, ports, taps, name, "in")
+        lines += row_instances(kit, described, prefix, ports, taps, name, "in")
         nodes[case] = [("driver", f"{prefix}{network.source}")] + [(f"tap{index}", taps[index - 1])
                                                                    for index in range(1, described.taps + 1)]
     return lines, nodes
@@ -133,7 +133,7 @@ def waves(levels, settle):
     return victim, aggressor, fall + settle
 
 
-def _session(kit, root, title, network_text, instances, cache):
+def open_session(kit, root, title, network_text, instances, cache):
     netlists = sorted({str(kit.netlist_path(cell)) for cell in instances[1]})
     deck = Deck(DECK, title=title, model_file=str(kit.model_file), section=kit.model_section,
                 netlists=netlists, network="network.sp", temp=kit.temp, vdd=kit.vdd, instances=instances[0])
@@ -142,7 +142,7 @@ def _session(kit, root, title, network_text, instances, cache):
     return deck, session
 
 
-def _measure(deck, session, levels, victim, aggressor, tstop, nodes):
+def measure_nodes(deck, session, levels, victim, aggressor, tstop, nodes):
     names = [f"{name}_{figure}_{edge}" for name, _ in nodes for figure in FIGURES for edge in EDGES]
     values = session.step(deck.step(victim_pwl=victim.pwl(), aggressor_pwl=aggressor.pwl(), tstop_ns=tstop,
                                     nodes=nodes, t=levels.template()), names)
@@ -168,20 +168,20 @@ def run_spine(root, corner, described, cache=True):
     cells = {kit.cell_name(described.driver), described.cell}
 
     lines, nodes = extracted_instances(kit, described, hand.tap_farad)
-    deck, session = _session(kit, root, f"{described.name} extracted", network_text, (lines, cells), cache)
+    deck, session = open_session(kit, root, f"{described.name} extracted", network_text, (lines, cells), cache)
     extracted, sessions = {}, [session]
     try:
         for case in CASES:
-            extracted[case] = _measure(deck, session, levels, victim, aggressors[case], tstop, nodes)
+            extracted[case] = measure_nodes(deck, session, levels, victim, aggressors[case], tstop, nodes)
     finally:
         session.close()
 
     text, names = hand_networks(hand)
     lines, hand_nodes = hand_instances(kit, described, names)
-    deck, session = _session(kit, root, f"{described.name} hand ladders", text, (lines, cells), cache)
+    deck, session = open_session(kit, root, f"{described.name} hand ladders", text, (lines, cells), cache)
     sessions.append(session)
     try:
-        values = _measure(deck, session, levels, victim, aggressors["quiet"], tstop,
+        values = measure_nodes(deck, session, levels, victim, aggressors["quiet"], tstop,
                           [node for case in CASES for node in
                            [(f"{case}_{name}", spice_node) for name, spice_node in hand_nodes[case]]])
     finally:

@@ -1,0 +1,28 @@
+* udspine driver model into a pi load: {{ title }}
+* ------------------------------------------------------------------------------
+* playback.sp  ramp behind a resistance into the pi model of a spine
+* ------------------------------------------------------------------------------
+vin in 0 pwl(0 0 1 0)
+vramp ramp 0 pwl(0 0 1 0)
+rdriver ramp driver {{ "%.9g"|format(driver_ohm) }}
+cnear driver 0 {{ "%.9e"|format(near_farad) }}
+rpi driver far {{ "%.9g"|format(pi_ohm) }}
+cfar far 0 {{ "%.9e"|format(far_farad) }}
+
+* step and tolerances
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15
+.end
+{% macro step(edge, input_pwl, ramp_pwl, driver_ohm, tstop_ns, t) %}
+alter @vin[pwl] = [ {{ input_pwl }} ]
+alter @vramp[pwl] = [ {{ ramp_pwl }} ]
+alter rdriver = {{ "%.9g"|format(driver_ohm) }}
+tran 1p {{ "%.6f"|format(tstop_ns) }}n 0 5p
+{% if edge == "rise" %}
+meas tran driver_delay_rise trig v(in) val={{ t.vin_rise }} rise=1 targ v(driver) val={{ t.vout_rise }} rise=1
+meas tran driver_slew_rise trig v(driver) val={{ t.slew_low_rise }} rise=1 targ v(driver) val={{ t.slew_high_rise }} rise=1
+{% else %}
+meas tran driver_delay_fall trig v(in) val={{ t.vin_fall }} fall=1 targ v(driver) val={{ t.vout_fall }} fall=1
+meas tran driver_slew_fall trig v(driver) val={{ t.slew_high_fall }} fall=1 targ v(driver) val={{ t.slew_low_fall }} fall=1
+{% endif %}
+destroy all
+{% endmacro %}

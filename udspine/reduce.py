@@ -1,0 +1,161 @@
+# ------------------------------------------------------------------------------
+# reduce.py  admittance moments, pi models and tap metrics
+# ------------------------------------------------------------------------------
+
+import math
+import re
+from pathlib import Path
+
+from .network import GROUND, Network, NetworkError, moments
+
+# ln 4: 20-80% share of a single pole's step response
+POLE_SLEW = math.log(4.0)
+
+
+class ReduceError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# network files
+# ------------------------------------------------------------------------------
+
+ELEMENT = re.compile(r"^([rc])\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$", re.I)
+
+
+def read_subcircuit(path, name="spine"):
+    """Each net of a written row subcircuit as a network driven at its first port."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReduceError(f"network file not found: {path}")
+    ports, resistors, capacitors, inside = None, [], [], False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            if len(words) < 3 or words[1] != name:
+                raise ReduceError(f"{path}:{number}: subcircuit {words[1:2]} is not {name}")
+            ports, inside = words[2:], True
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        match = ELEMENT.match(line.strip())
+        if not inside or not match:
+            raise ReduceError(f"{path}:{number}: unparsed line {line!r}")
+        kind, first, second, value = match.groups()
+        (resistors if kind.lower() == "r" else capacitors).append((first, second, float(value)))
+    if ports is None:
+        raise ReduceError(f"{path} holds no subcircuit {name}")
+
+    # nets: the resistor-joined parts, each driven at its first port
+    parent = {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for first, second, _ in resistors:
+        parent[root(first)] = root(second)
+    nets = {}
+    for port in ports:
+        nets.setdefault(root(port), port)
+    networks = {}
+    for part, source in nets.items():
+        network = Network(source)
+        for first, second, ohm in resistors:
+            if root(first) == part:
+                network.resistor(first, second, ohm)
+        for node, other, farad in capacitors:
+            if root(node) == part or (other != GROUND and root(other) == part):
+                network.capacitor(node, farad, other)
+        for port in ports:
+            if root(port) == part:
+                network.tap(port, port)
+        networks[source] = network
+    return networks
+
+
+# ------------------------------------------------------------------------------
+# moments
+# ------------------------------------------------------------------------------
+
+def admittance(network, miller):
+    """y1, y2 and y3 of the driving-point admittance, couplings grounded at the Miller factor."""
+    try:
+        first, second = moments(network, 2, miller)
+        grounded = _grounded(network, miller)
+    except NetworkError as error:
+        raise ReduceError(f"net {network.source}: {error}") from None
+    y1 = sum(grounded.values())
+    y2 = -sum(farad * first[node] for node, farad in grounded.items())
+    y3 = sum(farad * second[node] for node, farad in grounded.items())
+    return y1, y2, y3
+
+
+def _grounded(network, miller):
+    """Capacitance to ground of each node as the source sees it; a floating capacitor inside the net draws
+    no current from the source, so it is left out."""
+    nodes = set(network.nodes)
+    grounded = {}
+    for node, other, farad in network.capacitors:
+        if node not in nodes:
+            node, other = other, node
+        if node not in nodes:
+            continue
+        if other == GROUND:
+            grounded[node] = grounded.get(node, 0.0) + farad
+        elif other not in nodes:
+            grounded[node] = grounded.get(node, 0.0) + miller * farad
+    return grounded
+
+
+def pi_model(network, miller):
+    """O'Brien and Savarino's pi model: near capacitance, resistance and far capacitance, in F, ohm and F."""
+    y1, y2, y3 = admittance(network, miller)
+    if not (y2 < 0 and y3 > 0):
+        raise ReduceError(f"net {network.source}: its moments give no pi model (y2 {y2:.4g}, y3 {y3:.4g})")
+    far = y2 ** 2 / y3
+    ohm = -y3 ** 2 / y2 ** 3
+    near = y1 - far
+    if not ohm > 0:
+        raise ReduceError(f"net {network.source}: its pi model has a resistance of {ohm:.4g} ohm")
+    if not near > 0:
+        raise ReduceError(f"net {network.source}: its pi model has a near capacitance of {near:.4g} F")
+    return {"near_farad": near, "ohm": ohm, "far_farad": far}
+
+
+# ------------------------------------------------------------------------------
+# tap metrics
+# ------------------------------------------------------------------------------
+
+def tap_metrics(network, miller, taps=None):
+    """D2M delay and the two-moment 20-80% slew of a step at the source, at each named tap, in s."""
+    try:
+        first, second = moments(network, 2, miller)
+    except NetworkError as error:
+        raise ReduceError(f"net {network.source}: {error}") from None
+    names = list(taps or network.taps)
+    result = {}
+    for name in names:
+        if name not in network.taps:
+            raise ReduceError(f"net {network.source} has no tap {name}")
+        node = network.taps[name]
+        result[name] = d2m(first.get(node, 0.0), second.get(node, 0.0))
+    return result
+
+
+def d2m(m1, m2):
+    """D2M delay, ln 2 m1^2 / sqrt(m2), and the slew of the response's spread, ln 4 sqrt(2 m2 - m1^2)."""
+    if m1 == 0 and m2 == 0:
+        return {"delay": 0.0, "slew": 0.0}
+    if not (m1 > 0 and m2 > 0):
+        raise ReduceError(f"moments m1 {m1:.4g} and m2 {m2:.4g} are not those of an RC response")
+    spread = 2 * m2 - m1 ** 2
+    if spread < 0:
+        raise ReduceError(f"moments m1 {m1:.4g} and m2 {m2:.4g} give a negative variance")
+    return {"delay": math.log(2) * m1 ** 2 / math.sqrt(m2), "slew": POLE_SLEW * math.sqrt(spread)}
