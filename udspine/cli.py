@@ -245,16 +245,17 @@ def study_crosstalk(arguments):
     root = Path(arguments.root).resolve()
     kit = Kit(corner=arguments.corner, root=root)
     _crosstalk(root, kit, list(crosstalk.STUDY_SPINES), arguments, "crosstalk_study",
-               f"udspine study crosstalk --corner {kit.corner}", pending.read(root))
+               f"udspine study crosstalk --corner {kit.corner}", pending.read(root), crosstalk.STUDY_AREA)
 
 
-def _crosstalk(root, kit, chosen, arguments, stem, command, rows):
+def _crosstalk(root, kit, chosen, arguments, stem, command, rows, area=crosstalk.AREA):
     results = crosstalk.run(root, kit, chosen, arguments.jobs, not arguments.no_cache)
     folder = root / "build" / kit.corner / "crosstalk"
     summaries = crosstalk.write(results, folder, f"{stem}_{kit.corner}")
     found = crosstalk.misses(summaries)
     write_report(folder / f"{stem}_{kit.corner}.md",
-                 crosstalk.report(results, summaries, kit, command, commit(root), found, f"{stem}_{kit.corner}", rows))
+                 crosstalk.report(results, summaries, kit, command, commit(root), found, f"{stem}_{kit.corner}", rows,
+                                  area))
     return found
 
 

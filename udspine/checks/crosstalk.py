@@ -16,6 +16,7 @@ INPUT_NS    = 0.1
 SECTIONS    = 2
 RISE_AT_NS  = 1.0
 AREA        = "crosstalk"
+STUDY_AREA  = "crosstalk-study"
 DECK        = "crosstalk.sp"
 CASES       = ("same", "quiet", "opposite")
 FIGURES     = ("delay", "slew")
@@ -225,7 +226,7 @@ def write(results, folder, stem):
     return histogram.write(rows, folder, stem, width_pct=BIN_PCT, limit_pct=LIMIT_PCT)
 
 
-def report(results, summaries, kit, command, commit, found, stem, pending_rows):
+def report(results, summaries, kit, command, commit, found, stem, pending_rows, area=AREA):
     lines = [f"# Crosstalk: hand ladders against coupled runs at {kit.corner}", "",
              f"Made by `{command}` at commit {commit}.", "",
              f"Each spine is extracted as by `udspine check extraction` and run in ngspice from its "
@@ -261,7 +262,7 @@ def report(results, summaries, kit, command, commit, found, stem, pending_rows):
     lines += ["", "## 3 Misses", ""]
     if found:
         lines += ["The Miller factors below miss.", "", "| M | reason | pending row |", "|---|---|---|"]
-        lines += [f"| {key} | {reason} | {'yes' if f'{AREA}:{key}' in pending_rows else 'no'} |"
+        lines += [f"| {key} | {reason} | {'yes' if f'{area}:{key}' in pending_rows else 'no'} |"
                   for key, reason in found.items()]
     else:
         lines.append("No Miller factor misses.")
