@@ -452,6 +452,59 @@ reports/crosstalk_tt.md.
        so the 64-tap crosstalk runs do not fit in CI.
      - low
      - CI runs the 8-tap spines on met2 to met4; ``udspine study crosstalk``
-       runs the 64-tap spines.
-     - ``udspine study crosstalk`` (reports/crosstalk_study_tt.md).
+       runs the 64-tap spines, in 25 minutes on 8 cores. At 64 taps the
+       worst errors are −11.1% for M = 0 and −20.2% for M = 2, both on met2
+       at the driver pin, and −3.1% for M = 1 (``udspine study crosstalk`` at
+       commit 7f932c5).
+     - reports/crosstalk_study_tt.md; rows crosstalk-study:m0 and
+       crosstalk-study:m2.
+
+
+5 Findings of the reduction and driver models
+=============================================
+
+Building the pi models, the driver fits and their playback turned up the cases
+below. The playback figures are from ``udspine check playback`` run at commit
+904b789 on the CI set, which is not yet in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - P1
+     - The tap cells' Liberty pin capacitance, charge over the full swing,
+       overstates the load that a driver sees up to its middle crossing:
+       dfrtp_1's CLK takes 2.07 fF rising over the whole swing and 1.71 fF up
+       to the threshold. Loaded with it, the 8-tap met2 spine's playback read
+       the delay 3% and the slew 7% slow with clkbuf_8, and 8% and 11% with
+       buf_2.
+     - high
+     - The pi model is loaded with the tap pin's capacitance up to the middle
+       crossing for delay and between the slew thresholds for slew, each
+       measured at the far tap's slew. The 8-tap spines then pass with both
+       drivers, worst −4.5% (buf_2, rising slew).
+     - ``udspine check playback``; tests/test_worst_picks.py covers the
+       capacitance's worst state.
+   * - P2
+     - A ramp behind a resistance cannot give the three crossings of a lightly
+       loaded output: the middle lies at 53% of the low-to-high spread, and a
+       ramp gives at most 50%.
+     - medium
+     - The ramp is fitted to the middle crossing and the spread alone, behind
+       the largest resistance that every load of the input slew admits.
+     - tests/test_driver.py (training points within 1%).
+   * - P3
+     - On the 64-tap met2 spine the driver pin's falling slew of the model is
+       14.8% slow with clkbuf_8 and 6.4% with buf_2, where the spine's
+       resistance shields the far capacitance.
+     - high
+     - None yet. The playback stays out of CI and the driver rows stay on
+       the pending list until the model holds there.
+     - ``udspine check playback``; rows plan:reduction:playback,
+       plan:driver:buf_2 and plan:driver:clkbuf_8.
 

@@ -81,4 +81,6 @@ The reports below are committed under `reports/`. Each names the command and com
 
 ## 7 Other commands
 
+`udspine check playback` reduces each extracted spine to the pi model of its driving-point admittance and plays its driver back in ngspice as a ramp behind a resistance, fitted to the cell's own runs into capacitive loads, against the driver cell into the full network with its tap cells. It is not yet part of `make test`, because the 64-tap met2 spine misses its 5% or 2 ps limit (see `signoff/pending`).
+
 `udspine check reset-pulse` runs short RESET_B pulses on dfrtp_1 and reports whether each meets the delay-only pulse rule and whether Q keeps its new state. `make bench` prints the transients per point and the seconds per table of dfrtp_1's recovery table, against a plain bisection over a 400 ps bracket on the same points. `udspine --help` lists the subcommands.
