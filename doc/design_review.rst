@@ -480,16 +480,16 @@ below. The playback figures are from ``udspine check playback`` run at commit
      - The tap cells' Liberty pin capacitance, charge over the full swing,
        overstates the load that a driver sees up to its middle crossing:
        dfrtp_1's CLK takes 2.07 fF rising over the whole swing and 1.71 fF up
-       to the threshold. Loaded with it, the 8-tap met2 spine's playback read
-       the delay 3% and the slew 7% slow with clkbuf_8, and 8% and 11% with
-       buf_2.
+       to the threshold. In a development run of the playback loaded with
+       the Liberty capacitance, the 8-tap met2 spine read the delay 3% and
+       the slew 7% slow with clkbuf_8, and 8% and 11% with buf_2.
      - high
      - The pi model is loaded with the tap pin's capacitance up to the middle
        crossing for delay and between the slew thresholds for slew, each
        measured at the far tap's slew. The 8-tap spines then pass with both
        drivers, worst −4.5% (buf_2, rising slew).
-     - ``udspine check playback``; tests/test_worst_picks.py covers the
-       capacitance's worst state.
+     - ``udspine check playback``; tests/test_worst_picks.py tests the pick
+       of the greatest state in the charge measure that every window shares.
    * - P2
      - A ramp behind a resistance cannot give the three crossings of a lightly
        loaded output: the middle lies at 53% of the low-to-high spread, and a
