@@ -126,19 +126,30 @@ def model(kit, root, described, slew_ns, fitted, tap_farad, cache):
     names = [f"tap{index}" for index in range(1, described.taps + 1)]
     values, used = {}, {}
     for edge in EDGES:
+        metrics, pins = {}, {}
         for figure in FIGURES:
             net = loaded(networks["driver"], tap_farad[figure][edge])
             pi = reduce.pi_model(net, 1.0)
-            taps = reduce.tap_metrics(net, 1.0, names)
+            metrics[figure] = reduce.tap_metrics(net, 1.0, names)
             near_pf, far_pf = pi["near_farad"] * 1e12, pi["far_farad"] * 1e12
             ceff = fitted.effective(edge, slew_ns, near_pf, pi["ohm"], far_pf)
             point = fitted.at(edge, slew_ns, ceff)
             used[f"{figure}_{edge}"] = {"ceff_pf": ceff, "pi": pi, **point}
-            pin = _pin(root, levels, described, edge, slew_ns, pi, point, cache)[figure]
-            values[f"driver_{figure}_{edge}"] = pin
-            for name, metric in taps.items():
-                values[f"{name}_{figure}_{edge}"] = (pin + metric["delay"] * 1e12 if figure == "delay"
-                                                     else math.hypot(pin, metric["slew"] * 1e12))
+            pins[figure] = _pin(root, levels, described, edge, slew_ns, pi, point, cache)[figure]
+            values[f"driver_{figure}_{edge}"] = pins[figure]
+
+        # each tap as the single pole that gives its D2M delay, or its slew, driven by the pin's ramp
+        ramp_ns = levels.ramp_ns(pins["slew"] / 1000, edge == "rise")
+        shares = (levels.pct[f"slew_lower_threshold_pct_{edge}"] / 100, 0.5,
+                  levels.pct[f"slew_upper_threshold_pct_{edge}"] / 100)
+        for name in names:
+            delay_ns = metrics["delay"][name]["delay"] * 1e9 / math.log(2)
+            slew_ns_pole = metrics["slew"][name]["slew"] * 1e9 / reduce.POLE_SLEW
+            added = driver.crossing(shares[1], ramp_ns, delay_ns) - ramp_ns * shares[1]
+            spread = (driver.crossing(shares[2], ramp_ns, slew_ns_pole)
+                      - driver.crossing(shares[0], ramp_ns, slew_ns_pole))
+            values[f"{name}_delay_{edge}"] = pins["delay"] + added * 1000
+            values[f"{name}_slew_{edge}"] = spread * 1000
     return values, used
 
 
