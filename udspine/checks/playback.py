@@ -175,6 +175,11 @@ def _pin(root, levels, described, edge, slew_ns, pi, point, cache):
     return {"delay": found[f"driver_delay_{edge}"] * 1e12, "slew": found[f"driver_slew_{edge}"] * 1e12}
 
 
+def run_spine(root, corner, layer, taps, cell_driver, slews_ns, cache=True):
+    """Each input slew of one spine and driver; one job, so that the spine's run folder has one worker."""
+    return [run_point(root, corner, layer, taps, cell_driver, slew_ns, cache) for slew_ns in slews_ns]
+
+
 def run_point(root, corner, layer, taps, cell_driver, slew_ns, cache=True):
     kit = Kit(corner=corner, root=root)
     described = spine(kit, layer, taps, cell_driver)
@@ -199,9 +204,9 @@ def run_point(root, corner, layer, taps, cell_driver, slew_ns, cache=True):
 
 
 def run(root, kit, workers=None, cache=True, spines=SPINES):
-    jobs = [(run_point, (str(root), kit.corner, layer, taps, cell, slew, cache))
-            for cell in driver.DRIVERS for layer, taps in spines for slew in SLEWS_NS]
-    return run_jobs(jobs, workers, label="ngspice", unit="point")
+    jobs = [(run_spine, (str(root), kit.corner, layer, taps, cell, SLEWS_NS, cache))
+            for cell in driver.DRIVERS for layer, taps in spines]
+    return [point for points in run_jobs(jobs, workers, label="ngspice", unit="spine") for point in points]
 
 
 # ------------------------------------------------------------------------------
