@@ -464,8 +464,9 @@ reports/crosstalk_tt.md.
 =============================================
 
 Building the pi models, the driver fits and their playback turned up the cases
-below. The playback figures are from ``udspine check playback`` run at commit
-904b789 on the CI set, which is not yet in CI.
+below. The playback figures are from ``udspine check playback`` on its set of
+spines (reports/playback_tt.md, which names its commit); the check is not yet
+in CI.
 
 .. list-table::
    :header-rows: 1
@@ -500,8 +501,11 @@ below. The playback figures are from ``udspine check playback`` run at commit
      - tests/test_driver.py (training points within 1%).
    * - P3
      - On the 64-tap met2 spine the driver pin's falling slew of the model is
-       14.8% slow with clkbuf_8 and 6.4% with buf_2, where the spine's
-       resistance shields the far capacitance.
+       14.7% slow with clkbuf_8 and 6.4% with buf_2, where the spine's
+       resistance shields the far capacitance. Taken as D2M from a step at
+       the driver pin, the far taps' delays also read 4% to 6% fast; each tap
+       is now the single pole of its D2M delay driven by the pin's ramp, which
+       leaves at most −3.4%.
      - high
      - None yet. The playback stays out of CI and the driver rows stay on
        the pending list until the model holds there.
