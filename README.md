@@ -67,6 +67,7 @@ The reports below are committed under `reports/`. Each names the command and com
 | `reports/extraction_tt.md` | `udspine check extraction` (written as `build/tt/extraction.md`) |
 | `reports/crosstalk_tt.md`, with `crosstalk_tt_m0.png` to `_m2.png` and their CSV | `udspine check crosstalk` (written under `build/tt/crosstalk/`) |
 | `reports/crosstalk_study_tt.md`, with its histograms and CSV | `udspine study crosstalk` (written under `build/tt/crosstalk/`) |
+| `reports/playback_tt.md` | `udspine check playback` (written as `build/tt/playback.md`) |
 | `reports/lecture_claims.md` | `udspine lecture` (written as `build/lecture_claims.md`) |
 
 ## 6 Checks of the wire model
