@@ -79,3 +79,12 @@ def test_effective_capacitance_stopped_by_its_count_fails(clkbuf, monkeypatch):
 def test_point_outside_the_fit_fails(clkbuf, slew, load, message):
     with pytest.raises(DriverError, match=message):
         clkbuf.at("rise", slew, load)
+
+
+def test_pin_wave_of_a_lumped_load_is_the_ramp_into_rc():
+    model = {"ohm": 500.0, "duration": 0.1}
+    times, wave = driver.pin_wave(model, 0.1, 1e-6, 1e-9)
+    tau = 500.0 * 0.1 * 1e-3
+    for share in (0.2, 0.5, 0.8):
+        found = next(time for time, value in zip(times, wave) if value >= share)
+        assert found == pytest.approx(driver.crossing(share, 0.1, tau), abs=2 * times[1])

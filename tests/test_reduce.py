@@ -149,3 +149,28 @@ def test_looped_admittance_against_ngspice(tmp_path):
         omega = 2 * math.pi * frequency
         assert real == pytest.approx(-y2 * omega ** 2, rel=1e-3), frequency
         assert imaginary == pytest.approx(y1 * omega - y3 * omega ** 3, rel=1e-6), frequency
+
+
+# ------------------------------------------------------------------------------
+# tap transfer
+# ------------------------------------------------------------------------------
+
+def test_one_pole_transfer_of_a_step():
+    times = [index * 1e-3 for index in range(20001)]
+    step = [0.0] + [1.0] * 20000
+    tap = reduce.filtered(times, step, 2.0, 4.0)
+    assert reduce.crossing_time(times, tap, 0.5) == pytest.approx(2.0 * math.log(2), rel=1e-3)
+
+
+def test_two_pole_transfer_keeps_the_first_moment():
+    # a slow ramp through any RC transfer comes out delayed by its first moment
+    times = [index * 1e-2 for index in range(20001)]
+    ramp = [min(time / 100.0, 1.0) for time in times]
+    tap = reduce.filtered(times, ramp, 1.5, 1.5)
+    delay = reduce.crossing_time(times, tap, 0.5) - reduce.crossing_time(times, ramp, 0.5)
+    assert delay == pytest.approx(1.5, rel=1e-2)
+
+
+def test_crossing_never_reached_fails():
+    with pytest.raises(ReduceError, match="never reaches 0.9"):
+        reduce.crossing_time([0.0, 1.0], [0.0, 0.5], 0.9)

@@ -12,8 +12,11 @@ DECK         = "driver.sp"
 DRIVERS      = ("sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__buf_2")
 MAX_LOAD_PF  = {"sky130_fd_sc_hd__clkbuf_8": 0.6}
 EDGES        = ("rise", "fall")
-# output crossings, in the order a rising edge passes them
+# output crossings, in the order a rising edge passes them, and two in the tail, where
+# the output transistor works as a resistance
 CROSSINGS    = ("low", "middle", "high")
+TAIL         = ("late", "end")
+TAIL_SHARES  = (0.7, 0.9)
 POLE_SLEW    = math.log(4.0)
 CEFF_LIMIT   = 1e-4
 CEFF_COUNT   = 40
@@ -125,6 +128,7 @@ def characterise(root, corner, cell, cache=True):
     inputs = slews(kit, cell)
     grid = loads(kit, cell)
     shares = _shares(levels)
+    tail_levels = [{"rise": share * levels.vdd, "fall": (1 - share) * levels.vdd} for share in TAIL_SHARES]
     points = {}
     try:
         for slew in inputs:
@@ -132,16 +136,20 @@ def characterise(root, corner, cell, cache=True):
                 settle = settle_ns(slew, load, levels)
                 first = 0.2 + levels.ramp_ns(slew, True)
                 wave = Wave(levels).edge(first, slew).edge(first + settle, slew)
-                names = [f"{edge}_{name}" for edge in EDGES for name in CROSSINGS]
+                names = [f"{edge}_{name}" for edge in EDGES for name in CROSSINGS + TAIL]
                 values = bench.run(names, input="A", output=spec["output"], input_pwl=wave.pwl(), load_pf=load,
-                                   tstop_ns=first + 2 * settle)
+                                   tstop_ns=first + 2 * settle, late=tail_levels[0], end=tail_levels[1])
                 for edge in EDGES:
                     order = CROSSINGS if edge == "rise" else CROSSINGS[::-1]
                     times = [values[f"{edge}_{name}"] * 1e9 for name in order]
                     if not times[0] < times[1] < times[2]:
                         raise DriverError(f"{cell} {edge} at {slew:g} ns and {load:g} pF: output crossings "
                                           f"{times} are not in order")
-                    points[(edge, slew, load)] = {"times_ns": times}
+                    tail = [values[f"{edge}_{name}"] * 1e9 for name in TAIL]
+                    if not times[1] < tail[0] < tail[1]:
+                        raise DriverError(f"{cell} {edge} at {slew:g} ns and {load:g} pF: tail crossings {tail} "
+                                          f"do not follow {times}")
+                    points[(edge, slew, load)] = {"times_ns": times, "tail_ns": tail}
     finally:
         bench.close()
     self_pf = extract.netlist_pin_farad(kit.netlist(cell), cell, spec["output"])["total"] * 1e12
@@ -162,13 +170,12 @@ def _shares(levels):
 # ------------------------------------------------------------------------------
 
 class DriverModel:
-    """A fitted driver: ramp start and duration at any input slew and load, behind a resistance
-    at each input slew.
+    """A fitted driver: ramp start and duration behind a resistance, at any input slew and load.
 
-    The output node's own capacitance is the cell netlist's. The resistance of a slew is the
-    largest that every load of that slew admits: the least of the output's low-to-high spread
-    over ln 4 times the node's whole capacitance. The ramp then takes up the rest of each
-    load's spread.
+    The output node's own capacitance is the cell netlist's. The resistance of a point is the
+    time constant of the output's tail, between 70% and 90% of the swing where the output
+    transistor is in its linear region, over the node's whole capacitance. The ramp then
+    takes up the middle crossing and the low-to-high spread.
     """
 
     def __init__(self, characterised):
@@ -178,24 +185,21 @@ class DriverModel:
         self.shares = characterised["shares"]
         self.points = characterised["points"]
         self.self_pf = characterised["self_pf"]
-        self.ohm, self.tables = {}, {}
+        self.tables = {}
         for edge in EDGES:
-            ohms = []
-            for slew in self.slews:
-                ohms.append(min(self._spread(edge, slew, load) / (POLE_SLEW * (load + self.self_pf) * 1e-3)
-                                for load in self.loads))
-            self.ohm[edge] = ohms
             fits = {}
-            for row, slew in enumerate(self.slews):
+            for slew in self.slews:
                 for load in self.loads:
-                    tau = ohms[row] * (load + self.self_pf) * 1e-3
+                    point = self.points[(edge, slew, load)]
+                    late, end = point["tail_ns"]
+                    tau = (end - late) / math.log((1 - TAIL_SHARES[0]) / (1 - TAIL_SHARES[1]))
                     try:
-                        fits[(slew, load)] = fit_point(self.points[(edge, slew, load)]["times_ns"],
-                                                       self.shares[edge], tau)
+                        fitted = fit_point(point["times_ns"], self.shares[edge], tau)
                     except DriverError as error:
                         raise DriverError(f"{self.cell} {edge} at {slew:g} ns and {load:g} pF: {error}") from None
+                    fits[(slew, load)] = {**fitted, "ohm": tau * 1e3 / (load + self.self_pf)}
             self.tables[edge] = {name: [[fits[(slew, load)][name] for load in self.loads] for slew in self.slews]
-                                 for name in ("start", "duration")}
+                                 for name in ("start", "duration", "ohm")}
 
     def _spread(self, edge, slew, load):
         times = self.points[(edge, slew, load)]["times_ns"]
@@ -211,9 +215,7 @@ class DriverModel:
                               f"{self.slews[0]:g} to {self.slews[-1]:g} ns")
         table = self.tables[edge]
         found = {name: liberty.lookup(self.slews, self.loads, table[name], slew_ns, load_pf)
-                 for name in ("start", "duration")}
-        column = [[value] * 2 for value in self.ohm[edge]]
-        found["ohm"] = liberty.lookup(self.slews, [0.0, 1.0], column, slew_ns, 0.5)
+                 for name in ("start", "duration", "ohm")}
         found["self_pf"] = self.self_pf
         return found
 
@@ -260,3 +262,29 @@ def pi_response(model, near_pf, ohm, far_pf, share):
             return (far + fraction * (new_far - far)) / share
         near, far, source = new_near, new_far, following
     raise DriverError("the driver pin never reaches its middle crossing")
+
+
+def pin_wave(model, near_pf, ohm, far_pf, steps=STEPS):
+    """Driver pin of the ramp behind its resistance into a pi load, as shares of the swing over time in ns
+    from the ramp's start; by the trapezoidal rule."""
+    driver_ns = model["ohm"] * near_pf * 1e-3
+    far_ns = ohm * far_pf * 1e-3
+    duration = model["duration"]
+    horizon = duration + 40 * (driver_ns + far_ns)
+    step = horizon / steps
+    a11, a12 = -1 / driver_ns - 1 / (ohm * near_pf * 1e-3), 1 / (ohm * near_pf * 1e-3)
+    a21, a22 = 1 / far_ns, -1 / far_ns
+    b1 = 1 / driver_ns
+    m11, m12, m21, m22 = 1 - step / 2 * a11, -step / 2 * a12, -step / 2 * a21, 1 - step / 2 * a22
+    determinant = m11 * m22 - m12 * m21
+    near = far = source = 0.0
+    times, wave = [0.0], [0.0]
+    for index in range(1, steps + 1):
+        following = min(index * step / duration, 1.0) if duration > 0 else 1.0
+        right1 = near + step / 2 * (a11 * near + a12 * far) + step / 2 * b1 * (source + following)
+        right2 = far + step / 2 * (a21 * near + a22 * far)
+        near, far = (m22 * right1 - m12 * right2) / determinant, (m11 * right2 - m21 * right1) / determinant
+        source = following
+        times.append(index * step)
+        wave.append(near)
+    return times, wave

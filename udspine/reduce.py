@@ -134,7 +134,8 @@ def pi_model(network, miller):
 # ------------------------------------------------------------------------------
 
 def tap_metrics(network, miller, taps=None):
-    """D2M delay and the two-moment 20-80% slew of a step at the source, at each named tap, in s."""
+    """D2M delay and the two-moment 20-80% slew of a step at the source, at each named tap, in s, with the
+    tap's first two moments."""
     try:
         first, second = moments(network, 2, miller)
     except NetworkError as error:
@@ -145,7 +146,8 @@ def tap_metrics(network, miller, taps=None):
         if name not in network.taps:
             raise ReduceError(f"net {network.source} has no tap {name}")
         node = network.taps[name]
-        result[name] = d2m(first.get(node, 0.0), second.get(node, 0.0))
+        m1, m2 = first.get(node, 0.0), second.get(node, 0.0)
+        result[name] = {**d2m(m1, m2), "m1": m1, "m2": m2}
     return result
 
 
@@ -159,3 +161,43 @@ def d2m(m1, m2):
     if spread < 0:
         raise ReduceError(f"moments m1 {m1:.4g} and m2 {m2:.4g} give a negative variance")
     return {"delay": math.log(2) * m1 ** 2 / math.sqrt(m2), "slew": POLE_SLEW * math.sqrt(spread)}
+
+
+def two_pole(m1, m2):
+    """Denominator b1, b2 of the two-pole transfer 1 / (1 + b1 s + b2 s^2) with a tap's first two moments."""
+    return m1, max(m1 ** 2 - m2, 0.0)
+
+
+def filtered(times, wave, m1, m2):
+    """A waveform passed through a tap's two-pole transfer, by the trapezoidal rule on its own time grid."""
+    b1, b2 = two_pole(m1, m2)
+    out = [wave[0]]
+    if b1 <= 0:
+        return list(wave)
+    level, slope = wave[0], 0.0
+    for index in range(1, len(times)):
+        step = times[index] - times[index - 1]
+        source = 0.5 * (wave[index - 1] + wave[index])
+        if b2 <= 1e-9 * b1 ** 2:
+            # one pole: b1 y' = u - y
+            level = (level * (1 - step / (2 * b1)) + step / b1 * source) / (1 + step / (2 * b1))
+        else:
+            # y' = v, b2 v' = u - y - b1 v, trapezoidal
+            a = [[0.0, 1.0], [-1 / b2, -b1 / b2]]
+            m11, m12 = 1 - step / 2 * a[0][0], -step / 2 * a[0][1]
+            m21, m22 = -step / 2 * a[1][0], 1 - step / 2 * a[1][1]
+            right1 = level + step / 2 * (a[0][0] * level + a[0][1] * slope)
+            right2 = slope + step / 2 * (a[1][0] * level + a[1][1] * slope) + step * source / b2
+            determinant = m11 * m22 - m12 * m21
+            level, slope = (m22 * right1 - m12 * right2) / determinant, (m11 * right2 - m21 * right1) / determinant
+        out.append(level)
+    return out
+
+
+def crossing_time(times, wave, share):
+    """First time a rising waveform of shares of the swing reaches a share, by linear interpolation."""
+    for index in range(1, len(times)):
+        if wave[index] >= share > wave[index - 1] or (wave[index] >= share and index == 1):
+            fraction = (share - wave[index - 1]) / (wave[index] - wave[index - 1])
+            return times[index - 1] + fraction * (times[index] - times[index - 1])
+    raise ReduceError(f"the waveform never reaches {share:g} of its swing")

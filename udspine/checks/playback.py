@@ -138,18 +138,23 @@ def model(kit, root, described, slew_ns, fitted, tap_farad, cache):
             pins[figure] = _pin(root, levels, described, edge, slew_ns, pi, point, cache)[figure]
             values[f"driver_{figure}_{edge}"] = pins[figure]
 
-        # each tap as the single pole that gives its D2M delay, or its slew, driven by the pin's ramp
-        ramp_ns = levels.ramp_ns(pins["slew"] / 1000, edge == "rise")
+        # each tap as the two-pole transfer of its first two moments, driven by the model's pin waveform
         shares = (levels.pct[f"slew_lower_threshold_pct_{edge}"] / 100, 0.5,
                   levels.pct[f"slew_upper_threshold_pct_{edge}"] / 100)
-        for name in names:
-            delay_ns = metrics["delay"][name]["delay"] * 1e9 / math.log(2)
-            slew_ns_pole = metrics["slew"][name]["slew"] * 1e9 / reduce.POLE_SLEW
-            added = driver.crossing(shares[1], ramp_ns, delay_ns) - ramp_ns * shares[1]
-            spread = (driver.crossing(shares[2], ramp_ns, slew_ns_pole)
-                      - driver.crossing(shares[0], ramp_ns, slew_ns_pole))
-            values[f"{name}_delay_{edge}"] = pins["delay"] + added * 1000
-            values[f"{name}_slew_{edge}"] = spread * 1000
+        for figure in FIGURES:
+            model_point = used[f"{figure}_{edge}"]
+            times, wave = driver.pin_wave(model_point, model_point["pi"]["near_farad"] * 1e12 + model_point["self_pf"],
+                                          model_point["pi"]["ohm"], model_point["pi"]["far_farad"] * 1e12)
+            pin_times = [reduce.crossing_time(times, wave, share) for share in shares]
+            for name in names:
+                metric = metrics[figure][name]
+                tap = reduce.filtered(times, wave, metric["m1"] * 1e9, metric["m2"] * 1e18)
+                tap_times = [reduce.crossing_time(times, tap, share) for share in shares]
+                if figure == "delay":
+                    values[f"{name}_delay_{edge}"] = pins["delay"] + (tap_times[1] - pin_times[1]) * 1000
+                else:
+                    values[f"{name}_slew_{edge}"] = pins["slew"] * (tap_times[2] - tap_times[0]) / \
+                        (pin_times[2] - pin_times[0])
     return values, used
 
 
@@ -234,9 +239,10 @@ def report(results, kit, command, commit, found):
              f"cell at an input slew off the driver fit's grid ({', '.join(f'{slew:g}' for slew in SLEWS_NS)} ns). "
              f"The reference runs the driver's C-extracted netlist into the full network with every tap cell's "
              f"netlist. The model runs the driver's ramp behind its resistance, at the effective capacitance of "
-             f"the pi model, into that pi model in ngspice. Each tap is taken as the single pole that gives its "
-             f"D2M delay, or its two-moment slew, from the network's transfer moments, driven by a ramp of the "
-             f"driver pin's slew from the driver pin's delay. The taps "
+             f"the pi model, into that pi model in ngspice. Each tap is taken as the two-pole transfer of its "
+             f"first two transfer moments from the driver pin, driven by the model's driver pin waveform; its "
+             f"delay is added to the pin's and its slew scaled by the pin's. The driver's resistance is the "
+             f"time constant of its output's tail over the node's capacitance. The taps "
              f"load the pi model with their pin capacitance up to the middle crossing for delay and between the "
              f"slew thresholds for slew, each taken at the far tap's slew. Compared are the 50% delay from the "
              f"input and the 20-80% slew, rising and falling, at the driver pin and every tap. The limit is "
