@@ -497,18 +497,21 @@ in CI.
        ramp gives at most 50%.
      - medium
      - The ramp is fitted to the middle crossing and the spread alone, behind
-       the largest resistance that every load of the input slew admits.
+       the resistance of the output's tail: the time constant between 70% and
+       90% of the swing over the node's capacitance.
      - tests/test_driver.py (training points within 1%).
    * - P3
-     - On the 64-tap met2 spine the driver pin's falling slew of the model is
-       14.7% slow with clkbuf_8 and 6.4% with buf_2, where the spine's
-       resistance shields the far capacitance. Taken as D2M from a step at
-       the driver pin, the far taps' delays also read 4% to 6% fast; each tap
-       is now the single pole of its D2M delay driven by the pin's ramp, which
-       leaves at most −3.4%.
+     - On the 64-tap met2 spine the model's slew falls behind the reference
+       along the spine: at worst −11.4% with clkbuf_8 (tap21, rising) and
+       −10.4% with buf_2 (tap64, falling), while every delay lies within
+       1.7%. With the largest resistance that every load admits instead of
+       the tail's, the driver pin's falling slew read 14.7% slow with
+       clkbuf_8 instead. Taken as D2M from a step at the driver pin, the far
+       taps' delays read 4% to 6% fast; the taps are now the two-pole
+       transfers of their first two moments, driven by the model's pin
+       waveform.
      - high
      - None yet. The playback stays out of CI and the driver rows stay on
        the pending list until the model holds there.
-     - ``udspine check playback``; rows plan:reduction:playback,
-       plan:driver:buf_2 and plan:driver:clkbuf_8.
-
+     - ``udspine check playback`` (reports/playback_tt.md); rows
+       plan:reduction:playback, plan:driver:buf_2 and plan:driver:clkbuf_8.
