@@ -488,7 +488,7 @@ in CI.
      - The pi model is loaded with the tap pin's capacitance up to the middle
        crossing for delay and between the slew thresholds for slew, each
        measured at the far tap's slew. The 8-tap spines then pass with both
-       drivers, worst −4.5% (buf_2, rising slew).
+       drivers, worst −4.6% (buf_2, rising slew).
      - ``udspine check playback``; tests/test_worst_picks.py tests the pick
        of the greatest state in the charge measure that every window shares.
    * - P2
@@ -506,7 +506,7 @@ in CI.
        −10.4% with buf_2 (tap64, falling), while every delay lies within
        1.7%. With the largest resistance that every load admits instead of
        the tail's, the driver pin's falling slew read 14.7% slow with
-       clkbuf_8 instead. Taken as D2M from a step at the driver pin, the far
+       clkbuf_8 instead (``udspine check playback`` at commit 64dc39d). Taken as D2M from a step at the driver pin, the far
        taps' delays read 4% to 6% fast; the taps are now the two-pole
        transfers of their first two moments, driven by the model's pin
        waveform.
