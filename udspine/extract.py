@@ -11,7 +11,7 @@ from pathlib import Path
 
 from .kit import ATTOFARAD, Kit, KitError
 from .layout import FLAT_CELL, WIRE
-from .network import Network, NetworkError
+from .network import Network, NetworkError, Union
 from .network import resistance as network_resistance
 
 TIMEOUT_S = 1800
@@ -289,23 +289,8 @@ def spice_name(name):
     return re.sub(r"[^A-Za-z0-9_]", "_", name)
 
 
-class _Union:
-    def __init__(self):
-        self.parent = {}
-
-    def find(self, name):
-        self.parent.setdefault(name, name)
-        while self.parent[name] != name:
-            self.parent[name] = self.parent[self.parent[name]]
-            name = self.parent[name]
-        return name
-
-    def join(self, first, second):
-        self.parent[self.find(first)] = self.find(second)
-
-
 def _components(names, resistors):
-    union = _Union()
+    union = Union()
     for name in names:
         union.find(name)
     for first, second, _ in resistors:

@@ -91,6 +91,23 @@ class Network:
         return "\n".join(lines) + "\n"
 
 
+class Union:
+    """Disjoint sets of node names, joined by resistors."""
+
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, name):
+        self.parent.setdefault(name, name)
+        while self.parent[name] != name:
+            self.parent[name] = self.parent[self.parent[name]]
+            name = self.parent[name]
+        return name
+
+    def join(self, first, second):
+        self.parent[self.find(first)] = self.find(second)
+
+
 # ------------------------------------------------------------------------------
 # ladders
 # ------------------------------------------------------------------------------

@@ -6,7 +6,7 @@ import math
 import re
 from pathlib import Path
 
-from .network import GROUND, Network, NetworkError, moments
+from .network import GROUND, Network, NetworkError, Union, moments
 
 # ln 4: 20-80% share of a single pole's step response
 POLE_SLEW = math.log(4.0)
@@ -50,17 +50,10 @@ def read_subcircuit(path, name="spine"):
         raise ReduceError(f"{path} holds no subcircuit {name}")
 
     # nets: the resistor-joined parts, each driven at its first port
-    parent = {}
-
-    def root(node):
-        parent.setdefault(node, node)
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
-
+    union = Union()
     for first, second, _ in resistors:
-        parent[root(first)] = root(second)
+        union.join(first, second)
+    root = union.find
     nets = {}
     for port in ports:
         nets.setdefault(root(port), port)
