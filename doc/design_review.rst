@@ -509,9 +509,14 @@ in CI.
        clkbuf_8 instead (``udspine check playback`` at commit 64dc39d). Taken as D2M from a step at the driver pin, the far
        taps' delays read 4% to 6% fast; the taps are now the two-pole
        transfers of their first two moments, driven by the model's pin
-       waveform.
+       waveform. The full extracted network with the same linear tap
+       capacitors, behind the same driver model in ngspice, gives the reduced
+       model's falling slews at the driver pin and tap64 within 1%
+       (tests/test_playback.py), so the pi and two-pole reduction holds, and
+       the loss lies in the linear tap load and the driver's resistance.
      - high
      - None yet. The playback stays out of CI and the driver rows stay on
        the pending list until the model holds there.
-     - ``udspine check playback`` (reports/playback_tt.md); rows
-       plan:reduction:playback, plan:driver:buf_2 and plan:driver:clkbuf_8.
+     - ``udspine check playback`` (reports/playback_tt.md);
+       tests/test_playback.py; rows plan:reduction:playback,
+       plan:driver:buf_2 and plan:driver:clkbuf_8.

@@ -2,9 +2,13 @@
 # test_playback.py  playback limits and worst picks
 # ------------------------------------------------------------------------------
 
-import pytest
+import subprocess
 
-from udspine.checks import playback
+import pytest
+from conftest import ROOT
+
+from udspine import driver, layout, reduce
+from udspine.checks import extraction, playback
 from udspine.checks.playback import PlaybackError
 
 
@@ -37,3 +41,54 @@ def test_worst_tap_in_both_orders(order):
 def test_no_point_fails():
     with pytest.raises(PlaybackError, match="no point"):
         playback.worst([])
+
+
+# ------------------------------------------------------------------------------
+# reduced model against the full network behind the same driver model
+# ------------------------------------------------------------------------------
+
+REDUCTION_AGREEMENT = 0.01
+CLKBUF = "sky130_fd_sc_hd__clkbuf_8"
+
+
+@pytest.mark.spice
+def test_reduction_against_the_full_network(kit, tmp_path):
+    """The pi model and two-pole taps against the whole extracted network with the same linear tap
+    capacitors, behind the same ramp and resistance, at the driver pin and the far tap."""
+    described = playback.spine(kit, "met2", 64, CLKBUF)
+    drawn = layout.SpineLayout(described, variant=kit.variant)
+    result = extraction.extract_layout(str(ROOT), "tt", drawn, kit)
+    assert not result["refused"]
+    fitted = driver.DriverModel(driver.characterise(str(ROOT), "tt", CLKBUF))
+    farads = playback.tap_farads(kit, ROOT, described, True)
+    modelled, used = playback.model(kit, ROOT, described, 0.33, fitted, farads, True)
+
+    point = used["slew_fall"]
+    network_path = layout.spine_folder(ROOT, "tt", drawn) / "network.sp"
+    network = reduce.read_subcircuit(network_path)["driver"]
+    ports = " ".join(network.taps.values())
+    loads = "\n".join(f"ct{index} {node} 0 {farads['slew']['fall']:.9e}"
+                      for index, node in enumerate(network.taps.values()) if node != "driver")
+    start = 1.0 + point["start"]
+    deck = "\n".join([
+        "* full network behind the driver model",
+        f'.include "{network_path}"',
+        f"vramp ramp 0 pwl(0 1.8 {start:.6f}n 1.8 {start + point['duration']:.6f}n 0 1 0)",
+        f"rdriver ramp driver {point['ohm']:.9g}",
+        f"cself driver 0 {point['self_pf'] * 1e-12:.9e}",
+        f"xnet {ports} spine", loads,
+        ".control", "tran 1p 8n",
+        "meas tran pin_slew trig v(driver) val=1.44 fall=1 targ v(driver) val=0.36 fall=1",
+        "meas tran far_slew trig v(tap64) val=1.44 fall=1 targ v(tap64) val=0.36 fall=1",
+        "quit", ".endc", ".end", ""])
+    (tmp_path / "deck.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL, timeout=300)
+    found = {}
+    for text in run.stdout.splitlines():
+        words = text.replace("=", " ").split()
+        if len(words) >= 2 and words[0] in ("pin_slew", "far_slew"):
+            found[words[0]] = float(words[1]) * 1e12
+    assert set(found) == {"pin_slew", "far_slew"}, run.stdout[-2000:] + run.stderr[-2000:]
+    assert modelled["driver_slew_fall"] == pytest.approx(found["pin_slew"], rel=REDUCTION_AGREEMENT)
+    assert modelled["tap64_slew_fall"] == pytest.approx(found["far_slew"], rel=REDUCTION_AGREEMENT)
