@@ -2,6 +2,7 @@
 # conftest.py  repository paths, kit and built library
 # ------------------------------------------------------------------------------
 
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,7 @@ from liberty.parser import parse_liberty
 
 from udspine import liberty
 from udspine.kit import Kit
+from udspine.spice import SPICEINIT
 
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = Path(__file__).resolve().parent / "cases"
@@ -50,3 +52,27 @@ def constraint_tables(library, cell=FLOP, pin="RESET_B"):
 def flop_constraints(built_library):
     """Recovery and removal tables of the flop's clear pin in the built library."""
     return lambda: constraint_tables(built_library())
+
+
+# ------------------------------------------------------------------------------
+# ngspice in batch mode
+# ------------------------------------------------------------------------------
+
+def ngspice_batch(folder, deck, timeout=300):
+    """Runs a deck in batch mode in its own folder; its output lines, and the output's tail for a message."""
+    folder = Path(folder)
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL, timeout=timeout)
+    return result.stdout.splitlines(), result.stdout[-2000:] + result.stderr[-2000:]
+
+
+def measures(lines, names, scale=1.0):
+    """Values of named measures in batch output, as `name = value` lines, times a scale."""
+    found = {}
+    for text in lines:
+        words = text.replace("=", " ").split()
+        if len(words) >= 2 and words[0] in names:
+            found[words[0]] = float(words[1]) * scale
+    return found

@@ -3,10 +3,9 @@
 # ------------------------------------------------------------------------------
 
 import math
-import subprocess
 
 import pytest
-from conftest import CASES
+from conftest import CASES, ngspice_batch
 
 from udspine import network
 from udspine.network import GROUND, Network, NetworkError
@@ -150,15 +149,13 @@ def test_looped_network_against_ngspice(tmp_path):
     ports = " ".join([net.source, *net.taps.values()])
     deck = (CASES / "elmore_ac.sp").read_text().format(
         subcircuit=net.subcircuit("looped"), ports=ports, frequency=FREQUENCY)
-    (tmp_path / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL, timeout=60)
+    lines, tail = ngspice_batch(tmp_path, deck, timeout=60)
     measured = {}
-    for text in result.stdout.splitlines():
+    for text in lines:
         words = text.split()
         if len(words) == 3 and words[0] == "elmore":
             measured[words[1]] = float(words[2])
-    assert set(measured) == {"n1", "n2", "n3", "n4", "n5"}, result.stdout[-2000:] + result.stderr[-2000:]
+    assert set(measured) == {"n1", "n2", "n3", "n4", "n5"}, tail
     for node, seconds in measured.items():
         assert seconds == pytest.approx(expected[node], rel=1e-4), node
     assert not math.isclose(expected["n3"], network.elmore_nodal(lecture_tree())["n3"], rel_tol=1e-3)

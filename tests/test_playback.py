@@ -2,10 +2,8 @@
 # test_playback.py  playback limits and worst picks
 # ------------------------------------------------------------------------------
 
-import subprocess
-
 import pytest
-from conftest import ROOT
+from conftest import ROOT, measures, ngspice_batch
 
 from udspine import driver, layout, reduce
 from udspine.checks import extraction, playback
@@ -81,14 +79,8 @@ def test_reduction_against_the_full_network(kit, tmp_path):
         "meas tran pin_slew trig v(driver) val=1.44 fall=1 targ v(driver) val=0.36 fall=1",
         "meas tran far_slew trig v(tap64) val=1.44 fall=1 targ v(tap64) val=0.36 fall=1",
         "quit", ".endc", ".end", ""])
-    (tmp_path / "deck.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         stdin=subprocess.DEVNULL, timeout=300)
-    found = {}
-    for text in run.stdout.splitlines():
-        words = text.replace("=", " ").split()
-        if len(words) >= 2 and words[0] in ("pin_slew", "far_slew"):
-            found[words[0]] = float(words[1]) * 1e12
-    assert set(found) == {"pin_slew", "far_slew"}, run.stdout[-2000:] + run.stderr[-2000:]
+    lines, tail = ngspice_batch(tmp_path, deck)
+    found = measures(lines, ("pin_slew", "far_slew"), 1e12)
+    assert set(found) == {"pin_slew", "far_slew"}, tail
     assert modelled["driver_slew_fall"] == pytest.approx(found["pin_slew"], rel=REDUCTION_AGREEMENT)
     assert modelled["tap64_slew_fall"] == pytest.approx(found["far_slew"], rel=REDUCTION_AGREEMENT)

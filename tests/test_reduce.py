@@ -3,10 +3,9 @@
 # ------------------------------------------------------------------------------
 
 import math
-import subprocess
 
 import pytest
-from conftest import CASES
+from conftest import CASES, ngspice_batch
 from test_network import looped
 
 from udspine import network, reduce
@@ -136,15 +135,13 @@ def test_looped_admittance_against_ngspice(tmp_path):
     ports = " ".join([net.source, *net.taps.values()])
     deck = (CASES / "admittance_ac.sp").read_text().format(
         subcircuit=net.subcircuit("looped"), ports=ports, frequencies=" ".join(f"{f:g}" for f in FREQUENCIES))
-    (tmp_path / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL, timeout=60)
+    lines, tail = ngspice_batch(tmp_path, deck, timeout=60)
     measured = {}
-    for text in result.stdout.splitlines():
+    for text in lines:
         words = text.split()
         if len(words) == 4 and words[0] == "admittance":
             measured[float(words[1])] = (float(words[2]), float(words[3]))
-    assert set(measured) == set(FREQUENCIES), result.stdout[-2000:] + result.stderr[-2000:]
+    assert set(measured) == set(FREQUENCIES), tail
     for frequency, (real, imaginary) in measured.items():
         omega = 2 * math.pi * frequency
         assert real == pytest.approx(-y2 * omega ** 2, rel=1e-3), frequency

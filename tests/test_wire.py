@@ -2,13 +2,10 @@
 # test_wire.py  spine fields, limits and the hand model
 # ------------------------------------------------------------------------------
 
-import subprocess
-
 import pytest
-from conftest import CASES, FLOP, ROOT
+from conftest import CASES, FLOP, ROOT, measures, ngspice_batch
 
 from udspine import constraints, liberty, network, wire
-from udspine.spice import SPICEINIT
 from udspine.wire import HandModel, SpineError, describe
 
 FIELDS = dict(layer="met2", width_um=0.14, cell="dfrtp_1", taps=16, neighbours=False,
@@ -287,16 +284,9 @@ def test_far_slew_estimate_against_ngspice(kit, built_library, tmp_path):
         spine_ports=" ".join([ladder.source, *(node for node in ladder.taps.values() if node != ladder.source)]),
         ramp_end=1 + ramp_ns, fall_start=20, fall_end=20 + ramp_ns, far=far,
         low=0.2 * kit.vdd, high=0.8 * kit.vdd)
-    (tmp_path / "deck.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL, timeout=300)
-    measured = {}
-    for text in result.stdout.splitlines():
-        words = text.replace("=", " ").split()
-        if len(words) >= 2 and words[0] in ("far_rise", "far_fall"):
-            measured[words[0]] = float(words[1]) * 1e9
-    assert set(measured) == {"far_rise", "far_fall"}, result.stdout[-2000:] + result.stderr[-2000:]
+    lines, tail = ngspice_batch(tmp_path, deck)
+    measured = measures(lines, ("far_rise", "far_fall"), 1e9)
+    assert set(measured) == {"far_rise", "far_fall"}, tail
     slowest = wire.slowest(measured.values())
     assert abs(hand.far_slew_ns() / slowest - 1) <= SLEW_AGREEMENT, (hand.far_slew_ns(), measured)
 

@@ -335,6 +335,22 @@ def _charges(bench, levels, result, window="swing", slew_ns=CAP_SLEW_NS):
     share = {edge: levels.pct[f"input_threshold_pct_{edge}"] / 100 for edge in ("rise", "fall")}
     low = {edge: levels.pct[f"slew_lower_threshold_pct_{edge}"] / 100 for edge in ("rise", "fall")}
     high = {edge: levels.pct[f"slew_upper_threshold_pct_{edge}"] / 100 for edge in ("rise", "fall")}
+
+    # ramp starts, from which each window is measured in shares of the ramp
+    rise_start, fall_start = rise - ramp * share["rise"], fall - ramp * (1 - share["fall"])
+    if window == "middle":
+        windows = dict(rise_from_ns=rise_start, rise_to_ns=rise, fall_from_ns=fall_start, fall_to_ns=fall)
+        swings = (share["rise"] * levels.vdd, (1 - share["fall"]) * levels.vdd)
+    elif window == "slew":
+        windows = dict(rise_from_ns=rise_start + ramp * low["rise"], rise_to_ns=rise_start + ramp * high["rise"],
+                       fall_from_ns=fall_start + ramp * (1 - high["fall"]),
+                       fall_to_ns=fall_start + ramp * (1 - low["fall"]))
+        swings = ((high["rise"] - low["rise"]) * levels.vdd, (high["fall"] - low["fall"]) * levels.vdd)
+    else:
+        windows = dict(rise_from_ns=rise - ramp, rise_to_ns=fall - ramp, fall_from_ns=fall - ramp,
+                       fall_to_ns=stop)
+        swings = (levels.vdd, levels.vdd)
+
     for pin in bench.inputs:
         others = [other for other in bench.inputs if other != pin]
         rises, falls = [], []
@@ -342,21 +358,6 @@ def _charges(bench, levels, result, window="swing", slew_ns=CAP_SLEW_NS):
             pwls = {pin: Wave(levels).edge(rise, slew_ns).edge(fall, slew_ns).pwl()}
             for bit, other in enumerate(others):
                 pwls[other] = constant(levels, bool(state >> bit & 1))
-
-            # ramp starts, from which each window is measured in shares of the ramp
-            rise_start, fall_start = rise - ramp * share["rise"], fall - ramp * (1 - share["fall"])
-            if window == "middle":
-                windows = dict(rise_from_ns=rise_start, rise_to_ns=rise, fall_from_ns=fall_start, fall_to_ns=fall)
-                swings = (share["rise"] * levels.vdd, (1 - share["fall"]) * levels.vdd)
-            elif window == "slew":
-                windows = dict(rise_from_ns=rise_start + ramp * low["rise"], rise_to_ns=rise_start + ramp * high["rise"],
-                               fall_from_ns=fall_start + ramp * (1 - high["fall"]),
-                               fall_to_ns=fall_start + ramp * (1 - low["fall"]))
-                swings = ((high["rise"] - low["rise"]) * levels.vdd, (high["fall"] - low["fall"]) * levels.vdd)
-            else:
-                windows = dict(rise_from_ns=rise - ramp, rise_to_ns=fall - ramp, fall_from_ns=fall - ramp,
-                               fall_to_ns=stop)
-                swings = (levels.vdd, levels.vdd)
             values = bench.run(["charge_rise", "charge_fall"], pin=pin, pwls=pwls, tstop_ns=stop, **windows)
             rises.append(-values["charge_rise"] / swings[0] * 1e12)
             falls.append(values["charge_fall"] / swings[1] * 1e12)

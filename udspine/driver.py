@@ -17,7 +17,6 @@ EDGES        = ("rise", "fall")
 CROSSINGS    = ("low", "middle", "high")
 TAIL         = ("late", "end")
 TAIL_SHARES  = (0.7, 0.9)
-POLE_SLEW    = math.log(4.0)
 CEFF_LIMIT   = 1e-4
 CEFF_COUNT   = 40
 SOLVE_COUNT  = 200
@@ -201,10 +200,6 @@ class DriverModel:
             self.tables[edge] = {name: [[fits[(slew, load)][name] for load in self.loads] for slew in self.slews]
                                  for name in ("start", "duration", "ohm")}
 
-    def _spread(self, edge, slew, load):
-        times = self.points[(edge, slew, load)]["times_ns"]
-        return times[2] - times[0]
-
     def at(self, edge, slew_ns, load_pf):
         """Ramp start and duration in ns, resistance in ohm and own capacitance in pF, at one slew and load."""
         if not self.loads[0] * (1 - 1e-9) <= load_pf <= self.loads[-1] * (1 + 1e-9):
@@ -223,7 +218,7 @@ class DriverModel:
         """Effective capacitance of a pi load, by charge at the driver's 50% point, in pF."""
         share = self.shares[edge][1]
         ceff = near_pf + far_pf
-        for count in range(CEFF_COUNT):
+        for _ in range(CEFF_COUNT):
             model = self.at(edge, slew_ns, min(max(ceff, self.loads[0]), self.loads[-1]))
             charge = pi_response(model, model["self_pf"] + near_pf, ohm, far_pf, share)
             updated = near_pf + far_pf * charge
@@ -235,38 +230,28 @@ class DriverModel:
 
 def pi_response(model, near_pf, ohm, far_pf, share):
     """Far capacitor's voltage over the driver pin's when the pin crosses a share of the swing, for the
-    ramp behind its resistance into a pi load; by the trapezoidal rule, which stays stable at any step."""
-    # ohm times pF is 1e-3 ns
-    driver_ns = model["ohm"] * near_pf * 1e-3
-    far_ns = ohm * far_pf * 1e-3
-    duration = model["duration"]
-    horizon = duration + 40 * (driver_ns + far_ns)
-    step = horizon / STEPS
-    a11, a12 = -1 / driver_ns - (1 / (ohm * near_pf * 1e-3)), 1 / (ohm * near_pf * 1e-3)
-    a21, a22 = 1 / far_ns, -1 / far_ns
-    b1 = 1 / driver_ns
-
-    # (I - h/2 A) x' = (I + h/2 A) x + h/2 b (s + s')
-    m11, m12, m21, m22 = 1 - step / 2 * a11, -step / 2 * a12, -step / 2 * a21, 1 - step / 2 * a22
-    determinant = m11 * m22 - m12 * m21
-    near = far = 0.0
-    source = 0.0
-    for index in range(1, STEPS + 1):
-        following = min(index * step / duration, 1.0) if duration > 0 else 1.0
-        right1 = near + step / 2 * (a11 * near + a12 * far) + step / 2 * b1 * (source + following)
-        right2 = far + step / 2 * (a21 * near + a22 * far)
-        new_near = (m22 * right1 - m12 * right2) / determinant
-        new_far = (m11 * right2 - m21 * right1) / determinant
-        if new_near >= share:
-            fraction = (share - near) / (new_near - near)
-            return (far + fraction * (new_far - far)) / share
-        near, far, source = new_near, new_far, following
+    ramp behind its resistance into a pi load."""
+    previous = (0.0, 0.0, 0.0)
+    for state in _pi_states(model, near_pf, ohm, far_pf, STEPS):
+        _, near, far = state
+        if near >= share:
+            fraction = (share - previous[1]) / (near - previous[1])
+            return (previous[2] + fraction * (far - previous[2])) / share
+        previous = state
     raise DriverError("the driver pin never reaches its middle crossing")
 
 
 def pin_wave(model, near_pf, ohm, far_pf, steps=STEPS):
     """Driver pin of the ramp behind its resistance into a pi load, as shares of the swing over time in ns
-    from the ramp's start; by the trapezoidal rule."""
+    from the ramp's start."""
+    states = list(_pi_states(model, near_pf, ohm, far_pf, steps))
+    return [time for time, _, _ in states], [near for _, near, _ in states]
+
+
+def _pi_states(model, near_pf, ohm, far_pf, steps):
+    """Time in ns, and the driver pin's and far capacitor's shares of the swing, from the ramp's start to
+    40 time constants past its end; by the trapezoidal rule, which stays stable at any step."""
+    # ohm times pF is 1e-3 ns
     driver_ns = model["ohm"] * near_pf * 1e-3
     far_ns = ohm * far_pf * 1e-3
     duration = model["duration"]
@@ -275,16 +260,16 @@ def pin_wave(model, near_pf, ohm, far_pf, steps=STEPS):
     a11, a12 = -1 / driver_ns - 1 / (ohm * near_pf * 1e-3), 1 / (ohm * near_pf * 1e-3)
     a21, a22 = 1 / far_ns, -1 / far_ns
     b1 = 1 / driver_ns
+
+    # (I - h/2 A) x' = (I + h/2 A) x + h/2 b (s + s')
     m11, m12, m21, m22 = 1 - step / 2 * a11, -step / 2 * a12, -step / 2 * a21, 1 - step / 2 * a22
     determinant = m11 * m22 - m12 * m21
     near = far = source = 0.0
-    times, wave = [0.0], [0.0]
+    yield 0.0, near, far
     for index in range(1, steps + 1):
         following = min(index * step / duration, 1.0) if duration > 0 else 1.0
         right1 = near + step / 2 * (a11 * near + a12 * far) + step / 2 * b1 * (source + following)
         right2 = far + step / 2 * (a21 * near + a22 * far)
         near, far = (m22 * right1 - m12 * right2) / determinant, (m11 * right2 - m21 * right1) / determinant
         source = following
-        times.append(index * step)
-        wave.append(near)
-    return times, wave
+        yield index * step, near, far

@@ -7,9 +7,8 @@ import re
 from pathlib import Path
 
 from .network import GROUND, Network, NetworkError, Union, moments
+from .wire import POLE_SLEW
 
-# ln 4: 20-80% share of a single pole's step response
-POLE_SLEW = math.log(4.0)
 
 
 class ReduceError(Exception):

@@ -96,7 +96,7 @@ def reference(kit, root, described, slew_ns, cache):
                                          [(label, label) for label in labels])
     finally:
         session.close()
-    return values, session.count, hand.tap_farad
+    return values, session.count
 
 
 def tap_farads(kit, root, described, cache, slews_ns=None):
@@ -189,7 +189,7 @@ def run_point(root, corner, layer, taps, cell_driver, slew_ns, cache=True):
     kit = Kit(corner=corner, root=root)
     described = spine(kit, layer, taps, cell_driver)
     fitted = driver.DriverModel(driver.characterise(root, corner, cell_driver, cache))
-    measured, transients, _ = reference(kit, root, described, slew_ns, cache)
+    measured, transients = reference(kit, root, described, slew_ns, cache)
     # the taps' capacitance depends on how fast they are driven: a first pass at the pin
     # capacitance deck's slew gives the far tap's slew, at which the second pass takes them
     first, _ = model(kit, root, described, slew_ns, fitted, tap_farads(kit, root, described, cache), cache)
