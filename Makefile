@@ -10,7 +10,7 @@ BIN    := $(VENV)/bin
 # run from the working tree, so that a patched copy of the project runs its own sources
 UDSPINE := $(BIN)/python -m udspine.cli
 
-.PHONY: lib test bench calibration extraction crosstalk study lecture
+.PHONY: lib test bench calibration extraction crosstalk playback study lecture
 
 $(BIN)/udspine: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -27,6 +27,7 @@ test: lib
 	$(UDSPINE) check calibration --corner $(CORNER)
 	$(UDSPINE) check extraction --corner $(CORNER)
 	$(UDSPINE) check crosstalk --corner $(CORNER)
+	$(UDSPINE) check playback --corner $(CORNER)
 	$(UDSPINE) lecture
 	signoff run signoff/udspine.toml
 
@@ -39,6 +40,9 @@ extraction: $(BIN)/udspine
 # SPINES picks LAYER:TAPS spines, for example SPINES=met2:8; the CI set when empty
 crosstalk: $(BIN)/udspine
 	$(UDSPINE) check crosstalk --corner $(CORNER) $(addprefix --spine ,$(SPINES))
+
+playback: $(BIN)/udspine
+	$(UDSPINE) check playback --corner $(CORNER)
 
 study: $(BIN)/udspine
 	$(UDSPINE) study crosstalk --corner $(CORNER)

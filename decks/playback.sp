@@ -12,17 +12,15 @@ cfar far 0 {{ "%.9e"|format(far_farad) }}
 * step and tolerances
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15
 .end
-{% macro step(edge, input_pwl, ramp_pwl, driver_ohm, tstop_ns, t) %}
+{% macro step(edge, input_pwl, ramp_pwl, driver_ohm, tstop_ns, level, t) %}
 alter @vin[pwl] = [ {{ input_pwl }} ]
 alter @vramp[pwl] = [ {{ ramp_pwl }} ]
 alter rdriver = {{ "%.9g"|format(driver_ohm) }}
 tran 1p {{ "%.6f"|format(tstop_ns) }}n 0 5p
 {% if edge == "rise" %}
-meas tran driver_delay_rise trig v(in) val={{ t.vin_rise }} rise=1 targ v(driver) val={{ t.vout_rise }} rise=1
-meas tran driver_slew_rise trig v(driver) val={{ t.slew_low_rise }} rise=1 targ v(driver) val={{ t.slew_high_rise }} rise=1
+meas tran pin_crossing trig v(in) val={{ t.vin_rise }} rise=1 targ v(driver) val={{ level }} rise=1
 {% else %}
-meas tran driver_delay_fall trig v(in) val={{ t.vin_fall }} fall=1 targ v(driver) val={{ t.vout_fall }} fall=1
-meas tran driver_slew_fall trig v(driver) val={{ t.slew_high_fall }} fall=1 targ v(driver) val={{ t.slew_low_fall }} fall=1
+meas tran pin_crossing trig v(in) val={{ t.vin_fall }} fall=1 targ v(driver) val={{ level }} fall=1
 {% endif %}
 destroy all
 {% endmacro %}

@@ -67,6 +67,17 @@ def test_effective_capacitance_of_a_lumped_and_a_shielded_pi(clkbuf):
 
 
 @pytest.mark.spice
+def test_effective_capacitance_grows_with_the_crossing(clkbuf):
+    # the far capacitor lags the pin, so the later the crossing the more of it the pin has charged
+    lower, middle, upper = (clkbuf.effective("fall", 0.065, 0.005, 1000.0, 0.05, share)
+                            for share in clkbuf.shares["fall"])
+    assert 0.005 < lower < middle < upper < 0.055
+    assert middle == clkbuf.effective("fall", 0.065, 0.005, 1000.0, 0.05)
+    lumped = [clkbuf.effective("fall", 0.065, 0.005, 1e-3, 0.05, share) for share in clkbuf.shares["fall"]]
+    assert lumped == pytest.approx([0.055] * 3, rel=1e-3)
+
+
+@pytest.mark.spice
 def test_effective_capacitance_stopped_by_its_count_fails(clkbuf, monkeypatch):
     monkeypatch.setattr(driver, "CEFF_COUNT", 1)
     with pytest.raises(DriverError, match="did not settle within 1 iterations"):

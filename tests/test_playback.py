@@ -51,36 +51,43 @@ CLKBUF = "sky130_fd_sc_hd__clkbuf_8"
 
 @pytest.mark.spice
 def test_reduction_against_the_full_network(kit, tmp_path):
-    """The pi model and two-pole taps against the whole extracted network with the same linear tap
-    capacitors, behind the same ramp and resistance, at the driver pin and the far tap."""
+    """The pi model and two-moment taps against the whole extracted network with the same linear tap
+    capacitors, behind the same ramp and resistance: the upper slew crossing of the falling edge at the
+    driver pin, at a near tap (a pole and a zero) and at the far tap (two poles)."""
     described = playback.spine(kit, "met2", 64, CLKBUF)
     drawn = layout.SpineLayout(described, variant=kit.variant)
     result = extraction.extract_layout(str(ROOT), "tt", drawn, kit)
     assert not result["refused"]
     fitted = driver.DriverModel(driver.characterise(str(ROOT), "tt", CLKBUF))
     farads = playback.tap_farads(kit, ROOT, described, True)
-    modelled, used = playback.model(kit, ROOT, described, 0.33, fitted, farads, True)
+    _, used = playback.model(kit, ROOT, described, 0.33, fitted, farads, True)
 
-    point = used["slew_fall"]
+    point = used["high_fall"]
+    share = fitted.shares["fall"][2]
+    level = kit.vdd * (1 - share)
     network_path = layout.spine_folder(ROOT, "tt", drawn) / "network.sp"
     network = reduce.read_subcircuit(network_path)["driver"]
+    metrics = reduce.tap_metrics(playback.loaded(network, farads["fall"][2]), 1.0, ["tap7", "tap64"])
+    assert metrics["tap7"]["m2"] > metrics["tap7"]["m1"] ** 2 and metrics["tap64"]["m2"] < metrics["tap64"]["m1"] ** 2
     ports = " ".join(network.taps.values())
-    loads = "\n".join(f"ct{index} {node} 0 {farads['slew']['fall']:.9e}"
+    loads = "\n".join(f"ct{index} {node} 0 {farads['fall'][2]:.9e}"
                       for index, node in enumerate(network.taps.values()) if node != "driver")
-    start = 1.0 + point["start"]
+    start = playback.REFERENCE + point["start"]
+    nodes = ("driver", "tap7", "tap64")
     deck = "\n".join([
         "* full network behind the driver model",
         f'.include "{network_path}"',
-        f"vramp ramp 0 pwl(0 1.8 {start:.6f}n 1.8 {start + point['duration']:.6f}n 0 1 0)",
+        f"vramp ramp 0 pwl(0 {kit.vdd} {start:.6f}n {kit.vdd} {start + point['duration']:.6f}n 0 1 0)",
         f"rdriver ramp driver {point['ohm']:.9g}",
         f"cself driver 0 {point['self_pf'] * 1e-12:.9e}",
         f"xnet {ports} spine", loads,
-        ".control", "tran 1p 8n",
-        "meas tran pin_slew trig v(driver) val=1.44 fall=1 targ v(driver) val=0.36 fall=1",
-        "meas tran far_slew trig v(tap64) val=1.44 fall=1 targ v(tap64) val=0.36 fall=1",
-        "quit", ".endc", ".end", ""])
+        ".control", "tran 1p 8n"]
+        + [f"meas tran {node}_high when v({node})={level:.6f} fall=1" for node in nodes]
+        + ["quit", ".endc", ".end", ""])
     lines, tail = ngspice_batch(tmp_path, deck)
-    found = measures(lines, ("pin_slew", "far_slew"), 1e12)
-    assert set(found) == {"pin_slew", "far_slew"}, tail
-    assert modelled["driver_slew_fall"] == pytest.approx(found["pin_slew"], rel=REDUCTION_AGREEMENT)
-    assert modelled["tap64_slew_fall"] == pytest.approx(found["far_slew"], rel=REDUCTION_AGREEMENT)
+    found = measures(lines, [f"{node}_high" for node in nodes], 1e12)
+    assert set(found) == {f"{node}_high" for node in nodes}, tail
+    for node in nodes:
+        modelled = used["crossings"]["fall"][(node, "high")]
+        assert modelled == pytest.approx(found[f"{node}_high"] - playback.REFERENCE * 1e3, rel=REDUCTION_AGREEMENT), \
+            node

@@ -168,6 +168,37 @@ def test_two_pole_transfer_keeps_the_first_moment():
     assert delay == pytest.approx(1.5, rel=1e-2)
 
 
+def test_near_tap_transfer_is_a_pole_and_a_zero():
+    # m2 > m1^2: a step jumps at once to 1 - m1^2 / m2 = 0.75, then creeps with the pole m2 / m1 = 4,
+    # so 0.75 + 0.25 (1 - exp(-t / 4)) reaches 0.875 at t = 4 ln 2
+    assert reduce.transfer(1.0, 4.0) == pytest.approx((3.0, 4.0, 0.0))
+    times = [index * 1e-3 for index in range(40001)]
+    step = [0.0] + [1.0] * 40000
+    tap = reduce.filtered(times, step, 1.0, 4.0)
+    assert tap[1] == pytest.approx(0.75, abs=1e-3)
+    assert reduce.crossing_time(times, tap, 0.875) == pytest.approx(4 * math.log(2), rel=1e-3)
+
+
+def test_near_tap_transfer_keeps_the_first_moment():
+    times = [index * 1e-2 for index in range(20001)]
+    ramp = [min(time / 100.0, 1.0) for time in times]
+    tap = reduce.filtered(times, ramp, 1.5, 6.0)
+    delay = reduce.crossing_time(times, tap, 0.5) - reduce.crossing_time(times, ramp, 0.5)
+    assert delay == pytest.approx(1.5, rel=1e-2)
+
+
+@pytest.mark.parametrize("m1, m2, expected", [(2.0, 3.0, (0.0, 2.0, 1.0)), (2.0, 4.0, (0.0, 2.0, 0.0)),
+                                              (2.0, 4.4, (0.2, 2.2, 0.0))])
+def test_transfer_either_side_of_one_pole(m1, m2, expected):
+    assert reduce.transfer(m1, m2) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("m1, m2", [(-1.0, 1.0), (1.0, -1.0), (float("nan"), 1.0)])
+def test_transfer_of_garbled_moments_fails(m1, m2):
+    with pytest.raises(ReduceError, match="not those of an RC transfer"):
+        reduce.transfer(m1, m2)
+
+
 def test_crossing_never_reached_fails():
     with pytest.raises(ReduceError, match="never reaches 0.9"):
         reduce.crossing_time([0.0, 1.0], [0.0, 0.5], 0.9)

@@ -14,7 +14,8 @@ FLOP = "sky130_fd_sc_hd__dfrtp_1"
 PCT = {"slew_derate_from_library": 1.0,
        "slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
        "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0,
-       "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0}
+       "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
+       "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0}
 LEVELS = Levels(1.8, PCT)
 
 
@@ -109,6 +110,54 @@ def test_pin_capacitance_refuses_a_non_positive_charge():
     table["D"][(1, 1)] = (0.0017, -0.0001)
     with pytest.raises(constraints.BenchError, match="D: charge over swing is not positive"):
         constraints._charges(ChargeBench(["CLK", "D", "RESET_B"], table), LEVELS, {})
+
+
+# ------------------------------------------------------------------------------
+# capacitance up to each crossing: levels of the other inputs
+# ------------------------------------------------------------------------------
+
+class CrossingBench:
+    """Stub of the crossing-capacitance deck: one capacitance per edge in every band, per level of the
+    other inputs."""
+
+    def __init__(self, inputs, capacitance_pf):
+        self.inputs, self.cell, self.capacitance_pf = inputs, FLOP, capacitance_pf
+
+    def run(self, names, pin, pwls, windows, **_):
+        state = tuple(int(final_high(pwls[other])) for other in self.inputs if other != pin)
+        values = {}
+        for name, start, stop in windows:
+            edge = name.split("_")[1]
+            rise_pf, fall_pf = self.capacitance_pf[pin][state]
+            farad = (rise_pf if edge == "rise" else fall_pf) * 1e-12
+            # a ramp of 0.1 ns over its 20-80 share sweeps 1.8 V in 1/6 ns
+            volts = (stop - start) / (0.1 / 0.6) * LEVELS.vdd
+            values[name] = -farad * volts if edge == "rise" else farad * volts
+        return values
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_crossing_capacitance_writes_the_greatest_state_of_the_others(order):
+    inputs = ["CLK", "D", "RESET_B"]
+    states = [(0, 0), (1, 0), (0, 1), (1, 1)]
+    rises = [0.0017, 0.0019, 0.0018, 0.00175]
+    falls = [0.0016, 0.00155, 0.00165, 0.0015]
+    if order == "falling":
+        rises, falls = rises[::-1], falls[::-1]
+    table = {pin: dict(zip(states, zip(rises, falls))) for pin in inputs}
+    result = constraints._crossing_charges(CrossingBench(inputs, table), LEVELS, 0.1)
+    for pin in inputs:
+        assert result[pin]["rise"] == pytest.approx([max(rises)] * 3, rel=1e-6)
+        assert result[pin]["fall"] == pytest.approx([max(falls)] * 3, rel=1e-6)
+
+
+def test_crossing_capacitance_refuses_a_non_positive_charge():
+    table = {pin: {state: (0.0017, 0.0016) for state in [(0, 0), (1, 0), (0, 1), (1, 1)]}
+             for pin in ["CLK", "D", "RESET_B"]}
+    for state in table["D"]:
+        table["D"][state] = (0.0017, -0.0001)
+    with pytest.raises(constraints.BenchError, match="D: fall capacitance up to a crossing is not positive"):
+        constraints._crossing_charges(CrossingBench(["CLK", "D", "RESET_B"], table), LEVELS, 0.1)
 
 
 # ------------------------------------------------------------------------------

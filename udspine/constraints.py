@@ -2,6 +2,7 @@
 # constraints.py  zero-length tables and constraint searches
 # ------------------------------------------------------------------------------
 
+import math
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,6 +17,8 @@ PHASE_NS      = 4.0
 EDGE_NS       = 0.01
 MAX_SLEW_NS   = 1.5
 CAP_SLEW_NS   = 0.1
+# band of the ramp over which the crossing capacitance takes one charge, in shares of the swing
+BAND_SHARE    = 0.05
 
 # bracket seeds
 SEED_WIDTH_NS = 0.010
@@ -307,63 +310,134 @@ def clear_table(root, corner, cell, cache=True):
 # pin capacitance
 # ------------------------------------------------------------------------------
 
-def pin_caps(root, corner, cell, cache=True, spec=None, window="swing", slew_ns=CAP_SLEW_NS):
-    """Charge over swing of each input, worst over the other inputs' levels.
-
-    The window "middle" takes the charge and swing up to the input's threshold crossing,
-    the load that a driver sees up to its own middle crossing, and "slew" those between the
-    lower and upper slew thresholds, the load it sees over its slew.
-    """
+def pin_caps(root, corner, cell, cache=True, spec=None):
+    """Charge over swing of each input, worst over the other inputs' levels."""
     started = time.monotonic()
     bench = Bench(root, corner, cell, "pin_cap.sp", cache, spec=spec)
     levels = bench.levels
     result = {}
     try:
-        _charges(bench, levels, result, window, slew_ns)
+        _charges(bench, levels, result)
     finally:
         bench.close()
     return {"cell": bench.cell, "pins": result, "stats": _stats(bench, started, len(result))}
 
 
-def _charges(bench, levels, result, window="swing", slew_ns=CAP_SLEW_NS):
-    if window not in ("swing", "middle", "slew"):
-        raise BenchError(f"no pin capacitance window {window!r}")
+def _edge_times(levels, slew_ns):
+    """Input edge times that hold the ramps of any slew with 3 ns to settle after each, and the ramp."""
     ramp = levels.ramp_ns(slew_ns, True)
-
-    # edge times that hold the ramps of any slew with 3 ns to settle after each
     rise, fall, stop = (1.0, 4.0, 7.0) if ramp <= 1.0 else (ramp, 2 * ramp + 3.0, 3 * ramp + 6.0)
-    share = {edge: levels.pct[f"input_threshold_pct_{edge}"] / 100 for edge in ("rise", "fall")}
-    low = {edge: levels.pct[f"slew_lower_threshold_pct_{edge}"] / 100 for edge in ("rise", "fall")}
-    high = {edge: levels.pct[f"slew_upper_threshold_pct_{edge}"] / 100 for edge in ("rise", "fall")}
+    return rise, fall, stop, ramp
 
-    # ramp starts, from which each window is measured in shares of the ramp
-    rise_start, fall_start = rise - ramp * share["rise"], fall - ramp * (1 - share["fall"])
-    if window == "middle":
-        windows = dict(rise_from_ns=rise_start, rise_to_ns=rise, fall_from_ns=fall_start, fall_to_ns=fall)
-        swings = (share["rise"] * levels.vdd, (1 - share["fall"]) * levels.vdd)
-    elif window == "slew":
-        windows = dict(rise_from_ns=rise_start + ramp * low["rise"], rise_to_ns=rise_start + ramp * high["rise"],
-                       fall_from_ns=fall_start + ramp * (1 - high["fall"]),
-                       fall_to_ns=fall_start + ramp * (1 - low["fall"]))
-        swings = ((high["rise"] - low["rise"]) * levels.vdd, (high["fall"] - low["fall"]) * levels.vdd)
-    else:
-        windows = dict(rise_from_ns=rise - ramp, rise_to_ns=fall - ramp, fall_from_ns=fall - ramp,
-                       fall_to_ns=stop)
-        swings = (levels.vdd, levels.vdd)
 
+def _charges(bench, levels, result):
+    rise, fall, stop, ramp = _edge_times(levels, CAP_SLEW_NS)
+    windows = dict(rise_from_ns=rise - ramp, rise_to_ns=fall - ramp, fall_from_ns=fall - ramp, fall_to_ns=stop)
     for pin in bench.inputs:
         others = [other for other in bench.inputs if other != pin]
         rises, falls = [], []
         for state in range(2 ** len(others)):
-            pwls = {pin: Wave(levels).edge(rise, slew_ns).edge(fall, slew_ns).pwl()}
+            pwls = {pin: Wave(levels).edge(rise, CAP_SLEW_NS).edge(fall, CAP_SLEW_NS).pwl()}
             for bit, other in enumerate(others):
                 pwls[other] = constant(levels, bool(state >> bit & 1))
             values = bench.run(["charge_rise", "charge_fall"], pin=pin, pwls=pwls, tstop_ns=stop, **windows)
-            rises.append(-values["charge_rise"] / swings[0] * 1e12)
-            falls.append(values["charge_fall"] / swings[1] * 1e12)
+            rises.append(-values["charge_rise"] / levels.vdd * 1e12)
+            falls.append(values["charge_fall"] / levels.vdd * 1e12)
         if min(rises + falls) <= 0:
             raise BenchError(f"{bench.cell}/{pin}: charge over swing is not positive: {rises} {falls}")
         result[pin] = {"rise_capacitance": worst(rises)[1], "fall_capacitance": worst(falls)[1]}
+
+
+# ------------------------------------------------------------------------------
+# capacitance up to each output crossing
+# ------------------------------------------------------------------------------
+
+def crossing_shares(levels):
+    """Shares of the swing at the lower slew, output threshold and upper slew crossings of each edge,
+    in the order an edge passes them."""
+    template = levels.template()
+    rise = [round(template[name] / levels.vdd, 9) for name in ("slew_low_rise", "vout_rise", "slew_high_rise")]
+    fall = [round(1 - template[name] / levels.vdd, 9) for name in ("slew_high_fall", "vout_fall", "slew_low_fall")]
+    return {"rise": rise, "fall": fall}
+
+
+def bands(shares):
+    """Band edges in shares of the swing, from 0 to the last crossing, on a grid of BAND_SHARE with
+    every crossing on it."""
+    top = shares[-1]
+    if not 0 < shares[0] < top < 1 or list(shares) != sorted(shares):
+        raise BenchError(f"crossing shares {shares} are not rising inside the swing")
+    grid = {round(index * BAND_SHARE, 9) for index in range(int(top / BAND_SHARE) + 1)}
+    return sorted({0.0, *shares} | {edge for edge in grid if edge < top})
+
+
+def weighted(band_farads, edges, share):
+    """Capacitance up to a share of the swing, each band weighted by the time a resistance from the
+    final level takes to carry its node across it: the integral of C(p) dp / (1 - p) over that of
+    dp / (1 - p)."""
+    total = 0.0
+    for (low, high), farad in zip(zip(edges, edges[1:]), band_farads):
+        if high > share + 1e-12:
+            break
+        total += farad * math.log((1 - low) / (1 - high))
+    return total / math.log(1 / (1 - share))
+
+
+def crossing_caps(root, corner, cell, cache=True, spec=None, slew_ns=CAP_SLEW_NS, pins=None):
+    """Capacitance of each input up to each output crossing of each edge, in pF, driven by a ramp of
+    the given slew, worst over the other inputs' levels; of the given pins, or of every input.
+
+    The charge of each band of the ramp is weighted by the time a resistive drive takes to cross
+    that band, so that a linear capacitor in its place reaches the crossing when the pin does
+    behind the same resistance: a pin whose charge comes late in the swing counts for more at the
+    upper slew crossing than its charge over the swing.
+    """
+    started = time.monotonic()
+    bench = Bench(root, corner, cell, "crossing_cap.sp", cache, spec=spec)
+    try:
+        unknown = sorted(set(pins or ()) - set(bench.inputs))
+        if unknown:
+            raise BenchError(f"{bench.cell} has no input {', '.join(unknown)}")
+        result = _crossing_charges(bench, bench.levels, slew_ns, pins)
+    finally:
+        bench.close()
+    return {"cell": bench.cell, "pins": result, "shares": crossing_shares(bench.levels),
+            "stats": _stats(bench, started, len(result))}
+
+
+def _crossing_charges(bench, levels, slew_ns, pins=None):
+    shares = crossing_shares(levels)
+    rise, fall, stop, ramp = _edge_times(levels, slew_ns)
+    windows, edges = [], {}
+    for edge, at in (("rise", rise), ("fall", fall)):
+        share = levels.pct[f"input_threshold_pct_{edge}"] / 100
+        start = at - ramp * (share if edge == "rise" else 1 - share)
+        edges[edge] = bands(shares[edge])
+        windows += [(f"band_{edge}_{index}", start + ramp * low, start + ramp * high)
+                    for index, (low, high) in enumerate(zip(edges[edge], edges[edge][1:]))]
+    step = min(0.1, ramp * BAND_SHARE / 4)
+    result = {}
+    for pin in pins or bench.inputs:
+        others = [other for other in bench.inputs if other != pin]
+        found = {"rise": [], "fall": []}
+        for state in range(2 ** len(others)):
+            pwls = {pin: Wave(levels).edge(rise, slew_ns).edge(fall, slew_ns).pwl()}
+            for bit, other in enumerate(others):
+                pwls[other] = constant(levels, bool(state >> bit & 1))
+            values = bench.run([name for name, _, _ in windows], pin=pin, pwls=pwls, tstop_ns=stop, step_ns=step,
+                               windows=windows)
+            for edge, sign in (("rise", -1), ("fall", 1)):
+                band_pf = [sign * values[f"band_{edge}_{index}"] / (levels.vdd * (high - low)) * 1e12
+                           for index, (low, high) in enumerate(zip(edges[edge], edges[edge][1:]))]
+                found[edge].append([weighted(band_pf, edges[edge], share) for share in shares[edge]])
+        result[pin] = {}
+        for edge in ("rise", "fall"):
+            picked = [worst([state[index] for state in found[edge]])[1] for index in range(len(shares[edge]))]
+            if min(picked) <= 0:
+                raise BenchError(f"{bench.cell}/{pin}: {edge} capacitance up to a crossing is not positive: "
+                                 f"{picked}")
+            result[pin][edge] = picked
+    return result
 
 
 # ------------------------------------------------------------------------------

@@ -5,7 +5,7 @@
 import math
 
 from . import extract, liberty
-from .constraints import Bench, Wave, settle_ns
+from .constraints import Bench, Wave, crossing_shares, settle_ns
 from .kit import Kit
 
 DECK         = "driver.sp"
@@ -126,7 +126,7 @@ def characterise(root, corner, cell, cache=True):
     levels = bench.levels
     inputs = slews(kit, cell)
     grid = loads(kit, cell)
-    shares = _shares(levels)
+    shares = crossing_shares(levels)
     tail_levels = [{"rise": share * levels.vdd, "fall": (1 - share) * levels.vdd} for share in TAIL_SHARES]
     points = {}
     try:
@@ -154,14 +154,6 @@ def characterise(root, corner, cell, cache=True):
     self_pf = extract.netlist_pin_farad(kit.netlist(cell), cell, spec["output"])["total"] * 1e12
     return {"cell": cell, "slews": inputs, "loads": grid, "points": points, "shares": shares,
             "self_pf": self_pf, "transients": bench.session.count}
-
-
-def _shares(levels):
-    """Shares of the swing at the low, middle and high crossings of each output edge."""
-    template = levels.template()
-    rise = [template[name] / levels.vdd for name in ("slew_low_rise", "vout_rise", "slew_high_rise")]
-    fall = [1 - template[name] / levels.vdd for name in ("slew_high_fall", "vout_fall", "slew_low_fall")]
-    return {"rise": rise, "fall": fall}
 
 
 # ------------------------------------------------------------------------------
@@ -214,9 +206,10 @@ class DriverModel:
         found["self_pf"] = self.self_pf
         return found
 
-    def effective(self, edge, slew_ns, near_pf, ohm, far_pf):
-        """Effective capacitance of a pi load, by charge at the driver's 50% point, in pF."""
-        share = self.shares[edge][1]
+    def effective(self, edge, slew_ns, near_pf, ohm, far_pf, share=None):
+        """Effective capacitance of a pi load, in pF: the capacitor that holds the pi load's charge when
+        the driver pin crosses a share of the swing, the output threshold unless given."""
+        share = self.shares[edge][1] if share is None else share
         ceff = near_pf + far_pf
         for _ in range(CEFF_COUNT):
             model = self.at(edge, slew_ns, min(max(ceff, self.loads[0]), self.loads[-1]))
@@ -238,7 +231,7 @@ def pi_response(model, near_pf, ohm, far_pf, share):
             fraction = (share - previous[1]) / (near - previous[1])
             return (previous[2] + fraction * (far - previous[2])) / share
         previous = state
-    raise DriverError("the driver pin never reaches its middle crossing")
+    raise DriverError(f"the driver pin never reaches {share:g} of its swing")
 
 
 def pin_wave(model, near_pf, ohm, far_pf, steps=STEPS):

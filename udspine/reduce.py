@@ -155,33 +155,43 @@ def d2m(m1, m2):
     return {"delay": math.log(2) * m1 ** 2 / math.sqrt(m2), "slew": POLE_SLEW * math.sqrt(spread)}
 
 
-def two_pole(m1, m2):
-    """Denominator b1, b2 of the two-pole transfer 1 / (1 + b1 s + b2 s^2) with a tap's first two moments."""
-    return m1, max(m1 ** 2 - m2, 0.0)
+def transfer(m1, m2):
+    """Numerator a and denominator b1, b2 of the transfer (1 + a s) / (1 + b1 s + b2 s^2) that holds a
+    tap's first two moments: two poles (a = 0) where the tap lags its source like a far node,
+    m2 <= m1^2, and one pole and one zero (b2 = 0) where it follows its source like a near node,
+    m2 > m1^2, which two real poles cannot give."""
+    if not (m1 >= 0 and m2 >= 0):
+        raise ReduceError(f"moments m1 {m1:.4g} and m2 {m2:.4g} are not those of an RC transfer")
+    if m2 <= m1 ** 2:
+        return 0.0, m1, m1 ** 2 - m2
+    pole = m2 / m1
+    return pole - m1, pole, 0.0
 
 
 def filtered(times, wave, m1, m2):
-    """A waveform passed through a tap's two-pole transfer, by the trapezoidal rule on its own time grid."""
-    b1, b2 = two_pole(m1, m2)
-    out = [wave[0]]
+    """A waveform passed through a tap's two-moment transfer, by the trapezoidal rule on its own time
+    grid."""
+    zero, b1, b2 = transfer(m1, m2)
     if b1 <= 0:
         return list(wave)
+    out = [wave[0]]
     level, slope = wave[0], 0.0
     for index in range(1, len(times)):
         step = times[index] - times[index - 1]
         source = 0.5 * (wave[index - 1] + wave[index])
         if b2 <= 1e-9 * b1 ** 2:
-            # one pole: b1 y' = u - y
+            # one pole: b1 x' = u - x, and the output x + a x'
             level = (level * (1 - step / (2 * b1)) + step / b1 * source) / (1 + step / (2 * b1))
-        else:
-            # y' = v, b2 v' = u - y - b1 v, trapezoidal
-            a = [[0.0, 1.0], [-1 / b2, -b1 / b2]]
-            m11, m12 = 1 - step / 2 * a[0][0], -step / 2 * a[0][1]
-            m21, m22 = -step / 2 * a[1][0], 1 - step / 2 * a[1][1]
-            right1 = level + step / 2 * (a[0][0] * level + a[0][1] * slope)
-            right2 = slope + step / 2 * (a[1][0] * level + a[1][1] * slope) + step * source / b2
-            determinant = m11 * m22 - m12 * m21
-            level, slope = (m22 * right1 - m12 * right2) / determinant, (m11 * right2 - m21 * right1) / determinant
+            out.append(level + zero * (wave[index] - level) / b1)
+            continue
+        # two poles: x' = v, b2 v' = u - x - b1 v, trapezoidal
+        a = [[0.0, 1.0], [-1 / b2, -b1 / b2]]
+        m11, m12 = 1 - step / 2 * a[0][0], -step / 2 * a[0][1]
+        m21, m22 = -step / 2 * a[1][0], 1 - step / 2 * a[1][1]
+        right1 = level + step / 2 * (a[0][0] * level + a[0][1] * slope)
+        right2 = slope + step / 2 * (a[1][0] * level + a[1][1] * slope) + step * source / b2
+        determinant = m11 * m22 - m12 * m21
+        level, slope = (m22 * right1 - m12 * right2) / determinant, (m11 * right2 - m21 * right1) / determinant
         out.append(level)
     return out
 

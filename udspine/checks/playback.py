@@ -16,6 +16,7 @@ LIMIT_PS    = 2.0
 REFERENCE   = 1.0
 DECK        = "playback.sp"
 FIGURES     = ("delay", "slew")
+CROSSINGS   = ("low", "middle", "high")
 EDGES       = ("rise", "fall")
 
 # input slews off the fit's grid, in ns
@@ -100,66 +101,65 @@ def reference(kit, root, described, slew_ns, cache):
 
 
 def tap_farads(kit, root, described, cache, slews_ns=None):
-    """The tap pin's capacitance for each edge, up to its middle crossing for delay and between its slew
-    thresholds for slew, in F, with the pin driven at the given slew of each edge."""
+    """The tap pin's capacitance up to each output crossing of each edge, in F, with the pin driven at
+    the given slew of each edge."""
     spec = {"kind": "tap", "outputs": kit.outputs(described.cell)}
-    found = {"delay": {}, "slew": {}}
+    found = {}
     for edge in EDGES:
         slew = (slews_ns or {}).get(edge, constraints.CAP_SLEW_NS)
-        for figure, window in (("delay", "middle"), ("slew", "slew")):
-            pin = constraints.pin_caps(str(root), kit.corner, described.cell, cache, spec=spec, window=window,
-                                       slew_ns=round(slew, 4))["pins"][described.pin]
-            found[figure][edge] = pin[f"{edge}_capacitance"] * 1e-12
+        pin = constraints.crossing_caps(str(root), kit.corner, described.cell, cache, spec=spec,
+                                        slew_ns=round(slew, 4), pins=[described.pin])["pins"][described.pin]
+        found[edge] = [farad * 1e-12 for farad in pin[edge]]
     return found
 
 
 def model(kit, root, described, slew_ns, fitted, tap_farad, cache):
-    """Driver model into the pi model in ngspice at the driver pin, and D2M at every tap.
+    """Driver model into the pi model in ngspice at the driver pin, and the two-moment transfer to
+    every tap, one crossing at a time.
 
-    The taps load the spine with their pin capacitance for the figure: up to the middle
-    crossing for delay, between the slew thresholds for slew, so each figure has its own
-    pi model and effective capacitance.
+    Each output crossing has its own load: the taps hold their capacitance up to that crossing, so
+    each crossing has its own pi model. The middle crossing takes the driver at the effective
+    capacitance by charge at that crossing. Both slew crossings take it at the effective capacitance
+    by charge at the upper one: the driver was fitted to the spread of one load, and the spread is
+    set in the output's tail.
     """
     drawn = layout.SpineLayout(described, variant=kit.variant)
     networks = reduce.read_subcircuit(layout.spine_folder(root, kit.corner, drawn) / "network.sp")
     levels = Levels.of(kit)
     names = [f"tap{index}" for index in range(1, described.taps + 1)]
-    values, used = {}, {}
+    values, used = {}, {"crossings": {}}
     for edge in EDGES:
-        metrics, pins = {}, {}
-        for figure in FIGURES:
-            net = loaded(networks["driver"], tap_farad[figure][edge])
+        shares = fitted.shares[edge]
+        times = {}
+        for index, (crossing, share) in enumerate(zip(CROSSINGS, shares)):
+            net = loaded(networks["driver"], tap_farad[edge][index])
             pi = reduce.pi_model(net, 1.0)
-            metrics[figure] = reduce.tap_metrics(net, 1.0, names)
             near_pf, far_pf = pi["near_farad"] * 1e12, pi["far_farad"] * 1e12
-            ceff = fitted.effective(edge, slew_ns, near_pf, pi["ohm"], far_pf)
+            charged = share if crossing == "middle" else shares[-1]
+            ceff = fitted.effective(edge, slew_ns, near_pf, pi["ohm"], far_pf, charged)
             point = fitted.at(edge, slew_ns, ceff)
-            used[f"{figure}_{edge}"] = {"ceff_pf": ceff, "pi": pi, **point}
-            pins[figure] = _pin(root, levels, described, edge, slew_ns, pi, point, cache)[figure]
-            values[f"driver_{figure}_{edge}"] = pins[figure]
+            used[f"{crossing}_{edge}"] = {"ceff_pf": ceff, "pi": pi, "tap_farad": tap_farad[edge][index], **point}
+            pin = _pin(root, levels, described, edge, slew_ns, pi, point, share, cache)
+            times[("driver", crossing)] = pin
 
-        # each tap as the two-pole transfer of its first two moments, driven by the model's pin waveform
-        shares = (levels.pct[f"slew_lower_threshold_pct_{edge}"] / 100, 0.5,
-                  levels.pct[f"slew_upper_threshold_pct_{edge}"] / 100)
-        for figure in FIGURES:
-            model_point = used[f"{figure}_{edge}"]
-            times, wave = driver.pin_wave(model_point, model_point["pi"]["near_farad"] * 1e12 + model_point["self_pf"],
-                                          model_point["pi"]["ohm"], model_point["pi"]["far_farad"] * 1e12)
-            pin_times = [reduce.crossing_time(times, wave, share) for share in shares]
+            # each tap as the two-moment transfer of its first two moments, driven by the model's pin waveform
+            wave_times, wave = driver.pin_wave(point, near_pf + point["self_pf"], pi["ohm"], far_pf)
+            pin_time = reduce.crossing_time(wave_times, wave, share)
+            metrics = reduce.tap_metrics(net, 1.0, names)
             for name in names:
-                metric = metrics[figure][name]
-                tap = reduce.filtered(times, wave, metric["m1"] * 1e9, metric["m2"] * 1e18)
-                tap_times = [reduce.crossing_time(times, tap, share) for share in shares]
-                if figure == "delay":
-                    values[f"{name}_delay_{edge}"] = pins["delay"] + (tap_times[1] - pin_times[1]) * 1000
-                else:
-                    values[f"{name}_slew_{edge}"] = pins["slew"] * (tap_times[2] - tap_times[0]) / \
-                        (pin_times[2] - pin_times[0])
+                metric = metrics[name]
+                tap = reduce.filtered(wave_times, wave, metric["m1"] * 1e9, metric["m2"] * 1e18)
+                times[(name, crossing)] = pin + (reduce.crossing_time(wave_times, tap, share) - pin_time) * 1000
+        for name in ["driver"] + names:
+            values[f"{name}_delay_{edge}"] = times[(name, "middle")]
+            values[f"{name}_slew_{edge}"] = times[(name, "high")] - times[(name, "low")]
+        used["crossings"][edge] = times
     return values, used
 
 
-def _pin(root, levels, described, edge, slew_ns, pi, point, cache):
-    """Delay and slew at the driver pin of the ramp behind its resistance into the pi model, in ps."""
+def _pin(root, levels, described, edge, slew_ns, pi, point, share, cache):
+    """Time from the input's threshold to the driver pin's crossing of a share of the swing, of the ramp
+    behind its resistance into the pi model, in ps."""
     near_pf, far_pf = pi["near_farad"] * 1e12, pi["far_farad"] * 1e12
 
     # the driver's own capacitance sits on its output, beside the near capacitor
@@ -172,12 +172,13 @@ def _pin(root, levels, described, edge, slew_ns, pi, point, cache):
     ramp = [(0.0, low), (start, low), (start + max(point["duration"], 1e-6), high), (1e9, high)]
     ramp_pwl = " ".join(f"{time * 1e-9:.12e} {volts:g}" for time, volts in ramp)
     settle = 12 * (point["ohm"] * (near_pf + far_pf + point["self_pf"]) + pi["ohm"] * far_pf) * 1e-3
+    level = round(levels.vdd * (share if rising else 1 - share), 9)
     with Session(deck.text, Path(root) / "build" / "runs",
                  Cache(Path(root) / "build" / "cache") if cache else None) as session:
         found = session.step(deck.step(edge=edge, input_pwl=source.pwl(), ramp_pwl=ramp_pwl, driver_ohm=point["ohm"],
-                                       tstop_ns=start + point["duration"] + settle + 0.5, t=levels.template()),
-                             [f"driver_delay_{edge}", f"driver_slew_{edge}"])
-    return {"delay": found[f"driver_delay_{edge}"] * 1e12, "slew": found[f"driver_slew_{edge}"] * 1e12}
+                                       tstop_ns=start + point["duration"] + settle + 0.5, level=level,
+                                       t=levels.template()), ["pin_crossing"])
+    return found["pin_crossing"] * 1e12
 
 
 def run_spine(root, corner, layer, taps, cell_driver, slews_ns, cache=True):
@@ -238,15 +239,16 @@ def report(results, kit, command, commit, found):
              f"Each point drives one extracted spine, as written by `udspine check extraction`, from its driver "
              f"cell at an input slew off the driver fit's grid ({', '.join(f'{slew:g}' for slew in SLEWS_NS)} ns). "
              f"The reference runs the driver's C-extracted netlist into the full network with every tap cell's "
-             f"netlist. The model runs the driver's ramp behind its resistance, at the effective capacitance of "
-             f"the pi model, into that pi model in ngspice. Each tap is taken as the two-pole transfer of its "
-             f"first two transfer moments from the driver pin, driven by the model's driver pin waveform; its "
-             f"delay is added to the pin's and its slew scaled by the pin's. The driver's resistance is the "
-             f"time constant of its output's tail over the node's capacitance. The taps "
-             f"load the pi model with their pin capacitance up to the middle crossing for delay and between the "
-             f"slew thresholds for slew, each taken at the far tap's slew. Compared are the 50% delay from the "
-             f"input and the 20-80% slew, rising and falling, at the driver pin and every tap. The limit is "
-             f"{LIMIT_PCT:g}% or {LIMIT_PS:g} ps, whichever is larger, on the worst point.", "",
+             f"netlist. The model takes each output crossing (lower slew, output threshold, upper slew) with "
+             f"its own load: every tap holds its pin's capacitance up to that crossing, each band of the "
+             f"pin's ramp weighted by the time a resistive drive takes to cross it, at the far tap's slew. "
+             f"That load gives the crossing's pi model. The driver's ramp behind its resistance drives the pi "
+             f"model in ngspice at the effective capacitance by charge at the output threshold for the middle "
+             f"crossing and at the upper slew threshold for both slew crossings. Each tap crossing is the "
+             f"two-moment transfer of the tap (two poles, or a pole and a zero near the driver) driven by the "
+             f"model's pin waveform. Compared are the 50% delay from the input and the 20-80% slew, rising "
+             f"and falling, at the driver pin and every tap. The limit is {LIMIT_PCT:g}% or {LIMIT_PS:g} ps, "
+             f"whichever is larger, on the worst point.", "",
              "## 1 Worst error per driver, layer and tap count", "",
              "The table below gives the worst delay and slew error of each group, as a share of the reference.", "",
              "| driver | layer | taps | points | worst delay error (%) | at | worst slew error (%) | at | result |",
@@ -263,17 +265,20 @@ def report(results, kit, command, commit, found):
         lines.append(f"| {cell.split('__')[-1]} | {layer} | {taps} | {len(members)} | {parts[0]} | {parts[1]} "
                      f"| {'pass' if passed else 'miss'} |")
     lines += ["", "## 2 Models used", "",
-              "The table below gives, for each point and edge, the pi model of the spine with its taps for delay, "
-              "its effective capacitance and the driver model there.", "",
-              "| spine | input (ns) | edge | C near (fF) | R (ohm) | C far (fF) | Ceff (fF) | ramp start (ps) "
-              "| ramp (ps) | driver R (ohm) |", "|---|---|---|---|---|---|---|---|---|---|"]
+              "The table below gives, for each point, edge and output crossing, the tap capacitance up to that "
+              "crossing, the pi model of the spine with its taps, the effective capacitance and the driver "
+              "model there.", "",
+              "| spine | input (ns) | edge | crossing | tap C (fF) | C near (fF) | R (ohm) | C far (fF) | Ceff (fF) "
+              "| ramp start (ps) | ramp (ps) | driver R (ohm) |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         for edge in EDGES:
-            used = result["used"][f"delay_{edge}"]
-            pi = used["pi"]
-            lines.append(f"| {result['spine']} | {result['slew_ns']:g} | {edge} | {pi['near_farad'] * 1e15:.2f} "
-                         f"| {pi['ohm']:.1f} | {pi['far_farad'] * 1e15:.2f} | {used['ceff_pf'] * 1e3:.2f} "
-                         f"| {used['start'] * 1e3:.1f} | {used['duration'] * 1e3:.1f} | {used['ohm']:.0f} |")
+            for crossing in CROSSINGS:
+                used = result["used"][f"{crossing}_{edge}"]
+                pi = used["pi"]
+                lines.append(f"| {result['spine']} | {result['slew_ns']:g} | {edge} | {crossing} "
+                             f"| {used['tap_farad'] * 1e15:.3f} | {pi['near_farad'] * 1e15:.2f} "
+                             f"| {pi['ohm']:.1f} | {pi['far_farad'] * 1e15:.2f} | {used['ceff_pf'] * 1e3:.2f} "
+                             f"| {used['start'] * 1e3:.1f} | {used['duration'] * 1e3:.1f} | {used['ohm']:.0f} |")
     lines += ["", "## 3 Misses", ""]
     if found:
         lines += ["The drivers and spines below miss; later stages leave them out.", "",

@@ -16,7 +16,7 @@ make lib
 make test
 ```
 
-`make lib` characterises the default sample at tt and writes `build/lib/tt/udspine_cells_tt.lib` with a short report, `build/lib/tt/report.md`. `make test` builds the library, runs the pytest suite, the off-grid constraint check `udspine check offgrid`, the wire calibration `udspine check calibration`, the spine extraction check `udspine check extraction`, the crosstalk check `udspine check crosstalk`, the lecture claims `udspine lecture`, and then `signoff run signoff/udspine.toml`. `make study` runs what does not fit in CI, today the crosstalk runs of the 64-tap spines. Results are cached in `build/cache/` by the complete input of each ngspice session, so a second run simulates only what changed.
+`make lib` characterises the default sample at tt and writes `build/lib/tt/udspine_cells_tt.lib` with a short report, `build/lib/tt/report.md`. `make test` builds the library, runs the pytest suite, the off-grid constraint check `udspine check offgrid`, the wire calibration `udspine check calibration`, the spine extraction check `udspine check extraction`, the crosstalk check `udspine check crosstalk`, the playback of the reduced spine and driver models `udspine check playback`, the lecture claims `udspine lecture`, and then `signoff run signoff/udspine.toml`. `make study` runs what does not fit in CI, today the crosstalk runs of the 64-tap spines. Results are cached in `build/cache/` by the complete input of each ngspice session, so a second run simulates only what changed.
 
 ## 2 Tools
 
@@ -78,10 +78,10 @@ The reports below are committed under `reports/`. Each names the command and com
 
 `udspine check crosstalk` runs each 8-tap dfrtp_1 spine with neighbours in ngspice from its driver cell, with the tap cells' netlists at the taps, while the neighbours switch with the spine, stay low, or switch against it. The hand ladder with Miller factors 0, 1 and 2 runs with the same cells. The 50% delay and the 20-80% slew at the driver pin and every tap are compared, and each Miller factor's errors are drawn as a histogram with the CSV beside it. The limit is 10% worst per Miller factor. A miss must stand in `signoff/pending` as `crosstalk:mM`. `udspine study crosstalk` runs the 64-tap spines in the same way, without gating.
 
+`udspine check playback` reduces each extracted spine to the pi model of its driving-point admittance and plays its driver back in ngspice as a ramp behind a resistance, fitted to the cell's own runs into capacitive loads, against the driver cell into the full network with its tap cells. Its set is, for clkbuf_8 and buf_2, the 8- and 64-tap met2 dfrtp_1 spines and an 8-tap spine on each of met1, met3 and met4, each at two input slews off the fit's grid. Each output crossing (20%, 50%, 80%) has its own load: the taps hold their pin's capacitance up to that crossing, measured in bands of a ramp and weighted by the time a resistive drive takes to cross each band. The driver works at the effective capacitance by charge at the 50% crossing for delay and at the 80% crossing for both slew crossings, and each tap is the two-moment transfer of its node from the driver pin. The 50% delay and the 20-80% slew at the driver pin and every tap are compared; the limit is 5% or 2 ps, whichever is larger, on the worst point. This is an accuracy gate: a miss fails the command, names the driver and spine, and leaves them out of what later stages use.
+
 `udspine lecture` measures the wire claims of the lectures in ngspice: lumped and distributed RC delay and slew against the URC element and a 1000-section pi ladder, the Elmore delay of pi and T ladders of 1 to 20 sections, and the number of L sections needed to come within 5% of the distributed line. Every figure is given at 50%, 10-90% and 20-80%. A claim that does not hold is reported as such and does not fail the command.
 
 ## 7 Other commands
-
-`udspine check playback` reduces each extracted spine to the pi model of its driving-point admittance and plays its driver back in ngspice as a ramp behind a resistance, fitted to the cell's own runs into capacitive loads, against the driver cell into the full network with its tap cells. It is not yet part of `make test`, because the 64-tap met2 spine misses its 5% or 2 ps limit (see `signoff/pending`).
 
 `udspine check reset-pulse` runs short RESET_B pulses on dfrtp_1 and reports whether each meets the delay-only pulse rule and whether Q keeps its new state. `make bench` prints the transients per point and the seconds per table of dfrtp_1's recovery table, against a plain bisection over a 400 ps bracket on the same points. `udspine --help` lists the subcommands.
