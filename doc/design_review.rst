@@ -465,8 +465,11 @@ reports/crosstalk_tt.md.
 
 Building the pi models, the driver fits and their playback turned up the cases
 below. The playback figures are from ``udspine check playback`` on its set of
-spines (reports/playback_tt.md, which names its commit); the check is not yet
-in CI.
+spines (reports/playback_tt.md, which names its commit), which ``make test``
+runs as an accuracy gate. The split of the 64-tap errors into load, driver and
+reduction comes from development runs at commit 4909cb4 that put linear tap
+capacitors in the transistor-level run, and the driver model in front of the
+full network; their decks are not kept.
 
 .. list-table::
    :header-rows: 1
@@ -478,19 +481,26 @@ in CI.
      - fix or reason for none
      - covering test or run
    * - P1
-     - The tap cells' Liberty pin capacitance, charge over the full swing,
-       overstates the load that a driver sees up to its middle crossing:
-       dfrtp_1's CLK takes 2.07 fF rising over the whole swing and 1.71 fF up
-       to the threshold. In a development run of the playback loaded with
-       the Liberty capacitance, the 8-tap met2 spine read the delay 3% and
-       the slew 7% slow with clkbuf_8, and 8% and 11% with buf_2.
+     - One linear capacitance per tap cannot give the three crossings of a
+       flop's clock pin. dfrtp_1's CLK draws little charge low in a rising
+       swing and much between 60% and 80%: behind 64 flops on met2 the
+       reference reaches 20% early and 80% late, so its slew grows 25 ps from
+       the driver pin to tap64 where a linear load gives 7 ps. Loaded with
+       its charge between the slew thresholds along an ideal ramp, the
+       64-tap spine read its rising slew 8% fast with clkbuf_8 and its
+       falling slew 7% fast with buf_2 from the load alone.
      - high
-     - The pi model is loaded with the tap pin's capacitance up to the middle
-       crossing for delay and between the slew thresholds for slew, each
-       measured at the far tap's slew. The 8-tap spines then pass with both
-       drivers, worst −4.6% (buf_2, rising slew).
-     - ``udspine check playback``; tests/test_worst_picks.py tests the pick
-       of the greatest state in the charge measure that every window shares.
+     - Each output crossing has its own load: the taps hold their pin's
+       capacitance up to that crossing, the charge of each 5% band of the
+       ramp weighted by the time a resistive drive takes to cross it,
+       measured at the far tap's slew. With one lumped clkbuf_8 into 64
+       flops the crossings of the three loads give the pin's slew within
+       −0.9% rising and +1.5% falling, where the charge between the slew
+       thresholds gives −7.2% rising and −1.3% falling.
+     - ``udspine check playback``; tests/test_pin_cap.py (crossings of the
+       pin behind 100 kohm against R C ln(1/(1−p)), the weighting by hand,
+       the bands); tests/test_worst_picks.py (greatest state of the other
+       inputs).
    * - P2
      - A ramp behind a resistance cannot give the three crossings of a lightly
        loaded output: the middle lies at 53% of the low-to-high spread, and a
@@ -501,22 +511,43 @@ in CI.
        90% of the swing over the node's capacitance.
      - tests/test_driver.py (training points within 1%).
    * - P3
-     - On the 64-tap met2 spine the model's slew falls behind the reference
-       along the spine: at worst −11.4% with clkbuf_8 (tap21, rising) and
-       −10.4% with buf_2 (tap64, falling), while every delay lies within
-       1.7%. With the largest resistance that every load admits instead of
-       the tail's, the driver pin's falling slew read 14.7% slow with
-       clkbuf_8 instead (``udspine check playback`` at commit 64dc39d). Taken as D2M from a step at the driver pin, the far
-       taps' delays read 4% to 6% fast; the taps are now the two-pole
-       transfers of their first two moments, driven by the model's pin
-       waveform. The full extracted network with the same linear tap
-       capacitors, behind the same driver model in ngspice, gives the reduced
-       model's falling slews at the driver pin and tap64 within 1%
-       (tests/test_playback.py), so the pi and two-pole reduction holds, and
-       the loss lies in the linear tap load and the driver's resistance.
+     - The driver model at the effective capacitance by charge at the middle
+       crossing gave the 64-tap met2 spine's pin slew up to 5.8% fast against
+       the driver cell into the same linear network. A two-pole transfer cannot
+       hold the moments of a tap near the driver, whose second moment exceeds
+       the square of its first; clipped to one pole, the near taps' slews read
+       up to 3.7% fast against the full network. With the load of P1 these
+       gave −11.4% with clkbuf_8 and −10.4% with buf_2 (``udspine check
+       playback`` at commit 3bd6d3e).
      - high
-     - None yet. The playback stays out of CI and the driver rows stay on
-       the pending list until the model holds there.
-     - ``udspine check playback`` (reports/playback_tt.md);
-       tests/test_playback.py; rows plan:reduction:playback,
-       plan:driver:buf_2 and plan:driver:clkbuf_8.
+     - Both slew crossings take the driver at the effective capacitance by
+       charge at the upper slew crossing, the load whose spread the driver was
+       fitted to; the middle crossing keeps its own. A tap with m2 > m1² is a
+       pole and a zero, (1 + a s)/(1 + b s) with b = m2/m1 and a = b − m1,
+       which holds both moments. The 64-tap spines then pass, worst +3.7%
+       (clkbuf_8, tap2 falling slew).
+     - ``udspine check playback``; tests/test_playback.py (the upper
+       crossing of the pin, tap7 and tap64 against the full network within
+       1%); tests/test_reduce.py; tests/test_driver.py.
+   * - P4
+     - Behind 100 kohm from a step, dfrtp_1's falling CLK reaches its upper
+       slew crossing 11% later than its capacitance up to that crossing
+       gives (rising and the other crossings within 4.1%). The flop draws
+       more charge in a slow tail than along the ramp it is measured with.
+     - medium
+     - None. The playback's tails are steeper than a step's behind a
+       resistance, and its spines pass; the case stays as an expected
+       failure.
+     - tests/test_pin_cap.py, the falling upper crossing (expected to fail).
+   * - P5
+     - The ramp behind a resistance does not hold a strongly shielded pi at
+       the pin. Into C near 10 fF, R 2 kohm, C far 100 fF, clkbuf_8's rising
+       pin slew reads 31% to 33% slow and buf_2's falling 14% slow; at
+       R 1 kohm 9% to 15% (development run at commit 4909cb4 against the
+       driver cell into the same pi). The playback's spines have pi
+       resistances up to 253 ohm, where the same comparison lies within 0.8%.
+     - medium
+     - None yet. No spine of the set is that shielded; a spine whose pi
+       resistance is of the driver's own order needs a driver model with
+       a tail that follows its load.
+     - tests/test_driver.py, the shielded pi (expected to fail).

@@ -4,10 +4,12 @@
 
 import math
 
+import jinja2
 import pytest
-from conftest import ROOT
+from conftest import CASES, ROOT, measures, ngspice_batch
 
-from udspine import driver
+from udspine import driver, reduce
+from udspine.constraints import Levels
 from udspine.driver import DriverError
 
 SHARES = [0.2, 0.5, 0.8]
@@ -99,3 +101,31 @@ def test_pin_wave_of_a_lumped_load_is_the_ramp_into_rc():
     for share in (0.2, 0.5, 0.8):
         found = next(time for time, value in zip(times, wave) if value >= share)
         assert found == pytest.approx(driver.crossing(share, 0.1, tau), abs=2 * times[1])
+
+
+# ------------------------------------------------------------------------------
+# pin slew into a strongly shielded pi against the driver cell
+# ------------------------------------------------------------------------------
+
+@pytest.mark.spice
+@pytest.mark.xfail(strict=True, reason=(
+    "review P5: into C near 10 fF, R 2 kohm, C far 100 fF the ramp behind the tail's resistance gives "
+    "clkbuf_8's rising pin slew about 30% slow"))
+def test_pin_slew_into_a_shielded_pi(clkbuf, kit, tmp_path):
+    near_pf, ohm, far_pf, slew_ns = 0.01, 2000.0, 0.1, 0.065
+    lower, _, upper = clkbuf.shares["rise"]
+    source = jinja2.Template((CASES / "driver_pi.sp").read_text(), undefined=jinja2.StrictUndefined,
+                             keep_trailing_newline=True)
+    levels = Levels.of(kit)
+    deck = source.render(model_file=kit.model_file, section=kit.model_section, netlist=kit.netlist_path(clkbuf.cell),
+                         temp=kit.temp, vdd=kit.vdd, cell=clkbuf.cell, ramp_ns=levels.ramp_ns(slew_ns, True),
+                         near_farad=near_pf * 1e-12, ohm=ohm, far_farad=far_pf * 1e-12,
+                         low=lower * kit.vdd, high=upper * kit.vdd)
+    lines, tail = ngspice_batch(tmp_path, deck)
+    found = measures(lines, ("pin_slew",), 1e12)
+    assert "pin_slew" in found, tail
+    ceff = clkbuf.effective("rise", slew_ns, near_pf, ohm, far_pf, upper)
+    point = clkbuf.at("rise", slew_ns, ceff)
+    times, wave = driver.pin_wave(point, near_pf + point["self_pf"], ohm, far_pf)
+    modelled = (reduce.crossing_time(times, wave, upper) - reduce.crossing_time(times, wave, lower)) * 1e3
+    assert modelled == pytest.approx(found["pin_slew"], rel=0.05)
