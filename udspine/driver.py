@@ -19,7 +19,8 @@ TAIL         = ("late", "end")
 TAIL_SHARES  = (0.7, 0.9)
 CEFF_LIMIT   = 1e-4
 CEFF_COUNT   = 40
-SOLVE_COUNT  = 200
+# bisection halves its bracket 64 times, past double precision of any bracket the fit sets
+SOLVE_COUNT  = 64
 STEPS        = 4000
 
 

@@ -6,6 +6,8 @@ import math
 import re
 from pathlib import Path
 
+import numpy
+
 from .network import GROUND, Network, NetworkError, Union, moments
 from .wire import POLE_SLEW
 
@@ -171,28 +173,39 @@ def transfer(m1, m2):
 def filtered(times, wave, m1, m2):
     """A waveform passed through a tap's two-moment transfer, by the trapezoidal rule on its own time
     grid."""
-    zero, b1, b2 = transfer(m1, m2)
-    if b1 <= 0:
-        return list(wave)
-    out = [wave[0]]
-    level, slope = wave[0], 0.0
+    return [float(value) for value in filtered_taps(times, wave, [(m1, m2)])[0]]
+
+
+def filtered_taps(times, wave, moments_list):
+    """One waveform passed through the two-moment transfer of each tap, all taps a step at a time by the
+    trapezoidal rule; one row of shares a tap."""
+    terms = numpy.array([transfer(m1, m2) for m1, m2 in moments_list], dtype=float).reshape(-1, 3)
+    zero, b1, b2 = terms[:, 0], terms[:, 1], terms[:, 2]
+    through = b1 <= 0
+    single = ~through & (b2 <= 1e-9 * b1 ** 2)
+    b1 = numpy.where(through, 1.0, b1)
+    b2 = numpy.where(single | through, 1.0, b2)
+    out = numpy.empty((len(terms), len(times)))
+    out[:, 0] = wave[0]
+    level = numpy.full(len(terms), float(wave[0]))
+    slope = numpy.zeros(len(terms))
     for index in range(1, len(times)):
         step = times[index] - times[index - 1]
         source = 0.5 * (wave[index - 1] + wave[index])
-        if b2 <= 1e-9 * b1 ** 2:
-            # one pole: b1 x' = u - x, and the output x + a x'
-            level = (level * (1 - step / (2 * b1)) + step / b1 * source) / (1 + step / (2 * b1))
-            out.append(level + zero * (wave[index] - level) / b1)
-            continue
-        # two poles: x' = v, b2 v' = u - x - b1 v, trapezoidal
-        a = [[0.0, 1.0], [-1 / b2, -b1 / b2]]
-        m11, m12 = 1 - step / 2 * a[0][0], -step / 2 * a[0][1]
-        m21, m22 = -step / 2 * a[1][0], 1 - step / 2 * a[1][1]
-        right1 = level + step / 2 * (a[0][0] * level + a[0][1] * slope)
-        right2 = slope + step / 2 * (a[1][0] * level + a[1][1] * slope) + step * source / b2
-        determinant = m11 * m22 - m12 * m21
-        level, slope = (m22 * right1 - m12 * right2) / determinant, (m11 * right2 - m21 * right1) / determinant
-        out.append(level)
+
+        # one pole: b1 x' = u - x, and the output x + a x'
+        one = (level * (1 - step / (2 * b1)) + step / b1 * source) / (1 + step / (2 * b1))
+
+        # two poles: x' = v, b2 v' = u - x - b1 v
+        m12, m21, m22 = -step / 2, step / (2 * b2), 1 + step * b1 / (2 * b2)
+        right1 = level + step / 2 * slope
+        right2 = slope - step / (2 * b2) * (level + b1 * slope) + step * source / b2
+        determinant = m22 - m12 * m21
+        two, slope = (m22 * right1 - m12 * right2) / determinant, (right2 - m21 * right1) / determinant
+
+        level = numpy.where(single, one, two)
+        out[:, index] = numpy.where(single, level + zero * (wave[index] - level) / b1, level)
+        out[through, index] = wave[index]
     return out
 
 

@@ -75,13 +75,18 @@ def loaded(network, tap_farad):
     return copy
 
 
-def reference(kit, root, described, slew_ns, cache):
-    """Transistor driver into the extracted network with its tap cells: delay and slew at every label."""
+def extracted(kit, root, described):
+    """The spine's extracted network, as `udspine check extraction` writes it, in its file's text."""
     drawn = layout.SpineLayout(described, variant=kit.variant)
     result = extraction.extract_layout(root, kit.corner, drawn, kit)
     if result["refused"]:
         raise PlaybackError(f"{described.name}: {result['refused']}")
-    network_text = (layout.spine_folder(root, kit.corner, drawn) / "network.sp").read_text()
+    return (layout.spine_folder(root, kit.corner, drawn) / "network.sp").read_text()
+
+
+def reference(kit, root, described, slew_ns, cache, network_text=None):
+    """Transistor driver into the extracted network with its tap cells: delay and slew at every label."""
+    network_text = network_text or extracted(kit, root, described)
     hand = wire.HandModel(kit, described, root)
     levels = Levels.of(kit)
     settle = settle_ns(slew_ns, hand.load_farad(1.0) * 1e12, levels)
@@ -146,9 +151,9 @@ def model(kit, root, described, slew_ns, fitted, tap_farad, cache):
             wave_times, wave = driver.pin_wave(point, near_pf + point["self_pf"], pi["ohm"], far_pf)
             pin_time = reduce.crossing_time(wave_times, wave, share)
             metrics = reduce.tap_metrics(net, 1.0, names)
-            for name in names:
-                metric = metrics[name]
-                tap = reduce.filtered(wave_times, wave, metric["m1"] * 1e9, metric["m2"] * 1e18)
+            taps = reduce.filtered_taps(wave_times, wave, [(metrics[name]["m1"] * 1e9, metrics[name]["m2"] * 1e18)
+                                                          for name in names])
+            for name, tap in zip(names, taps):
                 times[(name, crossing)] = pin + (reduce.crossing_time(wave_times, tap, share) - pin_time) * 1000
         for name in ["driver"] + names:
             values[f"{name}_delay_{edge}"] = times[(name, "middle")]
@@ -183,14 +188,18 @@ def _pin(root, levels, described, edge, slew_ns, pi, point, share, cache):
 
 def run_spine(root, corner, layer, taps, cell_driver, slews_ns, cache=True):
     """Each input slew of one spine and driver; one job, so that the spine's run folder has one worker."""
-    return [run_point(root, corner, layer, taps, cell_driver, slew_ns, cache) for slew_ns in slews_ns]
+    kit = Kit(corner=corner, root=root)
+    fitted = driver.DriverModel(driver.characterise(root, corner, cell_driver, cache))
+    network_text = extracted(kit, root, spine(kit, layer, taps, cell_driver))
+    return [run_point(root, corner, layer, taps, cell_driver, slew_ns, cache, fitted, network_text)
+            for slew_ns in slews_ns]
 
 
-def run_point(root, corner, layer, taps, cell_driver, slew_ns, cache=True):
+def run_point(root, corner, layer, taps, cell_driver, slew_ns, cache=True, fitted=None, network_text=None):
     kit = Kit(corner=corner, root=root)
     described = spine(kit, layer, taps, cell_driver)
-    fitted = driver.DriverModel(driver.characterise(root, corner, cell_driver, cache))
-    measured, transients = reference(kit, root, described, slew_ns, cache)
+    fitted = fitted or driver.DriverModel(driver.characterise(root, corner, cell_driver, cache))
+    measured, transients = reference(kit, root, described, slew_ns, cache, network_text)
     # the taps' capacitance depends on how fast they are driven: a first pass at the pin
     # capacitance deck's slew gives the far tap's slew, at which the second pass takes them
     first, _ = model(kit, root, described, slew_ns, fitted, tap_farads(kit, root, described, cache), cache)
