@@ -1,8 +1,8 @@
 # Driver and pi models against the transistor netlist at tt
 
-Made by `udspine check playback --corner tt` at commit 3bd6d3e7778c.
+Made by `udspine check playback --corner tt` at commit aaf90a5422ea.
 
-Each point drives one extracted spine, as written by `udspine check extraction`, from its driver cell at an input slew off the driver fit's grid (0.065, 0.33 ns). The reference runs the driver's C-extracted netlist into the full network with every tap cell's netlist. The model runs the driver's ramp behind its resistance, at the effective capacitance of the pi model, into that pi model in ngspice. Each tap is taken as the two-pole transfer of its first two transfer moments from the driver pin, driven by the model's driver pin waveform; its delay is added to the pin's and its slew scaled by the pin's. The driver's resistance is the time constant of its output's tail over the node's capacitance. The taps load the pi model with their pin capacitance up to the middle crossing for delay and between the slew thresholds for slew, each taken at the far tap's slew. Compared are the 50% delay from the input and the 20-80% slew, rising and falling, at the driver pin and every tap. The limit is 5% or 2 ps, whichever is larger, on the worst point.
+Each point drives one extracted spine, as written by `udspine check extraction`, from its driver cell at an input slew off the driver fit's grid (0.065, 0.33 ns). The reference runs the driver's C-extracted netlist into the full network with every tap cell's netlist. The model takes each output crossing (lower slew, output threshold, upper slew) with its own load: every tap holds its pin's capacitance up to that crossing, each band of the pin's ramp weighted by the time a resistive drive takes to cross it, at the far tap's slew. That load gives the crossing's pi model. The driver's ramp behind its resistance drives the pi model in ngspice at the effective capacitance by charge at the output threshold for the middle crossing and at the upper slew threshold for both slew crossings. Each tap crossing is the two-moment transfer of the tap (two poles, or a pole and a zero near the driver) driven by the model's pin waveform. Compared are the 50% delay from the input and the 20-80% slew, rising and falling, at the driver pin and every tap. The limit is 5% or 2 ps, whichever is larger, on the worst point.
 
 ## 1 Worst error per driver, layer and tap count
 
@@ -10,69 +10,144 @@ The table below gives the worst delay and slew error of each group, as a share o
 
 | driver | layer | taps | points | worst delay error (%) | at | worst slew error (%) | at | result |
 |---|---|---|---|---|---|---|---|---|
-| clkbuf_8 | met2 | 8 | 72 | -0.42 | tap8 fall, 0.33 ns | -1.23 | tap8 fall, 0.065 ns | pass |
-| clkbuf_8 | met2 | 64 | 520 | +1.63 | driver rise, 0.065 ns | -11.42 | tap21 rise, 0.065 ns | miss |
-| clkbuf_8 | met1 | 8 | 72 | -0.37 | tap8 fall, 0.33 ns | -0.71 | tap8 fall, 0.065 ns | pass |
-| clkbuf_8 | met3 | 8 | 72 | -0.43 | tap8 fall, 0.33 ns | -0.99 | tap8 fall, 0.065 ns | pass |
-| clkbuf_8 | met4 | 8 | 72 | -0.44 | tap8 rise, 0.33 ns | -1.18 | tap8 fall, 0.065 ns | pass |
-| buf_2 | met2 | 8 | 72 | -0.36 | tap8 fall, 0.33 ns | -4.56 | tap8 rise, 0.065 ns | pass |
-| buf_2 | met2 | 64 | 520 | -1.28 | tap64 rise, 0.33 ns | -10.35 | tap64 fall, 0.065 ns | miss |
-| buf_2 | met1 | 8 | 72 | -0.35 | tap8 fall, 0.33 ns | -4.29 | tap8 rise, 0.065 ns | pass |
-| buf_2 | met3 | 8 | 72 | -0.38 | tap8 fall, 0.33 ns | -4.34 | tap8 rise, 0.065 ns | pass |
-| buf_2 | met4 | 8 | 72 | -0.37 | tap8 fall, 0.33 ns | -4.47 | tap8 rise, 0.065 ns | pass |
+| clkbuf_8 | met2 | 8 | 72 | -0.37 | tap8 fall, 0.33 ns | +0.91 | driver rise, 0.33 ns | pass |
+| clkbuf_8 | met2 | 64 | 520 | +2.15 | driver rise, 0.065 ns | +3.68 | tap2 fall, 0.33 ns | pass |
+| clkbuf_8 | met1 | 8 | 72 | +0.35 | driver rise, 0.065 ns | +1.39 | driver rise, 0.33 ns | pass |
+| clkbuf_8 | met3 | 8 | 72 | -0.38 | tap8 fall, 0.33 ns | +0.80 | driver rise, 0.33 ns | pass |
+| clkbuf_8 | met4 | 8 | 72 | -0.39 | tap8 rise, 0.33 ns | +0.56 | driver fall, 0.33 ns | pass |
+| buf_2 | met2 | 8 | 72 | +0.48 | driver rise, 0.065 ns | -1.63 | tap8 rise, 0.065 ns | pass |
+| buf_2 | met2 | 64 | 520 | +2.39 | driver rise, 0.065 ns | +3.36 | tap64 rise, 0.33 ns | pass |
+| buf_2 | met1 | 8 | 72 | +0.54 | driver rise, 0.065 ns | -1.45 | tap8 rise, 0.065 ns | pass |
+| buf_2 | met3 | 8 | 72 | +0.43 | driver rise, 0.065 ns | -1.57 | tap8 rise, 0.065 ns | pass |
+| buf_2 | met4 | 8 | 72 | +0.41 | driver rise, 0.065 ns | -1.67 | tap8 rise, 0.065 ns | pass |
 
 ## 2 Models used
 
-The table below gives, for each point and edge, the pi model of the spine with its taps for delay, its effective capacitance and the driver model there.
+The table below gives, for each point, edge and output crossing, the tap capacitance up to that crossing, the pi model of the spine with its taps, the effective capacitance and the driver model there.
 
-| spine | input (ns) | edge | C near (fF) | R (ohm) | C far (fF) | Ceff (fF) | ramp start (ps) | ramp (ps) | driver R (ohm) |
-|---|---|---|---|---|---|---|---|---|---|
-| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | rise | 2.58 | 36.6 | 20.67 | 22.83 | 76.8 | 67.3 | 950 |
-| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | fall | 2.48 | 36.6 | 19.57 | 21.64 | 110.2 | 63.9 | 607 |
-| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | rise | 2.58 | 36.6 | 20.69 | 22.91 | 151.6 | 78.3 | 980 |
-| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | fall | 2.48 | 36.6 | 19.58 | 21.68 | 225.5 | 69.5 | 623 |
-| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | 0.065 | rise | 29.98 | 253.0 | 162.56 | 158.33 | 11.3 | 299.8 | 697 |
-| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | 0.065 | fall | 28.01 | 252.9 | 151.66 | 134.57 | 91.5 | 193.4 | 401 |
-| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | 0.33 | rise | 29.98 | 253.0 | 162.57 | 158.48 | 92.5 | 301.8 | 697 |
-| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | 0.33 | fall | 28.01 | 252.9 | 151.66 | 134.91 | 210.0 | 195.6 | 401 |
-| met1_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | rise | 4.06 | 32.9 | 23.92 | 27.54 | 75.2 | 74.9 | 914 |
-| met1_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | fall | 3.93 | 32.8 | 22.86 | 26.31 | 110.1 | 69.3 | 577 |
-| met1_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | rise | 4.07 | 32.9 | 23.94 | 27.61 | 150.7 | 85.2 | 937 |
-| met1_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | fall | 3.93 | 32.8 | 22.87 | 26.35 | 225.7 | 74.7 | 591 |
-| met3_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | rise | 1.06 | 13.4 | 22.19 | 23.07 | 76.7 | 67.7 | 949 |
-| met3_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | fall | 1.04 | 13.3 | 21.02 | 21.88 | 110.2 | 64.2 | 605 |
-| met3_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | rise | 1.06 | 13.4 | 22.21 | 23.12 | 151.6 | 78.6 | 978 |
-| met3_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | fall | 1.04 | 13.3 | 21.03 | 21.90 | 225.6 | 69.8 | 622 |
-| met4_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | rise | 0.83 | 16.9 | 21.31 | 21.93 | 77.1 | 65.8 | 958 |
-| met4_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | fall | 0.82 | 16.9 | 20.13 | 20.74 | 110.1 | 62.8 | 620 |
-| met4_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | rise | 0.83 | 16.9 | 21.33 | 21.98 | 151.8 | 76.9 | 988 |
-| met4_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | fall | 0.82 | 16.9 | 20.14 | 20.76 | 225.4 | 68.5 | 638 |
-| met2_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | rise | 2.60 | 36.6 | 20.92 | 23.36 | 25.7 | 181.8 | 2898 |
-| met2_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | fall | 2.48 | 36.6 | 19.63 | 21.85 | 108.0 | 102.1 | 1120 |
-| met2_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | rise | 2.60 | 36.6 | 20.92 | 23.37 | 92.5 | 185.0 | 2901 |
-| met2_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | fall | 2.48 | 36.6 | 19.63 | 21.86 | 223.8 | 106.4 | 1129 |
-| met2_w0p14_dfrtp_1_CLK_t64_n0_buf_2_l10 | 0.065 | rise | 30.96 | 253.0 | 168.01 | 189.95 | -345.9 | 1376.0 | 2642 |
-| met2_w0p14_dfrtp_1_CLK_t64_n0_buf_2_l10 | 0.065 | fall | 28.09 | 252.9 | 152.07 | 160.67 | 13.8 | 516.7 | 936 |
-| met2_w0p14_dfrtp_1_CLK_t64_n0_buf_2_l10 | 0.33 | rise | 30.96 | 253.0 | 168.01 | 189.95 | -276.8 | 1376.1 | 2641 |
-| met2_w0p14_dfrtp_1_CLK_t64_n0_buf_2_l10 | 0.33 | fall | 28.09 | 252.9 | 152.08 | 160.69 | 132.7 | 517.1 | 937 |
-| met1_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | rise | 4.11 | 32.9 | 24.24 | 28.19 | 15.2 | 216.3 | 2859 |
-| met1_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | fall | 3.94 | 32.8 | 22.95 | 26.61 | 106.1 | 115.7 | 1088 |
-| met1_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | rise | 4.11 | 32.9 | 24.24 | 28.19 | 82.3 | 218.9 | 2861 |
-| met1_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | fall | 3.94 | 32.8 | 22.96 | 26.63 | 222.3 | 119.6 | 1095 |
-| met3_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | rise | 1.06 | 13.4 | 22.44 | 23.43 | 25.5 | 182.3 | 2898 |
-| met3_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | fall | 1.03 | 13.4 | 21.05 | 21.98 | 107.9 | 102.5 | 1119 |
-| met3_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | rise | 1.06 | 13.4 | 22.44 | 23.44 | 92.3 | 185.5 | 2901 |
-| met3_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | fall | 1.03 | 13.4 | 21.06 | 21.99 | 223.8 | 106.8 | 1128 |
-| met4_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | rise | 0.83 | 16.9 | 21.54 | 22.29 | 28.0 | 174.1 | 2907 |
-| met4_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | fall | 0.81 | 16.9 | 20.16 | 20.84 | 108.2 | 99.2 | 1136 |
-| met4_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | rise | 0.83 | 16.9 | 21.54 | 22.29 | 94.7 | 177.5 | 2911 |
-| met4_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | fall | 0.81 | 16.9 | 20.16 | 20.85 | 224.0 | 103.6 | 1147 |
+| spine | input (ns) | edge | crossing | tap C (fF) | C near (fF) | R (ohm) | C far (fF) | Ceff (fF) | ramp start (ps) | ramp (ps) | driver R (ohm) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | rise | low | 1.646 | 2.55 | 36.6 | 20.35 | 22.74 | 76.8 | 67.1 | 951 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | rise | middle | 1.701 | 2.59 | 36.6 | 20.75 | 22.92 | 76.7 | 67.4 | 950 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | rise | high | 1.747 | 2.62 | 36.6 | 21.09 | 23.54 | 76.5 | 68.4 | 945 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | fall | low | 1.471 | 2.43 | 36.5 | 19.06 | 21.26 | 110.2 | 63.4 | 610 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | fall | middle | 1.557 | 2.49 | 36.6 | 19.70 | 21.77 | 110.2 | 64.0 | 606 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | fall | high | 1.631 | 2.54 | 36.6 | 20.24 | 22.52 | 110.2 | 64.9 | 601 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | rise | low | 1.648 | 2.55 | 36.6 | 20.36 | 22.76 | 151.7 | 78.1 | 981 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | rise | middle | 1.704 | 2.59 | 36.6 | 20.77 | 22.99 | 151.6 | 78.4 | 979 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | rise | high | 1.761 | 2.63 | 36.7 | 21.19 | 23.65 | 151.5 | 79.4 | 973 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | fall | low | 1.472 | 2.43 | 36.5 | 19.07 | 21.28 | 225.5 | 69.1 | 627 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | fall | middle | 1.559 | 2.49 | 36.6 | 19.71 | 21.81 | 225.6 | 69.6 | 622 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | fall | high | 1.634 | 2.54 | 36.6 | 20.26 | 22.55 | 225.6 | 70.5 | 617 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | 0.065 | rise | low | 1.688 | 29.22 | 253.0 | 158.38 | 175.05 | 2.1 | 329.7 | 693 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | 0.065 | rise | middle | 1.792 | 30.24 | 253.0 | 164.05 | 159.75 | 10.5 | 302.4 | 696 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | 0.065 | rise | high | 2.264 | 34.85 | 253.1 | 189.64 | 209.26 | -16.8 | 390.8 | 687 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | 0.065 | fall | low | 1.496 | 27.36 | 252.9 | 148.01 | 154.44 | 86.1 | 216.9 | 397 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | 0.065 | fall | middle | 1.581 | 28.18 | 252.9 | 152.58 | 135.34 | 91.4 | 194.3 | 400 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | 0.065 | fall | high | 1.746 | 29.80 | 253.0 | 161.57 | 168.40 | 82.1 | 233.6 | 395 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | 0.33 | rise | low | 1.688 | 29.23 | 253.0 | 158.40 | 175.07 | 83.5 | 331.2 | 694 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | 0.33 | rise | middle | 1.792 | 30.25 | 253.0 | 164.06 | 159.90 | 91.8 | 304.3 | 696 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | 0.33 | rise | high | 2.265 | 34.86 | 253.1 | 189.68 | 209.31 | 64.9 | 391.8 | 687 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | 0.33 | fall | low | 1.496 | 27.36 | 252.9 | 148.01 | 154.44 | 204.8 | 218.5 | 397 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | 0.33 | fall | middle | 1.581 | 28.18 | 252.9 | 152.58 | 135.66 | 209.8 | 196.5 | 400 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | 0.33 | fall | high | 1.747 | 29.80 | 253.0 | 161.60 | 168.43 | 200.8 | 235.1 | 395 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | rise | low | 1.649 | 4.02 | 32.9 | 23.61 | 27.46 | 75.2 | 74.7 | 914 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | rise | middle | 1.704 | 4.07 | 32.9 | 24.00 | 27.63 | 75.2 | 75.0 | 913 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | rise | high | 1.762 | 4.13 | 32.9 | 24.41 | 28.36 | 74.9 | 76.2 | 907 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | fall | low | 1.472 | 3.86 | 32.8 | 22.36 | 25.97 | 110.1 | 68.9 | 579 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | fall | middle | 1.559 | 3.94 | 32.8 | 22.97 | 26.44 | 110.1 | 69.5 | 576 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | fall | high | 1.634 | 4.01 | 32.9 | 23.51 | 27.25 | 110.1 | 70.4 | 571 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | rise | low | 1.650 | 4.02 | 32.9 | 23.62 | 27.48 | 150.7 | 85.0 | 938 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | rise | middle | 1.707 | 4.08 | 32.9 | 24.02 | 27.70 | 150.7 | 85.4 | 936 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | rise | high | 1.775 | 4.14 | 32.9 | 24.50 | 28.47 | 150.5 | 86.5 | 929 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | fall | low | 1.473 | 3.86 | 32.8 | 22.37 | 25.98 | 225.7 | 74.3 | 593 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | fall | middle | 1.560 | 3.94 | 32.8 | 22.98 | 26.48 | 225.7 | 74.8 | 590 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | fall | high | 1.637 | 4.01 | 32.9 | 23.53 | 27.27 | 225.8 | 75.7 | 584 |
+| met3_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | rise | low | 1.646 | 1.05 | 13.4 | 21.85 | 22.83 | 76.8 | 67.3 | 950 |
+| met3_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | rise | middle | 1.701 | 1.06 | 13.4 | 22.28 | 23.16 | 76.7 | 67.8 | 948 |
+| met3_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | rise | high | 1.747 | 1.06 | 13.4 | 22.64 | 23.63 | 76.5 | 68.6 | 944 |
+| met3_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | fall | low | 1.471 | 1.03 | 13.3 | 20.47 | 21.40 | 110.2 | 63.6 | 608 |
+| met3_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | fall | middle | 1.557 | 1.04 | 13.4 | 21.15 | 22.01 | 110.2 | 64.3 | 604 |
+| met3_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | fall | high | 1.631 | 1.05 | 13.4 | 21.73 | 22.67 | 110.2 | 65.1 | 600 |
+| met3_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | rise | low | 1.648 | 1.05 | 13.4 | 21.87 | 22.85 | 151.6 | 78.2 | 980 |
+| met3_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | rise | middle | 1.704 | 1.06 | 13.4 | 22.30 | 23.21 | 151.6 | 78.7 | 977 |
+| met3_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | rise | high | 1.760 | 1.07 | 13.4 | 22.75 | 23.74 | 151.5 | 79.5 | 972 |
+| met3_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | fall | low | 1.472 | 1.03 | 13.3 | 20.48 | 21.41 | 225.5 | 69.2 | 625 |
+| met3_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | fall | middle | 1.559 | 1.04 | 13.4 | 21.16 | 22.03 | 225.6 | 69.9 | 621 |
+| met3_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | fall | high | 1.634 | 1.05 | 13.4 | 21.75 | 22.69 | 225.6 | 70.6 | 616 |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | rise | low | 1.646 | 0.82 | 16.9 | 20.96 | 21.71 | 77.2 | 65.5 | 959 |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | rise | middle | 1.700 | 0.83 | 16.9 | 21.39 | 22.01 | 77.1 | 65.9 | 957 |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | rise | high | 1.743 | 0.83 | 16.9 | 21.73 | 22.48 | 76.9 | 66.7 | 953 |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | fall | low | 1.470 | 0.81 | 16.9 | 19.58 | 20.27 | 110.0 | 62.2 | 630 |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | fall | middle | 1.557 | 0.82 | 16.9 | 20.26 | 20.87 | 110.1 | 62.9 | 618 |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.065 | fall | high | 1.630 | 0.82 | 16.9 | 20.84 | 21.53 | 110.2 | 63.8 | 607 |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | rise | low | 1.648 | 0.83 | 16.9 | 20.98 | 21.73 | 151.9 | 76.5 | 991 |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | rise | middle | 1.703 | 0.83 | 16.9 | 21.42 | 22.06 | 151.8 | 77.0 | 988 |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | rise | high | 1.757 | 0.83 | 16.9 | 21.84 | 22.60 | 151.7 | 77.8 | 983 |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | fall | low | 1.472 | 0.81 | 16.9 | 19.59 | 20.29 | 225.3 | 67.9 | 649 |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | fall | middle | 1.558 | 0.82 | 16.9 | 20.27 | 20.89 | 225.4 | 68.6 | 635 |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | 0.33 | fall | high | 1.633 | 0.82 | 16.9 | 20.86 | 21.56 | 225.5 | 69.4 | 624 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | rise | low | 1.669 | 2.56 | 36.6 | 20.50 | 23.01 | 26.5 | 179.3 | 2901 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | rise | middle | 1.742 | 2.61 | 36.6 | 21.03 | 23.49 | 25.4 | 182.7 | 2897 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | rise | high | 1.967 | 2.77 | 36.7 | 22.68 | 25.39 | 21.3 | 196.3 | 2882 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | fall | low | 1.480 | 2.44 | 36.5 | 19.12 | 21.42 | 108.1 | 100.9 | 1124 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | fall | middle | 1.566 | 2.50 | 36.6 | 19.75 | 21.98 | 107.9 | 102.5 | 1119 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | fall | high | 1.653 | 2.55 | 36.6 | 20.39 | 22.79 | 107.6 | 104.8 | 1113 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | rise | low | 1.669 | 2.56 | 36.6 | 20.50 | 23.01 | 93.2 | 182.5 | 2904 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | rise | middle | 1.742 | 2.61 | 36.6 | 21.04 | 23.50 | 92.2 | 185.9 | 2900 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | rise | high | 1.970 | 2.77 | 36.7 | 22.71 | 25.41 | 88.2 | 199.4 | 2884 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | fall | low | 1.480 | 2.44 | 36.5 | 19.12 | 21.42 | 223.9 | 105.2 | 1134 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | fall | middle | 1.566 | 2.50 | 36.6 | 19.75 | 21.99 | 223.8 | 106.8 | 1128 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | fall | high | 1.655 | 2.56 | 36.6 | 20.40 | 22.81 | 223.5 | 109.1 | 1122 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_buf_2_l10 | 0.065 | rise | low | 1.712 | 29.46 | 253.0 | 159.69 | 185.90 | -336.8 | 1346.9 | 2642 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_buf_2_l10 | 0.065 | rise | middle | 1.916 | 31.45 | 253.0 | 170.75 | 193.04 | -352.8 | 1398.1 | 2641 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_buf_2_l10 | 0.065 | rise | high | 2.330 | 35.49 | 253.1 | 193.20 | 224.74 | -423.9 | 1625.5 | 2637 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_buf_2_l10 | 0.065 | fall | low | 1.503 | 27.42 | 252.9 | 148.38 | 167.09 | 8.8 | 536.4 | 935 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_buf_2_l10 | 0.065 | fall | middle | 1.589 | 28.26 | 252.9 | 153.01 | 161.65 | 13.1 | 519.7 | 936 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_buf_2_l10 | 0.065 | fall | high | 1.900 | 31.30 | 253.0 | 169.89 | 191.17 | -10.0 | 610.7 | 932 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_buf_2_l10 | 0.33 | rise | low | 1.712 | 29.46 | 253.0 | 159.69 | 185.89 | -267.7 | 1347.0 | 2642 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_buf_2_l10 | 0.33 | rise | middle | 1.916 | 31.45 | 253.0 | 170.75 | 193.04 | -283.7 | 1398.2 | 2641 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_buf_2_l10 | 0.33 | rise | high | 2.330 | 35.49 | 253.1 | 193.20 | 224.74 | -354.7 | 1625.6 | 2637 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_buf_2_l10 | 0.33 | fall | low | 1.503 | 27.42 | 252.9 | 148.36 | 167.08 | 127.7 | 536.7 | 935 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_buf_2_l10 | 0.33 | fall | middle | 1.589 | 28.26 | 252.9 | 153.01 | 161.66 | 131.9 | 520.0 | 936 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_buf_2_l10 | 0.33 | fall | high | 1.900 | 31.30 | 253.0 | 169.89 | 191.17 | 109.0 | 610.9 | 932 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | rise | low | 1.673 | 4.05 | 32.9 | 23.81 | 27.81 | 16.0 | 213.5 | 2862 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | rise | middle | 1.751 | 4.12 | 32.9 | 24.36 | 28.33 | 14.9 | 217.3 | 2857 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | rise | high | 2.019 | 4.37 | 33.0 | 26.27 | 30.57 | 10.0 | 233.3 | 2839 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | fall | low | 1.482 | 3.88 | 32.8 | 22.46 | 26.20 | 106.3 | 114.5 | 1091 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | fall | middle | 1.568 | 3.96 | 32.8 | 23.07 | 26.74 | 106.0 | 116.0 | 1087 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | fall | high | 1.661 | 4.04 | 32.9 | 23.73 | 27.62 | 105.7 | 118.5 | 1081 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | rise | low | 1.673 | 4.05 | 32.9 | 23.81 | 27.81 | 83.1 | 216.2 | 2864 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | rise | middle | 1.751 | 4.12 | 32.9 | 24.37 | 28.33 | 82.0 | 219.9 | 2860 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | rise | high | 2.022 | 4.37 | 33.0 | 26.28 | 30.59 | 77.2 | 235.8 | 2840 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | fall | low | 1.483 | 3.88 | 32.8 | 22.46 | 26.20 | 222.4 | 118.4 | 1098 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | fall | middle | 1.569 | 3.96 | 32.8 | 23.07 | 26.76 | 222.3 | 120.0 | 1094 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | fall | high | 1.662 | 4.04 | 32.9 | 23.74 | 27.63 | 222.0 | 122.4 | 1088 |
+| met3_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | rise | low | 1.669 | 1.05 | 13.4 | 21.99 | 23.02 | 26.4 | 179.4 | 2901 |
+| met3_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | rise | middle | 1.741 | 1.06 | 13.4 | 22.56 | 23.56 | 25.3 | 183.2 | 2897 |
+| met3_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | rise | high | 1.966 | 1.09 | 13.4 | 24.33 | 25.40 | 21.3 | 196.3 | 2882 |
+| met3_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | fall | low | 1.480 | 1.02 | 13.3 | 20.50 | 21.47 | 108.1 | 101.0 | 1123 |
+| met3_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | fall | middle | 1.566 | 1.04 | 13.4 | 21.18 | 22.11 | 107.9 | 102.9 | 1118 |
+| met3_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | fall | high | 1.653 | 1.05 | 13.4 | 21.87 | 22.86 | 107.6 | 105.0 | 1113 |
+| met3_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | rise | low | 1.669 | 1.05 | 13.4 | 21.99 | 23.02 | 93.2 | 182.6 | 2904 |
+| met3_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | rise | middle | 1.742 | 1.06 | 13.4 | 22.57 | 23.56 | 92.1 | 186.4 | 2900 |
+| met3_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | rise | high | 1.969 | 1.09 | 13.4 | 24.36 | 25.42 | 88.1 | 199.4 | 2884 |
+| met3_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | fall | low | 1.480 | 1.02 | 13.3 | 20.51 | 21.48 | 223.9 | 105.4 | 1132 |
+| met3_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | fall | middle | 1.566 | 1.04 | 13.4 | 21.19 | 22.12 | 223.7 | 107.1 | 1127 |
+| met3_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | fall | high | 1.655 | 1.05 | 13.4 | 21.88 | 22.87 | 223.5 | 109.2 | 1122 |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | rise | low | 1.668 | 0.82 | 16.9 | 21.10 | 21.89 | 28.9 | 171.3 | 2910 |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | rise | middle | 1.739 | 0.83 | 16.9 | 21.66 | 22.41 | 27.8 | 175.0 | 2906 |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | rise | high | 1.954 | 0.85 | 17.0 | 23.36 | 24.17 | 23.9 | 187.6 | 2892 |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | fall | low | 1.479 | 0.81 | 16.9 | 19.60 | 20.34 | 108.3 | 97.8 | 1146 |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | fall | middle | 1.565 | 0.81 | 16.9 | 20.29 | 20.97 | 108.2 | 99.6 | 1133 |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.065 | fall | high | 1.652 | 0.82 | 16.9 | 20.97 | 21.71 | 108.0 | 101.7 | 1120 |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | rise | low | 1.668 | 0.82 | 16.9 | 21.10 | 21.89 | 95.6 | 174.7 | 2914 |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | rise | middle | 1.740 | 0.83 | 16.9 | 21.67 | 22.42 | 94.5 | 178.4 | 2910 |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | rise | high | 1.957 | 0.85 | 17.0 | 23.38 | 24.20 | 90.7 | 190.9 | 2894 |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | fall | low | 1.479 | 0.81 | 16.9 | 19.61 | 20.35 | 224.0 | 102.2 | 1158 |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | fall | middle | 1.566 | 0.81 | 16.9 | 20.29 | 20.98 | 224.0 | 104.0 | 1144 |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_buf_2_l10 | 0.33 | fall | high | 1.653 | 0.82 | 16.9 | 20.98 | 21.73 | 223.9 | 106.1 | 1130 |
 
 ## 3 Misses
 
-The drivers and spines below miss; later stages leave them out.
-
-| driver and spine | worst error |
-|---|---|
-| clkbuf_8:met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | -11.3% (-39.7 ps) at tap22 slew rise, 0.33 ns input |
-| buf_2:met2_w0p14_dfrtp_1_CLK_t64_n0_buf_2_l10 | -10.3% (-49.2 ps) at tap64 slew fall, 0.33 ns input |
+No point misses.
