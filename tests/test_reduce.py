@@ -159,11 +159,12 @@ def test_one_pole_transfer_of_a_step():
     assert reduce.crossing_time(times, tap, 0.5) == pytest.approx(2.0 * math.log(2), rel=1e-3)
 
 
-def test_two_pole_transfer_keeps_the_first_moment():
+@pytest.mark.parametrize("m2", [1.5, 6.0], ids=["two poles", "pole and zero"])
+def test_transfer_keeps_the_first_moment(m2):
     # a slow ramp through any RC transfer comes out delayed by its first moment
     times = [index * 1e-2 for index in range(20001)]
     ramp = [min(time / 100.0, 1.0) for time in times]
-    tap = reduce.filtered(times, ramp, 1.5, 1.5)
+    tap = reduce.filtered(times, ramp, 1.5, m2)
     delay = reduce.crossing_time(times, tap, 0.5) - reduce.crossing_time(times, ramp, 0.5)
     assert delay == pytest.approx(1.5, rel=1e-2)
 
@@ -177,14 +178,6 @@ def test_near_tap_transfer_is_a_pole_and_a_zero():
     tap = reduce.filtered(times, step, 1.0, 4.0)
     assert tap[1] == pytest.approx(0.75, abs=1e-3)
     assert reduce.crossing_time(times, tap, 0.875) == pytest.approx(4 * math.log(2), rel=1e-3)
-
-
-def test_near_tap_transfer_keeps_the_first_moment():
-    times = [index * 1e-2 for index in range(20001)]
-    ramp = [min(time / 100.0, 1.0) for time in times]
-    tap = reduce.filtered(times, ramp, 1.5, 6.0)
-    delay = reduce.crossing_time(times, tap, 0.5) - reduce.crossing_time(times, ramp, 0.5)
-    assert delay == pytest.approx(1.5, rel=1e-2)
 
 
 @pytest.mark.parametrize("m1, m2, expected", [(2.0, 3.0, (0.0, 2.0, 1.0)), (2.0, 4.0, (0.0, 2.0, 0.0)),

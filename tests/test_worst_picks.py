@@ -88,28 +88,36 @@ class ChargeBench:
         return {"charge_rise": -rise_pf * 1e-12 * LEVELS.vdd, "charge_fall": fall_pf * 1e-12 * LEVELS.vdd}
 
 
-@pytest.mark.parametrize("order", ["rising", "falling"])
-def test_pin_capacitance_writes_the_greatest_state_of_the_others(order):
-    inputs = ["CLK", "D", "RESET_B"]
+INPUTS = ["CLK", "D", "RESET_B"]
+
+
+def unequal_states(order):
+    """Rising and falling capacitance of every input per level of the other two, greatest at different
+    levels, in either order; with the greatest of each."""
     states = [(0, 0), (1, 0), (0, 1), (1, 1)]
     rises = [0.0017, 0.0019, 0.0018, 0.00175]
     falls = [0.0016, 0.00155, 0.00165, 0.0015]
     if order == "falling":
         rises, falls = rises[::-1], falls[::-1]
-    table = {pin: dict(zip(states, zip(rises, falls))) for pin in inputs}
+    return {pin: dict(zip(states, zip(rises, falls))) for pin in INPUTS}, max(rises), max(falls)
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_pin_capacitance_writes_the_greatest_state_of_the_others(order):
+    table, rise, fall = unequal_states(order)
     result = {}
-    constraints._charges(ChargeBench(inputs, table), LEVELS, result)
-    for pin in inputs:
-        assert result[pin]["rise_capacitance"] == pytest.approx(max(rises), rel=1e-9)
-        assert result[pin]["fall_capacitance"] == pytest.approx(max(falls), rel=1e-9)
+    constraints._charges(ChargeBench(INPUTS, table), LEVELS, result)
+    for pin in INPUTS:
+        assert result[pin]["rise_capacitance"] == pytest.approx(rise, rel=1e-9)
+        assert result[pin]["fall_capacitance"] == pytest.approx(fall, rel=1e-9)
 
 
 def test_pin_capacitance_refuses_a_non_positive_charge():
     table = {pin: {state: (0.0017, 0.0016) for state in [(0, 0), (1, 0), (0, 1), (1, 1)]}
-             for pin in ["CLK", "D", "RESET_B"]}
+             for pin in INPUTS}
     table["D"][(1, 1)] = (0.0017, -0.0001)
     with pytest.raises(constraints.BenchError, match="D: charge over swing is not positive"):
-        constraints._charges(ChargeBench(["CLK", "D", "RESET_B"], table), LEVELS, {})
+        constraints._charges(ChargeBench(INPUTS, table), LEVELS, {})
 
 
 # ------------------------------------------------------------------------------
@@ -138,26 +146,20 @@ class CrossingBench:
 
 @pytest.mark.parametrize("order", ["rising", "falling"])
 def test_crossing_capacitance_writes_the_greatest_state_of_the_others(order):
-    inputs = ["CLK", "D", "RESET_B"]
-    states = [(0, 0), (1, 0), (0, 1), (1, 1)]
-    rises = [0.0017, 0.0019, 0.0018, 0.00175]
-    falls = [0.0016, 0.00155, 0.00165, 0.0015]
-    if order == "falling":
-        rises, falls = rises[::-1], falls[::-1]
-    table = {pin: dict(zip(states, zip(rises, falls))) for pin in inputs}
-    result = constraints._crossing_charges(CrossingBench(inputs, table), LEVELS, 0.1)
-    for pin in inputs:
-        assert result[pin]["rise"] == pytest.approx([max(rises)] * 3, rel=1e-6)
-        assert result[pin]["fall"] == pytest.approx([max(falls)] * 3, rel=1e-6)
+    table, rise, fall = unequal_states(order)
+    result = constraints._crossing_charges(CrossingBench(INPUTS, table), LEVELS, 0.1)
+    for pin in INPUTS:
+        assert result[pin]["rise"] == pytest.approx([rise] * 3, rel=1e-6)
+        assert result[pin]["fall"] == pytest.approx([fall] * 3, rel=1e-6)
 
 
 def test_crossing_capacitance_refuses_a_non_positive_charge():
     table = {pin: {state: (0.0017, 0.0016) for state in [(0, 0), (1, 0), (0, 1), (1, 1)]}
-             for pin in ["CLK", "D", "RESET_B"]}
+             for pin in INPUTS}
     for state in table["D"]:
         table["D"][state] = (0.0017, -0.0001)
     with pytest.raises(constraints.BenchError, match="D: fall capacitance up to a crossing is not positive"):
-        constraints._crossing_charges(CrossingBench(["CLK", "D", "RESET_B"], table), LEVELS, 0.1)
+        constraints._crossing_charges(CrossingBench(INPUTS, table), LEVELS, 0.1)
 
 
 # ------------------------------------------------------------------------------

@@ -410,10 +410,12 @@ def _crossing_charges(bench, levels, slew_ns, pins=None):
     rise, fall, stop, ramp = _edge_times(levels, slew_ns)
     windows, edges = [], {}
     for edge, at in (("rise", rise), ("fall", fall)):
+        # the ramp as Wave.edge draws it: its input threshold crossing at the edge time
         share = levels.pct[f"input_threshold_pct_{edge}"] / 100
-        start = at - ramp * (share if edge == "rise" else 1 - share)
+        length = levels.ramp_ns(slew_ns, edge == "rise")
+        start = at - length * (share if edge == "rise" else 1 - share)
         edges[edge] = bands(shares[edge])
-        windows += [(f"band_{edge}_{index}", start + ramp * low, start + ramp * high)
+        windows += [(f"band_{edge}_{index}", start + length * low, start + length * high)
                     for index, (low, high) in enumerate(zip(edges[edge], edges[edge][1:]))]
     step = min(0.1, ramp * BAND_SHARE / 4)
     result = {}
