@@ -466,10 +466,13 @@ reports/crosstalk_tt.md.
 Building the pi models, the driver fits and their playback turned up the cases
 below. The playback figures are from ``udspine check playback`` on its set of
 spines (reports/playback_tt.md, which names its commit), which ``make test``
-runs as an accuracy gate. The split of the 64-tap errors into load, driver and
-reduction comes from development runs at commit 4909cb4 that put linear tap
-capacitors in the transistor-level run, and the driver model in front of the
-full network; their decks are not kept.
+runs as an accuracy gate. Three kinds of development run at commit 4909cb4
+gave the other figures, and their decks are not kept: the 64-tap spines with
+linear tap capacitors in the transistor-level run and with the driver model in
+front of the full network, which split the errors into load, driver and
+reduction; one clkbuf_8 into 64 flops lumped at its pin; and both drivers into
+single pi loads. The figures of P4 are those that tests/test_pin_cap.py
+measures.
 
 .. list-table::
    :header-rows: 1
@@ -531,14 +534,16 @@ full network; their decks are not kept.
        1%); tests/test_reduce.py; tests/test_driver.py.
    * - P4
      - Behind 100 kohm from a step, dfrtp_1's falling CLK reaches its upper
-       slew crossing 11% later than its capacitance up to that crossing
-       gives (rising and the other crossings within 4.1%). The flop draws
-       more charge in a slow tail than along the ramp it is measured with.
+       slew crossing at 328.6 ps, where its capacitance up to that crossing
+       gives 291.9 ps (−11.2%); the rising edge and the other crossings lie
+       within 4.1%. The flop draws more charge in a slow tail than along the
+       ramp it is measured with.
      - medium
      - None. The playback's tails are steeper than a step's behind a
        resistance, and its spines pass; the case stays as an expected
        failure.
-     - tests/test_pin_cap.py, the falling upper crossing (expected to fail).
+     - tests/test_pin_cap.py, the falling upper crossing (expected to fail);
+       row reduction:falling-clock-tail.
    * - P5
      - The ramp behind a resistance does not hold a strongly shielded pi at
        the pin. Into C near 10 fF, R 2 kohm, C far 100 fF, clkbuf_8's rising
@@ -550,4 +555,5 @@ full network; their decks are not kept.
      - None yet. No spine of the set is that shielded; a spine whose pi
        resistance is of the driver's own order needs a driver model with
        a tail that follows its load.
-     - tests/test_driver.py, the shielded pi (expected to fail).
+     - tests/test_driver.py, the shielded pi (expected to fail); row
+       reduction:shielded-pi.

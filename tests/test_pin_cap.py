@@ -102,9 +102,9 @@ def behind_resistance(kit, tmp_path_factory):
 
 
 FALLING_UPPER = pytest.param("fall", 2, marks=pytest.mark.xfail(strict=True, reason=(
-    "review P4: behind 100 kohm from a step the falling clock pin reaches its upper slew crossing "
-    "11% later than its capacitance up to that crossing gives, since the flop draws more charge in "
-    "the slow tail than along the ramp it is measured with")))
+    "review P4: behind 100 kohm from a step the falling clock pin's capacitance up to its upper slew "
+    "crossing gives that crossing 11% early, since the flop draws more charge in the slow tail than "
+    "along the ramp it is measured with")))
 
 
 @pytest.mark.spice
