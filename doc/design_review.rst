@@ -547,9 +547,8 @@ measures.
    * - P5
      - The ramp behind a resistance does not hold a strongly shielded pi at
        the pin. Into C near 10 fF, R 2 kohm, C far 100 fF, clkbuf_8's rising
-       pin slew reads 31% to 33% slow and buf_2's falling 14% slow; at
-       R 1 kohm 9% to 15% (development run at commit 4909cb4 against the
-       driver cell into the same pi). The playback's spines have pi
+       pin slew reads 29% to 32% slow and buf_2's falling 8% slow; at
+       R 1 kohm clkbuf_8 reads 9% slow. The playback's spines have pi
        resistances up to 253 ohm, where the same comparison lies within 0.8%.
      - medium
      - None yet. No spine of the set is that shielded; a spine whose pi
