@@ -6,9 +6,9 @@ import pytest
 from conftest import ROOT
 from liberty.parser import parse_liberty
 
-from udspine import liberty, wire
+from udspine import liberty, row, wire
+from udspine.bench import Levels
 from udspine.checks import crosstalk
-from udspine.constraints import Levels
 
 DRIVER = "sky130_fd_sc_hd__clkbuf_8"
 
@@ -40,7 +40,7 @@ def test_limit_per_miller_factor(worst_pct, missed):
 
 
 def test_tap_cells_tied_off(kit):
-    nodes = crosstalk._ties(kit, "sky130_fd_sc_hd__dfrtp_1", {"CLK": "tap3"}, "x_")
+    nodes = row._ties(kit, "sky130_fd_sc_hd__dfrtp_1", {"CLK": "tap3"}, "x_")
     ports = kit.ports("sky130_fd_sc_hd__dfrtp_1")
     tied = dict(zip(ports, nodes))
     assert tied["CLK"] == "tap3" and tied["RESET_B"] == "vdd" and tied["D"] == "0"

@@ -9,7 +9,7 @@ import pytest
 from conftest import CASES, ROOT, measures, ngspice_batch
 
 from udspine import driver, reduce
-from udspine.constraints import Levels
+from udspine.bench import Levels
 from udspine.driver import DriverError
 
 SHARES = [0.2, 0.5, 0.8]

@@ -9,7 +9,7 @@ import jinja2
 import pytest
 from conftest import CASES, ROOT
 
-from udspine import constraints
+from udspine import bench, tables
 
 CELL      = "sky130_fd_sc_hd__buf_2"
 PIN       = "A"
@@ -47,7 +47,7 @@ def small_signal_pf(kit, folder):
 @pytest.mark.spice
 def test_charge_over_swing_matches_small_signal(kit, tmp_path):
     reference = small_signal_pf(kit, tmp_path)
-    measured = constraints.pin_caps(str(ROOT), "tt", CELL, cache=False)["pins"][PIN]
+    measured = tables.pin_caps(str(ROOT), "tt", CELL, cache=False)["pins"][PIN]
     for name in ("rise_capacitance", "fall_capacitance"):
         ratio = measured[name] / reference
         assert abs(ratio - 1) <= AGREEMENT, \
@@ -90,13 +90,13 @@ def rc_crossings(kit, folder, shares):
 def behind_resistance(kit, tmp_path_factory):
     """The pin's crossings behind a resistance from a step, and its capacitance up to each crossing at
     the slew the pin shows there."""
-    shares = constraints.crossing_shares(constraints.Levels.of(kit))
+    shares = tables.crossing_shares(bench.Levels.of(kit))
     times = rc_crossings(kit, tmp_path_factory.mktemp("crossing_rc"), shares)
     spec = {"kind": "tap", "outputs": kit.outputs(TAP)}
     farads = {}
     for edge in ("rise", "fall"):
         slew_ns = (times[f"{edge}_2"] - times[f"{edge}_0"]) * 1e9
-        found = constraints.crossing_caps(str(ROOT), "tt", TAP, spec=spec, slew_ns=round(slew_ns, 4))
+        found = tables.crossing_caps(str(ROOT), "tt", TAP, spec=spec, slew_ns=round(slew_ns, 4))
         farads[edge] = found["pins"][TAP_PIN][edge]
     return shares, times, farads
 
@@ -130,24 +130,24 @@ def test_weighted_capacitance_by_hand():
     # ln 1.6 over ln 2; up to 0.8, ln 1.25 + 2 ln 1.6 + 4 ln 2.5 = ln 125 = 3 ln 5, so 3 fF
     edges = [0.0, 0.2, 0.5, 0.8]
     farads = [1.0, 2.0, 4.0]
-    assert constraints.weighted(farads, edges, 0.2) == pytest.approx(1.0)
-    assert constraints.weighted(farads, edges, 0.5) == pytest.approx(
+    assert tables.weighted(farads, edges, 0.2) == pytest.approx(1.0)
+    assert tables.weighted(farads, edges, 0.5) == pytest.approx(
         (math.log(1.25) + 2 * math.log(1.6)) / math.log(2))
-    assert constraints.weighted(farads, edges, 0.8) == pytest.approx(3.0)
+    assert tables.weighted(farads, edges, 0.8) == pytest.approx(3.0)
 
 
 def test_bands_hold_every_crossing():
-    edges = constraints.bands([0.1, 0.5, 0.93])
+    edges = tables.bands([0.1, 0.5, 0.93])
     assert edges[0] == 0.0 and edges[-1] == 0.93 and {0.1, 0.5, 0.9} <= set(edges)
-    assert all(high - low <= constraints.BAND_SHARE + 1e-12 for low, high in zip(edges, edges[1:]))
+    assert all(high - low <= tables.BAND_SHARE + 1e-12 for low, high in zip(edges, edges[1:]))
 
 
 @pytest.mark.parametrize("shares", [(0.5, 0.2, 0.8), (0.0, 0.5, 0.8), (0.2, 0.5, 1.0)])
 def test_bands_refuse_crossings_out_of_order_or_at_a_rail(shares):
-    with pytest.raises(constraints.BenchError, match="not rising inside the swing"):
-        constraints.bands(shares)
+    with pytest.raises(bench.BenchError, match="not rising inside the swing"):
+        tables.bands(shares)
 
 
 def test_crossing_capacitance_of_a_pin_the_cell_lacks_fails():
-    with pytest.raises(constraints.BenchError, match="has no input NOPIN"):
-        constraints.crossing_caps(str(ROOT), "tt", TAP, spec={"kind": "tap", "outputs": ["Q"]}, pins=["NOPIN"])
+    with pytest.raises(bench.BenchError, match="has no input NOPIN"):
+        tables.crossing_caps(str(ROOT), "tt", TAP, spec={"kind": "tap", "outputs": ["Q"]}, pins=["NOPIN"])

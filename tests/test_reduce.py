@@ -155,7 +155,7 @@ def test_looped_admittance_against_ngspice(tmp_path):
 def test_one_pole_transfer_of_a_step():
     times = [index * 1e-3 for index in range(20001)]
     step = [0.0] + [1.0] * 20000
-    tap = reduce.filtered(times, step, 2.0, 4.0)
+    tap = reduce.filtered_taps(times, step, [(2.0, 4.0)])[0]
     assert reduce.crossing_time(times, tap, 0.5) == pytest.approx(2.0 * math.log(2), rel=1e-3)
 
 
@@ -164,7 +164,7 @@ def test_transfer_keeps_the_first_moment(m2):
     # a slow ramp through any RC transfer comes out delayed by its first moment
     times = [index * 1e-2 for index in range(20001)]
     ramp = [min(time / 100.0, 1.0) for time in times]
-    tap = reduce.filtered(times, ramp, 1.5, m2)
+    tap = reduce.filtered_taps(times, ramp, [(1.5, m2)])[0]
     delay = reduce.crossing_time(times, tap, 0.5) - reduce.crossing_time(times, ramp, 0.5)
     assert delay == pytest.approx(1.5, rel=1e-2)
 
@@ -175,7 +175,7 @@ def test_near_tap_transfer_is_a_pole_and_a_zero():
     assert reduce.transfer(1.0, 4.0) == pytest.approx((3.0, 4.0, 0.0))
     times = [index * 1e-3 for index in range(40001)]
     step = [0.0] + [1.0] * 40000
-    tap = reduce.filtered(times, step, 1.0, 4.0)
+    tap = reduce.filtered_taps(times, step, [(1.0, 4.0)])[0]
     assert tap[1] == pytest.approx(0.75, abs=1e-3)
     assert reduce.crossing_time(times, tap, 0.875) == pytest.approx(4 * math.log(2), rel=1e-3)
 

@@ -8,7 +8,7 @@ from conftest import FLOP, ROOT
 from udspine import liberty
 from udspine.checks import reset_pulse
 from udspine.checks.reset_pulse import classify
-from udspine.constraints import BenchError
+from udspine.bench import BenchError
 
 VDD = 1.8
 

@@ -10,6 +10,7 @@ from conftest import CASES, FLOP, ROOT
 from udspine import extract, layout, network, wire
 from udspine.checks import extraction, pending
 from udspine.extract import ExtractError
+from udspine.kit import KitError, netlist_pin_farad
 from udspine.layout import LayoutError, SpineLayout
 from udspine.wire import Spine, SpineError, describe
 
@@ -93,13 +94,13 @@ def test_cells_holding_the_whole_net_fail(tmp_path):
 
 def test_netlist_pin_capacitance():
     text = (".subckt cell A X VGND\nC0 A VGND 1.5f\nC1 X A 2e-16\nC2 X VGND 3f\n.ends\n")
-    found = extract.netlist_pin_farad(text, "cell", "A")
+    found = netlist_pin_farad(text, "cell", "A")
     assert found["total"] == pytest.approx(1.7e-15)
     assert found["to"] == pytest.approx({"VGND": 1.5e-15, "X": 0.2e-15})
-    with pytest.raises(ExtractError, match="no capacitor on pin B"):
-        extract.netlist_pin_farad(text, "cell", "B")
-    with pytest.raises(ExtractError, match="garbled"):
-        extract.netlist_pin_farad(text.replace("1.5f", "1.5q"), "cell", "A")
+    with pytest.raises(KitError, match="no capacitor on pin B"):
+        netlist_pin_farad(text, "cell", "B")
+    with pytest.raises(KitError, match="garbled"):
+        netlist_pin_farad(text.replace("1.5f", "1.5q"), "cell", "A")
 
 
 # ------------------------------------------------------------------------------

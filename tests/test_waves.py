@@ -6,7 +6,8 @@ import numpy
 import pytest
 from conftest import FLOP
 
-from udspine.constraints import PHASE_NS, BenchError, Levels, Recovery, Removal, Wave
+from udspine.bench import BenchError, Levels, Wave
+from udspine.constraints import PHASE_NS, Recovery, Removal
 
 VDD  = 1.8
 RAMP = 0.1 / 0.6

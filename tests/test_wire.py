@@ -5,7 +5,7 @@
 import pytest
 from conftest import CASES, FLOP, ROOT, measures, ngspice_batch
 
-from udspine import constraints, liberty, network, wire
+from udspine import liberty, network, tables, wire
 from udspine.wire import HandModel, SpineError, describe
 
 FIELDS = dict(layer="met2", width_um=0.14, cell="dfrtp_1", taps=16, neighbours=False,
@@ -176,7 +176,7 @@ def test_pin_capacitance_from_the_deck_where_the_library_lacks_the_cell(kit, bui
     library = wire.CellLibrary(liberty.library_path(ROOT, "tt"))
     cell = "sky130_fd_sc_hd__dfstp_2"
     assert not library.has(cell, "SET_B")
-    measured = constraints.pin_caps(str(ROOT), "tt", cell, spec={"kind": "tap", "outputs": ["Q"]})["pins"]["SET_B"]
+    measured = tables.pin_caps(str(ROOT), "tt", cell, spec={"kind": "tap", "outputs": ["Q"]})["pins"]["SET_B"]
     pf = wire.pin_capacitance_pf(kit, ROOT, library, cell, "SET_B")
     assert pf == pytest.approx(0.5 * (measured["rise_capacitance"] + measured["fall_capacitance"]), rel=1e-12)
     assert 1e-3 < pf < 1e-2

@@ -7,8 +7,9 @@ from types import SimpleNamespace
 import pytest
 from conftest import CASES
 
-from udspine import cli, constraints, extract, wire
-from udspine.constraints import SIDE_STATES, Levels
+from udspine import bench, cli, constraints, extract, tables, wire
+from udspine.bench import BenchError, Levels
+from udspine.tables import SIDE_STATES
 
 FLOP = "sky130_fd_sc_hd__dfrtp_1"
 PCT = {"slew_derate_from_library": 1.0,
@@ -32,7 +33,7 @@ class ClearBench:
     """Stub of the clear deck: fixed delay and slew per side state, in seconds."""
 
     def __init__(self, delays, slews):
-        self.spec, self.levels, self.cell = constraints.CELLS[FLOP], LEVELS, FLOP
+        self.spec, self.levels, self.cell = bench.CELLS[FLOP], LEVELS, FLOP
         self.delays, self.slews = delays, slews
 
     def run(self, names, pwls, **_):
@@ -52,7 +53,7 @@ def unequal(order):
 def test_clear_writes_the_greatest_side_state(delay_order, slew_order):
     delays, slews = unequal(delay_order), unequal(slew_order)
     notes = {}
-    measured = constraints._clear(ClearBench(delays, slews), notes)(0.01, 0.0005)
+    measured = tables._clear(ClearBench(delays, slews), notes)(0.01, 0.0005)
     delay_state = max(delays, key=delays.get)
     slew_state = max(slews, key=slews.get)
     assert measured["cell_fall"] == pytest.approx(delays[delay_state], rel=1e-9)
@@ -68,7 +69,7 @@ def test_clear_side_state_decoder_sees_all_four_states():
             seen.append((int(final_high(pwls[self.spec["clock"]])), int(final_high(pwls[self.spec["data"]]))))
             return super().run(names, pwls, **kw)
 
-    constraints._clear(Recorder(unequal("rising"), unequal("rising")), {})(0.01, 0.0005)
+    tables._clear(Recorder(unequal("rising"), unequal("rising")), {})(0.01, 0.0005)
     assert sorted(seen) == sorted(SIDE_STATES)
 
 
@@ -106,7 +107,7 @@ def unequal_states(order):
 def test_pin_capacitance_writes_the_greatest_state_of_the_others(order):
     table, rise, fall = unequal_states(order)
     result = {}
-    constraints._charges(ChargeBench(INPUTS, table), LEVELS, result)
+    tables._charges(ChargeBench(INPUTS, table), LEVELS, result)
     for pin in INPUTS:
         assert result[pin]["rise_capacitance"] == pytest.approx(rise, rel=1e-9)
         assert result[pin]["fall_capacitance"] == pytest.approx(fall, rel=1e-9)
@@ -116,8 +117,8 @@ def test_pin_capacitance_refuses_a_non_positive_charge():
     table = {pin: {state: (0.0017, 0.0016) for state in [(0, 0), (1, 0), (0, 1), (1, 1)]}
              for pin in INPUTS}
     table["D"][(1, 1)] = (0.0017, -0.0001)
-    with pytest.raises(constraints.BenchError, match="D: charge over swing is not positive"):
-        constraints._charges(ChargeBench(INPUTS, table), LEVELS, {})
+    with pytest.raises(BenchError, match="D: charge over swing is not positive"):
+        tables._charges(ChargeBench(INPUTS, table), LEVELS, {})
 
 
 # ------------------------------------------------------------------------------
@@ -147,7 +148,7 @@ class CrossingBench:
 @pytest.mark.parametrize("order", ["rising", "falling"])
 def test_crossing_capacitance_writes_the_greatest_state_of_the_others(order):
     table, rise, fall = unequal_states(order)
-    result = constraints._crossing_charges(CrossingBench(INPUTS, table), LEVELS, 0.1)
+    result = tables._crossing_charges(CrossingBench(INPUTS, table), LEVELS, 0.1)
     for pin in INPUTS:
         assert result[pin]["rise"] == pytest.approx([rise] * 3, rel=1e-6)
         assert result[pin]["fall"] == pytest.approx([fall] * 3, rel=1e-6)
@@ -158,8 +159,8 @@ def test_crossing_capacitance_refuses_a_non_positive_charge():
              for pin in INPUTS}
     for state in table["D"]:
         table["D"][state] = (0.0017, -0.0001)
-    with pytest.raises(constraints.BenchError, match="D: fall capacitance up to a crossing is not positive"):
-        constraints._crossing_charges(CrossingBench(INPUTS, table), LEVELS, 0.1)
+    with pytest.raises(BenchError, match="D: fall capacitance up to a crossing is not positive"):
+        tables._crossing_charges(CrossingBench(INPUTS, table), LEVELS, 0.1)
 
 
 # ------------------------------------------------------------------------------

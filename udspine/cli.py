@@ -10,7 +10,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import constraints, driver, histogram, lecture, liberty, network, reduce, wire
+from . import constraints, driver, histogram, lecture, liberty, network, reduce, tables, wire
+from .bench import CELLS, BenchError
 from .checks import calibration, crosstalk, extraction, offgrid, pending, playback, reset_pulse
 from .extract import ExtractError
 from .layout import LayoutError
@@ -47,15 +48,15 @@ def commit(root):
 def jobs_for(root, corner, cells, cache):
     jobs = []
     for cell in cells:
-        spec = constraints.CELLS[cell]
+        spec = CELLS[cell]
         if spec["kind"] == "flop":
             jobs += [(constraints.constraint_table, (root, corner, cell, "recovery", cache)),
                      (constraints.constraint_table, (root, corner, cell, "removal", cache)),
-                     (constraints.clear_table, (root, corner, cell, cache)),
-                     (constraints.clk_to_q_table, (root, corner, cell, cache))]
+                     (tables.clear_table, (root, corner, cell, cache)),
+                     (tables.clk_to_q_table, (root, corner, cell, cache))]
         else:
-            jobs.append((constraints.delay_table, (root, corner, cell, cache)))
-        jobs.append((constraints.pin_caps, (root, corner, cell, cache)))
+            jobs.append((tables.delay_table, (root, corner, cell, cache)))
+        jobs.append((tables.pin_caps, (root, corner, cell, cache)))
     return jobs
 
 
@@ -64,7 +65,7 @@ def assemble(kit, cells, results):
     records = []
     for cell in cells:
         mine = [result for result in results if result["cell"] == cell]
-        spec = constraints.CELLS[cell]
+        spec = CELLS[cell]
         width, height = kit.size_um(cell)
         record = {"name": cell, "area": round(width * height, 6), "output": spec["output"],
                   "max_transition": float(kit.header["default_max_transition"]), "arcs": []}
@@ -138,7 +139,7 @@ def lib(arguments):
     root = Path(arguments.root).resolve()
     kit = Kit(corner=arguments.corner, root=root)
     cells = [kit.cell_name(cell) for cell in arguments.cells]
-    unknown = [cell for cell in cells if cell not in constraints.CELLS]
+    unknown = [cell for cell in cells if cell not in CELLS]
     if unknown:
         raise BuildError(f"no bench for {', '.join(unknown)}")
     kit.extract(cells)
@@ -434,7 +435,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (KitError, SpiceError, SearchError, BuildError, constraints.BenchError,
+    except (KitError, SpiceError, SearchError, BuildError, BenchError,
             offgrid.CheckError, lecture.LectureError, calibration.CalibrationError, ExtractError,
             LayoutError, NetworkError, SpineError, extraction.ExtractionCheckError,
             pending.PendingError, crosstalk.CrosstalkError, histogram.HistogramError, playback.PlaybackError,

@@ -4,9 +4,10 @@
 
 import math
 
-from . import extract, liberty
-from .constraints import Bench, Wave, crossing_shares, settle_ns
-from .kit import Kit
+from . import liberty
+from .bench import Bench, Wave, settle_ns
+from .kit import Kit, netlist_pin_farad
+from .tables import crossing_shares
 
 DECK         = "driver.sp"
 DRIVERS      = ("sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__buf_2")
@@ -152,7 +153,7 @@ def characterise(root, corner, cell, cache=True):
                     points[(edge, slew, load)] = {"times_ns": times, "tail_ns": tail}
     finally:
         bench.close()
-    self_pf = extract.netlist_pin_farad(kit.netlist(cell), cell, spec["output"])["total"] * 1e12
+    self_pf = netlist_pin_farad(kit.netlist(cell), cell, spec["output"])["total"] * 1e12
     return {"cell": cell, "slews": inputs, "loads": grid, "points": points, "shares": shares,
             "self_pf": self_pf, "transients": bench.session.count}
 

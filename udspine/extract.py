@@ -312,28 +312,6 @@ def _nodal(resistors, start, end, net):
         raise ExtractError(f"net {net}: {error}") from None
 
 
-def netlist_pin_farad(text, cell, pin):
-    """Capacitance on one pin of a cell's C-extracted subcircuit, in all and to each other node."""
-    body = re.search(rf"^\.subckt {re.escape(cell)} [^\n]*\n(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not body:
-        raise ExtractError(f"no subcircuit {cell} in its netlist")
-    total, to = 0.0, {}
-    for line in body.group(1).splitlines():
-        words = line.split()
-        if not words or words[0][0] not in "Cc" or pin not in words[1:3] or words[1] == words[2]:
-            continue
-        match = re.fullmatch(r"([0-9.eE+-]+)([afpn]?)", words[3], re.I) if len(words) >= 4 else None
-        if not match:
-            raise ExtractError(f"{cell}: capacitor line {line.strip()!r} is garbled")
-        farad = float(match.group(1)) * {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}[match.group(2).lower()]
-        other = words[2] if words[1] == pin else words[1]
-        total += farad
-        to[other] = to.get(other, 0.0) + farad
-    if not to:
-        raise ExtractError(f"{cell}: no capacitor on pin {pin} in its netlist")
-    return {"total": total, "to": to}
-
-
 def read_spine(folder, nets, cells_farad, style=None):
     """The spine networks of one extracted row, cut at their labels.
 

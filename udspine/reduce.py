@@ -170,12 +170,6 @@ def transfer(m1, m2):
     return pole - m1, pole, 0.0
 
 
-def filtered(times, wave, m1, m2):
-    """A waveform passed through a tap's two-moment transfer, by the trapezoidal rule on its own time
-    grid."""
-    return [float(value) for value in filtered_taps(times, wave, [(m1, m2)])[0]]
-
-
 def filtered_taps(times, wave, moments_list):
     """One waveform passed through the two-moment transfer of each tap, all taps a step at a time by the
     trapezoidal rule; one row of shares a tap."""

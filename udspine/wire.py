@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy
 from liberty.parser import parse_liberty
 
-from . import constraints, liberty
+from . import liberty, tables
 from .kit import ATTOFARAD
 from .network import Network, add_line, elmore_nodal
 
@@ -160,7 +160,7 @@ def pin_capacitance_pf(kit, root, library, cell, pin):
     if library.has(cell, pin):
         return library.capacitance_pf(cell, pin)
     spec = {"kind": "tap", "outputs": kit.outputs(cell)}
-    result = constraints.pin_caps(str(root), kit.corner, cell, spec=spec)["pins"]
+    result = tables.pin_caps(str(root), kit.corner, cell, spec=spec)["pins"]
     if pin not in result:
         raise SpineError(f"the pin-capacitance deck gave no value for {cell}/{pin}")
     return 0.5 * (result[pin]["rise_capacitance"] + result[pin]["fall_capacitance"])

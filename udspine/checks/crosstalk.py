@@ -4,10 +4,11 @@
 
 from pathlib import Path
 
-from .. import constraints, histogram, layout, wire
-from ..constraints import Levels, Wave, settle_ns
+from .. import histogram, layout, wire
+from ..bench import Levels, Wave, settle_ns
 from ..kit import Kit
-from ..spice import Cache, Deck, Session, run_jobs
+from ..row import EDGES, FIGURES, instance, measure_nodes, open_session, row_instances
+from ..spice import run_jobs
 from . import extraction
 
 LIMIT_PCT   = 10.0
@@ -17,10 +18,7 @@ SECTIONS    = 2
 RISE_AT_NS  = 1.0
 AREA        = "crosstalk"
 STUDY_AREA  = "crosstalk-study"
-DECK        = "crosstalk.sp"
 CASES       = ("same", "quiet", "opposite")
-FIGURES     = ("delay", "slew")
-EDGES       = ("rise", "fall")
 
 # The CI set is every layer's 8-tap dfrtp_1 spine that can have neighbours. A 64-tap
 # transient of the extracted row takes minutes, so the 64-tap spines run in the study.
@@ -49,40 +47,6 @@ def spines(kit, chosen):
 # decks
 # ------------------------------------------------------------------------------
 
-def _ties(kit, cell, connect, prefix):
-    """Instance ports of a kit cell: rails, the given nodes, async inputs off, other inputs low."""
-    nodes = []
-    for port in kit.ports(cell):
-        if port in connect:
-            nodes.append(connect[port])
-        elif port in constraints.POWERS:
-            nodes.append("vdd")
-        elif port in constraints.GROUNDS:
-            nodes.append("0")
-        elif port in kit.outputs(cell):
-            nodes.append(f"{prefix}{port.lower()}")
-        elif port.endswith("_B"):
-            nodes.append("vdd")
-        else:
-            nodes.append("0")
-    return nodes
-
-
-def _instance(kit, name, cell, connect, prefix):
-    return f"x{name} {' '.join(_ties(kit, cell, connect, prefix))} {cell}"
-
-
-def row_instances(kit, described, prefix, spine_nodes, taps, subckt, input_node):
-    """Driver, spine subcircuit and tap cells of one row."""
-    driver = kit.cell_name(described.driver)
-    lines = [_instance(kit, f"{prefix}driver", driver, {"A": input_node, "X": spine_nodes[0]}, f"{prefix}driver_"),
-             f"x{prefix}spine {' '.join(spine_nodes)} {subckt}"]
-    for index, node in enumerate(taps, 1):
-        lines.append(_instance(kit, f"{prefix}tap{index}", described.cell, {described.pin: node},
-                               f"{prefix}tap{index}_"))
-    return lines
-
-
 def extracted_instances(kit, described, tap_farad):
     """The extracted row: the victim with its tap cells, each neighbour from its own driver."""
     nets = extraction.members(layout.SpineLayout(described, variant=kit.variant))
@@ -91,7 +55,7 @@ def extracted_instances(kit, described, tap_farad):
     lines = row_instances(kit, described, "", ports, victim[1:], "spine", "in")
     driver = kit.cell_name(described.driver)
     for name in layout.NEIGHBOURS:
-        lines.append(_instance(kit, f"{name}driver", driver, {"A": "aggressor", "X": name}, f"{name}driver_"))
+        lines.append(instance(kit, f"{name}driver", driver, {"A": "aggressor", "X": name}, f"{name}driver_"))
         for label in nets[name][1][1:]:
             lines.append(f"c{label} {label} 0 {tap_farad:.9e}")
     return lines, [("driver", "driver")] + [(label, label) for label in victim[1:]]
@@ -132,22 +96,6 @@ def waves(levels, settle):
                  "quiet": Wave(levels),
                  "opposite": Wave(levels, start_high=True).edge(rise, INPUT_NS).edge(fall, INPUT_NS)}
     return victim, aggressor, fall + settle
-
-
-def open_session(kit, root, title, network_text, instances, cache):
-    netlists = sorted({str(kit.netlist_path(cell)) for cell in instances[1]})
-    deck = Deck(DECK, title=title, model_file=str(kit.model_file), section=kit.model_section,
-                netlists=netlists, network="network.sp", temp=kit.temp, vdd=kit.vdd, instances=instances[0])
-    session = Session(deck.text, Path(root) / "build" / "runs", Cache(Path(root) / "build" / "cache") if cache else None,
-                      files={"network.sp": network_text})
-    return deck, session
-
-
-def measure_nodes(deck, session, levels, victim, aggressor, tstop, nodes):
-    names = [f"{name}_{figure}_{edge}" for name, _ in nodes for figure in FIGURES for edge in EDGES]
-    values = session.step(deck.step(victim_pwl=victim.pwl(), aggressor_pwl=aggressor.pwl(), tstop_ns=tstop,
-                                    nodes=nodes, t=levels.template()), names)
-    return {name: value * 1e12 for name, value in values.items()}
 
 
 # ------------------------------------------------------------------------------

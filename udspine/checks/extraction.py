@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 from .. import extract, layout, wire
-from ..kit import Kit
+from ..kit import Kit, netlist_pin_farad
 from ..spice import run_jobs
 
 # Lecture 9, "Wire extraction": extraction is good to 5-10%
@@ -70,10 +70,10 @@ def cells_farad(kit, drawn, nets):
     for net, (spine, labels) in nets.items():
         if spine is None:
             continue
-        tap = extract.netlist_pin_farad(kit.netlist(spine.cell), kit.cell_name(spine.cell), spine.pin)
+        tap = netlist_pin_farad(kit.netlist(spine.cell), kit.cell_name(spine.cell), spine.pin)
         driver = kit.cell_name(spine.driver)
-        result[labels[0]] = {"total": extract.netlist_pin_farad(kit.netlist(driver), driver,
-                                                                kit.outputs(driver)[0])["total"], "to": {}}
+        result[labels[0]] = {"total": netlist_pin_farad(kit.netlist(driver), driver,
+                                                        kit.outputs(driver)[0])["total"], "to": {}}
         to = {other: tap["to"].get(pin, 0.0) for other, pin in pins.items() if other != net}
         for label in labels[1:]:
             result[label] = {"total": tap["total"], "to": {other: farad for other, farad in to.items() if farad}}

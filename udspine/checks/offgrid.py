@@ -7,6 +7,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from .. import constraints
+from ..bench import CELLS
 from ..liberty import LibertyError, lookup, timing_tables
 from ..search import Search
 
@@ -31,9 +32,9 @@ def read_tables(path, cell):
         library = parse_liberty(path.read_text())
     except Exception as error:
         raise CheckError(f"{path} does not parse: {error}") from error
-    if "clear" not in constraints.CELLS.get(cell, {}):
+    if "clear" not in CELLS.get(cell, {}):
         raise CheckError(f"{cell} has no asynchronous pin to check")
-    pin = constraints.CELLS[cell]["clear"]
+    pin = CELLS[cell]["clear"]
     tables = {}
     try:
         for kind, timing in timing_tables(library, cell, pin).items():

@@ -5,19 +5,18 @@
 import math
 from pathlib import Path
 
-from .. import constraints, driver, layout, reduce, wire
-from ..constraints import Levels, Wave, settle_ns
+from .. import driver, layout, reduce, row, tables, wire
+from ..bench import Levels, Wave, settle_ns
 from ..kit import Kit
+from ..row import EDGES, FIGURES
 from ..spice import Cache, Deck, Session, run_jobs
-from . import crosstalk, extraction
+from . import extraction
 
 LIMIT_PCT   = 5.0
 LIMIT_PS    = 2.0
 REFERENCE   = 1.0
 DECK        = "playback.sp"
-FIGURES     = ("delay", "slew")
 CROSSINGS   = ("low", "middle", "high")
-EDGES       = ("rise", "fall")
 
 # input slews off the fit's grid, in ns
 SLEWS_NS = (0.065, 0.33)
@@ -84,21 +83,20 @@ def extracted(kit, root, described):
     return (layout.spine_folder(root, kit.corner, drawn) / "network.sp").read_text()
 
 
-def reference(kit, root, described, slew_ns, cache, network_text=None):
+def reference(kit, root, described, slew_ns, cache, network_text):
     """Transistor driver into the extracted network with its tap cells: delay and slew at every label."""
-    network_text = network_text or extracted(kit, root, described)
     hand = wire.HandModel(kit, described, root)
     levels = Levels.of(kit)
     settle = settle_ns(slew_ns, hand.load_farad(1.0) * 1e12, levels)
     rise = REFERENCE + levels.ramp_ns(slew_ns, True)
     victim = Wave(levels).edge(rise, slew_ns).edge(rise + settle, slew_ns)
     labels = ["driver"] + [f"tap{index}" for index in range(1, described.taps + 1)]
-    lines = crosstalk.row_instances(kit, described, "", labels, labels[1:], "spine", "in")
+    lines = row.row_instances(kit, described, "", labels, labels[1:], "spine", "in")
     cells = {kit.cell_name(described.driver), described.cell}
-    deck, session = crosstalk.open_session(kit, root, f"{described.name} playback reference", network_text,
+    deck, session = row.open_session(kit, root, f"{described.name} playback reference", network_text,
                                            (lines, cells), cache)
     try:
-        values = crosstalk.measure_nodes(deck, session, levels, victim, Wave(levels), rise + 2 * settle,
+        values = row.measure_nodes(deck, session, levels, victim, Wave(levels), rise + 2 * settle,
                                          [(label, label) for label in labels])
     finally:
         session.close()
@@ -111,8 +109,8 @@ def tap_farads(kit, root, described, cache, slews_ns=None):
     spec = {"kind": "tap", "outputs": kit.outputs(described.cell)}
     found = {}
     for edge in EDGES:
-        slew = (slews_ns or {}).get(edge, constraints.CAP_SLEW_NS)
-        pin = constraints.crossing_caps(str(root), kit.corner, described.cell, cache, spec=spec,
+        slew = (slews_ns or {}).get(edge, tables.CAP_SLEW_NS)
+        pin = tables.crossing_caps(str(root), kit.corner, described.cell, cache, spec=spec,
                                         slew_ns=round(slew, 4), pins=[described.pin])["pins"][described.pin]
         found[edge] = [farad * 1e-12 for farad in pin[edge]]
     return found
@@ -195,10 +193,9 @@ def run_spine(root, corner, layer, taps, cell_driver, slews_ns, cache=True):
             for slew_ns in slews_ns]
 
 
-def run_point(root, corner, layer, taps, cell_driver, slew_ns, cache=True, fitted=None, network_text=None):
+def run_point(root, corner, layer, taps, cell_driver, slew_ns, cache, fitted, network_text):
     kit = Kit(corner=corner, root=root)
     described = spine(kit, layer, taps, cell_driver)
-    fitted = fitted or driver.DriverModel(driver.characterise(root, corner, cell_driver, cache))
     measured, transients = reference(kit, root, described, slew_ns, cache, network_text)
     # the taps' capacitance depends on how fast they are driven: a first pass at the pin
     # capacitance deck's slew gives the far tap's slew, at which the second pass takes them

@@ -2,8 +2,7 @@
 # reset_pulse.py  short clear pulses against the pulse-width rule
 # ------------------------------------------------------------------------------
 
-from .. import constraints
-from ..constraints import EDGE_NS, Bench, BenchError, Wave, constant
+from ..bench import CELLS, EDGE_NS, Bench, BenchError, Wave, constant
 from ..search import delay_within
 
 WIDTHS_PS = tuple(range(100, 310, 10))
@@ -56,7 +55,7 @@ def run(root, corner, cell, clock_high, widths_ps=WIDTHS_PS):
 def report(rows, cell, command, commit):
     lines = [f"# Clear pulses on {cell}", "",
              f"Made by `{command}` at commit {commit}.", "",
-             f"{constraints.CELLS[cell]['output']} holds one when RESET_B falls for the width below, "
+             f"{CELLS[cell]['output']} holds one when RESET_B falls for the width below, "
              "with D high and 10 ps edges. The rule column is the delay-only pulse rule "
              "(clear delay within 10% of the undisturbed one), and the held column says whether "
              "the output is still within 10% of ground 3 ns after the pulse began.", "",
