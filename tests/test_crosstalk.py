@@ -1,12 +1,14 @@
 # ------------------------------------------------------------------------------
-# test_crosstalk.py  crosstalk waves, misses and one run against a hand figure
+# test_crosstalk.py  crosstalk waves, misses, pending rows and a hand figure
 # ------------------------------------------------------------------------------
+
+from types import SimpleNamespace
 
 import pytest
 from conftest import ROOT
 from liberty.parser import parse_liberty
 
-from udspine import liberty, wire
+from udspine import cli, liberty, wire
 from udspine.checks import crosstalk
 from udspine.constraints import Levels
 
@@ -32,7 +34,8 @@ def summary(miller, worst_pct):
     return {"miller": miller, "points": 10, "worst_pct": worst_pct, "worst_node": "tap8", "worst_figure": "slew"}
 
 
-@pytest.mark.parametrize("worst_pct, missed", [(9.99, False), (10.01, True), (-10.01, True), (-9.99, False)])
+@pytest.mark.parametrize("worst_pct, missed", [(9.99, False), (10.0, False), (10.01, True),
+                                                (-10.01, True), (-10.0, False), (-9.99, False)])
 def test_limit_per_miller_factor(worst_pct, missed):
     found = crosstalk.misses([summary(0.0, 1.0), summary(2.0, worst_pct)])
     assert ("m2" in found) is missed
@@ -46,6 +49,78 @@ def test_tap_cells_tied_off(kit):
     assert tied["CLK"] == "tap3" and tied["RESET_B"] == "vdd" and tied["D"] == "0"
     assert tied["VPWR"] == "vdd" and tied["VGND"] == "0" and tied["Q"] == "x_q"
 
+
+# ------------------------------------------------------------------------------
+# pending rows of a run
+# ------------------------------------------------------------------------------
+
+PENDING = """crosstalk:m0          worst -11.0% at tap8 (falling slew)
+crosstalk:m2          worst +27.1% at tap8 (falling slew)
+crosstalk-study:m1    worst +12.0% at the driver pin (rising delay)
+"""
+
+
+def check(monkeypatch, tmp_path, found, options, pending=PENDING):
+    """Exit status of `udspine check crosstalk` whose runs find the given misses, and the spines run."""
+    if pending is not None:
+        (tmp_path / "signoff").mkdir()
+        (tmp_path / "signoff" / "pending").write_text(pending)
+    chosen = []
+
+    def runs(root, kit, spines, *rest):
+        chosen.extend(spines)
+        return {key: f"worst {key}" for key in found}
+
+    monkeypatch.setattr(cli, "Kit", lambda **k: SimpleNamespace(corner="tt"))
+    monkeypatch.setattr(cli, "_crosstalk", runs)
+    return cli.main(["--root", str(tmp_path), "check", "crosstalk", *options]), chosen
+
+
+@pytest.mark.parametrize("found", [["m2"], [], ["m0", "m2"]])
+def test_chosen_spines_leave_the_other_rows_alone(monkeypatch, tmp_path, capsys, found):
+    status, chosen = check(monkeypatch, tmp_path, found, ["--spine", "met4:8", "--spine", "met2:8"])
+    assert chosen == [("met4", 8), ("met2", 8)]
+    assert status == 0, capsys.readouterr().err
+
+
+@pytest.mark.parametrize("found, stale", [(["m2"], "crosstalk:m0"), (["m0"], "crosstalk:m2"),
+                                          ([], "crosstalk:m0, crosstalk:m2")])
+def test_whole_run_fails_on_a_row_under_which_nothing_misses(monkeypatch, tmp_path, capsys, found, stale):
+    status, chosen = check(monkeypatch, tmp_path, found, [])
+    assert chosen == list(crosstalk.CI_SPINES)
+    assert status == 1
+    assert capsys.readouterr().err == f"udspine: rows under which nothing misses: {stale}\n"
+
+
+def test_whole_run_passes_when_every_row_has_its_miss(monkeypatch, tmp_path, capsys):
+    status, _ = check(monkeypatch, tmp_path, ["m0", "m2"], [])
+    assert status == 0, capsys.readouterr().err
+
+
+@pytest.mark.parametrize("options", [["--spine", "met4:8"], []])
+def test_miss_on_no_row_fails_every_run(monkeypatch, tmp_path, capsys, options):
+    status, _ = check(monkeypatch, tmp_path, ["m0", "m1", "m2"], options)
+    assert status == 1
+    assert capsys.readouterr().err == "udspine: 1 misses stand on no row of signoff/pending\n"
+
+
+@pytest.mark.parametrize("pending, message", [
+    (None, "pending list not found"),
+    (PENDING + "crosstalk:m0  again\n", "row crosstalk:m0 comes twice"),
+])
+def test_crosstalk_check_refuses_a_missing_or_garbled_pending_list(monkeypatch, tmp_path, capsys, pending,
+                                                                   message):
+    status, chosen = check(monkeypatch, tmp_path, ["m0", "m2"], [], pending)
+    assert status == 1 and not chosen
+    assert message in capsys.readouterr().err
+
+
+
+@pytest.mark.parametrize("spine", ["met4", "met4:", "met4:eight"])
+def test_chosen_spine_must_give_layer_and_taps(monkeypatch, tmp_path, capsys, spine):
+    status, chosen = check(monkeypatch, tmp_path, ["m2"], ["--spine", spine])
+    assert status == 1 and not chosen
+    assert f"spine {spine!r} is not LAYER:TAPS" in capsys.readouterr().err
 
 # ------------------------------------------------------------------------------
 # M = 2 against M = 0: the delay shift of 2 Cc at the driver, by hand

@@ -5,7 +5,7 @@
 import shutil
 
 import pytest
-from conftest import CASES
+from conftest import CASES, FLOP
 
 from udspine import extract, layout
 from udspine.extract import ExtractError
@@ -118,6 +118,21 @@ def test_unknown_cell_fails(tmp_path, kit):
     wire = Layout(layer="met2", width_um=0.14, length_um=36.8, cells=(4, "nokit"), track_um=1.30)
     with pytest.raises(LayoutError, match="nokit"):
         layout.write(tmp_path, "tt", wire, kit)
+
+
+def test_wire_over_one_cell_is_drawn(tmp_path, kit):
+    pitch = kit.size_um(FLOP)[0]
+    wire = Layout(layer="met2", width_um=0.14, length_um=pitch, cells=(1, FLOP), track_um=1.30)
+    assert wire.case == "row" and "_1xdfrtp_1_" in wire.name
+    script = layout.write(tmp_path, "tt", wire, kit).read_text()
+    assert script.count(f"getcell {FLOP}") == 1
+    assert "box values 0.000um 0um 0.000um 0um" in script
+
+
+@pytest.mark.parametrize("cells", [(0, FLOP), (-1, FLOP), (1,), (1, FLOP, 2), [1, FLOP], FLOP])
+def test_wire_over_no_cell_or_a_garbled_row_is_refused(cells):
+    with pytest.raises(LayoutError, match="cells must be 0 or"):
+        Layout(layer="met2", width_um=0.14, length_um=9.2, cells=cells, track_um=1.30)
 
 
 def test_hierarchical_extraction_fails(tmp_path):

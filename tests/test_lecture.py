@@ -1,14 +1,15 @@
 # ------------------------------------------------------------------------------
-# test_lecture.py  lecture claims, their judgment and failed measures
+# test_lecture.py  lecture claims, judgment, cache and failed measures
 # ------------------------------------------------------------------------------
 
 import math
+import os
 import shutil
 
 import pytest
 from conftest import CASES
 
-from udspine import lecture, network
+from udspine import cli, lecture, network
 from udspine.lecture import Claim, LectureError, Line
 from udspine.spice import SpiceError
 
@@ -146,3 +147,30 @@ def test_report_refuses_a_missing_line():
     rows = [row for row in synthetic_rows() if row.get("name") != "l12"]
     with pytest.raises(LectureError, match="line l12 is missing"):
         lecture.report(rows, "udspine lecture", "abc")
+
+
+# ------------------------------------------------------------------------------
+# cache
+# ------------------------------------------------------------------------------
+
+def test_lecture_reads_the_cache_unless_told_not_to(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    shutil.copy(CASES / "lecture_ngspice.sh", folder / "ngspice")
+    (folder / "ngspice").chmod(0o755)
+    starts = tmp_path / "starts"
+    starts.touch()
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("LECTURE_STARTS", str(starts))
+    monkeypatch.delenv("LECTURE_FAULT", raising=False)
+    root = tmp_path / "root"
+
+    def started(*options):
+        before = len(starts.read_text().splitlines())
+        assert cli.main(["--root", str(root), "lecture", *options]) == 0
+        return len(starts.read_text().splitlines()) - before
+
+    assert started() == len(lecture.GROUPS)
+    assert started() == 0
+    assert started("--no-cache") == len(lecture.GROUPS)
+    assert started() == 0
