@@ -155,6 +155,67 @@ def test_failed_step_raises_and_caches_nothing(tmp_path, commands, message):
 
 
 # ------------------------------------------------------------------------------
+# unreadable cache entries
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("garble", [
+    lambda good: good[:10],
+    lambda good: b"\xff\xfe\x00 ngspice \x00",
+    lambda good: b'{"values": {"delay": "1.38#502e-09"}}',
+    lambda good: b'{"values": {"delay": 5}}',
+    lambda good: b'{"values": {"delay": NaN}}',
+    lambda good: b'{"values": {"delay": null}}',
+    lambda good: b'{"values": {"skew": 6.93e-10}}',
+    lambda good: b'{"values": [6.93e-10]}',
+    lambda good: b'[6.93e-10]',
+], ids=["truncated", "not JSON", "garbled value", "integer", "NaN", "null", "other measure", "list",
+        "no values"])
+def test_unreadable_entry_is_simulated_again(tmp_path, capsys, garble):
+    cache = Cache(tmp_path / "cache")
+    with Session(RC_DECK, tmp_path / "runs", cache) as first:
+        values = first.step(step(), ["delay"])
+    path, = entries(tmp_path / "cache")
+    good = path.read_bytes()
+    path.write_bytes(garble(good))
+    capsys.readouterr()
+
+    with Session(RC_DECK, tmp_path / "runs", cache) as second:
+        assert second.step(step(), ["delay"]) == values
+    assert values["delay"] == pytest.approx(1e3 * 1e-12 * math.log(2), rel=0.05)
+    assert (second.count, second.simulated) == (1, 1)
+    assert path.read_bytes() == good
+
+    note = capsys.readouterr().err
+    assert note.startswith(f"udspine: unreadable cache entry {path} (")
+    assert note.count("\n") == 1
+
+
+def test_miss_after_hits_runs_the_earlier_steps_first(tmp_path, capsys):
+    # the second step keeps the first step's 2 kohm, so a fresh ngspice alone would give half the delay
+    chain = [step(ohms=2000), "tran 10p 10n\nmeas tran delay trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1\n"]
+    cache = Cache(tmp_path / "cache")
+    with Session(RC_DECK, tmp_path / "runs", cache) as first:
+        values = [first.step(commands, ["delay"]) for commands in chain]
+    assert values[1]["delay"] == pytest.approx(2e3 * 1e-12 * math.log(2), rel=0.05)
+    path, = (tmp_path / "cache").rglob(f"{first.history}.json")
+    path.write_text(path.read_text()[:10])
+
+    with Session(RC_DECK, tmp_path / "runs", cache) as second:
+        assert [second.step(commands, ["delay"]) for commands in chain] == values
+    assert (second.count, second.simulated) == (2, 2)
+    assert str(path) in capsys.readouterr().err
+
+
+def test_entry_of_a_measure_allowed_to_fail(tmp_path, capsys):
+    cache = Cache(tmp_path / "cache")
+    for expected in (1, 0):
+        with Session(RC_DECK, tmp_path / "runs", cache) as session:
+            assert session.step(step(target=5.0), ["delay"], may_fail=["delay"]) == {"delay": None}
+        assert session.simulated == expected
+    assert capsys.readouterr().err == ""
+
+
+# ------------------------------------------------------------------------------
 # unreadable output and missing binary
 # ------------------------------------------------------------------------------
 

@@ -10,6 +10,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import threading
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from functools import lru_cache
@@ -122,13 +123,34 @@ class Cache:
     def _path(self, key):
         return self.folder / key[:2] / f"{key}.json"
 
-    def get(self, key):
+    def get(self, key, measures, may_fail=()):
+        """Values of the entry, or None on a miss; an unreadable entry is a miss."""
         if self.folder is None:
             return None
         path = self._path(key)
-        if not path.is_file():
+        if not path.exists():
             return None
-        return json.loads(path.read_text())["values"]
+        try:
+            entry = json.loads(path.read_text())
+        except OSError as error:
+            return self._unreadable(path, error.strerror or type(error).__name__)
+        except ValueError:
+            return self._unreadable(path, "truncated or not JSON")
+        values = entry.get("values") if isinstance(entry, dict) else None
+        if not isinstance(values, dict) or set(values) != set(measures):
+            return self._unreadable(path, "no values of the step's measures")
+        for name, value in values.items():
+            if value is None and name in may_fail:
+                continue
+            if type(value) is not float or not math.isfinite(value):
+                return self._unreadable(path, f"measure {name} is not a finite number")
+        return values
+
+    @staticmethod
+    def _unreadable(path, reason):
+        print(f"udspine: unreadable cache entry {path} ({reason}), simulating the step again",
+              file=sys.stderr, flush=True)
+        return None
 
     def put(self, key, values):
         if self.folder is None:
@@ -199,6 +221,7 @@ class Session:
         self.process   = None
         self.count     = 0
         self.simulated = 0
+        self.unsent    = []
         self.version   = ngspice_version(binary)
         base = hashlib.sha256(json.dumps({
             "deck": deck,
@@ -269,19 +292,31 @@ class Session:
         may_fail = {name.lower() for name in may_fail}
         self.count += 1
         self.history = self.next_key(commands, may_fail)
-        cached = self.cache.get(self.history) if self.cache else None
+        cached = self.cache.get(self.history, measures, may_fail) if self.cache else None
         if cached is not None:
+            self.unsent.append((commands, measures, may_fail))
             count_transient()
             return cached
+
+        # Steps served from the cache never reached ngspice, and their alters are part of
+        # the state this step's key stands for, so they are run first in the same order.
         if self.process is None:
             self._start()
-        lines = self._exchange(commands.rstrip("\n"), f"@@step{self.count}")
-        (self.folder / "last_step.txt").write_text(commands + "".join(lines))
-        values = parse_step(lines, measures, may_fail)
-        self.simulated += 1
+        for index, (earlier, names, allowed) in enumerate(self.unsent):
+            self._run(earlier, names, allowed, f"@@catchup{self.count}_{index}")
+        self.unsent = []
+
+        values = self._run(commands, measures, may_fail, f"@@step{self.count}")
         if self.cache:
             self.cache.put(self.history, values)
         count_transient()
+        return values
+
+    def _run(self, commands, measures, may_fail, marker):
+        lines = self._exchange(commands.rstrip("\n"), marker)
+        (self.folder / "last_step.txt").write_text(commands + "".join(lines))
+        values = parse_step(lines, measures, may_fail)
+        self.simulated += 1
         return values
 
     def close(self):
