@@ -55,7 +55,8 @@ class Layout:
         if self.spacing_um is not None and not self.spacing_um > 0:
             raise LayoutError(f"spacing {self.spacing_um} um must be positive")
         if self.cells != 0:
-            if not (isinstance(self.cells, tuple) and len(self.cells) == 2 and self.cells[0] >= 1):
+            if not (isinstance(self.cells, tuple) and len(self.cells) == 2 and isinstance(self.cells[0], int)
+                    and isinstance(self.cells[1], str) and self.cells[0] >= 1):
                 raise LayoutError(f"cells must be 0 or (count, cell name), got {self.cells!r}")
 
     @property
