@@ -182,6 +182,25 @@ def test_four_tap_cut(tmp_path, kit):
 
 
 # ------------------------------------------------------------------------------
+# Magic: resistance of a spine with its pads
+# ------------------------------------------------------------------------------
+
+PAD_AGREEMENT_PCT = 0.1
+
+
+@pytest.mark.skipif(shutil.which("magic") is None, reason="needs Magic")
+@pytest.mark.parametrize("layer, taps", [("met2", 64), ("met1", 8), ("met3", 8), ("met4", 8)])
+def test_hand_resistance_against_magic(tmp_path, kit, layer, taps):
+    spine = describe(kit, layer, kit.rules(layer)["width_um"], "dfrtp_1", taps, False, "clkbuf_8", 10.0)
+    script = layout.write_spine(tmp_path, "tt", SpineLayout(spine, variant=kit.variant), kit)
+    folder, _ = extract.magic(script, kit)
+    resistors = extract.read_res_ext(folder / extract.RES_EXT)
+    magic = extract.resistance(resistors, "driver", f"tap{taps}")
+    hand = wire.HandModel(kit, spine, ROOT).resistance_ohm
+    assert abs(hand / magic - 1) * 100 <= PAD_AGREEMENT_PCT, (hand, magic)
+
+
+# ------------------------------------------------------------------------------
 # totals check
 # ------------------------------------------------------------------------------
 

@@ -148,7 +148,7 @@ def test_spine_ladder_holds_the_model_totals(kit, kind):
     assert list(net.taps) == [f"tap{index}" for index in range(1, 17)]
     stacks = hand.driver_stack_ohm + 16 * hand.tap_stack_ohm
     assert hand.tap_stack_ohm == pytest.approx(kit.wire().via_ohm["via"])
-    assert net.total_resistance() == pytest.approx(hand.ohm_per_um * hand.length_um + stacks, rel=1e-9)
+    assert net.total_resistance() == pytest.approx(hand.wire_ohm + stacks, rel=1e-9)
     assert network.resistance(net, net.taps["tap16"]) == pytest.approx(hand.resistance_ohm, rel=1e-9)
     assert net.total_capacitance() == pytest.approx(hand.load_farad(1.0), rel=1e-9)
     assert hand.network(kind, 3, 1.0, pins=False).total_capacitance() == pytest.approx(
@@ -157,6 +157,42 @@ def test_spine_ladder_holds_the_model_totals(kit, kind):
     far = delays[net.taps["tap16"]]
     assert far == pytest.approx(network.elmore_per_resistor(net)[net.taps["tap16"]], rel=1e-9)
     assert all(delays[net.taps[f"tap{index}"]] < far for index in range(1, 16))
+
+
+# sheet in ohm, width, pad length along the spine and pad width across it, in um
+PADS = {
+    "met2": (0.125, 0.14, 0.26, 0.26),
+    "met1": (0.125, 0.14, 0.23, 0.29),
+    "met4": (0.047, 0.3, 0.32, 0.32),
+}
+
+
+@pytest.mark.parametrize("layer", list(PADS))
+def test_one_pad_by_hand(kit, layer):
+    """One more tap adds a pitch of spine, of which a pad's length is as wide as the pad."""
+    sheet, width, along, across = PADS[layer]
+    pad_ohm = sheet * along / across - sheet * along / width
+    shorter, longer = (model(kit, layer=layer, width_um=width, taps=taps, lead_um=10.0) for taps in (8, 9))
+    added = longer.resistance_ohm - shorter.resistance_ohm
+    assert added - sheet * 9.2 / width == pytest.approx(pad_ohm, rel=1e-9)
+
+    # the ladder's last pitch alike
+    net = longer.network("pi", 3)
+    step = network.resistance(net, net.taps["tap9"]) - network.resistance(net, net.taps["tap8"])
+    assert step == pytest.approx(added, rel=1e-9)
+
+
+def test_pads_by_hand_on_the_whole_spine(kit):
+    """Half a pad at each end of the lead and of every pitch, and one via1 cut at each end."""
+    hand = model(kit, taps=8, lead_um=10.0)
+    squares = (10.0 + 7 * 9.2 - 8 * 0.26) / 0.14 + 8 * 0.26 / 0.26
+    assert hand.resistance_ohm == pytest.approx(2 * 4.5 + 0.125 * squares, rel=1e-9)
+
+
+@pytest.mark.parametrize("layer, width", [("met3", 0.3), ("met2", 0.56)])
+def test_pad_inside_the_spine_adds_nothing(kit, layer, width):
+    hand = model(kit, layer=layer, width_um=width, taps=8, lead_um=10.0)
+    assert hand.wire_ohm == pytest.approx(hand.ohm_per_um * hand.length_um, rel=1e-9)
 
 
 def test_zero_lead_puts_the_first_tap_at_the_driver(kit):

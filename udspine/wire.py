@@ -542,6 +542,20 @@ def stack_ohm(tech, pin_layer, spine_layer):
     return sum(tech.via_ohm[names[level]] for level in levels)
 
 
+def spine_pad_um(pin_layer, spine_layer):
+    """Length along the spine and width across it of a stack's pad on the spine layer, in um.
+
+    A spine on met1 takes the met1 pad over the mcon, and a higher spine the square of its
+    top contact. A stack that starts on the spine layer has no pad.
+    """
+    if pin_layer == spine_layer:
+        return None
+    if spine_layer == "met1":
+        return MCON_PAD_UM
+    side = CONTACTS[spine_layer][1]
+    return side, side
+
+
 def stack_shapes(point, pin_layer, spine_layer):
     """Rectangles of each layer's pad in a via stack below the spine layer, in um."""
     x, y = point
@@ -794,10 +808,53 @@ class HandModel:
         """The wire with the via stacks at the driver and at every tap."""
         return self.wire_farad(miller) + self.driver_stack_farad + self.spine.taps * self.tap_stack_farad
 
+    # --------------------------------------------------------------------------
+    # pads on the spine layer
+    # --------------------------------------------------------------------------
+
+    def half_pad(self, spot):
+        """Length of spine under half of a stack's pad, in um, and its resistance per um there.
+
+        Over the pad the spine is as wide as the pad or itself, whichever is wider.
+        """
+        pad = spine_pad_um(spot.layer, self.spine.layer)
+        if pad is None:
+            return 0.0, self.ohm_per_um
+        if abs(spot.y_um - self.track_um) > 1e-9:
+            raise SpineError(f"{self.spine.name}: a via stack lands {spot.y_um:g} um off the track at "
+                             f"{self.track_um:g} um, and the hand model has no jog")
+        along, across = pad
+        return along / 2, self.terms.sheet_ohm / max(across, self.spine.width_um)
+
+    @cached_property
+    def driver_half_pad(self):
+        return self.half_pad(self.driver_landing)
+
+    @cached_property
+    def tap_half_pad(self):
+        return self.half_pad(self.tap_landing)
+
+    def span_ohm(self, span_um, first=False):
+        """Spine between the centres of two stacks, the driver's and a tap's when first.
+
+        Each end lies under half a pad. Ends closer than their half pads share the span evenly.
+        """
+        if not span_um > 0:
+            return 0.0
+        ohm = self.ohm_per_um * span_um
+        for length, pad_ohm_per_um in (self.driver_half_pad if first else self.tap_half_pad, self.tap_half_pad):
+            ohm += (pad_ohm_per_um - self.ohm_per_um) * min(length, span_um / 2)
+        return ohm
+
+    @property
+    def wire_ohm(self):
+        """Spine from the driver's stack to the far tap's, pads included."""
+        return self.span_ohm(self.spine.lead_um, first=True) + (self.spine.taps - 1) * self.span_ohm(self.pitch_um)
+
     @property
     def resistance_ohm(self):
         """Driver node to the far tap node."""
-        return self.driver_stack_ohm + self.ohm_per_um * self.length_um + self.tap_stack_ohm
+        return self.driver_stack_ohm + self.wire_ohm + self.tap_stack_ohm
 
     @cached_property
     def driver_pin(self):
@@ -818,8 +875,9 @@ class HandModel:
         """The spine as a ladder: driver node, then a line of n sections to each tap.
 
         Where the spine lies above met1, the driver and every tap reach it through a via
-        stack, whose pads hang at the spine's end of the stack. Without pins, the taps carry
-        no pin capacitance, for a testbench that places the tap cells themselves.
+        stack, whose pads hang at the spine's end of the stack. Each line between two stacks
+        takes the resistance of the pads at its ends. Without pins, the taps carry no pin
+        capacitance, for a testbench that places the tap cells themselves.
         """
         per_um = self.per_um(miller)
         network = Network("driver")
@@ -833,7 +891,8 @@ class HandModel:
             span, farad_um = ((self.spine.lead_um, per_um["lead"]) if index == 1 else
                               (self.pitch_um, per_um["row"]))
             if span > 0:
-                add_line(network, junction, node, kind, sections, self.ohm_per_um * span, farad_um * span)
+                add_line(network, junction, node, kind, sections, self.span_ohm(span, first=index == 1),
+                         farad_um * span)
             else:
                 node = junction
             network.capacitor(node, self.tap_stack_farad)
