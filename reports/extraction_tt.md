@@ -1,6 +1,6 @@
 # Spine extraction against the hand model at tt
 
-Made by `udspine check extraction --corner tt` at commit 73c3b92bfb7b.
+Made by `udspine check extraction --corner tt` at commit f8284dd96d92.
 
 Each layout is one spine row drawn by a generated Magic script: the driver (clkbuf_8, lead 10 um), the tap cells at their LEF pitch, a via stack down to each pin, and the two neighbours at minimum spacing where the spine has them. It is flattened and extracted with style ngspice() and extresist. The network is cut at the labels on the via stacks, which Magic places on top of each stack's lowest contact. Resistance is taken from the driver node to the far tap node by nodal analysis. Capacitance is the spine's total, with coupling at a Miller factor of 1: the whole net's, less the pin capacitance of each cell's own C-extracted netlist. The limits are 5% on resistance and 10% on capacitance (Lecture 9, "Wire extraction").
 
@@ -10,31 +10,31 @@ The table below gives each net's figures, Magic's and the hand model's, and the 
 
 | layout | net | R Magic (ohm) | R hand (ohm) | R error (%) | C Magic (fF) | C hand (fF) | C error (%) | in-cell R (ohm) | result |
 |---|---|---|---|---|---|---|---|---|---|
-| met1_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | driver | 65.58 | 66.43 | +1.30 | 14.443 | 14.115 | -2.27 | 460 to 460 | pass |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | driver | 65.58 | 65.58 | -0.00 | 14.443 | 14.115 | -2.27 | 460 to 460 | pass |
 | met1_w0p14_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 | | | | | | | | | refused |
-| met1_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | driver | 519.63 | 526.43 | +1.31 | 122.807 | 120.252 | -2.08 | 460 to 460 | pass |
+| met1_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | driver | 519.63 | 519.63 | -0.00 | 122.807 | 120.252 | -2.08 | 460 to 460 | pass |
 | met1_w0p14_dfrtp_1_CLK_t64_n2_clkbuf_8_l10 | | | | | | | | | refused |
-| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | driver | 74.57 | 75.43 | +1.15 | 9.729 | 9.218 | -5.25 | 459 to 459 | pass |
-| met2_w0p14_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 | driver | 74.57 | 75.43 | +1.15 | 20.227 | 19.527 | -3.46 | 459 to 459 | pass |
-| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | driver | 528.57 | 535.43 | +1.30 | 79.605 | 75.787 | -4.80 | 459 to 459 | pass |
-| met2_w0p14_dfrtp_1_CLK_t64_n2_clkbuf_8_l10 | driver | 528.57 | 535.43 | +1.30 | 161.315 | 156.239 | -3.15 | 459 to 459 | pass |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | driver | 74.57 | 74.57 | +0.00 | 9.729 | 9.218 | -5.25 | 459 to 459 | pass |
+| met2_w0p14_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 | driver | 74.57 | 74.57 | +0.00 | 20.227 | 19.527 | -3.46 | 459 to 459 | pass |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | driver | 528.57 | 528.57 | +0.00 | 79.605 | 75.787 | -4.80 | 459 to 459 | pass |
+| met2_w0p14_dfrtp_1_CLK_t64_n2_clkbuf_8_l10 | driver | 528.57 | 528.57 | +0.00 | 161.315 | 156.239 | -3.15 | 459 to 459 | pass |
 | met3_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | driver | 27.48 | 27.48 | +0.00 | 9.729 | 9.130 | -6.16 | 459 to 459 | pass |
 | met3_w0p3_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 | driver | 27.48 | 27.48 | +0.00 | 18.818 | 18.180 | -3.39 | 459 to 459 | pass |
 | met3_w0p3_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | driver | 108.19 | 108.19 | +0.00 | 77.950 | 73.629 | -5.54 | 459 to 459 | pass |
 | met3_w0p3_dfrtp_1_CLK_t64_n2_clkbuf_8_l10 | driver | 108.19 | 108.19 | +0.00 | 148.888 | 144.409 | -3.01 | 459 to 459 | pass |
-| met4_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | driver | 34.27 | 34.30 | +0.07 | 8.622 | 7.846 | -9.00 | 459 to 459 | pass |
-| met4_w0p3_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 | driver | 34.27 | 34.30 | +0.07 | 19.152 | 18.311 | -4.39 | 459 to 459 | pass |
-| met4_w0p3_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | driver | 114.81 | 115.01 | +0.17 | 67.718 | 61.931 | -8.55 | 459 to 459 | pass |
-| met4_w0p3_dfrtp_1_CLK_t64_n2_clkbuf_8_l10 | driver | 114.81 | 115.01 | +0.17 | 150.750 | 144.508 | -4.14 | 459 to 459 | pass |
-| met2_w0p14_dfrtp_4_CLK_t16_n0_clkbuf_8_l10 | driver | 157.91 | 159.62 | +1.09 | 21.708 | 20.815 | -4.12 | 459 to 459 | pass |
-| met2_w0p14_dfstp_2_CLK_t16_n0_clkbuf_8_l10 | driver | 145.59 | 147.30 | +1.18 | 19.487 | 18.308 | -6.05 | 435 to 435 | pass |
-| met2_w0p14_dfbbp_1_CLK_t16_n0_clkbuf_8_l10 | driver | 176.39 | 178.11 | +0.97 | 24.225 | 23.110 | -4.60 | 433 to 433 | pass |
-| met2_w0p14_dlrtp_1_GATE_t16_n0_clkbuf_8_l10 | driver | 96.30 | 98.02 | +1.78 | 12.545 | 11.593 | -7.59 | 436 to 436 | pass |
-| met2_w0p14_dlclkp_4_CLK_t16_n0_clkbuf_8_l10 | driver | 116.45 | 118.16 | +1.47 | 12.712 | 12.135 | -4.54 | 431 to 431 | pass |
-| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | driver | 74.57 | 75.43 | +1.15 | 12.865 | 12.218 | -5.03 | 459 to 459 | pass |
-| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | reset_b_driver | 78.89 | 79.75 | +1.09 | 12.650 | 11.946 | -5.57 | 579 to 579 | pass |
-| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | driver | 528.57 | 535.43 | +1.30 | 103.460 | 99.038 | -4.27 | 459 to 459 | pass |
-| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | reset_b_driver | 532.89 | 539.75 | +1.29 | 93.498 | 90.652 | -3.04 | 579 to 579 | pass |
+| met4_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | driver | 34.27 | 34.27 | +0.00 | 8.622 | 7.846 | -9.00 | 459 to 459 | pass |
+| met4_w0p3_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 | driver | 34.27 | 34.27 | +0.00 | 19.152 | 18.311 | -4.39 | 459 to 459 | pass |
+| met4_w0p3_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | driver | 114.81 | 114.81 | +0.00 | 67.718 | 61.931 | -8.55 | 459 to 459 | pass |
+| met4_w0p3_dfrtp_1_CLK_t64_n2_clkbuf_8_l10 | driver | 114.81 | 114.81 | +0.00 | 150.750 | 144.508 | -4.14 | 459 to 459 | pass |
+| met2_w0p14_dfrtp_4_CLK_t16_n0_clkbuf_8_l10 | driver | 157.91 | 157.91 | -0.00 | 21.708 | 20.815 | -4.12 | 459 to 459 | pass |
+| met2_w0p14_dfstp_2_CLK_t16_n0_clkbuf_8_l10 | driver | 145.59 | 145.59 | -0.00 | 19.487 | 18.308 | -6.05 | 435 to 435 | pass |
+| met2_w0p14_dfbbp_1_CLK_t16_n0_clkbuf_8_l10 | driver | 176.39 | 176.39 | +0.00 | 24.225 | 23.110 | -4.60 | 433 to 433 | pass |
+| met2_w0p14_dlrtp_1_GATE_t16_n0_clkbuf_8_l10 | driver | 96.30 | 96.30 | +0.00 | 12.545 | 11.593 | -7.59 | 436 to 436 | pass |
+| met2_w0p14_dlclkp_4_CLK_t16_n0_clkbuf_8_l10 | driver | 116.45 | 116.45 | +0.00 | 12.712 | 12.135 | -4.54 | 431 to 431 | pass |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | driver | 74.57 | 74.57 | +0.00 | 12.865 | 12.218 | -5.03 | 459 to 459 | pass |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | reset_b_driver | 78.89 | 78.89 | -0.00 | 12.650 | 11.946 | -5.57 | 579 to 579 | pass |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | driver | 528.57 | 528.57 | +0.00 | 103.460 | 99.038 | -4.27 | 459 to 459 | pass |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | reset_b_driver | 532.89 | 532.89 | +0.00 | 93.498 | 90.652 | -3.04 | 579 to 579 | pass |
 
 ## 2 Worst per layer
 
@@ -42,10 +42,10 @@ The table below gives the worst error of each figure over the nets of each layer
 
 | layer | nets | worst R error (%) | net | worst C error (%) | net |
 |---|---|---|---|---|---|
-| met1 | 2 | +1.31 | met1_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | -2.27 | met1_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 |
-| met2 | 13 | +1.78 | met2_w0p14_dlrtp_1_GATE_t16_n0_clkbuf_8_l10 | -7.59 | met2_w0p14_dlrtp_1_GATE_t16_n0_clkbuf_8_l10 |
+| met1 | 2 | -0.00 | met1_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | -2.27 | met1_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 |
+| met2 | 13 | +0.00 | met2_w0p14_dfbbp_1_CLK_t16_n0_clkbuf_8_l10 | -7.59 | met2_w0p14_dlrtp_1_GATE_t16_n0_clkbuf_8_l10 |
 | met3 | 4 | +0.00 | met3_w0p3_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | -6.16 | met3_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 |
-| met4 | 4 | +0.17 | met4_w0p3_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | -9.00 | met4_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 |
+| met4 | 4 | +0.00 | met4_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | -9.00 | met4_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 |
 
 ## 3 Clock and async pair
 
@@ -64,15 +64,15 @@ The table below checks that the cut loses no capacitance: the spine network's ca
 
 | layout | net | whole net (fF) | spine and cells (fF) | difference (%) |
 |---|---|---|---|---|
-| met1_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | driver | 20.534 | 20.534 | -0.0000 |
+| met1_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | driver | 20.534 | 20.534 | +0.0000 |
 | met1_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | driver | 157.163 | 157.163 | -0.0000 |
-| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | driver | 15.820 | 15.820 | +0.0000 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | driver | 15.820 | 15.820 | -0.0000 |
 | met2_w0p14_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 | driver | 26.318 | 26.318 | +0.0000 |
 | met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | driver | 113.962 | 113.962 | +0.0000 |
 | met2_w0p14_dfrtp_1_CLK_t64_n2_clkbuf_8_l10 | driver | 195.672 | 195.672 | -0.0000 |
 | met3_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | driver | 15.820 | 15.820 | +0.0000 |
 | met3_w0p3_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 | driver | 24.909 | 24.909 | +0.0000 |
-| met3_w0p3_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | driver | 112.307 | 112.307 | +0.0000 |
+| met3_w0p3_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | driver | 112.307 | 112.307 | -0.0000 |
 | met3_w0p3_dfrtp_1_CLK_t64_n2_clkbuf_8_l10 | driver | 183.245 | 183.245 | -0.0000 |
 | met4_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | driver | 14.713 | 14.713 | +0.0000 |
 | met4_w0p3_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 | driver | 25.243 | 25.243 | +0.0000 |
@@ -84,7 +84,7 @@ The table below checks that the cut loses no capacitance: the spine network's ca
 | met2_w0p14_dlrtp_1_GATE_t16_n0_clkbuf_8_l10 | driver | 22.083 | 22.083 | +0.0000 |
 | met2_w0p14_dlclkp_4_CLK_t16_n0_clkbuf_8_l10 | driver | 41.190 | 41.190 | +0.0000 |
 | met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | driver | 18.956 | 18.956 | +0.0000 |
-| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | reset_b_driver | 28.150 | 28.150 | -0.0000 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | reset_b_driver | 28.150 | 28.150 | +0.0000 |
 | met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | driver | 137.817 | 137.817 | -0.0000 |
 | met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | reset_b_driver | 214.290 | 214.290 | +0.0000 |
 
