@@ -400,7 +400,8 @@ reports/crosstalk_tt.md.
        contact up, and the lowest contact is counted in the in-cell
        resistance reported per tap.
      - tests/test_spine_extraction.py (stack resistance);
-       ``udspine check extraction``, resistance within 1.8% on every net.
+       ``udspine check extraction`` at commit f8284dd, resistance within
+       0.01% on every net.
    * - X3
      - Extresist names a node after any label whose point lies on the net's
        tiles, whatever net the label was put on. A tap label placed on the
@@ -418,20 +419,22 @@ reports/crosstalk_tt.md.
        resistance low by the vias.
      - high
      - The hand model carries each stack's resistance and its pads'
-       capacitance by Magic's terms over the cell. The worst errors left are
-       −9.0% and −8.6% on the met4 spines without neighbours at 8 and 64
-       taps. The fringe of the cells' edges up into the pads and the pads'
-       bulge beyond the spine wire are not modelled.
+       capacitance by Magic's terms over the cell. Over the length of each
+       top pad the spine is as wide as the pad, where the pad is the wider.
+       The worst capacitance errors left are −9.0% and −8.6% on the met4
+       spines without neighbours at 8 and 64 taps. The fringe of the cells'
+       edges up into the pads and the pads' bulge beyond the spine wire are
+       not modelled in the capacitance.
      - ``udspine check extraction``.
    * - X5
      - A Miller factor of 2 does not bound neighbours that switch against
        the spine when their edge is faster or slower than the spine's.
        clkbuf_8 falls faster than it rises: the rising spine's slew at the far
-       tap of the met2 8-tap spine is 105 ps against 84.5 ps for M = 2, and
-       the falling spine's is 50.1 ps against 63.5 ps. The worst error over
-       the CI set is +27.1% (met4, tap8, falling slew). The rising spine's
-       delay shift from M = 0 to 2 is 25.8 ps against 34.2 ps for 2 Cc lumped
-       at the driver.
+       tap of the met2 8-tap spine is 105 ps against 84.7 ps for M = 2, and
+       the falling spine's is 50.1 ps against 63.5 ps (``udspine check
+       crosstalk`` at commit ae2fe00). The worst error over the CI set is
+       +27.1% (met4, tap8, falling slew). The rising spine's delay shift from
+       M = 0 to 2 is 25.8 ps against 34.2 ps for 2 Cc lumped at the driver.
      - medium
      - None. The limit of 10% stands and M = 2 is listed as a miss. A bound
        that holds needs the neighbours' own edges, which the macro
