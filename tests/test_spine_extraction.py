@@ -2,8 +2,6 @@
 # test_spine_extraction.py  spine layouts, networks, cut and totals check
 # ------------------------------------------------------------------------------
 
-import shutil
-
 import pytest
 from conftest import CASES, FLOP, ROOT
 
@@ -162,7 +160,6 @@ def test_stack_resistance(kit):
 # Magic: a 4-tap row keeps its named nodes and loses no capacitance in the cut
 # ------------------------------------------------------------------------------
 
-@pytest.mark.skipif(shutil.which("magic") is None, reason="needs Magic")
 def test_four_tap_cut(tmp_path, kit):
     # 4 taps lie below the spine range; the cut is shown on them to keep the run short
     spine = Spine("met2", 0.14, FLOP, 4, True, "sky130_fd_sc_hd__clkbuf_8", 10.0, "CLK")
@@ -189,7 +186,6 @@ def test_four_tap_cut(tmp_path, kit):
 PAD_AGREEMENT_PCT = 0.1
 
 
-@pytest.mark.skipif(shutil.which("magic") is None, reason="needs Magic")
 @pytest.mark.parametrize("layer, taps", [("met2", 64), ("met1", 8), ("met3", 8), ("met4", 8)])
 def test_hand_resistance_against_magic(tmp_path, kit, layer, taps):
     spine = describe(kit, layer, kit.rules(layer)["width_um"], "dfrtp_1", taps, False, "clkbuf_8", 10.0)

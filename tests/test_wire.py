@@ -195,6 +195,14 @@ def test_pad_inside_the_spine_adds_nothing(kit, layer, width):
     assert hand.wire_ohm == pytest.approx(hand.ohm_per_um * hand.length_um, rel=1e-9)
 
 
+def test_stack_off_the_track_is_refused(kit):
+    hand = model(kit, taps=8, lead_um=10.0)
+    landing = hand.tap_landing
+    shifted = type(landing)(**{**vars(landing), "y_um": hand.track_um + 0.05})
+    with pytest.raises(SpineError, match="off the track"):
+        hand.half_pad(shifted)
+
+
 def test_zero_lead_puts_the_first_tap_at_the_driver(kit):
     net = model(kit, lead_um=0.0).network("pi", 2)
     assert network.resistance(net, net.taps["tap1"]) == pytest.approx(2 * kit.wire().via_ohm["via"])
