@@ -49,7 +49,7 @@ Delay and slew tables start from the kit's index values and gain midpoints where
 
 A spine is described by its layer (met1 to met4), width (1 to 4 times the layer minimum), tap cell and pin, number of taps (8 to 64, one cell each at the cell's LEF width), neighbours (none, or two at minimum spacing), driver (clkbuf_8 or buf_2) and lead (0 to 20 um from the driver pin to the first tap). A field out of range is refused with an error that names it and its range. A spine whose driver load exceeds the driver's max_capacitance, or whose far-end slew would exceed the tap pin's max_transition, is refused in the same way. The far-end slew is estimated as the root sum of squares of the driver's slowest output transition at the whole load and ln 4 times the spine's Elmore delay, both with quiet neighbours (M = 1).
 
-The hand model reads the corner's variant of Magic's extract style ngspice from the installed tech file: nominal for tt, with hrhc and lrlc selectable. Resistance per um is the sheet resistance over the width. Capacitance carries the terms that Magic applies: area and fringe to the substrate, fringe shielded by a neighbour inside the side halo, sidewall coupling to each neighbour scaled by the Miller factor M, and, over the tap cells, overlap and side overlap to their poly, diffusion, li1 and met1 together with the fringe of those shapes' edges up into the spine. A met2 to met4 spine runs over the centre of the tap pin, and a met1 spine takes the nearest track inside the cell that clears the cell's own met1. Tap pin capacitances come from the zero-length library where it holds the cell, and from the pin-capacitance deck otherwise.
+The hand model reads the corner's variant of Magic's extract style ngspice from the installed tech file: nominal for tt, with hrhc and lrlc selectable. Resistance per um is the sheet resistance over the width. Over the length of each via stack's top pad the spine is as wide as the pad, where the pad is the wider (the via1 pad on a minimum-width met2 spine, the met1 pad over the mcon on met1), and the spine between two stacks takes half a pad at each end. Capacitance carries the terms that Magic applies: area and fringe to the substrate, fringe shielded by a neighbour inside the side halo, sidewall coupling to each neighbour scaled by the Miller factor M, and, over the tap cells, overlap and side overlap to their poly, diffusion, li1 and met1 together with the fringe of those shapes' edges up into the spine. A met2 to met4 spine runs over the centre of the tap pin, and a met1 spine takes the nearest track inside the cell that clears the cell's own met1. Tap pin capacitances come from the zero-length library where it holds the cell, and from the pin-capacitance deck otherwise.
 
 Above met1 the driver and every tap reach the spine through a via stack, whose resistance from the stack's second contact up and whose pad capacitance, by Magic's terms over the cell, belong to the spine. The spine becomes a ladder of pi, T or L sections between the driver node and each tap node (`tap1` to `tapN`), in memory and as a SPICE subcircuit. Elmore delay is computed per resistor, per capacitor and by nodal analysis (G·m(k) = C·m(k−1)), which also accepts loops. `udspine spine` prints the figures and limits of one spine and writes its ladder under `build/CORNER/spines/ID/`.
 
