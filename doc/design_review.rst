@@ -559,3 +559,99 @@ measures.
        a tail that follows its load.
      - tests/test_driver.py, the shielded pi (expected to fail); row
        reduction:shielded-pi.
+
+
+6 Findings of the repair before the macro pins
+==============================================
+
+Before the macro-pin work the package was reorganised, and ten single-site
+mutants of ``udspine/`` were drawn at random, each applied to a copy of a built
+clone and run with ``pytest -x``. Five were caught. The table below gives the
+four survivors that could change behaviour, with the other faults found while
+mending them. A fifth survivor, ``value < limit`` made ``<=`` in the driver's
+load grid, cannot change a value, because the limit is added to the grid in
+either case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - M1
+     - ``udspine check crosstalk`` with ``stale=arguments.spine`` in place of
+       ``stale=not arguments.spine`` passed every test: no test ran chosen
+       spines beside a whole run, so a run of one spine could have removed
+       the other spines' rows or a whole run kept a row under which nothing
+       misses.
+     - medium
+     - Tests run the command on a pending list of its own with the
+       simulation stubbed.
+     - tests/test_crosstalk.py (chosen spines leave the other rows alone, a
+       whole run fails on a row under which nothing misses, in three cases
+       each).
+   * - M2
+     - ``udspine lecture`` with ``cache=arguments.no_cache`` passed every
+       test: the default run could have simulated afresh and ``--no-cache``
+       read the cache.
+     - low
+     - A test counts the ngspice starts of the real sessions, with a stand-in
+       ngspice on PATH.
+     - tests/test_lecture.py (4 starts on an empty cache, none on a second
+       run, 4 with ``--no-cache``).
+   * - M3
+     - A calibration wire over exactly one cell was never drawn in a test, so
+       ``self.cells[0] > 1`` in place of ``>= 1`` survived. A count and cell
+       name given in the wrong order raised a TypeError instead of the
+       layout's own error.
+     - low
+     - The row is checked for an integer count of at least 1 and a cell name.
+     - tests/test_extract.py (one cell drawn; zero, negative, float and
+       swapped fields refused).
+   * - M4
+     - No crosstalk error lay exactly on the 10% limit, so ``>=`` in place of
+       ``>`` survived, though the reports count 10% as inside the limit.
+     - low
+     - Cases at ±10.0% beside ±9.99% and ±10.01%.
+     - tests/test_crosstalk.py (limit per Miller factor).
+   * - M5
+     - A truncated entry of ``build/cache`` ended ``udspine lecture`` in a
+       JSONDecodeError traceback that named no file.
+     - medium
+     - An entry that cannot be read, or that does not hold a finite value of
+       every measure of its step, is a miss: the step is simulated again, the
+       entry rewritten, and a note names the entry. Nothing is read from it.
+     - tests/test_spice.py (nine kinds of bad entry, each against a real
+       ngspice run).
+   * - M6
+     - A step served from the cache never reached ngspice, so a miss after
+       such steps ran without their alters. Every deck of the project alters
+       all its sources in each step, so no committed figure was affected, but
+       a step that leaves a source to an earlier one would be stored wrong
+       under a valid key.
+     - medium
+     - A miss first runs, in order, the earlier steps of its session that
+       were read from the cache. A session that misses late pays for its
+       whole length; a clean build pays nothing.
+     - tests/test_spice.py (a step that depends on an earlier step's alter,
+       with its own entry truncated).
+   * - M7
+     - The hand resistance left out the via pads on the spine layer: 535.43
+       ohm against Magic's 528.57 ohm on the 64-tap met2 spine (+1.30%).
+     - low
+     - Over each top pad the spine is as wide as the pad, and each span
+       between stacks takes half a pad at each end (row X4). Every net of
+       the extraction set now reads ±0.00% against Magic.
+     - tests/test_spine_extraction.py (hand against Magic within 0.1% on
+       met1 to met4); tests/test_wire.py (one pad by hand);
+       ``udspine check extraction`` at commit f8284dd.
+   * - M8
+     - The Magic tests were skipped where Magic was missing, so a machine
+       without it passed them.
+     - low
+     - The skip is removed, and a missing Magic fails with the extraction's
+       own error.
+     - tests/test_spine_extraction.py.
