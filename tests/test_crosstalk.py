@@ -115,12 +115,12 @@ def test_crosstalk_check_refuses_a_missing_or_garbled_pending_list(monkeypatch, 
     assert message in capsys.readouterr().err
 
 
-
 @pytest.mark.parametrize("spine", ["met4", "met4:", "met4:eight"])
 def test_chosen_spine_must_give_layer_and_taps(monkeypatch, tmp_path, capsys, spine):
     status, chosen = check(monkeypatch, tmp_path, ["m2"], ["--spine", spine])
     assert status == 1 and not chosen
     assert f"spine {spine!r} is not LAYER:TAPS" in capsys.readouterr().err
+
 
 # ------------------------------------------------------------------------------
 # M = 2 against M = 0: the delay shift of 2 Cc at the driver, by hand

@@ -129,7 +129,8 @@ def test_wire_over_one_cell_is_drawn(tmp_path, kit):
     assert "box values 0.000um 0um 0.000um 0um" in script
 
 
-@pytest.mark.parametrize("cells", [(0, FLOP), (-1, FLOP), (1,), (1, FLOP, 2), [1, FLOP], FLOP, (FLOP, 1), (1.0, FLOP), (1, 2)])
+@pytest.mark.parametrize("cells", [(0, FLOP), (-1, FLOP), (1,), (1, FLOP, 2), [1, FLOP], FLOP, (FLOP, 1),
+                                   (1.0, FLOP), (1, 2)])
 def test_wire_over_no_cell_or_a_garbled_row_is_refused(cells):
     with pytest.raises(LayoutError, match="cells must be 0 or"):
         Layout(layer="met2", width_um=0.14, length_um=9.2, cells=cells, track_um=1.30)

@@ -7,6 +7,7 @@ from pathlib import Path
 from .bench import GROUNDS, POWERS
 from .spice import Cache, Deck, Session
 
+# the row deck keeps the name of the check that first used it
 DECK    = "crosstalk.sp"
 FIGURES = ("delay", "slew")
 EDGES   = ("rise", "fall")
