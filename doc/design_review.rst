@@ -640,7 +640,8 @@ either case.
        with its own entry truncated).
    * - M7
      - The hand resistance left out the via pads on the spine layer: 535.43
-       ohm against Magic's 528.57 ohm on the 64-tap met2 spine (+1.30%).
+       ohm against Magic's 528.57 ohm on the 64-tap met2 spine (+1.30%,
+       ``udspine check extraction`` at commit 73c3b92).
      - low
      - Over each top pad the spine is as wide as the pad, and each span
        between stacks takes half a pad at each end (row X4). Every net of
