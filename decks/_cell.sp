@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * _cell.sp  kit models, cell under test, supplies and options
 * ------------------------------------------------------------------------------
-.lib "{{ model_file }}" {{ section }}
+.include "{{ models }}"
 .include "{{ netlist }}"
 .temp {{ temp }}
 

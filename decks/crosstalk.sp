@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------------
 * crosstalk.sp  spine rows driven from their driver cells
 * ------------------------------------------------------------------------------
-.lib "{{ model_file }}" {{ section }}
+.include "{{ models }}"
 {% for netlist in netlists %}
 .include "{{ netlist }}"
 {% endfor %}

@@ -342,6 +342,39 @@ class Kit:
         return self.process
 
     @property
+    def section_path(self):
+        """The process section of the device model file, written out with its includes made absolute.
+
+        ngspice takes about 7 s to read a section through .lib, against 1 s for the same lines
+        included, so every deck includes this file in place of the .lib line.
+        """
+        source = self.model_file
+        lines, inside = [], False
+        for line in source.read_text().splitlines():
+            words = line.split()
+            if words[:2] == [".lib", self.model_section]:
+                inside = True
+                continue
+            if inside and words[:2] == [".endl", self.model_section]:
+                break
+            if inside:
+                match = re.match(r'^(\.include|\.lib)\s+"?([^\s"]+)"?(.*)$', line, re.I)
+                if match:
+                    line = f'{match.group(1)} "{(source.parent / match.group(2)).resolve()}"{match.group(3)}'
+                lines.append(line)
+        else:
+            raise KitError(f"{source} holds no section {self.model_section}")
+        text = (f"* section {self.model_section} of {source}, with its includes made absolute\n"
+                f"* written by udspine (kit.py) for the decks to include\n" + "\n".join(lines) + "\n")
+        path = self.root / "build" / self.corner / "models" / f"{self.model_section}.spice"
+        if not path.is_file() or path.read_text() != text:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            partial = path.with_suffix(f".{os.getpid()}.part")
+            partial.write_text(text)
+            os.replace(partial, path)
+        return path
+
+    @property
     def tech_path(self):
         return _need(self.pdk / TECH_FILE, "Magic tech file")
 
