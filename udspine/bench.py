@@ -108,6 +108,7 @@ class Bench:
     """One session on one deck of one cell."""
 
     def __init__(self, root, corner, cell, deck, cache=True, kit=None, spec=None):
+        self.started = time.monotonic()
         self.kit    = kit or Kit(corner=corner, root=root)
         self.cell   = self.kit.cell_name(cell)
         self.spec   = spec or CELLS[self.cell]
@@ -116,7 +117,7 @@ class Bench:
         outputs     = self.spec.get("outputs") or [self.spec["output"]]
         inputs      = [port for port in ports if port not in POWERS + GROUNDS + tuple(outputs)]
         self.inputs = inputs
-        self.deck = Deck(deck, model_file=str(self.kit.model_file), section=self.kit.model_section,
+        self.deck = Deck(deck, models=str(self.kit.section_path),
                          netlist="cell.spice", temp=self.kit.temp, vdd=self.kit.vdd, cell=self.cell,
                          ports=ports, powers=POWERS, grounds=GROUNDS, inputs=inputs, outputs=outputs)
         root = Path(root)
@@ -124,14 +125,68 @@ class Bench:
                                Cache(root / "build" / "cache") if cache else None,
                                files={"cell.spice": self.kit.netlist(self.cell)})
         self.thresholds = self.levels.template()
+        self.seconds = None
 
     def run(self, measures, may_fail=(), **values):
         return self.session.step(self.deck.step(t=self.thresholds, **values), measures, may_fail)
 
     def close(self):
         self.session.close()
+        if self.seconds is None:
+            self.seconds = time.monotonic() - self.started
+
+    def summaries(self):
+        return [{"steps": self.session.count, "simulated": self.session.simulated,
+                 "seconds": self.seconds if self.seconds is not None else time.monotonic() - self.started}]
 
 
-def stats(bench, started, points):
-    return {"points": points, "steps": bench.session.count, "simulated": bench.session.simulated,
-            "seconds": round(time.monotonic() - started, 2)}
+class RowSessions:
+    """The benches of one table, a new session for every row's worth of points.
+
+    A session holds at most `points` points, so that no session runs much longer than one
+    table row; the cache key of each step stays the complete input of its own session.
+    """
+
+    def __init__(self, first, open_bench, points):
+        if points < 1:
+            raise BenchError(f"a session must hold at least one point, got {points}")
+        self.kit        = first.kit
+        self.cell       = first.cell
+        self.spec       = first.spec
+        self.levels     = first.levels
+        self.open_bench = open_bench
+        self.points     = points
+        self.current    = first
+        self.held       = 0
+        self.done       = []
+
+    def next(self):
+        """The bench of the next point."""
+        if self.held == self.points:
+            self.current.close()
+            self.done += self.current.summaries()
+            self.current = self.open_bench()
+            self.held = 0
+        self.held += 1
+        return self.current
+
+    def run(self, measures, may_fail=(), **values):
+        return self.current.run(measures, may_fail, **values)
+
+    @property
+    def steps(self):
+        return sum(done["steps"] for done in self.done) + self.current.session.count
+
+    def close(self):
+        self.current.close()
+
+    def summaries(self):
+        return self.done + self.current.summaries()
+
+
+def stats(benches, started, points):
+    sessions = benches.summaries()
+    return {"points": points, "steps": sum(done["steps"] for done in sessions),
+            "simulated": sum(done["simulated"] for done in sessions),
+            "seconds": round(time.monotonic() - started, 2), "sessions": len(sessions),
+            "longest_session_s": round(max(done["seconds"] for done in sessions), 2)}

@@ -5,7 +5,7 @@
 import math
 import time
 
-from .bench import EDGE_NS, Bench, BenchError, Wave, constant, settle_ns, stats
+from .bench import EDGE_NS, Bench, BenchError, RowSessions, Wave, constant, settle_ns, stats
 from .liberty import lookup
 from .search import worst
 
@@ -13,6 +13,9 @@ from .search import worst
 CAP_SLEW_NS   = 0.1
 # band of the ramp over which the crossing capacitance takes one charge, in shares of the swing
 BAND_SHARE    = 0.05
+
+# table rows a session holds
+ROW_SESSIONS  = 1
 
 # points added between delay and slew entries
 REFINE_ROUNDS = 2
@@ -62,19 +65,29 @@ def refine(measure, xs, ys, rounds=REFINE_ROUNDS, share=REFINE_SHARE):
 # delay and slew tables
 # ------------------------------------------------------------------------------
 
-def arc_table(root, corner, cell, deck, related, measures, cache=True):
-    """Delay and slew tables of one arc in one session, refined between points."""
+def arc_table(root, corner, cell, deck, related, measures, cache=True, rows=ROW_SESSIONS, index=None):
+    """Delay and slew tables of one arc, refined between points, a session to each row's worth.
+
+    The index is the kit's unless given.
+    """
     started = time.monotonic()
-    bench = Bench(root, corner, cell, deck, cache)
-    slews, loads = bench.kit.index_values(cell, bench.spec[related])
+    first = Bench(root, corner, cell, deck, cache)
+    slews, loads = index or first.kit.index_values(cell, first.spec[related])
+    benches = RowSessions(first, lambda: Bench(root, corner, cell, deck, cache, kit=first.kit), rows * len(loads))
     notes = {}
+    measure = measures(benches, notes)
+
+    def point(slew, load):
+        benches.next()
+        return measure(slew, load)
+
     try:
-        xs, ys, tables = refine(measures(bench, notes), slews, loads)
+        xs, ys, tables = refine(point, slews, loads)
     finally:
-        bench.close()
-    return {"cell": bench.cell, "related_pin": bench.spec[related], "pin": bench.spec["output"],
+        benches.close()
+    return {"cell": benches.cell, "related_pin": benches.spec[related], "pin": benches.spec["output"],
             "index_1": xs, "index_2": ys, "tables": tables, "notes": notes,
-            "stats": stats(bench, started, len(xs) * len(ys))}
+            "stats": stats(benches, started, len(xs) * len(ys))}
 
 
 def _scaled(values, levels):
@@ -154,8 +167,8 @@ def _clear(bench, notes):
     return measure
 
 
-def delay_table(root, corner, cell, cache=True):
-    return arc_table(root, corner, cell, "delay.sp", "input", _buffer, cache)
+def delay_table(root, corner, cell, cache=True, rows=ROW_SESSIONS, index=None):
+    return arc_table(root, corner, cell, "delay.sp", "input", _buffer, cache, rows, index)
 
 
 def clk_to_q_table(root, corner, cell, cache=True):
