@@ -26,4 +26,4 @@ def test_written_value_passes_and_two_ps_less_fails(flop_constraints, kind, sear
         assert bench.passes(value, clock_slew, clear_slew), f"{where} fails at the written value"
         assert not bench.passes(value - SHORT_NS, clock_slew, clear_slew), f"{where} still passes 2 ps short"
     finally:
-        bench.bench.close()
+        bench.close()

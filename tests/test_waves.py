@@ -111,6 +111,7 @@ def recorded(search, answers):
         calls.append(arguments)
         return answers[len(calls) - 1]
 
+    search.point()
     search.bench.run = run
     return calls
 

@@ -185,18 +185,26 @@ def test_max_capacitance_is_the_least_last_load(clock_last, clear_last):
 # recovery and removal: the worst midpoint error over three lines
 # ------------------------------------------------------------------------------
 
+def made_up_table(found):
+    return {"found": found, "middles": dict(found), "steps": {}, "checked": [],
+            "predictor": constraints.Predictor()}
+
+
 @pytest.mark.parametrize("errors_ns", [(0.0005, 0.0013, 0.0009), (0.0009, 0.0013, 0.0005)])
 def test_midpoint_check_keeps_the_greatest_error(monkeypatch, errors_ns):
     clock_slews, clear_slews = [0.1, 0.3], [0.1, 0.5, 0.9]
     found = {(x, y): 0.2 for x in clock_slews for y in clear_slews}
     off = dict(zip(clear_slews, errors_ns))
 
-    def search_point(bench, kind, clock_slew, clear_slew, seed):
-        return 0.2 + (off[clear_slew] if clock_slew == 0.2 else 0.0)
+    def search_point(bench, kind, clock_slew, clear_slew, seed, centred=False):
+        value = 0.2 + (off[clear_slew] if clock_slew == 0.2 else 0.0)
+        return value, value
 
     monkeypatch.setattr(constraints, "_search_point", search_point)
-    checked = []
-    add_clock, add_clear = constraints._check_between(SimpleNamespace(), clock_slews, clear_slews, found, checked)
+    table = made_up_table(found)
+    add_clock, add_clear = constraints._check_between(SimpleNamespace(point=lambda: None), clock_slews,
+                                                      clear_slews, table, "neighbour")
+    checked = table["checked"]
     along_clock = [entry for entry in checked if entry["axis"] == 0]
     assert along_clock == [{"axis": 0, "low": 0.1, "high": 0.3, "error_ps": 1.3}]
     assert add_clock == set() and add_clear == set()
@@ -208,41 +216,102 @@ def test_midpoint_check_adds_the_interval_when_the_greatest_is_past_the_share(mo
     found = {(x, y): 0.2 for x in clock_slews for y in clear_slews}
     off = {0.1: first, 0.5: 0.0, 0.9: second}
 
-    def search_point(bench, kind, clock_slew, clear_slew, seed):
-        return 0.2 + (off[clear_slew] if clock_slew == 0.2 else 0.0)
+    def search_point(bench, kind, clock_slew, clear_slew, seed, centred=False):
+        value = 0.2 + (off[clear_slew] if clock_slew == 0.2 else 0.0)
+        return value, value
 
     monkeypatch.setattr(constraints, "_search_point", search_point)
-    add_clock, _ = constraints._check_between(SimpleNamespace(), clock_slews, clear_slews, found, [])
+    add_clock, _ = constraints._check_between(SimpleNamespace(point=lambda: None), clock_slews, clear_slews,
+                                              made_up_table(found), "neighbour")
     assert constraints.CONSTRAINT_SHARE * constraints.CONSTRAINT_LIMIT_PS == 1.5
     assert add_clock == {0.2}
+
+
+class MidpointBench:
+    """Release bench stand-in whose constraint is 0.2 ns but off by a given amount at the midpoints."""
+
+    cell = "made_up_flop"
+    spec = {"clock": "CLK", "clear": "RESET_B"}
+
+    def __init__(self, off):
+        self.off = off
+        self.calls = 0
+
+    def point(self):
+        pass
+
+    def passes(self, value, clock_slew, clear_slew):
+        self.calls += 1
+        return value >= 0.2 + (self.off.get(clear_slew, 0.0) if clock_slew == 0.2 else 0.0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("first, second", [(0.0012, 0.0019), (0.0019, 0.0012)])
+def test_tested_midpoint_is_searched_only_past_the_share(first, second, sign):
+    clock_slews, clear_slews = [0.1, 0.3], [0.1, 0.5, 0.9]
+    found = {(x, y): 0.2 for x in clock_slews for y in clear_slews}
+    bench = MidpointBench({0.1: sign * first, 0.9: sign * second})
+    table = made_up_table(found)
+    add_clock, _ = constraints._check_between(bench, clock_slews, clear_slews, table, "predicted")
+    along_clock = [entry for entry in table["checked"] if entry["axis"] == 0]
+    assert add_clock == {0.2}
+    assert along_clock[0]["error_ps"] == pytest.approx(1.9, abs=0.5)
+    assert (0.2, 0.5) not in table["found"] and (0.2, 0.9 if first > second else 0.1) not in table["found"]
+
+
+def test_tested_midpoint_within_the_share_costs_two_transients():
+    clock_slews, clear_slews = [0.1, 0.3], [0.1, 0.5, 0.9]
+    found = {(x, y): 0.2 for x in clock_slews for y in clear_slews}
+    bench = MidpointBench({0.1: 0.0014, 0.9: -0.0014})
+    table = made_up_table(found)
+    add_clock, add_clear = constraints._check_between(bench, clock_slews, clear_slews, table, "predicted")
+    assert add_clock == set() and add_clear == set()
+    assert all(entry["error_ps"] is None for entry in table["checked"])
+    assert bench.calls == 2 * (3 + 2 * 2)
 
 
 # ------------------------------------------------------------------------------
 # reports: worst midpoint error and worst table difference
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("errors", [(0.4, 2.6, 1.1), (1.1, 2.6, 0.4)])
+def made_up_result(errors, longest_s=1.0):
+    return {"cell": FLOP, "kind": "recovery", "values": [[0.1]], "steps": {"0.01,0.01": 9},
+            "between": [{"error_ps": error} for error in errors], "index_1": [0.01], "index_2": [0.01],
+            "stats": {"points": 1, "steps": 9, "simulated": 9, "seconds": 1, "sessions": 1,
+                      "longest_session_s": longest_s}}
+
+
+@pytest.mark.parametrize("errors", [(1.6, 2.6, None), (None, 2.6, 1.6)])
 def test_cell_report_prints_the_worst_midpoint_error(tmp_path, errors):
-    result = {"cell": FLOP, "kind": "recovery", "values": [[0.1]], "steps": {"0.01,0.01": 9},
-              "between": [{"error_ps": error} for error in errors], "index_1": [0.01], "index_2": [0.01],
-              "stats": {"points": 1, "steps": 9, "simulated": 9, "seconds": 1}}
-    text = cli.report(SimpleNamespace(corner="tt"), [], [result], "udspine lib", tmp_path, 1.0)
-    assert "| 2.60 |" in text
+    text = cli.report(SimpleNamespace(corner="tt"), [], [made_up_result(errors)], "udspine lib", tmp_path, 1.0)
+    assert "| 3 | 2 | 2.60 |" in text
+
+
+def test_cell_report_without_a_searched_midpoint_says_so(tmp_path):
+    text = cli.report(SimpleNamespace(corner="tt"), [], [made_up_result((None, None))], "udspine lib", tmp_path, 1.0)
+    assert "| 2 | 0 | none searched |" in text
+
+
+@pytest.mark.parametrize("longest", [(3.5, 7.25), (7.25, 3.5)])
+def test_cell_report_names_the_longest_session(tmp_path, longest):
+    results = [made_up_result((), seconds) for seconds in longest]
+    results[longest.index(7.25)]["kind"] = "removal"
+    text = cli.report(SimpleNamespace(corner="tt"), [], results, "udspine lib", tmp_path, 1.0)
+    assert "The longest session ran 7.2 s, in the removal table" in text
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_bench_report_prints_the_worst_difference(monkeypatch, tmp_path, sign):
-    method = {"index_1": [0.1, 0.2], "index_2": [0.1, 0.2], "values": [[0.1, 0.2], [0.3, 0.4]],
-              "stats": {"points": 4, "steps": 40, "seconds": 4.0}}
+def test_bench_report_prints_the_worst_difference(sign):
+    stats = {"points": 4, "steps": 40, "seconds": 4.0, "longest_session_s": 2.0}
+    plain = {"index_1": [0.1, 0.2], "index_2": [0.1, 0.2], "values": [[0.1, 0.2], [0.3, 0.4]], "stats": stats}
     deltas = [[0.0005, -0.0021 * sign], [0.0012 * sign, 0.0]]
-    plain = {**method, "values": [[v + d for v, d in zip(row, drow)]
-                                  for row, drow in zip(method["values"], deltas)]}
-    tables = iter([method, plain])
-    monkeypatch.setattr(constraints, "constraint_table", lambda *a, **k: next(tables))
-    monkeypatch.setattr(cli, "Kit", lambda **k: SimpleNamespace(cell_name=lambda cell: FLOP))
-    cli.bench(SimpleNamespace(root=str(tmp_path), corner="tt", cell="dfrtp_1"))
-    text = (tmp_path / "build" / "tt" / "bench.md").read_text()
-    assert "differ by 2.10 ps at most" in text
+    moved = {**plain, "values": [[v + d for v, d in zip(row, drow)] for row, drow in zip(plain["values"], deltas)],
+             "predicted_error_ps": {"extrapolated": 1.2}}
+    tables = {(kind, method): (plain if method == "plain" else moved)
+              for kind in cli.BENCH_KINDS for method in constraints.METHODS}
+    text = cli.bench_report(tables, FLOP, "udspine bench", "no commit")
+    assert text.count("| 2.10 |") == 2 * (len(constraints.METHODS) - 1)
+    assert "| 0.00 |" in text
 
 
 # ------------------------------------------------------------------------------

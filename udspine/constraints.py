@@ -4,7 +4,8 @@
 
 import time
 
-from .bench import EDGE_NS, Bench, BenchError, Wave, constant, stats
+from .bench import EDGE_NS, Bench, BenchError, RowSessions, Wave, constant, stats
+from .predict import Predictor, along_line
 from .search import Search, SearchError, delay_within, held_and_captured
 
 # bench timing
@@ -14,6 +15,11 @@ MAX_SLEW_NS   = 1.5
 # bracket seeds
 SEED_WIDTH_NS = 0.010
 SEED_SHARE    = 0.1
+
+# table rows a session holds
+ROW_SESSIONS = 1
+
+METHODS = ("predicted", "neighbour", "plain")
 
 # points added between constraint entries
 CONSTRAINT_ROUNDS   = 3
@@ -56,14 +62,26 @@ def seed_from(found, x, y, xs, ys):
 class ReleaseBench:
     """An asynchronous pin released about the active clock edge, with data high."""
 
-    def __init__(self, root, corner, cell, deck, cache=True):
-        self.bench  = Bench(root, corner, cell, deck, cache)
-        self.spec   = self.bench.spec
-        self.levels = self.bench.levels
-        self.kit    = self.bench.kit
+    def __init__(self, root, corner, cell, deck, cache=True, points=None):
+        first       = Bench(root, corner, cell, deck, cache)
+        self.spec   = first.spec
+        self.levels = first.levels
+        self.kit    = first.kit
+        self.cell   = first.cell
+        row         = len(self.kit.index_values(cell, self.spec["clock"])[0])
+        self.sessions = RowSessions(first, lambda: Bench(root, corner, cell, deck, cache, kit=self.kit),
+                                    points or row)
         self.load   = self.kit.index_values(cell, self.spec["clock"])[1][0]
         self.edge   = PHASE_NS + self.levels.ramp_ns(MAX_SLEW_NS, True) / 2 + 0.5
         self.pct    = self.kit.degrade_pct(cell)
+        self.bench  = None
+
+    def point(self):
+        """Opens the bench of the next point."""
+        self.bench = self.sessions.next()
+
+    def close(self):
+        self.sessions.close()
 
     def clock(self, slew, edges):
         wave = Wave(self.levels)
@@ -79,8 +97,8 @@ class ReleaseBench:
 
 class Recovery(ReleaseBench):
 
-    def __init__(self, root, corner, cell, cache=True):
-        super().__init__(root, corner, cell, "recovery.sp", cache)
+    def __init__(self, root, corner, cell, cache=True, points=None):
+        super().__init__(root, corner, cell, "recovery.sp", cache, points)
         self.undisturbed = {}
 
     def clock_to_output(self, recovery, clock_slew, clear_slew):
@@ -90,6 +108,8 @@ class Recovery(ReleaseBench):
         pwls = {self.spec["clock"]: clock.pwl(), self.spec["clear"]: clear.pwl(),
                 self.spec["data"]: constant(self.levels, True)}
         start = self.edge - self.levels.ramp_ns(clock_slew, True) / 2
+        if self.bench is None:
+            self.point()
         values = self.bench.run(["clk_to_q"], may_fail=["clk_to_q"], clock=self.spec["clock"],
                                 output=self.spec["output"], pwls=pwls, load_pf=self.load,
                                 tstop_ns=self.edge + PHASE_NS, from_ns=start)
@@ -107,8 +127,8 @@ class Recovery(ReleaseBench):
 
 class Removal(ReleaseBench):
 
-    def __init__(self, root, corner, cell, cache=True):
-        super().__init__(root, corner, cell, "removal.sp", cache)
+    def __init__(self, root, corner, cell, cache=True, points=None):
+        super().__init__(root, corner, cell, "removal.sp", cache, points)
 
     def passes(self, removal, clock_slew, clear_slew):
         clock = self.clock(clock_slew, 3)
@@ -116,6 +136,8 @@ class Removal(ReleaseBench):
         pwls = {self.spec["clock"]: clock.pwl(), self.spec["clear"]: clear.pwl(),
                 self.spec["data"]: constant(self.levels, True)}
         ramp = self.levels.ramp_ns(clock_slew, True)
+        if self.bench is None:
+            self.point()
         values = self.bench.run(["q_peak", "q_end"], output=self.spec["output"], pwls=pwls,
                                 load_pf=self.load, tstop_ns=self.edge + 2.5 * PHASE_NS,
                                 from_ns=self.edge - ramp / 2, to_ns=self.edge + 2 * PHASE_NS - ramp / 2)
@@ -125,79 +147,150 @@ class Removal(ReleaseBench):
 SEARCHES = {"recovery": Recovery, "removal": Removal}
 
 
-def constraint_table(root, corner, cell, kind, cache=True, plain_width_ns=None, centres=None, refined=True):
-    """One constraint table in one session, each point bisected to the resolution."""
+def constraint_table(root, corner, cell, kind, cache=True, method="predicted", centres=None, refined=True,
+                     rows=ROW_SESSIONS, plain_width_ns=None, index=None):
+    """One constraint table, each point bisected to the resolution, a session to each row's worth.
+
+    The index is the kit's for both pins unless given; points are added between its entries
+    where a lookup errs, unless the table is searched plain or not refined.
+    """
+    if method not in METHODS:
+        raise SearchError(f"unknown search method {method!r}; one of {', '.join(METHODS)}")
+    if method == "plain" and (plain_width_ns is None or centres is None):
+        raise SearchError("plain bisection needs its width and the centre of every point")
     started = time.monotonic()
-    bench = SEARCHES[kind](root, corner, cell, cache)
+    points = rows * len(index[1]) if index is not None else None
+    bench = SEARCHES[kind](root, corner, cell, cache, points)
     slews = bench.kit.index_values(cell, bench.spec["clock"])[0]
-    clock_slews, clear_slews = list(slews), list(slews)
-    found, steps, checked = {}, {}, []
+    if index is None:
+        bench.sessions.points = rows * len(slews)
+    clock_slews, clear_slews = (list(slews), list(slews)) if index is None else (list(index[0]), list(index[1]))
+    table = {"found": {}, "middles": {}, "steps": {}, "checked": [], "predictor": Predictor()}
     try:
-        _search_grid(bench, kind, clock_slews, clear_slews, found, steps, plain_width_ns, centres)
-        for _ in range(CONSTRAINT_ROUNDS if refined and plain_width_ns is None else 0):
-            add_clock, add_clear = _check_between(bench, clock_slews, clear_slews, found, checked)
+        _search_grid(bench, kind, clock_slews, clear_slews, table, method, centres, plain_width_ns)
+        for _ in range(CONSTRAINT_ROUNDS if refined and method != "plain" else 0):
+            add_clock, add_clear = _check_between(bench, clock_slews, clear_slews, table, method)
             if not add_clock and not add_clear:
                 break
             clock_slews = sorted(set(clock_slews) | add_clock)
             clear_slews = sorted(set(clear_slews) | add_clear)
-            _search_grid(bench, kind, clock_slews, clear_slews, found, steps, None, None)
+            _search_grid(bench, kind, clock_slews, clear_slews, table, method, None, None)
     finally:
-        bench.bench.close()
-    return {"cell": bench.bench.cell, "kind": kind, "pin": bench.spec["clear"],
+        bench.close()
+    found = table["found"]
+    return {"cell": bench.cell, "kind": kind, "pin": bench.spec["clear"], "method": method,
             "related_pin": bench.spec["clock"], "index_1": clock_slews, "index_2": clear_slews,
             "values": [[found[(x, y)] for y in clear_slews] for x in clock_slews],
-            "undisturbed": getattr(bench, "undisturbed", {}), "steps": steps, "between": checked,
-            "stats": stats(bench.bench, started, len(clock_slews) * len(clear_slews))}
+            "undisturbed": getattr(bench, "undisturbed", {}), "steps": table["steps"],
+            "between": table["checked"], "predicted_error_ps": {kind: round(error * 1000, 3) for kind, error
+                                                                in table["predictor"].worst.items()},
+            "stats": stats(bench.sessions, started, len(clock_slews) * len(clear_slews))}
 
 
-def _search_point(bench, kind, clock_slew, clear_slew, seed):
+def _search_point(bench, kind, clock_slew, clear_slew, seed, centred=False):
+    """Least passing value and the middle of its last interval; a seed of None searches the phase."""
     search = Search(lambda value: bench.passes(value, clock_slew, clear_slew))
     try:
         if seed is None:
-            return search.bisect(-PHASE_NS, PHASE_NS)
-        return search.run(*seed)
+            value = search.bisect(-PHASE_NS, PHASE_NS)
+        else:
+            value = search.centred(*seed) if centred else search.run(*seed)
     except SearchError as error:
-        raise SearchError(f"{bench.bench.cell} {kind} at {bench.spec['clock']} {clock_slew} ns, "
+        raise SearchError(f"{bench.cell} {kind} at {bench.spec['clock']} {clock_slew} ns, "
                           f"{bench.spec['clear']} {clear_slew} ns: {error}") from None
+    return value, search.middle
 
 
-def _search_grid(bench, kind, clock_slews, clear_slews, found, steps, plain_width_ns, centres):
+def _search_grid(bench, kind, clock_slews, clear_slews, table, method, centres, plain_width_ns):
+    found, middles, predictor = table["found"], table["middles"], table["predictor"]
     for clock_slew, clear_slew in snake(clock_slews, clear_slews):
         if (clock_slew, clear_slew) in found:
             continue
-        before = bench.bench.session.count
-        if plain_width_ns is not None:
+        bench.point()
+        before = bench.sessions.steps
+        if method == "plain":
             centre = centres[f"{clock_slew:g},{clear_slew:g}"]
             search = Search(lambda value: bench.passes(value, clock_slew, clear_slew))
             value = search.bisect(centre - plain_width_ns / 2, centre + plain_width_ns / 2)
-        else:
+            middle = search.middle
+        elif method == "neighbour":
             seed = seed_from(found, clock_slew, clear_slew, clock_slews, clear_slews)
-            value = _search_point(bench, kind, clock_slew, clear_slew, seed)
+            value, middle = _search_point(bench, kind, clock_slew, clear_slew, seed)
+        else:
+            guess, centre = predictor.centre(middles, clock_slew, clear_slew, clock_slews, clear_slews)
+            seed = seed_from(found, clock_slew, clear_slew, clock_slews, clear_slews)
+            if guess is None:
+                value, middle = _search_point(bench, kind, clock_slew, clear_slew, seed)
+            else:
+                first = SEED_WIDTH_NS if seed is None else seed[1]
+                value, middle = _search_point(bench, kind, clock_slew, clear_slew,
+                                              predictor.bracket(guess, centre, first), centred=True)
+                predictor.record(guess, centre, middle)
         found[(clock_slew, clear_slew)] = value
-        steps[f"{clock_slew:g},{clear_slew:g}"] = bench.bench.session.count - before
+        middles[(clock_slew, clear_slew)] = middle
+        table["steps"][f"{clock_slew:g},{clear_slew:g}"] = bench.sessions.steps - before
 
 
 def _lines(axis):
     return sorted({axis[0], axis[len(axis) // 2], axis[-1]})
 
 
-def _check_between(bench, clock_slews, clear_slews, found, checked):
-    """Midpoints of each new interval, searched on three lines of the other axis."""
+def _check_between(bench, clock_slews, clear_slews, table, method="predicted"):
+    """Midpoints of each new interval, searched on three lines of the other axis, row by row."""
+    found, middles, checked, predictor = table["found"], table["middles"], table["checked"], table["predictor"]
     done = {(entry["axis"], entry["low"], entry["high"]) for entry in checked}
-    add = ({}, {})
+    points = []
     for axis, (along, across) in enumerate(((clock_slews, clear_slews), (clear_slews, clock_slews))):
+        point = (lambda a, b: (a, b)) if axis == 0 else (lambda a, b: (b, a))
         for low, high in zip(along, along[1:]):
             if (axis, low, high) in done:
                 continue
-            middle, worst_ps = 0.5 * (low + high), 0.0
+            middle = 0.5 * (low + high)
             for line in _lines(across):
-                point = (lambda a, b: (a, b) if axis == 0 else (b, a))
                 expected = 0.5 * (found[point(low, line)] + found[point(high, line)])
-                value = _search_point(bench, bench.__class__.__name__.lower(), *point(middle, line),
-                                      (expected, SEED_WIDTH_NS))
-                found[point(middle, line)] = value
-                worst_ps = max(worst_ps, abs(value - expected) * 1000)
-            checked.append({"axis": axis, "low": low, "high": high, "error_ps": round(worst_ps, 2)})
-            if worst_ps > CONSTRAINT_SHARE * CONSTRAINT_LIMIT_PS:
-                add[axis][middle] = worst_ps
+                centre = along_line(along, [middles.get(point(position, line)) for position in along], middle)
+                points.append((axis, low, high, point(middle, line), expected, centre))
+
+    # the points go row by row, so that each session holds points of few rows
+    errors, limit_ns = {}, CONSTRAINT_SHARE * CONSTRAINT_LIMIT_PS / 1000
+    for axis, low, high, at, expected, centre in sorted(points, key=lambda entry: entry[3]):
+        bench.point()
+        key = (axis, low, high)
+        if method == "predicted":
+            value, middle = _tested_point(bench, at, expected, centre, limit_ns, predictor)
+            if value is None:
+                errors.setdefault(key, None)
+                continue
+        else:
+            value, middle = _search_point(bench, bench.__class__.__name__.lower(), *at, (expected, SEED_WIDTH_NS))
+        found[at], middles[at] = value, middle
+        errors[key] = max(errors.get(key) or 0.0, abs(value - expected) * 1000)
+
+    add = ({}, {})
+    for axis, low, high, _, _, _ in points:
+        key = (axis, low, high)
+        if key not in errors or any((entry["axis"], entry["low"], entry["high"]) == key for entry in checked):
+            continue
+        error = errors[key]
+        checked.append({"axis": axis, "low": low, "high": high,
+                        "error_ps": None if error is None else round(error, 2)})
+        if error is not None and error > CONSTRAINT_SHARE * CONSTRAINT_LIMIT_PS:
+            add[axis][0.5 * (low + high)] = error
     return set(add[0]), set(add[1])
+
+
+def _tested_point(bench, at, expected, centre, limit_ns, predictor):
+    """A midpoint tested at the limit either side of the interpolated value, and searched only
+    where it lies outside; (None, None) when it lies inside."""
+    kind = bench.__class__.__name__.lower()
+    search = Search(lambda value: bench.passes(value, *at))
+    if not search.outcome(expected - limit_ns) and search.outcome(expected + limit_ns):
+        return None, None
+    seed = predictor.bracket("midpoint", centre, SEED_WIDTH_NS)
+    try:
+        value = search.centred(*seed)
+    except SearchError as error:
+        raise SearchError(f"{bench.cell} {kind} at {bench.spec['clock']} {at[0]} ns, "
+                          f"{bench.spec['clear']} {at[1]} ns: {error}") from None
+    predictor.record("midpoint", centre, search.middle)
+    return value, search.middle

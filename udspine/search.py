@@ -53,6 +53,7 @@ class Search:
         self.passes     = passes
         self.resolution = resolution
         self.outcomes   = {}
+        self.middle     = None
 
     def outcome(self, value):
         if value not in self.outcomes:
@@ -91,7 +92,28 @@ class Search:
                 high = middle
             else:
                 low = middle
+        self.middle = 0.5 * (low + high)
         return high
 
     def run(self, seed, half_width, widenings=WIDENINGS):
         return self.bisect(*self.bracket(seed, half_width, widenings))
+
+    def centred(self, centre, half_width, widenings=WIDENINGS):
+        """Bisection of a bracket about a predicted centre, from the centre outwards.
+
+        The centre is tried first, and then only the end on the side its outcome points to,
+        doubling the half-width until that end holds the other outcome.
+        """
+        passes = self.outcome(centre)
+        sign = -1 if passes else 1
+        near, far = centre, centre + sign * half_width
+        for attempt in range(widenings + 1):
+            if self.outcome(far) != passes:
+                low, high = (far, near) if passes else (near, far)
+                return self.bisect(low, high)
+            if attempt == widenings:
+                break
+            half_width *= 2
+            near, far = far, centre + sign * half_width
+        raise SearchError(f"no change of outcome within {half_width * 1000:.1f} ps of {centre:.4f} ns "
+                          f"after {widenings} widenings")

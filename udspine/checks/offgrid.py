@@ -78,6 +78,7 @@ def run(root, corner, cell, library):
         try:
             for related, constrained in off_grid(table["index_1"], table["index_2"]):
                 written = lookup(table["index_1"], table["index_2"], table["values"], related, constrained)
+                bench.point()
                 search = Search(lambda value: bench.passes(value, related, constrained))
                 fresh = search.run(written, constraints.SEED_WIDTH_NS)
                 error, passed = judge(kind, written, fresh)
@@ -86,7 +87,7 @@ def run(root, corner, cell, library):
                              "error_ps": error, "limit_ps": LIMIT_PS[kind], "passed": passed,
                              "transients": search.steps})
         finally:
-            bench.bench.close()
+            bench.close()
     return rows
 
 
