@@ -18,6 +18,7 @@ from .layout import LayoutError
 from .network import NetworkError
 from .wire import SpineError
 from .kit import Kit, KitError
+from .predict import KINDS, PredictError
 from .search import SearchError
 from .spice import SpiceError, run_jobs
 
@@ -107,32 +108,42 @@ def _check_window(record):
 
 
 def report(kit, records, results, command, root, seconds):
+    sessions = [(result["stats"]["longest_session_s"], result) for result in results]
+    longest, slowest = max(sessions, key=lambda entry: entry[0])
     lines = [f"# udspine cells at {kit.corner}", "",
              f"Made by `{command}` at commit {commit(root)}, in {seconds:.0f} s.", "",
              "## 1 Tables", "",
-             "The tables below were characterised in ngspice, one session per table.", "",
-             "| cell | table | points | transients | simulated | seconds |",
-             "|---|---|---|---|---|---|"]
+             "The tables below were characterised in ngspice, each row's worth of points in a session of its own. "
+             f"The longest session ran {longest:.1f} s, in the {_table_name(slowest)} table of {slowest['cell']}.", "",
+             "| cell | table | points | transients | simulated | sessions | longest session (s) | seconds |",
+             "|---|---|---|---|---|---|---|---|"]
     for result in results:
-        name = result.get("kind") or ("pin capacitance" if "pins" in result else
-                                       f"{result['related_pin']} to {result['pin']}")
         stats = result["stats"]
-        lines.append(f"| {result['cell']} | {name} | {stats['points']} | {stats['steps']} | "
-                     f"{stats['simulated']} | {stats['seconds']} |")
+        lines.append(f"| {result['cell']} | {_table_name(result)} | {stats['points']} | {stats['steps']} | "
+                     f"{stats['simulated']} | {stats['sessions']} | {stats['longest_session_s']} | {stats['seconds']} |")
     lines += ["", "## 2 Constraints", "",
-              "The table below gives each constraint at the fastest slews of both pins, the transients "
-              "per table point of the search itself, and the midpoint searches that added points.", "",
+              "The table below gives each constraint at the fastest slews of both pins, the transients of the "
+              "table per table point, midpoint tests and undisturbed runs included, and the midpoint tests that "
+              "added points. A midpoint within 1.5 ps of the interpolated value is tested, not searched, so its "
+              "error is not known; the worst error is over the midpoints searched.", "",
               "| cell | constraint | at fastest slews (ps) | transients per point | intervals checked "
-              "| worst midpoint error (ps) | size |",
-              "|---|---|---|---|---|---|---|"]
+              "| intervals added | worst midpoint error (ps) | size |",
+              "|---|---|---|---|---|---|---|---|"]
     for result in results:
         if result.get("kind") in ("recovery", "removal"):
-            steps = list(result["steps"].values())
-            worst_ps = max((entry["error_ps"] for entry in result["between"]), default=0.0)
+            stats = result["stats"]
+            errors = [entry["error_ps"] for entry in result["between"] if entry["error_ps"] is not None]
+            worst_ps = f"{max(errors):.2f}" if errors else "none searched"
+            added = sum(1 for error in errors if error > constraints.CONSTRAINT_SHARE * constraints.CONSTRAINT_LIMIT_PS)
             lines.append(f"| {result['cell']} | {result['kind']} | {result['values'][0][0] * 1000:.1f} "
-                         f"| {sum(steps) / len(steps):.1f} | {len(result['between'])} | {worst_ps:.2f} "
+                         f"| {stats['steps'] / stats['points']:.2f} | {len(result['between'])} | {added} | {worst_ps} "
                          f"| {len(result['index_1'])} by {len(result['index_2'])} |")
     return "\n".join(lines) + "\n"
+
+
+def _table_name(result):
+    return result.get("kind") or ("pin capacitance" if "pins" in result else
+                                  f"{result['related_pin']} to {result['pin']}")
 
 
 def lib(arguments):
@@ -166,30 +177,73 @@ def lib(arguments):
 # ------------------------------------------------------------------------------
 
 PLAIN_WIDTH_NS = 0.4
+BENCH_KINDS    = ("recovery", "removal")
+BENCH_LABELS   = {"predicted": "predicted bracket", "neighbour": "neighbour seed",
+                  "plain": "plain bisection, 400 ps bracket"}
 
 
 def bench(arguments):
     root = str(Path(arguments.root).resolve())
     cell = Kit(corner=arguments.corner, root=root).cell_name(arguments.cell)
-    method = constraints.constraint_table(root, arguments.corner, cell, "recovery", cache=False, refined=False)
-    centres = {}
-    for i, x in enumerate(method["index_1"]):
-        for j, y in enumerate(method["index_2"]):
-            centres[f"{x:g},{y:g}"] = round(method["values"][i][j] * 10) / 10
-    plain = constraints.constraint_table(root, arguments.corner, cell, "recovery", cache=False,
-                                         plain_width_ns=PLAIN_WIDTH_NS, centres=centres)
-    worst = max(abs(a - b) for ra, rb in zip(method["values"], plain["values"]) for a, b in zip(ra, rb))
-    lines = [f"# Recovery search cost: {cell}", "",
-             f"Made by `udspine bench --corner {arguments.corner}` at commit {commit(root)}.", "",
-             f"Both searches ran the {method['stats']['points']} points of the 7 by 7 recovery_rising table "
-             "without the cache, one ngspice session each. The plain bracket is centred on the value "
-             "rounded to 100 ps, and both counts include the undisturbed run of each CLK slew.", "",
-             "| search | transients per point | seconds per table |", "|---|---|---|"]
-    for label, result in (("neighbour-seeded bracket", method), ("plain bisection, 400 ps bracket", plain)):
-        stats = result["stats"]
-        lines.append(f"| {label} | {stats['steps'] / stats['points']:.1f} | {stats['seconds']:.1f} |")
-    lines += ["", f"The two tables differ by {worst * 1000:.2f} ps at most."]
-    write_report(Path(root) / "build" / arguments.corner / "bench.md", "\n".join(lines) + "\n")
+    corner = arguments.corner
+    searched = run_jobs([(constraints.constraint_table, (root, corner, cell, kind, False, method))
+                         for kind in BENCH_KINDS for method in ("predicted", "neighbour")], arguments.jobs)
+    tables = {(result["kind"], result["method"]): result for result in searched}
+    jobs = []
+    for kind in BENCH_KINDS:
+        predicted = tables[(kind, "predicted")]
+        centres = {f"{x:g},{y:g}": round(predicted["values"][i][j] * 10) / 10
+                   for i, x in enumerate(predicted["index_1"]) for j, y in enumerate(predicted["index_2"])}
+        jobs.append((constraints.constraint_table, (root, corner, cell, kind, False, "plain", centres, False,
+                                                    constraints.ROW_SESSIONS, PLAIN_WIDTH_NS,
+                                                    (predicted["index_1"], predicted["index_2"]))))
+    for result in run_jobs(jobs, arguments.jobs):
+        tables[(result["kind"], "plain")] = result
+    text = bench_report(tables, cell, f"udspine bench --corner {corner}", commit(root))
+    write_report(Path(root) / "build" / corner / "bench.md", text)
+
+
+def _values(result):
+    return {(x, y): result["values"][i][j] for i, x in enumerate(result["index_1"])
+            for j, y in enumerate(result["index_2"])}
+
+
+def bench_report(tables, cell, command, made_at):
+    lines = [f"# Constraint search cost: {cell}", "",
+             f"Made by `{command}` at commit {made_at}.", "",
+             "## 1 Transients per point", "",
+             "The predicted and neighbour-seeded searches each built the recovery_rising and removal_rising "
+             "tables as `udspine lib` does, with the points added between entries, and plain bisection then "
+             "searched every point of the predicted table. The runs used no cache, and each row's worth of "
+             "points ran in a session of its own. A point's count includes every transient of its table: "
+             "the undisturbed run of each CLK slew and the midpoint searches that added no point. Differences "
+             "are taken over the points that both tables hold.", "",
+             "| constraint | search | points | transients per point | seconds per table | longest session (s) "
+             "| largest difference from plain (ps) |",
+             "|---|---|---|---|---|---|---|"]
+    for kind in BENCH_KINDS:
+        plain = tables[(kind, "plain")]
+        for method in constraints.METHODS:
+            result = tables[(kind, method)]
+            stats = result["stats"]
+            mine, theirs = _values(result), _values(plain)
+            common = sorted(set(mine) & set(theirs))
+            if not common:
+                raise BuildError(f"{kind}: the {method} table and the plain one share no point")
+            difference = max(abs(mine[point] - theirs[point]) * 1000 for point in common)
+            lines.append(f"| {kind} | {BENCH_LABELS[method]} | {stats['points']} "
+                         f"| {stats['steps'] / stats['points']:.2f} | {stats['seconds']:.1f} "
+                         f"| {stats['longest_session_s']:.1f} | {difference:.2f} |")
+    lines += ["", "## 2 Prediction errors", "",
+              "The table below gives the worst error of the predicted search's centres in each table, by kind "
+              "of prediction (section 7.3 of the design).", "",
+              "| constraint | " + " | ".join(f"{kind} (ps)" for kind in KINDS) + " |",
+              "|---|" + "---|" * len(KINDS)]
+    for kind in BENCH_KINDS:
+        errors = tables[(kind, "predicted")]["predicted_error_ps"]
+        lines.append(f"| {kind} | " + " | ".join(f"{errors[name]:.2f}" if name in errors else "none"
+                                                  for name in KINDS) + " |")
+    return "\n".join(lines) + "\n"
 
 
 # ------------------------------------------------------------------------------
@@ -373,9 +427,10 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, default=None)
     command.add_argument("--no-cache", action="store_true")
     command.set_defaults(run=lib)
-    command = commands.add_parser("bench", help="search cost of a recovery table")
+    command = commands.add_parser("bench", help="search cost of the recovery and removal tables")
     command.add_argument("--corner", default="tt")
     command.add_argument("--cell", default="sky130_fd_sc_hd__dfrtp_1")
+    command.add_argument("--jobs", type=int, default=None)
     command.set_defaults(run=bench)
     command = commands.add_parser("spine", help="hand model, limits and ladder of one spine")
     command.add_argument("--corner", default="tt")
@@ -439,7 +494,7 @@ def main(argv=None):
             offgrid.CheckError, lecture.LectureError, calibration.CalibrationError, ExtractError,
             LayoutError, NetworkError, SpineError, extraction.ExtractionCheckError,
             pending.PendingError, crosstalk.CrosstalkError, histogram.HistogramError, playback.PlaybackError,
-            reduce.ReduceError, driver.DriverError) as error:
+            reduce.ReduceError, driver.DriverError, PredictError) as error:
         print(f"udspine: {error}", file=sys.stderr)
         return 1
     return 0
