@@ -21,15 +21,26 @@ $(BIN)/udspine: pyproject.toml
 lib: $(BIN)/udspine
 	$(UDSPINE) lib --corner $(CORNER)
 
-test: lib
-	$(BIN)/python -m pytest -q tests
-	$(UDSPINE) check offgrid --corner $(CORNER)
-	$(UDSPINE) check calibration --corner $(CORNER)
-	$(UDSPINE) check extraction --corner $(CORNER)
-	$(UDSPINE) check crosstalk --corner $(CORNER)
-	$(UDSPINE) check playback --corner $(CORNER)
-	$(UDSPINE) lecture
-	signoff run signoff/udspine.toml
+# each step's wall time goes to build/steps.txt, printed as a table at the end
+STEP := sh .ci/step
+
+test:
+	rm -f build/steps.txt
+	$(STEP) install $(MAKE) --no-print-directory $(BIN)/udspine
+	$(STEP) lib $(UDSPINE) lib --corner $(CORNER)
+	$(STEP) pytest $(BIN)/python -m pytest -q tests
+	$(STEP) offgrid $(UDSPINE) check offgrid --corner $(CORNER)
+	$(STEP) calibration $(UDSPINE) check calibration --corner $(CORNER)
+	$(STEP) extraction $(UDSPINE) check extraction --corner $(CORNER)
+	$(STEP) crosstalk $(UDSPINE) check crosstalk --corner $(CORNER)
+	$(STEP) playback $(UDSPINE) check playback --corner $(CORNER)
+	$(STEP) lecture $(UDSPINE) lecture
+	$(STEP) signoff signoff run signoff/udspine.toml
+	@echo
+	@echo "step times on $$(nproc) cores:"
+	@echo "| step        | s      | result |"
+	@echo "|---|---|---|"
+	@cat build/steps.txt
 
 calibration: $(BIN)/udspine
 	$(UDSPINE) check calibration --corner $(CORNER)
