@@ -482,6 +482,9 @@ def stack_pads(pin_layer, spine_layer):
     return [(STACK[level], *CONTACTS[STACK[level]]) for level in range(low + 1, high + 1)]
 
 
+_LANDINGS = {}
+
+
 def landing(kit, cell, pin, spine_layer, track_um):
     """The point of a cell pin where the spine's via stack lands.
 
@@ -489,6 +492,13 @@ def landing(kit, cell, pin, spine_layer, track_um):
     pin's largest rectangle. Its contact must lie on the pin, and its met1 must keep the
     layer's spacing to every met1 shape of the cell that is not the pin.
     """
+    key = (str(kit.pdk), cell, pin, spine_layer, track_um)
+    if key not in _LANDINGS:
+        _LANDINGS[key] = _landing(kit, cell, pin, spine_layer, track_um)
+    return _LANDINGS[key]
+
+
+def _landing(kit, cell, pin, spine_layer, track_um):
     ports = kit.pin_rects(cell, pin)
     shapes = kit.shapes(cell)
     layers = [layer for layer in ports if layer in PIN_TYPES]
@@ -931,3 +941,4 @@ class HandModel:
                              f"{limit_ns:g} ns of {self.spine.cell}/{self.spine.pin}")
         return {"load_pf": load_pf, "max_capacitance_pf": limit_pf,
                 "far_slew_ns": slew_ns, "max_transition_ns": limit_ns}
+
