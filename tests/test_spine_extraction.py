@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------------------
 
 import pytest
-from conftest import CASES, FLOP, ROOT
+from conftest import CASES, FLOP, ROOT, measures, ngspice_batch
 
-from udspine import extract, layout, network, wire
+from udspine import extract, layout, liberty, network, wire
 from udspine.checks import extraction, pending
 from udspine.extract import ExtractError
 from udspine.kit import KitError, netlist_pin_farad
@@ -261,3 +261,120 @@ def test_pair_on_one_track_is_refused(tmp_path, kit):
     partner = Spine("met2", 0.14, FLOP, 8, False, "sky130_fd_sc_hd__buf_2", 14.455, "CLK")
     with pytest.raises(LayoutError, match="nets clk_driver and driver touch on met2|nets driver and clk_driver touch"):
         layout.spine_geometry(kit, SpineLayout(spine, partner))
+
+
+# ------------------------------------------------------------------------------
+# pair limits
+# ------------------------------------------------------------------------------
+
+class Patched:
+    """The built library with one driver's max_capacitance set."""
+
+    def __init__(self, library, driver, max_capacitance_pf):
+        self.library = library
+        self.driver = driver
+        self.limit = max_capacitance_pf
+
+    def __getattr__(self, name):
+        return getattr(self.library, name)
+
+    def max_capacitance_pf(self, cell, pin):
+        return self.limit if cell == self.driver else self.library.max_capacitance_pf(cell, pin)
+
+
+BUF_2 = "sky130_fd_sc_hd__buf_2"
+
+
+@pytest.fixture
+def library(built_library):
+    built_library()
+    return wire.CellLibrary(liberty.library_path(ROOT, "tt"))
+
+
+def clock_spine(kit, taps, lead_um=10.0):
+    return describe(kit, "met2", 0.14, "dfrtp_1", taps, False, "clkbuf_8", lead_um)
+
+
+def test_64_tap_pair_with_buf_2_is_refused(kit, library):
+    with pytest.raises(LayoutError, match=r"_pair_RESET_B_buf_2: met2_w0p14_dfrtp_1_RESET_B_t64_n0_buf_2_l19p88: "
+                                          r"driver load 0\.33\d+ pF exceeds the max_capacitance 0\.315867 pF "
+                                          r"of sky130_fd_sc_hd__buf_2"):
+        layout.pair(kit, clock_spine(kit, 64), "RESET_B", "buf_2", ROOT, library)
+
+
+def test_pair_without_the_built_library_fails(tmp_path, kit):
+    with pytest.raises(LayoutError, match="zero-length library not found"):
+        layout.pair(kit, clock_spine(kit, 8), "RESET_B", "buf_2", tmp_path)
+
+
+def test_pair_load_just_past_max_capacitance_fails(kit, library):
+    spine = clock_spine(kit, 8)
+    load_pf = layout.check_pair(kit, layout.pair(kit, spine, "RESET_B", "buf_2", ROOT, library),
+                                ROOT, library)["reset_b_driver"]["load_pf"]
+    layout.pair(kit, spine, "RESET_B", "buf_2", ROOT, Patched(library, BUF_2, load_pf * (1 + 1e-6)))
+    with pytest.raises(LayoutError, match=r"RESET_B_t8_n0_buf_2_l19p88: driver load 0\.04\d+ pF exceeds the "
+                                          r"max_capacitance 0\.04\d+ pF of sky130_fd_sc_hd__buf_2"):
+        layout.pair(kit, spine, "RESET_B", "buf_2", ROOT, Patched(library, BUF_2, load_pf * (1 - 1e-6)))
+
+    # the spine alone stays inside the same limit, so the coupling is what fails it
+    drawn = layout.pair(kit, spine, "RESET_B", "buf_2", ROOT, library)
+    alone = wire.HandModel(kit, drawn.partner, ROOT, library=Patched(library, BUF_2, load_pf * (1 - 1e-6)))
+    alone.check_limits()
+
+
+def test_pair_slew_just_past_max_transition_fails(kit, library, monkeypatch):
+    spine = clock_spine(kit, 8)
+    slew_ns = layout.check_pair(kit, layout.pair(kit, spine, "RESET_B", "buf_2", ROOT, library),
+                                ROOT, library)["reset_b_driver"]["far_slew_ns"]
+    monkeypatch.setattr(kit, "max_transition", lambda cell, pin: slew_ns * (1 + 1e-6))
+    layout.pair(kit, spine, "RESET_B", "buf_2", ROOT, library)
+    monkeypatch.setattr(kit, "max_transition", lambda cell, pin: slew_ns * (1 - 1e-6))
+    with pytest.raises(LayoutError, match=r"RESET_B_t8_n0_buf_2_l19p88: far-end slew 0\.\d+ ns exceeds the "
+                                          r"max_transition 0\.\d+ ns of sky130_fd_sc_hd__dfrtp_1/RESET_B"):
+        layout.pair(kit, spine, "RESET_B", "buf_2", ROOT, library)
+
+
+def test_pair_load_counts_the_coupling_once(kit, library):
+    drawn = layout.pair(kit, clock_spine(kit, 8), "RESET_B", "buf_2", ROOT, library)
+    load_pf = layout.check_pair(kit, drawn, ROOT, library)["reset_b_driver"]["load_pf"]
+
+    # common run of the RESET_B spine: from the CLK driver, which stands right of its own
+    nets = {entry.prefix: entry for entry in layout.spine_geometry(kit, drawn)["nets"]}
+    clock, reset = nets[""], nets["reset_b_"]
+    lead_um = reset.taps[0][0] - clock.driver[0]
+    row_um = min(clock.taps[-1][0], reset.taps[-1][0]) - reset.taps[0][0]
+    assert 0 < lead_um < drawn.partner.lead_um
+
+    # own load, the fringe the CLK spine shields, and the coupling at M = 1
+    alone = wire.HandModel(kit, drawn.partner, ROOT, library=library)
+    beside = wire.HandModel(kit, drawn.partner, ROOT, library=library, partner_track_um=clock.track_um)
+    shielded = ((beside.per_um(0.0)["lead"] - alone.per_um(0.0)["lead"]) * lead_um
+                + (beside.per_um(0.0)["row"] - alone.per_um(0.0)["row"]) * row_um)
+    coupling = beside.bare()["coupling_f_um"] * lead_um + beside.over_row()["coupling_f_um"] * row_um
+    assert shielded < 0 < coupling
+    assert load_pf * 1e-12 == pytest.approx(alone.load_farad() + shielded + coupling, rel=1e-9)
+
+
+PAIR_SLEW_AGREEMENT = 0.2
+
+
+@pytest.mark.spice
+def test_pair_far_slew_against_ngspice(kit, library, monkeypatch, tmp_path):
+    """buf_2 into the 64-tap RESET_B ladder with the coupling grounded, at the 1.5 ns input edge."""
+    monkeypatch.setattr(kit, "max_transition", lambda cell, pin: 10.0)
+    drawn = layout.pair(kit, clock_spine(kit, 64), "RESET_B", "buf_2", ROOT, Patched(library, BUF_2, 1.0))
+    hand = layout.pair_model(kit, layout.spine_geometry(kit, drawn), "reset_b_driver", ROOT, library)
+    ladder = hand.network("pi", 4)
+    ramp_ns = 1.5 / 0.6
+    ports = [port.lower() for port in kit.ports(BUF_2)]
+    deck = (CASES / "far_slew.sp").read_text().format(
+        model_file=kit.model_file, section=kit.model_section, netlist=kit.netlist_path(BUF_2),
+        ladder=ladder.subcircuit("spine"), temp=kit.temp, vdd=kit.vdd, driver=BUF_2,
+        driver_ports=" ".join("driver" if port == "x" else port for port in ports),
+        spine_ports=" ".join([ladder.source, *(node for node in ladder.taps.values() if node != ladder.source)]),
+        ramp_end=1 + ramp_ns, fall_start=20, fall_end=20 + ramp_ns, far=ladder.taps["tap64"],
+        low=0.2 * kit.vdd, high=0.8 * kit.vdd)
+    lines, tail = ngspice_batch(tmp_path, deck)
+    measured = measures(lines, ("far_rise", "far_fall"), 1e9)
+    assert set(measured) == {"far_rise", "far_fall"}, tail
+    assert abs(hand.far_slew_ns() / wire.slowest(measured.values()) - 1) <= PAIR_SLEW_AGREEMENT, measured

@@ -7,8 +7,8 @@ from pathlib import Path
 
 from .kit import Kit, KitError
 from .spice import template
-from .wire import (MCON_PAD_UM, PIN_TYPES, SpineError, box_um as _box, describe, gap_um as _gap, landing,
-                   snap_um as _snap, stack_pads, tag, track_um)
+from .wire import (MCON_PAD_UM, PIN_TYPES, PairModel, SpineError, box_um as _box, describe, gap_um as _gap,
+                   landing, snap_um as _snap, stack_pads, tag, track_um)
 
 MAGIC_LAYERS = {"met1": "metal1", "met2": "metal2", "met3": "metal3", "met4": "metal4"}
 GRID_UM      = 0.005
@@ -375,11 +375,15 @@ def write_spine(root, corner, layout, kit=None, limits=True):
     return path
 
 
-def pair(kit, spine, pin, driver):
+# ------------------------------------------------------------------------------
+# pairs
+# ------------------------------------------------------------------------------
+
+def pair(kit, spine, pin, driver, root=None, library=None):
     """A spine with the second spine pin of its cells beside it, driven from the row's start.
 
     The second driver stands left of the spine's own, so its lead is longer by the width
-    of the spine's driver.
+    of the spine's driver. Both spines are held to their limits before the pair is returned.
     """
     cell = spine.cell
     first_driver = kit.cell_name(driver)
@@ -395,4 +399,36 @@ def pair(kit, spine, pin, driver):
                            _snap(lead), pin)
     except (SpineError, KitError) as error:
         raise LayoutError(f"{spine.name} with {pin}: {error}") from error
-    return SpineLayout(spine, partner, kit.variant)
+    drawn = SpineLayout(spine, partner, kit.variant)
+    check_pair(kit, drawn, root, library)
+    return drawn
+
+
+def pair_model(kit, geometry, net, root=None, library=None):
+    """Hand model of one spine of a drawn pair, beside the other spine over their common run."""
+    drawn = {f"{entry.prefix}driver": entry for entry in geometry["nets"]}
+    mine = drawn[net]
+    other = next(entry for name, entry in drawn.items() if name != net)
+    start = max(mine.driver[0], other.driver[0])
+    end = min(mine.taps[-1][0], other.taps[-1][0])
+    if not end > start:
+        raise LayoutError(f"{net}: the two spines of a pair run side by side nowhere")
+    first = mine.taps[0][0]
+    common = {"lead": max(0.0, min(end, first) - start), "row": max(0.0, end - max(start, first))}
+    return PairModel(kit, mine.spine, other.track_um, common, root, library=library)
+
+
+def check_pair(kit, drawn, root=None, library=None):
+    """Driver load and far-end slew of each spine of a pair against its limits.
+
+    Each spine counts its coupling to the other as grounded at a Miller factor of 1.
+    """
+    geometry = spine_geometry(kit, drawn)
+    figures = {}
+    for entry in geometry["nets"]:
+        net = f"{entry.prefix}driver"
+        try:
+            figures[net] = pair_model(kit, geometry, net, root, library).check_limits()
+        except (SpineError, KitError) as error:
+            raise LayoutError(f"{drawn.name}: {error}") from error
+    return figures

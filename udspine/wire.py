@@ -942,3 +942,36 @@ class HandModel:
         return {"load_pf": load_pf, "max_capacitance_pf": limit_pf,
                 "far_slew_ns": slew_ns, "max_transition_ns": limit_ns}
 
+
+# ------------------------------------------------------------------------------
+# one spine of a pair
+# ------------------------------------------------------------------------------
+
+class PairModel(HandModel):
+    """A spine beside the other spine of its pair over part of its lead and row.
+
+    Over the common run the other spine shields part of the fringe and couples at the
+    Miller factor, as a neighbour does. The change over the common run of the lead or row
+    is spread evenly along the whole lead or row.
+    """
+
+    def __init__(self, kit, spine, partner_track_um, common_um, root=None, variant=None, library=None):
+        super().__init__(kit, spine, root, variant, library)
+        self.beside    = HandModel(kit, spine, root, variant, library, partner_track_um)
+        self.common_um = dict(common_um)
+        lengths = {"lead": spine.lead_um, "row": self.row_um}
+        for part, length in lengths.items():
+            if not -PIXEL_UM <= self.common_um[part] <= length + PIXEL_UM:
+                raise SpineError(f"{spine.name}: the common {part} of {self.common_um[part]:g} um lies "
+                                 f"outside the spine's {length:g} um")
+        self.share = {part: min(1.0, max(0.0, self.common_um[part] / length)) if length > 0 else 0.0
+                      for part, length in lengths.items()}
+
+    def per_um(self, miller=1.0):
+        alone, beside = super().per_um(miller), self.beside.per_um(miller)
+        return {part: alone[part] + (beside[part] - alone[part]) * self.share[part] for part in alone}
+
+    def coupling_farad(self):
+        """Sidewall coupling to the other spine over the common run."""
+        return (self.beside.bare()["coupling_f_um"] * self.share["lead"] * self.spine.lead_um
+                + self.beside.over_row()["coupling_f_um"] * self.share["row"] * self.row_um)

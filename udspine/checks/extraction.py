@@ -99,12 +99,16 @@ def extract_layout(root, corner, drawn, kit=None):
         networks, "spine", f"{drawn.name} at {corner}, extracted by Magic with style {style}, "
                            f"cut at its labels; written by udspine check extraction"))
     geometry = layout.spine_geometry(kit, drawn)
+    limits = layout.check_pair(kit, drawn, root) if drawn.partner is not None else {}
     rows = []
     for net, (spine, labels) in nets.items():
         if spine is None:
             continue
         entry = networks[net]
-        hand = wire.HandModel(kit, spine, root)
+        if drawn.partner is not None:
+            hand = layout.pair_model(kit, geometry, net, root)
+        else:
+            hand = wire.HandModel(kit, spine, root)
         after = entry["network"].total_capacitance() + entry["cells_farad"]
         row = {"layout": drawn.name, "net": net, "layer": spine.layer, "cell": spine.cell, "taps": spine.taps,
                "neighbours": spine.neighbours,
@@ -114,35 +118,10 @@ def extract_layout(root, corner, drawn, kit=None):
                "in_cell_ohm": sorted(entry["in_cell_ohm"].values()),
                "cut": {"whole_ff": entry["whole_farad"] * 1e15, "after_ff": after * 1e15}}
         if drawn.partner is not None:
-            pair_ff, extra_ff = pair_terms(kit, root, geometry, net)
-            row["hand"]["pair_ff"] = pair_ff
-            row["hand"]["capacitance_ff"] += extra_ff
+            row["hand"]["pair_ff"] = hand.coupling_farad() * 1e15
+            row["limits"] = {**limits[net], "driver": spine.driver}
         rows.append(row)
     return {"layout": drawn.name, "refused": None, "nets": rows}
-
-
-def pair_terms(kit, root, geometry, net):
-    """Coupling of one spine of a pair to the other, and what the other adds to its total, in fF.
-
-    Along the run they share, the spine takes the other's shielding of its fringe and their
-    sidewall coupling; elsewhere it is alone.
-    """
-    drawn = {f"{entry.prefix}driver": entry for entry in geometry["nets"]}
-    mine = drawn[net]
-    other = next(entry for name, entry in drawn.items() if name != net)
-    alone = wire.HandModel(kit, mine.spine, root)
-    beside = wire.HandModel(kit, mine.spine, root, partner_track_um=other.track_um)
-    start = max(mine.driver[0], other.driver[0])
-    end = min(mine.taps[-1][0], other.taps[-1][0])
-    if not end > start:
-        raise ExtractionCheckError(f"{net}: the two spines of a pair run side by side nowhere")
-    first = mine.taps[0][0]
-    lead_um = max(0.0, min(end, first) - start)
-    row_um = max(0.0, end - max(start, first))
-    coupling = (beside.bare()["coupling_f_um"] * lead_um + beside.over_row()["coupling_f_um"] * row_um)
-    change = ((beside.per_um(1.0)["lead"] - alone.per_um(1.0)["lead"]) * lead_um
-              + (beside.per_um(1.0)["row"] - alone.per_um(1.0)["row"]) * row_um)
-    return coupling * 1e15, change * 1e15
 
 
 # ------------------------------------------------------------------------------
@@ -261,6 +240,17 @@ def report(results, kit, command, commit, found, pending_rows):
             magic = next(iter(row["magic"]["coupling_ff"].values()))
             lines.append(f"| {row['layout']} | {row['net']} | {magic:.3f} | {row['hand']['pair_ff']:.3f} "
                          f"| {row['errors']['coupling']:+.2f} |")
+        lines += ["", "The table below gives each spine's driver load and far-end 20-80% slew from the hand model, "
+                  "with the coupling to the other spine grounded at a Miller factor of 1, against the driver's "
+                  "max_capacitance and the tap pin's max_transition. A pair with a spine past either limit is "
+                  "refused before it is drawn.", "",
+                  "| layout | net | driver | load (fF) | max_capacitance (fF) | far-end slew (ns) "
+                  "| max_transition (ns) |", "|---|---|---|---|---|---|---|"]
+        for row in pairs:
+            limits = row["limits"]
+            lines.append(f"| {row['layout']} | {row['net']} | {limits['driver'].split('__')[-1]} "
+                         f"| {limits['load_pf'] * 1e3:.2f} | {limits['max_capacitance_pf'] * 1e3:.2f} "
+                         f"| {limits['far_slew_ns']:.3f} | {limits['max_transition_ns']:g} |")
     lines += ["", "## 4 Cut", "",
               f"The table below checks that the cut loses no capacitance: the spine network's capacitors and "
               f"the cells' netlist pin capacitance against the whole net. The limit is {CUT_LIMIT_PCT:g}%.", "",
