@@ -307,6 +307,12 @@ def test_pair_without_the_built_library_fails(tmp_path, kit):
         layout.pair(kit, clock_spine(kit, 8), "RESET_B", "buf_2", tmp_path)
 
 
+def test_fixed_set_pairs_lie_inside_their_limits(kit):
+    pairs = [drawn for drawn in extraction.fixed_set(kit) if drawn.partner is not None]
+    assert [(drawn.spine.taps, drawn.partner.driver) for drawn in pairs] == [(8, BUF_2),
+                                                                             (64, "sky130_fd_sc_hd__clkbuf_8")]
+
+
 def test_pair_load_just_past_max_capacitance_fails(kit, library):
     spine = clock_spine(kit, 8)
     load_pf = layout.check_pair(kit, layout.pair(kit, spine, "RESET_B", "buf_2", ROOT, library),

@@ -16,9 +16,17 @@ OTHER_TAPS   = 16
 OTHER_LAYER  = "met2"
 DRIVER       = "sky130_fd_sc_hd__clkbuf_8"
 PAIR_LAYER   = "met2"
-PAIR_DRIVER  = "sky130_fd_sc_hd__buf_2"
 FLOP         = "sky130_fd_sc_hd__dfrtp_1"
 AREA         = "extraction"
+
+# RESET_B driver and CLK lead of each pair, by taps
+# The 64-tap RESET_B spine is past buf_2's max_capacitance and max_transition, so that pair
+# takes clkbuf_8 on both spines. The wider clkbuf_8 moves the row right and would stretch the
+# RESET_B lead past its 20 um range (20.485 um), so the CLK lead is cut to 9.5 um (RESET_B 19.985 um).
+PAIRS = {
+    8:  {"driver": "sky130_fd_sc_hd__buf_2",    "lead_um": 10.0},
+    64: {"driver": "sky130_fd_sc_hd__clkbuf_8", "lead_um": 9.5},
+}
 
 
 class ExtractionCheckError(Exception):
@@ -44,9 +52,9 @@ def fixed_set(kit):
             spine = wire.describe(kit, OTHER_LAYER, width, cell, OTHER_TAPS, False, DRIVER, LEAD_UM)
             layouts.append(layout.SpineLayout(spine, variant=kit.variant))
     width = kit.rules(PAIR_LAYER)["width_um"]
-    for taps in TAPS:
-        spine = wire.describe(kit, PAIR_LAYER, width, FLOP, taps, False, DRIVER, LEAD_UM)
-        layouts.append(layout.pair(kit, spine, wire.SPINE_PINS[FLOP][1], PAIR_DRIVER))
+    for taps, pair in PAIRS.items():
+        spine = wire.describe(kit, PAIR_LAYER, width, FLOP, taps, False, DRIVER, pair["lead_um"])
+        layouts.append(layout.pair(kit, spine, wire.SPINE_PINS[FLOP][1], pair["driver"]))
     return layouts
 
 
@@ -231,7 +239,12 @@ def report(results, kit, command, commit, found, pending_rows):
                      f"| {c_row['errors']['capacitance']:+.2f} | {c_row['layout']} |")
     pairs = [row for row in rows if "pair_ff" in row["hand"]]
     if pairs:
+        drivers = " and ".join(f"by {pair['driver'].split('__')[-1]} at {taps} taps" for taps, pair in PAIRS.items())
+        leads = " and ".join(f"{pair['lead_um']:g} um at {taps} taps" for taps, pair in PAIRS.items())
         lines += ["", "## 3 Clock and async pair", "",
+                  f"Each pair holds dfrtp_1's CLK spine, driven by {DRIVER.split('__')[-1]}, and its RESET_B "
+                  f"spine beside it, driven {drivers}. The RESET_B driver stands left of the CLK driver. "
+                  f"The CLK lead is {leads}.", "",
                   "The table below gives the coupling between the two spines of each pair, Magic's against the "
                   "hand model's sidewall term over their common run, less what the cells' netlists hold "
                   "between the two pins.", "",
