@@ -1,6 +1,6 @@
 # Spine extraction against the hand model at tt
 
-Made by `udspine check extraction --corner tt` at commit f8284dd96d92.
+Made by `udspine check extraction --corner tt` at commit 5ac4e849ee57.
 
 Each layout is one spine row drawn by a generated Magic script: the driver (clkbuf_8, lead 10 um), the tap cells at their LEF pitch, a via stack down to each pin, and the two neighbours at minimum spacing where the spine has them. It is flattened and extracted with style ngspice() and extresist. The network is cut at the labels on the via stacks, which Magic places on top of each stack's lowest contact. Resistance is taken from the driver node to the far tap node by nodal analysis. Capacitance is the spine's total, with coupling at a Miller factor of 1: the whole net's, less the pin capacitance of each cell's own C-extracted netlist. The limits are 5% on resistance and 10% on capacitance (Lecture 9, "Wire extraction").
 
@@ -33,8 +33,8 @@ The table below gives each net's figures, Magic's and the hand model's, and the 
 | met2_w0p14_dlclkp_4_CLK_t16_n0_clkbuf_8_l10 | driver | 116.45 | 116.45 | +0.00 | 12.712 | 12.135 | -4.54 | 431 to 431 | pass |
 | met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | driver | 74.57 | 74.57 | +0.00 | 12.865 | 12.218 | -5.03 | 459 to 459 | pass |
 | met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | reset_b_driver | 78.89 | 78.89 | -0.00 | 12.650 | 11.946 | -5.57 | 579 to 579 | pass |
-| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | driver | 528.57 | 528.57 | +0.00 | 103.460 | 99.038 | -4.27 | 459 to 459 | pass |
-| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | reset_b_driver | 532.89 | 532.89 | +0.00 | 93.498 | 90.652 | -3.04 | 579 to 579 | pass |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l9p5_pair_RESET_B_clkbuf_8 | driver | 528.12 | 528.12 | +0.00 | 103.398 | 98.976 | -4.28 | 459 to 459 | pass |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l9p5_pair_RESET_B_clkbuf_8 | reset_b_driver | 532.99 | 532.99 | +0.00 | 93.490 | 90.625 | -3.06 | 579 to 579 | pass |
 
 ## 2 Worst per layer
 
@@ -49,14 +49,25 @@ The table below gives the worst error of each figure over the nets of each layer
 
 ## 3 Clock and async pair
 
+Each pair holds dfrtp_1's CLK spine, driven by clkbuf_8, and its RESET_B spine beside it, driven by buf_2 at 8 taps and by clkbuf_8 at 64 taps. The RESET_B driver stands left of the CLK driver. The CLK lead is 10 um at 8 taps and 9.5 um at 64 taps.
+
 The table below gives the coupling between the two spines of each pair, Magic's against the hand model's sidewall term over their common run, less what the cells' netlists hold between the two pins.
 
 | layout | net | coupling Magic (fF) | coupling hand (fF) | error (%) |
 |---|---|---|---|---|
 | met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | driver | 6.553 | 6.098 | -6.93 |
 | met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | reset_b_driver | 6.553 | 6.098 | -6.93 |
-| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | driver | 51.647 | 48.328 | -6.43 |
-| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | reset_b_driver | 51.647 | 48.328 | -6.43 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l9p5_pair_RESET_B_clkbuf_8 | driver | 51.606 | 48.287 | -6.43 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l9p5_pair_RESET_B_clkbuf_8 | reset_b_driver | 51.606 | 48.287 | -6.43 |
+
+The table below gives each spine's driver load and far-end 20-80% slew from the hand model, with the coupling to the other spine grounded at a Miller factor of 1, against the driver's max_capacitance and the tap pin's max_transition. A pair with a spine past either limit is refused before it is drawn.
+
+| layout | net | driver | load (fF) | max_capacitance (fF) | far-end slew (ns) | max_transition (ns) |
+|---|---|---|---|---|---|---|
+| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | driver | clkbuf_8 | 29.84 | 909.13 | 0.094 | 1.5 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | reset_b_driver | buf_2 | 42.19 | 315.87 | 0.240 | 1.5 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l9p5_pair_RESET_B_clkbuf_8 | driver | clkbuf_8 | 239.99 | 909.13 | 0.347 | 1.5 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l9p5_pair_RESET_B_clkbuf_8 | reset_b_driver | clkbuf_8 | 332.56 | 909.13 | 0.471 | 1.5 |
 
 ## 4 Cut
 
@@ -72,7 +83,7 @@ The table below checks that the cut loses no capacitance: the spine network's ca
 | met2_w0p14_dfrtp_1_CLK_t64_n2_clkbuf_8_l10 | driver | 195.672 | 195.672 | -0.0000 |
 | met3_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | driver | 15.820 | 15.820 | +0.0000 |
 | met3_w0p3_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 | driver | 24.909 | 24.909 | +0.0000 |
-| met3_w0p3_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | driver | 112.307 | 112.307 | -0.0000 |
+| met3_w0p3_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | driver | 112.307 | 112.307 | +0.0000 |
 | met3_w0p3_dfrtp_1_CLK_t64_n2_clkbuf_8_l10 | driver | 183.245 | 183.245 | -0.0000 |
 | met4_w0p3_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | driver | 14.713 | 14.713 | +0.0000 |
 | met4_w0p3_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 | driver | 25.243 | 25.243 | +0.0000 |
@@ -81,12 +92,12 @@ The table below checks that the cut loses no capacitance: the spine network's ca
 | met2_w0p14_dfrtp_4_CLK_t16_n0_clkbuf_8_l10 | driver | 31.837 | 31.837 | +0.0000 |
 | met2_w0p14_dfstp_2_CLK_t16_n0_clkbuf_8_l10 | driver | 29.565 | 29.565 | +0.0000 |
 | met2_w0p14_dfbbp_1_CLK_t16_n0_clkbuf_8_l10 | driver | 34.309 | 34.309 | +0.0000 |
-| met2_w0p14_dlrtp_1_GATE_t16_n0_clkbuf_8_l10 | driver | 22.083 | 22.083 | +0.0000 |
+| met2_w0p14_dlrtp_1_GATE_t16_n0_clkbuf_8_l10 | driver | 22.083 | 22.083 | -0.0000 |
 | met2_w0p14_dlclkp_4_CLK_t16_n0_clkbuf_8_l10 | driver | 41.190 | 41.190 | +0.0000 |
 | met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | driver | 18.956 | 18.956 | +0.0000 |
 | met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | reset_b_driver | 28.150 | 28.150 | +0.0000 |
-| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | driver | 137.817 | 137.817 | -0.0000 |
-| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | reset_b_driver | 214.290 | 214.290 | +0.0000 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l9p5_pair_RESET_B_clkbuf_8 | driver | 137.755 | 137.755 | -0.0000 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l9p5_pair_RESET_B_clkbuf_8 | reset_b_driver | 215.876 | 215.876 | -0.0000 |
 
 ## 5 Misses
 
