@@ -47,7 +47,7 @@ Delay and slew tables start from the kit's index values and gain midpoints where
 
 ## 4 Spine model
 
-A spine is described by its layer (met1 to met4), width (1 to 4 times the layer minimum), tap cell and pin, number of taps (8 to 64, one cell each at the cell's LEF width), neighbours (none, or two at minimum spacing), driver (clkbuf_8 or buf_2) and lead (0 to 20 um from the driver pin to the first tap). A field out of range is refused with an error that names it and its range. A spine whose driver load exceeds the driver's max_capacitance, or whose far-end slew would exceed the tap pin's max_transition, is refused in the same way. The far-end slew is estimated as the root sum of squares of the driver's slowest output transition at the whole load and ln 4 times the spine's Elmore delay, both with quiet neighbours (M = 1).
+A spine is described by its layer (met1 to met4), width (1 to 4 times the layer minimum), tap cell and pin, number of taps (8 to 64, one cell each at the cell's LEF width), neighbours (none, or two at minimum spacing), driver (clkbuf_8 or buf_2) and lead (0 to 20 um from the driver pin to the first tap). A field out of range is refused with an error that names it and its range. A spine whose driver load exceeds the driver's max_capacitance, or whose far-end slew would exceed the tap pin's max_transition, is refused in the same way. The far-end slew is estimated as the root sum of squares of the driver's slowest output transition at the whole load and ln 4 times the spine's Elmore delay, both with quiet neighbours (M = 1). The two spines of a clock and async pair are held to the same limits one by one, each with its own driver. Over the run they share, each takes the other's sidewall coupling as grounded capacitance (M = 1) and loses the fringe the other shields, and a pair with either spine past a limit is refused with an error that names the spine.
 
 The hand model reads the corner's variant of Magic's extract style ngspice from the installed tech file: nominal for tt, with hrhc and lrlc selectable. Resistance per um is the sheet resistance over the width. Over the length of each via stack's top pad the spine is as wide as the pad, where the pad is the wider (the via1 pad on a minimum-width met2 spine, the met1 pad over the mcon on met1), and the spine between two stacks takes half a pad at each end. Capacitance carries the terms that Magic applies: area and fringe to the substrate, fringe shielded by a neighbour inside the side halo, sidewall coupling to each neighbour scaled by the Miller factor M, and, over the tap cells, overlap and side overlap to their poly, diffusion, li1 and met1 together with the fringe of those shapes' edges up into the spine. A met2 to met4 spine runs over the centre of the tap pin, and a met1 spine takes the nearest track inside the cell that clears the cell's own met1. Tap pin capacitances come from the zero-length library where it holds the cell, and from the pin-capacitance deck otherwise.
 
@@ -74,7 +74,7 @@ The reports below are committed under `reports/`. Each names the command and com
 
 `udspine check calibration` lays out twelve wires as generated Magic scripts, one net per file under `build/CORNER/calibration/ID/`: a bare wire, a wire between two neighbours at minimum spacing, and a wire over four dfrtp_1 cells, on each of met1 to met4 at minimum width. Each is extracted flat by Magic, and its resistance between the end labels and its total capacitance are compared with the hand model. The limits are 5% on resistance and 10% on capacitance and on neighbour coupling. The command fails when any figure misses.
 
-`udspine check extraction` lays out the fixed set of spines, one row per file under `build/CORNER/spines/ID/`: dfrtp_1 CLK spines on met1 to met4 at minimum width with 8 and 64 taps, with and without neighbours, one 16-tap met2 spine for each of the other five tap cells, and a clock spine beside dfrtp_1's RESET_B spine at 8 and 64 taps. Each row holds the driver (clkbuf_8 for a clock spine, buf_2 for the second spine of a pair) with a 10 um lead, the tap cells at their LEF pitch, a via stack to each pin and the neighbours with their own ports. It is flattened and extracted with extresist, which gives the spine's resistor network between the labels on the via stacks. The network is cut at those labels: what hangs below a tap label stays with the cell, and its resistance to the cell's transistors is reported per tap. The spine's capacitance is the whole net's, less each cell netlist's pin capacitance, spread along the spine by length, and its coupling to each neighbour or to the other spine of a pair is kept as capacitors to that net's nearest node. Each row's networks are written as one subcircuit, `network.sp`, whose ports are the labels in order (`driver`, `tap1` to `tapN`, then `north`, `north1` and the rest of each neighbour, and for a pair `reset_b_driver`, `reset_b_tap1` and so on). Resistance from the driver node to the far tap node and total capacitance are compared with the hand model within 5% and 10%. A layout that is refused or misses must stand in `signoff/pending` as `extraction:ID`, and a row under which nothing misses must go; the command fails otherwise.
+`udspine check extraction` lays out the fixed set of spines, one row per file under `build/CORNER/spines/ID/`: dfrtp_1 CLK spines on met1 to met4 at minimum width with 8 and 64 taps, with and without neighbours, one 16-tap met2 spine for each of the other five tap cells, and a clock spine beside dfrtp_1's RESET_B spine at 8 and 64 taps. Each row holds the driver (clkbuf_8) with a 10 um lead, the tap cells at their LEF pitch, a via stack to each pin and the neighbours with their own ports. It is flattened and extracted with extresist, which gives the spine's resistor network between the labels on the via stacks. The network is cut at those labels: what hangs below a tap label stays with the cell, and its resistance to the cell's transistors is reported per tap. The spine's capacitance is the whole net's, less each cell netlist's pin capacitance, spread along the spine by length, and its coupling to each neighbour or to the other spine of a pair is kept as capacitors to that net's nearest node. Each row's networks are written as one subcircuit, `network.sp`, whose ports are the labels in order (`driver`, `tap1` to `tapN`, then `north`, `north1` and the rest of each neighbour, and for a pair `reset_b_driver`, `reset_b_tap1` and so on). The RESET_B spine of the 8-tap pair is driven by buf_2. The 64-tap RESET_B spine is past buf_2's max_capacitance and max_transition, so that pair has clkbuf_8 on both spines, and its CLK lead is 9.5 um to keep the RESET_B lead, which is longer by the CLK driver, inside 20 um. Resistance from the driver node to the far tap node and total capacitance are compared with the hand model within 5% and 10%. A layout that is refused or misses must stand in `signoff/pending` as `extraction:ID`, and a row under which nothing misses must go; the command fails otherwise.
 
 `udspine check crosstalk` runs each 8-tap dfrtp_1 spine with neighbours in ngspice from its driver cell, with the tap cells' netlists at the taps, while the neighbours switch with the spine, stay low, or switch against it. The hand ladder with Miller factors 0, 1 and 2 runs with the same cells. The 50% delay and the 20-80% slew at the driver pin and every tap are compared, and each Miller factor's errors are drawn as a histogram with the CSV beside it. The limit is 10% worst per Miller factor. A miss must stand in `signoff/pending` as `crosstalk:mM`. `udspine study crosstalk` runs the 64-tap spines in the same way, without gating.
 
