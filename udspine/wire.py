@@ -492,7 +492,11 @@ def landing(kit, cell, pin, spine_layer, track_um):
     pin's largest rectangle. Its contact must lie on the pin, and its met1 must keep the
     layer's spacing to every met1 shape of the cell that is not the pin.
     """
-    key = (str(kit.pdk), cell, pin, spine_layer, track_um)
+    # keyed by the shapes themselves, so that two kits with one cell name never share an entry
+    ports = kit.pin_rects(cell, pin)
+    key = (tuple((layer, tuple(map(tuple, rects))) for layer, rects in sorted(ports.items())),
+           tuple(map(tuple, kit.shapes(cell).get("metal1", []))), kit.rules("met1")["spacing_um"], spine_layer,
+           track_um)
     if key not in _LANDINGS:
         _LANDINGS[key] = _landing(kit, cell, pin, spine_layer, track_um)
     return _LANDINGS[key]
