@@ -344,7 +344,7 @@ def test_pair_load_counts_the_coupling_once(kit, library):
     drawn = layout.pair(kit, clock_spine(kit, 8), "RESET_B", "buf_2", ROOT, library)
     load_pf = layout.check_pair(kit, drawn, ROOT, library)["reset_b_driver"]["load_pf"]
 
-    # common run of the RESET_B spine: from the CLK driver, which stands right of its own
+    # common run from the CLK driver, which stands right of the RESET_B driver
     nets = {entry.prefix: entry for entry in layout.spine_geometry(kit, drawn)["nets"]}
     clock, reset = nets[""], nets["reset_b_"]
     lead_um = reset.taps[0][0] - clock.driver[0]
