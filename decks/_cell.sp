@@ -26,4 +26,4 @@ c{{ pin|lower }} {{ pin|lower }} 0 1f
 {% endfor %}
 
 * step and tolerances
-.option klu method=gear reltol=1e-4 trtol=0.15 chgtol=1e-16
+.option klu {{ setting.options }} trtol=0.15 chgtol=1e-16

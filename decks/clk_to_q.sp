@@ -9,7 +9,7 @@
 alter @v{{ pin|lower }}[pwl] = [ {{ pwl }} ]
 {% endfor %}
 alter c{{ output|lower }} = {{ "%.9e"|format(load_pf * 1e-12) }}
-tran 10p {{ "%.6f"|format(tstop_ns) }}n 0 100p
+tran {{ setting.tran(tstop_ns) }}
 meas tran cell_rise trig v({{ clock|lower }}) val={{ t.vin_rise }} rise=1 targ v({{ output|lower }}) val={{ t.vout_rise }} rise=1
 meas tran cell_fall trig v({{ clock|lower }}) val={{ t.vin_rise }} rise=2 targ v({{ output|lower }}) val={{ t.vout_fall }} fall=1
 meas tran rise_transition trig v({{ output|lower }}) val={{ t.slew_low_rise }} rise=1 targ v({{ output|lower }}) val={{ t.slew_high_rise }} rise=1

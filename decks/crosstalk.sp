@@ -20,12 +20,12 @@ vaggressor aggressor 0 pwl(0 0 1 0)
 {% endfor %}
 
 * step and tolerances
-.option klu method=gear reltol=1e-4 trtol=0.15 chgtol=1e-16
+.option klu {{ setting.options }} trtol=0.15 chgtol=1e-16
 .end
 {% macro step(victim_pwl, aggressor_pwl, tstop_ns, nodes, t) %}
 alter @vin[pwl] = [ {{ victim_pwl }} ]
 alter @vaggressor[pwl] = [ {{ aggressor_pwl }} ]
-tran 2p {{ "%.6f"|format(tstop_ns) }}n 0 20p
+tran {{ setting.tran(tstop_ns) }}
 {% for name, node in nodes %}
 meas tran {{ name }}_delay_rise trig v(in) val={{ t.vin_rise }} rise=1 targ v({{ node }}) val={{ t.vout_rise }} rise=1
 meas tran {{ name }}_delay_fall trig v(in) val={{ t.vin_fall }} fall=1 targ v({{ node }}) val={{ t.vout_fall }} fall=1

@@ -8,7 +8,7 @@
 {% for name, pwl in pwls.items() %}
 alter @v{{ name|lower }}[pwl] = [ {{ pwl }} ]
 {% endfor %}
-tran 10p {{ "%.6f"|format(tstop_ns) }}n 0 100p
+tran {{ setting.tran(tstop_ns) }}
 meas tran charge_rise integ i(v{{ pin|lower }}) from={{ "%.6f"|format(rise_from_ns) }}n to={{ "%.6f"|format(rise_to_ns) }}n
 meas tran charge_fall integ i(v{{ pin|lower }}) from={{ "%.6f"|format(fall_from_ns) }}n to={{ "%.6f"|format(fall_to_ns) }}n
 destroy all

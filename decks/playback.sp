@@ -10,13 +10,13 @@ rpi driver far {{ "%.9g"|format(pi_ohm) }}
 cfar far 0 {{ "%.9e"|format(far_farad) }}
 
 * step and tolerances
-.option reltol=1e-6 vntol=1e-9 abstol=1e-15
+.option {{ setting.options }} vntol=1e-9 abstol=1e-15
 .end
 {% macro step(edge, input_pwl, ramp_pwl, driver_ohm, tstop_ns, level, t) %}
 alter @vin[pwl] = [ {{ input_pwl }} ]
 alter @vramp[pwl] = [ {{ ramp_pwl }} ]
 alter rdriver = {{ "%.9g"|format(driver_ohm) }}
-tran 1p {{ "%.6f"|format(tstop_ns) }}n 0 5p
+tran {{ setting.tran(tstop_ns) }}
 {% if edge == "rise" %}
 meas tran pin_crossing trig v(in) val={{ t.vin_rise }} rise=1 targ v(driver) val={{ level }} rise=1
 {% else %}

@@ -9,7 +9,7 @@
 alter @v{{ name|lower }}[pwl] = [ {{ pwl }} ]
 {% endfor %}
 alter c{{ output|lower }} = {{ "%.9e"|format(load_pf * 1e-12) }}
-tran 10p {{ "%.6f"|format(tstop_ns) }}n 0 100p
+tran {{ setting.tran(tstop_ns) }}
 meas tran clk_to_q trig v({{ clock|lower }}) val={{ t.vin_rise }} rise=1 targ v({{ output|lower }}) val={{ t.vout_rise }} rise=1 td={{ "%.6f"|format(from_ns) }}n
 destroy all
 {% endmacro %}

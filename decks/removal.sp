@@ -9,7 +9,7 @@
 alter @v{{ name|lower }}[pwl] = [ {{ pwl }} ]
 {% endfor %}
 alter c{{ output|lower }} = {{ "%.9e"|format(load_pf * 1e-12) }}
-tran 10p {{ "%.6f"|format(tstop_ns) }}n 0 100p
+tran {{ setting.tran(tstop_ns) }}
 meas tran q_peak max v({{ output|lower }}) from={{ "%.6f"|format(from_ns) }}n to={{ "%.6f"|format(to_ns) }}n
 meas tran q_end find v({{ output|lower }}) at={{ "%.6f"|format(tstop_ns) }}n
 destroy all

@@ -107,7 +107,7 @@ def settle_ns(slew_ns, load_pf, levels):
 class Bench:
     """One session on one deck of one cell."""
 
-    def __init__(self, root, corner, cell, deck, cache=True, kit=None, spec=None):
+    def __init__(self, root, corner, cell, deck, cache=True, kit=None, spec=None, setting=None):
         self.kit    = kit or Kit(corner=corner, root=root)
         self.cell   = self.kit.cell_name(cell)
         self.spec   = spec or CELLS[self.cell]
@@ -116,7 +116,7 @@ class Bench:
         outputs     = self.spec.get("outputs") or [self.spec["output"]]
         inputs      = [port for port in ports if port not in POWERS + GROUNDS + tuple(outputs)]
         self.inputs = inputs
-        self.deck = Deck(deck, model_file=str(self.kit.model_file), section=self.kit.model_section,
+        self.deck = Deck(deck, setting=setting, model_file=str(self.kit.model_file), section=self.kit.model_section,
                          netlist="cell.spice", temp=self.kit.temp, vdd=self.kit.vdd, cell=self.cell,
                          ports=ports, powers=POWERS, grounds=GROUNDS, inputs=inputs, outputs=outputs)
         root = Path(root)

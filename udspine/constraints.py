@@ -56,8 +56,8 @@ def seed_from(found, x, y, xs, ys):
 class ReleaseBench:
     """An asynchronous pin released about the active clock edge, with data high."""
 
-    def __init__(self, root, corner, cell, deck, cache=True):
-        self.bench  = Bench(root, corner, cell, deck, cache)
+    def __init__(self, root, corner, cell, deck, cache=True, setting=None):
+        self.bench  = Bench(root, corner, cell, deck, cache, setting=setting)
         self.spec   = self.bench.spec
         self.levels = self.bench.levels
         self.kit    = self.bench.kit
@@ -79,8 +79,8 @@ class ReleaseBench:
 
 class Recovery(ReleaseBench):
 
-    def __init__(self, root, corner, cell, cache=True):
-        super().__init__(root, corner, cell, "recovery.sp", cache)
+    def __init__(self, root, corner, cell, cache=True, setting=None):
+        super().__init__(root, corner, cell, "recovery.sp", cache, setting)
         self.undisturbed = {}
 
     def clock_to_output(self, recovery, clock_slew, clear_slew):
@@ -107,8 +107,8 @@ class Recovery(ReleaseBench):
 
 class Removal(ReleaseBench):
 
-    def __init__(self, root, corner, cell, cache=True):
-        super().__init__(root, corner, cell, "removal.sp", cache)
+    def __init__(self, root, corner, cell, cache=True, setting=None):
+        super().__init__(root, corner, cell, "removal.sp", cache, setting)
 
     def passes(self, removal, clock_slew, clear_slew):
         clock = self.clock(clock_slew, 3)

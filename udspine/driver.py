@@ -119,34 +119,27 @@ def _refined(grid):
     return sorted(set(grid) | set(middles))
 
 
-def characterise(root, corner, cell, cache=True):
+def characterise(root, corner, cell, cache=True, setting=None):
     """Output crossings of a driver at the kit's input slews and the fit's loads, and each point's fit."""
     kit = Kit(corner=corner, root=root)
     cell = kit.cell_name(cell)
     spec = {"kind": "buffer", "input": "A", "output": kit.outputs(cell)[0]}
-    bench = Bench(root, corner, cell, DECK, cache, kit=kit, spec=spec)
-    levels = bench.levels
+    bench = Bench(root, corner, cell, DECK, cache, kit=kit, spec=spec, setting=setting)
     inputs = slews(kit, cell)
     grid = loads(kit, cell)
-    shares = crossing_shares(levels)
-    tail_levels = [{"rise": share * levels.vdd, "fall": (1 - share) * levels.vdd} for share in TAIL_SHARES]
+    shares = crossing_shares(bench.levels)
     points = {}
     try:
         for slew in inputs:
             for load in grid:
-                settle = settle_ns(slew, load, levels)
-                first = 0.2 + levels.ramp_ns(slew, True)
-                wave = Wave(levels).edge(first, slew).edge(first + settle, slew)
-                names = [f"{edge}_{name}" for edge in EDGES for name in CROSSINGS + TAIL]
-                values = bench.run(names, input="A", output=spec["output"], input_pwl=wave.pwl(), load_pf=load,
-                                   tstop_ns=first + 2 * settle, late=tail_levels[0], end=tail_levels[1])
+                values = crossings(bench, slew, load)
                 for edge in EDGES:
                     order = CROSSINGS if edge == "rise" else CROSSINGS[::-1]
-                    times = [values[f"{edge}_{name}"] * 1e9 for name in order]
+                    times = [values[f"{edge}_{name}"] for name in order]
                     if not times[0] < times[1] < times[2]:
                         raise DriverError(f"{cell} {edge} at {slew:g} ns and {load:g} pF: output crossings "
                                           f"{times} are not in order")
-                    tail = [values[f"{edge}_{name}"] * 1e9 for name in TAIL]
+                    tail = [values[f"{edge}_{name}"] for name in TAIL]
                     if not times[1] < tail[0] < tail[1]:
                         raise DriverError(f"{cell} {edge} at {slew:g} ns and {load:g} pF: tail crossings {tail} "
                                           f"do not follow {times}")
@@ -156,6 +149,19 @@ def characterise(root, corner, cell, cache=True):
     self_pf = netlist_pin_farad(kit.netlist(cell), cell, spec["output"])["total"] * 1e12
     return {"cell": cell, "slews": inputs, "loads": grid, "points": points, "shares": shares,
             "self_pf": self_pf, "transients": bench.session.count}
+
+
+def crossings(bench, slew, load):
+    """Every output crossing of one input slew and load, in ns from the input's threshold."""
+    levels = bench.levels
+    tail_levels = [{"rise": share * levels.vdd, "fall": (1 - share) * levels.vdd} for share in TAIL_SHARES]
+    settle = settle_ns(slew, load, levels)
+    first = 0.2 + levels.ramp_ns(slew, True)
+    wave = Wave(levels).edge(first, slew).edge(first + settle, slew)
+    names = [f"{edge}_{name}" for edge in EDGES for name in CROSSINGS + TAIL]
+    values = bench.run(names, input="A", output=bench.spec["output"], input_pwl=wave.pwl(), load_pf=load,
+                       tstop_ns=first + 2 * settle, late=tail_levels[0], end=tail_levels[1])
+    return {name: value * 1e9 for name, value in values.items()}
 
 
 # ------------------------------------------------------------------------------

@@ -47,9 +47,9 @@ def row_instances(kit, described, prefix, spine_nodes, taps, subckt, input_node)
     return lines
 
 
-def open_session(kit, root, title, network_text, instances, cache):
+def open_session(kit, root, title, network_text, instances, cache, setting=None):
     netlists = sorted({str(kit.netlist_path(cell)) for cell in instances[1]})
-    deck = Deck(DECK, title=title, model_file=str(kit.model_file), section=kit.model_section,
+    deck = Deck(DECK, setting=setting, title=title, model_file=str(kit.model_file), section=kit.model_section,
                 netlists=netlists, network="network.sp", temp=kit.temp, vdd=kit.vdd, instances=instances[0])
     session = Session(deck.text, Path(root) / "build" / "runs", Cache(Path(root) / "build" / "cache") if cache else None,
                       files={"network.sp": network_text})

@@ -18,6 +18,8 @@ from pathlib import Path
 
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 
+from . import settings
+
 SPICEINIT = (
     "set ngbehavior=hsa",
     "set ng_nomodcheck",
@@ -96,12 +98,20 @@ def template(name, folder=DECKS):
 
 
 class Deck:
-    """A deck template rendered with its values, and its step macro."""
+    """A deck template rendered with its values and simulator setting, and its step macro.
 
-    def __init__(self, name, folder=DECKS, **values):
+    A deck of a family runs at the family's setting unless another is given.
+    """
+
+    def __init__(self, name, folder=DECKS, setting=None, **values):
         source = template(name, folder)
-        self.name = name
-        self.text = source.render(**values)
+        if setting is None and name in settings.DECKS:
+            setting = settings.of_deck(name)
+        if setting is not None:
+            values["setting"] = setting
+        self.name    = name
+        self.setting = setting
+        self.text    = source.render(**values)
         if not self.text.startswith("*"):
             raise SpiceError(f"deck {name} does not start with its title line")
         self._module = source.make_module(values)

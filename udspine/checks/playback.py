@@ -83,7 +83,7 @@ def extracted(kit, root, described):
     return (layout.spine_folder(root, kit.corner, drawn) / "network.sp").read_text()
 
 
-def reference(kit, root, described, slew_ns, cache, network_text):
+def reference(kit, root, described, slew_ns, cache, network_text, setting=None):
     """Transistor driver into the extracted network with its tap cells: delay and slew at every label."""
     hand = wire.HandModel(kit, described, root)
     levels = Levels.of(kit)
@@ -94,7 +94,7 @@ def reference(kit, root, described, slew_ns, cache, network_text):
     lines = row.row_instances(kit, described, "", labels, labels[1:], "spine", "in")
     cells = {kit.cell_name(described.driver), described.cell}
     deck, session = row.open_session(kit, root, f"{described.name} playback reference", network_text,
-                                           (lines, cells), cache)
+                                     (lines, cells), cache, setting)
     try:
         values = row.measure_nodes(deck, session, levels, victim, Wave(levels), rise + 2 * settle,
                                          [(label, label) for label in labels])
@@ -116,7 +116,7 @@ def tap_farads(kit, root, described, cache, slews_ns=None):
     return found
 
 
-def model(kit, root, described, slew_ns, fitted, tap_farad, cache):
+def model(kit, root, described, slew_ns, fitted, tap_farad, cache, setting=None):
     """Driver model into the pi model in ngspice at the driver pin, and the two-moment transfer to
     every tap, one crossing at a time.
 
@@ -142,7 +142,7 @@ def model(kit, root, described, slew_ns, fitted, tap_farad, cache):
             ceff = fitted.effective(edge, slew_ns, near_pf, pi["ohm"], far_pf, charged)
             point = fitted.at(edge, slew_ns, ceff)
             used[f"{crossing}_{edge}"] = {"ceff_pf": ceff, "pi": pi, "tap_farad": tap_farad[edge][index], **point}
-            pin = _pin(root, levels, described, edge, slew_ns, pi, point, share, cache)
+            pin = _pin(root, levels, described, edge, slew_ns, pi, point, share, cache, setting)
             times[("driver", crossing)] = pin
 
             # each tap as the two-moment transfer of its first two moments, driven by the model's pin waveform
@@ -160,13 +160,13 @@ def model(kit, root, described, slew_ns, fitted, tap_farad, cache):
     return values, used
 
 
-def _pin(root, levels, described, edge, slew_ns, pi, point, share, cache):
+def _pin(root, levels, described, edge, slew_ns, pi, point, share, cache, setting=None):
     """Time from the input's threshold to the driver pin's crossing of a share of the swing, of the ramp
     behind its resistance into the pi model, in ps."""
     near_pf, far_pf = pi["near_farad"] * 1e12, pi["far_farad"] * 1e12
 
     # the driver's own capacitance sits on its output, beside the near capacitor
-    deck = Deck(DECK, title=described.name, driver_ohm=point["ohm"],
+    deck = Deck(DECK, setting=setting, title=described.name, driver_ohm=point["ohm"],
                 near_farad=pi["near_farad"] + point["self_pf"] * 1e-12, pi_ohm=pi["ohm"], far_farad=pi["far_farad"])
     rising = edge == "rise"
     source = Wave(levels, start_high=not rising).edge(REFERENCE, slew_ns)

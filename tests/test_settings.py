@@ -1,0 +1,82 @@
+# ------------------------------------------------------------------------------
+# test_settings.py  deck settings and the settings study's choice
+# ------------------------------------------------------------------------------
+
+import hashlib
+
+import pytest
+
+from udspine import settings
+from udspine.settings import BASELINE, FAMILIES, Setting, SettingError
+from udspine.spice import Deck
+
+# ------------------------------------------------------------------------------
+# rendering
+# ------------------------------------------------------------------------------
+
+THRESHOLDS = {"vin_rise": 0.9, "vin_fall": 0.9, "vout_rise": 0.9, "vout_fall": 0.9, "slew_low_rise": 0.36,
+              "slew_high_rise": 1.44, "slew_low_fall": 0.36, "slew_high_fall": 1.44}
+TEXT = {"model_file": "models.lib", "section": "tt", "netlist": "cell.spice", "temp": 25, "vdd": 1.8,
+        "cell": "sky130_fd_sc_hd__dfrtp_1", "ports": ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"],
+        "powers": ("VPWR", "VPB"), "grounds": ("VGND", "VNB"), "inputs": ["CLK", "D", "RESET_B"],
+        "outputs": ["Q"], "title": "met2 8 taps", "netlists": ["a.spice", "b.spice"], "network": "network.sp",
+        "instances": ["xdriver in driver vdd 0 sky130_fd_sc_hd__clkbuf_8"], "driver_ohm": 310.5,
+        "near_farad": 2.5e-14, "pi_ohm": 41.25, "far_farad": 6.5e-14}
+STEP = {"input": "A", "output": "Q", "clock": "CLK", "pin": "RESET_B", "input_pwl": "0 0 1e-9 1.8",
+        "pwls": {"CLK": "0 0 1e-9 1.8", "D": "0 1.8"}, "load_pf": 0.0017, "tstop_ns": 8.123456789,
+        "from_ns": 4.5, "to_ns": 12.25, "t": THRESHOLDS, "late": {"rise": 1.26, "fall": 0.54},
+        "end": {"rise": 1.62, "fall": 0.18}, "victim_pwl": "0 0 1e-9 1.8", "aggressor_pwl": "0 0",
+        "nodes": [("driver", "driver"), ("tap8", "tap8")], "edge": "fall", "ramp_pwl": "0 1.8 2e-9 0",
+        "level": 0.9, "step_ns": 0.0125, "windows": [("band_rise_0", 1.0, 1.1)], "rise_from_ns": 0.9,
+        "rise_to_ns": 3.9, "fall_from_ns": 3.9, "fall_to_ns": 7.0}
+
+# SHA-256 of deck text and step as rendered before the settings were taken out of the decks
+BEFORE = {
+    "delay.sp":        "37fce8e1d4d829be3630dadbe9c7b6240dbd58cee5e7ad2f15f6e327b27e2b29",
+    "clk_to_q.sp":     "04d2300b9976d4f956d970a5c52ba273a839d546ed7177ec1152bd5ee7e78c94",
+    "clear.sp":        "211e28d9eb16aa5028b4488313f08bfb9846d73b54edde590512f3d5d0101860",
+    "recovery.sp":     "d88c13dd2c8b2f49815da5baf9ce88f75bb66e66734ce0f8f47a0229d23f6f00",
+    "removal.sp":      "11ab9eeeeb73e636b9a0e89ec4fb9c93305295078bc5c9d0423ac28dd1f35bce",
+    "pulse.sp":        "646a530cf8555435ff6970b483630b64f10948a41c0a8ece2d2217fb6e08294f",
+    "pin_cap.sp":      "dc9cba9797ca1fae0e486ecfe3ac1763bf10afaf03a9ff7a2425f4521dc1e90c",
+    "crossing_cap.sp": "e75575ff6674af0ad1db5b364932fedf10e146f4d70fcfd8ac0aea16d1325b0a",
+    "driver.sp":       "826b4f2b600abe1404004a45ab0c0262684f87846e24cfa80d565864c1e88e63",
+    "crosstalk.sp":    "205d76499f61e023f9207409a22469b16141f6eac4dd9859384009c1945bfd3f",
+    "playback.sp":     "ee3f49970a468bb5b130781fd21b4f20fb94acf882384eb8894cafc4f5f422c0",
+}
+
+
+def rendered(name, setting=None):
+    deck = Deck(name, setting=setting, **TEXT)
+    return deck.text + deck.step(**{key: {**TEXT, **STEP}[key] for key in deck._module.step.arguments})
+
+
+def test_every_family_deck_is_hashed():
+    assert set(BEFORE) == set(settings.DECKS)
+
+
+@pytest.mark.parametrize("name", sorted(BEFORE))
+def test_baseline_renders_the_earlier_text(name):
+    text = rendered(name, BASELINE[settings.family(name)])
+    assert hashlib.sha256(text.encode()).hexdigest() == BEFORE[name]
+
+
+@pytest.mark.parametrize("name", sorted(BEFORE))
+def test_deck_takes_its_family_setting(name):
+    assert rendered(name) == rendered(name, FAMILIES[settings.family(name)])
+
+
+def test_other_setting_renders_its_lines():
+    cell = rendered("delay.sp", Setting(1e-3, "trap", 200))
+    assert ".option klu reltol=1e-3 trtol=0.15 chgtol=1e-16\n" in cell
+    assert "tran 20p 8.123457n 0 200p\n" in cell
+    pi = rendered("playback.sp", Setting(1e-5, "gear", 2.5, print_step_ps=0.5))
+    assert ".option method=gear reltol=1e-5 vntol=1e-9 abstol=1e-15\n" in pi
+    assert "tran 0.5p 8.123457n 0 2.5p\n" in pi
+
+
+def test_unknown_deck_and_method_fail():
+    with pytest.raises(SettingError, match="no family"):
+        settings.family("lecture.sp")
+    with pytest.raises(SettingError, match="not one of"):
+        Setting(1e-4, "euler", 100)
