@@ -10,7 +10,7 @@ BIN    := $(VENV)/bin
 # run from the working tree, so that a patched copy of the project runs its own sources
 UDSPINE := $(BIN)/python -m udspine.cli
 
-.PHONY: lib test bench calibration extraction crosstalk playback study lecture
+.PHONY: lib test bench calibration extraction crosstalk playback study study-settings lecture
 
 $(BIN)/udspine: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -46,6 +46,10 @@ playback: $(BIN)/udspine
 
 study: $(BIN)/udspine
 	$(UDSPINE) study crosstalk --corner $(CORNER)
+
+# JOBS caps the ngspice workers, for example JOBS=5; one per core when empty
+study-settings: $(BIN)/udspine
+	$(UDSPINE) study settings --corner $(CORNER) $(if $(JOBS),--jobs $(JOBS))
 
 lecture: $(BIN)/udspine
 	$(UDSPINE) lecture

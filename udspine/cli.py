@@ -13,12 +13,14 @@ from pathlib import Path
 from . import constraints, driver, histogram, lecture, liberty, network, reduce, tables, wire
 from .bench import CELLS, BenchError
 from .checks import calibration, crosstalk, extraction, offgrid, pending, playback, reset_pulse
+from .checks import settings as settings_study
 from .extract import ExtractError
 from .layout import LayoutError
 from .network import NetworkError
 from .wire import SpineError
 from .kit import Kit, KitError
 from .search import SearchError
+from .settings import SettingError
 from .spice import SpiceError, run_jobs
 
 DEFAULT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__dfrtp_1")
@@ -249,6 +251,22 @@ def study_crosstalk(arguments):
                f"udspine study crosstalk --corner {kit.corner}", pending.read(root), crosstalk.STUDY_AREA)
 
 
+def study_settings(arguments):
+    root = Path(arguments.root).resolve()
+    kit = Kit(corner=arguments.corner, root=root)
+    command = f"udspine study settings --corner {kit.corner}" + (f" --jobs {arguments.jobs}" if arguments.jobs else "")
+    started = time.monotonic()
+    samples = settings_study.run(root, kit, arguments.jobs, not arguments.no_cache)
+    seconds = time.monotonic() - started
+    folder = root / "build" / kit.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "settings.json").write_text(json.dumps(samples, indent=1))
+    chosen = settings_study.choose(samples)
+    workers = arguments.jobs or len(os.sched_getaffinity(0))
+    write_report(folder / "settings.md", settings_study.report(samples, chosen, kit, command, commit(root), seconds,
+                                                               workers))
+
+
 def _crosstalk(root, kit, chosen, arguments, stem, command, rows, area=crosstalk.AREA):
     results = crosstalk.run(root, kit, chosen, arguments.jobs, not arguments.no_cache)
     folder = root / "build" / kit.corner / "crosstalk"
@@ -432,6 +450,11 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, default=None)
     command.add_argument("--no-cache", action="store_true")
     command.set_defaults(run=study_crosstalk)
+    command = studies.add_parser("settings", help="ngspice settings of each deck family against a tight reference")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--jobs", type=int, default=None)
+    command.add_argument("--no-cache", action="store_true")
+    command.set_defaults(run=study_settings)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
@@ -439,7 +462,7 @@ def main(argv=None):
             offgrid.CheckError, lecture.LectureError, calibration.CalibrationError, ExtractError,
             LayoutError, NetworkError, SpineError, extraction.ExtractionCheckError,
             pending.PendingError, crosstalk.CrosstalkError, histogram.HistogramError, playback.PlaybackError,
-            reduce.ReduceError, driver.DriverError) as error:
+            reduce.ReduceError, driver.DriverError, SettingError, settings_study.SettingsStudyError) as error:
         print(f"udspine: {error}", file=sys.stderr)
         return 1
     return 0

@@ -12,6 +12,7 @@ import shutil
 import subprocess
 import sys
 import threading
+import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from functools import lru_cache
 from pathlib import Path
@@ -36,6 +37,8 @@ MEASURE_ERROR = re.compile(r"^Error: measure\s+(?P<name>[a-z_][a-z0-9_]*)\s", re
 PROMPT = re.compile(r"^ngspice \d+ -> ?")
 
 POLL_SECONDS = 0.5
+
+_step_seconds = 0.0
 
 
 class SpiceError(Exception):
@@ -323,7 +326,10 @@ class Session:
         return values
 
     def _run(self, commands, measures, may_fail, marker):
+        global _step_seconds
+        started = time.monotonic()
         lines = self._exchange(commands.rstrip("\n"), marker)
+        _step_seconds += time.monotonic() - started
         (self.folder / "last_step.txt").write_text(commands + "".join(lines))
         values = parse_step(lines, measures, may_fail)
         self.simulated += 1
@@ -344,6 +350,11 @@ class Session:
 
     def __exit__(self, *exception):
         self.close()
+
+
+def step_seconds():
+    """Seconds this process has spent in simulated steps, with the model loads at session start left out."""
+    return _step_seconds
 
 
 # ------------------------------------------------------------------------------

@@ -16,7 +16,7 @@ make lib
 make test
 ```
 
-`make lib` characterises the default sample at tt and writes `build/lib/tt/udspine_cells_tt.lib` with a short report, `build/lib/tt/report.md`. `make test` builds the library, runs the pytest suite, the off-grid constraint check `udspine check offgrid`, the wire calibration `udspine check calibration`, the spine extraction check `udspine check extraction`, the crosstalk check `udspine check crosstalk`, the playback of the reduced spine and driver models `udspine check playback`, the lecture claims `udspine lecture`, and then `signoff run signoff/udspine.toml`. `make study` runs what does not fit in CI, today the crosstalk runs of the 64-tap spines. Results are cached in `build/cache/` by the complete input of each ngspice session, so a second run simulates only what changed. A session that misses after steps read from the cache runs those steps in ngspice first, so that the missed step starts from the state its key stands for. An entry that cannot be read, or that does not hold a finite value of every measure of its step, is taken as a miss: the step is simulated again, the entry is rewritten, and a note naming the entry is printed.
+`make lib` characterises the default sample at tt and writes `build/lib/tt/udspine_cells_tt.lib` with a short report, `build/lib/tt/report.md`. `make test` builds the library, runs the pytest suite, the off-grid constraint check `udspine check offgrid`, the wire calibration `udspine check calibration`, the spine extraction check `udspine check extraction`, the crosstalk check `udspine check crosstalk`, the playback of the reduced spine and driver models `udspine check playback`, the lecture claims `udspine lecture`, and then `signoff run signoff/udspine.toml`. `make study` runs what does not fit in CI, today the crosstalk runs of the 64-tap spines. `make study-settings` compares the ngspice settings of each deck family against a tight reference and names the cheapest setting within the rules. Results are cached in `build/cache/` by the complete input of each ngspice session, so a second run simulates only what changed. A session that misses after steps read from the cache runs those steps in ngspice first, so that the missed step starts from the state its key stands for. An entry that cannot be read, or that does not hold a finite value of every measure of its step, is taken as a miss: the step is simulated again, the entry is rewritten, and a note naming the entry is printed.
 
 ## 2 Tools
 
@@ -69,6 +69,7 @@ The reports below are committed under `reports/`. Each names the command and com
 | `reports/crosstalk_study_tt.md`, with its histograms and CSV | `udspine study crosstalk` (written under `build/tt/crosstalk/`) |
 | `reports/playback_tt.md` | `udspine check playback` (written as `build/tt/playback.md`) |
 | `reports/lecture_claims.md` | `udspine lecture` (written as `build/lecture_claims.md`) |
+| `reports/settings_tt.md` | `udspine study settings` (written as `build/tt/settings.md`) |
 
 ## 6 Checks of the wire model
 
