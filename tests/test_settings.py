@@ -7,6 +7,8 @@ import hashlib
 import pytest
 
 from udspine import settings
+from udspine.checks import settings as study
+from udspine.checks.settings import SettingsStudyError
 from udspine.settings import BASELINE, FAMILIES, Setting, SettingError
 from udspine.spice import Deck
 
@@ -80,3 +82,56 @@ def test_unknown_deck_and_method_fail():
         settings.family("lecture.sp")
     with pytest.raises(SettingError, match="not one of"):
         Setting(1e-4, "euler", 100)
+
+
+# ------------------------------------------------------------------------------
+# choice
+# ------------------------------------------------------------------------------
+
+def sample(label, seconds, value, kind="constraint", family="cell"):
+    return {"family": family, "label": label, "seconds": seconds,
+            "figures": {"figure": {"kind": kind, "value": value}}}
+
+
+def chosen(samples):
+    return study.choose(samples, families=("cell",))["cell"]["chosen"]
+
+
+@pytest.mark.parametrize("kind, reference, inside, outside", [
+    ("constraint", -219.893, -219.993, -219.9931),
+    ("delay", 100.0, 100.1, 100.1001),
+    ("slew", 100.0, 99.9, 99.8999),
+])
+def test_cheapest_within_the_rule(kind, reference, inside, outside):
+    samples = [sample("reference", 9.0, reference, kind), sample("inside", 5.0, inside, kind),
+               sample("outside", 3.0, outside, kind)]
+    assert chosen(samples) == "inside"
+    assert chosen([samples[0], samples[2]]) is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fewer_seconds_wins_in_both_orders(order):
+    samples = [sample("slow", 5.0, 10.05), sample("fast", 2.0, 10.0)][::order]
+    assert chosen([sample("reference", 9.0, 10.0), *samples]) == "fast"
+
+
+def test_missing_family_or_reference_fails():
+    with pytest.raises(SettingsStudyError, match="no sample of the row family"):
+        study.choose([sample("reference", 9.0, 1.0)], families=("cell", "row"))
+    with pytest.raises(SettingsStudyError, match="0 reference samples"):
+        study.choose([sample("fast", 2.0, 1.0)], families=("cell",))
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), "1.0", True])
+def test_garbled_figure_fails(value):
+    with pytest.raises(SettingsStudyError, match="not a number"):
+        chosen([sample("reference", 9.0, 1.0), sample("fast", 2.0, value)])
+    with pytest.raises(SettingsStudyError, match="not a number"):
+        chosen([sample("reference", 9.0, value), sample("fast", 2.0, 1.0)])
+
+
+def test_missing_figure_fails():
+    short = {"family": "cell", "label": "fast", "seconds": 2.0,
+             "figures": {"other": {"kind": "constraint", "value": 1.0}}}
+    with pytest.raises(SettingsStudyError, match="figure figure is missing"):
+        chosen([sample("reference", 9.0, 1.0), short])
