@@ -72,7 +72,13 @@ BASELINE = {
     "pi":     Setting(1e-6, "trap", 5, print_step_ps=1),
 }
 
-FAMILIES = dict(BASELINE)
+# the cheapest settings within the rules of `udspine study settings` at tt
+FAMILIES = {
+    "cell":   Setting(1e-4, "trap", 200),
+    "row":    Setting(1e-4, "trap", 40),
+    "driver": Setting(1e-4, "gear", 100),
+    "pi":     Setting(1e-4, "gear", 5, print_step_ps=1),
+}
 
 DECKS = {
     "delay.sp":        "cell",
