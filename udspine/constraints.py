@@ -62,15 +62,15 @@ def seed_from(found, x, y, xs, ys):
 class ReleaseBench:
     """An asynchronous pin released about the active clock edge, with data high."""
 
-    def __init__(self, root, corner, cell, deck, cache=True, points=None):
-        first       = Bench(root, corner, cell, deck, cache)
+    def __init__(self, root, corner, cell, deck, cache=True, points=None, setting=None):
+        first       = Bench(root, corner, cell, deck, cache, setting=setting)
         self.spec   = first.spec
         self.levels = first.levels
         self.kit    = first.kit
         self.cell   = first.cell
         row         = len(self.kit.index_values(cell, self.spec["clock"])[0])
-        self.sessions = RowSessions(first, lambda: Bench(root, corner, cell, deck, cache, kit=self.kit),
-                                    points or row)
+        self.sessions = RowSessions(first, lambda: Bench(root, corner, cell, deck, cache, kit=self.kit,
+                                                         setting=setting), points or row)
         self.load   = self.kit.index_values(cell, self.spec["clock"])[1][0]
         self.edge   = PHASE_NS + self.levels.ramp_ns(MAX_SLEW_NS, True) / 2 + 0.5
         self.pct    = self.kit.degrade_pct(cell)
@@ -97,8 +97,8 @@ class ReleaseBench:
 
 class Recovery(ReleaseBench):
 
-    def __init__(self, root, corner, cell, cache=True, points=None):
-        super().__init__(root, corner, cell, "recovery.sp", cache, points)
+    def __init__(self, root, corner, cell, cache=True, points=None, setting=None):
+        super().__init__(root, corner, cell, "recovery.sp", cache, points, setting)
         self.undisturbed = {}
 
     def clock_to_output(self, recovery, clock_slew, clear_slew):
@@ -127,8 +127,8 @@ class Recovery(ReleaseBench):
 
 class Removal(ReleaseBench):
 
-    def __init__(self, root, corner, cell, cache=True, points=None):
-        super().__init__(root, corner, cell, "removal.sp", cache, points)
+    def __init__(self, root, corner, cell, cache=True, points=None, setting=None):
+        super().__init__(root, corner, cell, "removal.sp", cache, points, setting)
 
     def passes(self, removal, clock_slew, clear_slew):
         clock = self.clock(clock_slew, 3)

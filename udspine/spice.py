@@ -12,11 +12,14 @@ import shutil
 import subprocess
 import sys
 import threading
+import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from functools import lru_cache
 from pathlib import Path
 
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
+
+from . import settings
 
 SPICEINIT = (
     "set ngbehavior=hsa",
@@ -34,6 +37,8 @@ MEASURE_ERROR = re.compile(r"^Error: measure\s+(?P<name>[a-z_][a-z0-9_]*)\s", re
 PROMPT = re.compile(r"^ngspice \d+ -> ?")
 
 POLL_SECONDS = 0.5
+
+_step_seconds = 0.0
 
 
 class SpiceError(Exception):
@@ -96,12 +101,20 @@ def template(name, folder=DECKS):
 
 
 class Deck:
-    """A deck template rendered with its values, and its step macro."""
+    """A deck template rendered with its values and simulator setting, and its step macro.
 
-    def __init__(self, name, folder=DECKS, **values):
+    A deck of a family runs at the family's setting unless another is given.
+    """
+
+    def __init__(self, name, folder=DECKS, setting=None, **values):
         source = template(name, folder)
-        self.name = name
-        self.text = source.render(**values)
+        if setting is None and name in settings.DECKS:
+            setting = settings.of_deck(name)
+        if setting is not None:
+            values["setting"] = setting
+        self.name    = name
+        self.setting = setting
+        self.text    = source.render(**values)
         if not self.text.startswith("*"):
             raise SpiceError(f"deck {name} does not start with its title line")
         self._module = source.make_module(values)
@@ -313,7 +326,10 @@ class Session:
         return values
 
     def _run(self, commands, measures, may_fail, marker):
+        global _step_seconds
+        started = time.monotonic()
         lines = self._exchange(commands.rstrip("\n"), marker)
+        _step_seconds += time.monotonic() - started
         (self.folder / "last_step.txt").write_text(commands + "".join(lines))
         values = parse_step(lines, measures, may_fail)
         self.simulated += 1
@@ -334,6 +350,11 @@ class Session:
 
     def __exit__(self, *exception):
         self.close()
+
+
+def step_seconds():
+    """Seconds this process has spent in simulated steps, with the model loads at session start left out."""
+    return _step_seconds
 
 
 # ------------------------------------------------------------------------------
