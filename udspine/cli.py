@@ -201,6 +201,7 @@ def bench(arguments):
                                                     (predicted["index_1"], predicted["index_2"]))))
     for result in run_jobs(jobs, arguments.jobs):
         tables[(result["kind"], "plain")] = result
+    (Path(root) / "build" / corner / "bench.json").write_text(json.dumps(list(tables.values()), indent=1))
     text = bench_report(tables, cell, f"udspine bench --corner {corner}", commit(root))
     write_report(Path(root) / "build" / corner / "bench.md", text)
 
