@@ -7,7 +7,7 @@ import math
 import pytest
 
 from udspine import constraints
-from udspine.predict import LEAST_HALF_WIDTH_NS, PredictError, Predictor, along_line
+from udspine.predict import LEAST_HALF_WIDTH_NS, PredictError, Predictor
 from udspine.search import Search, SearchError
 
 XS = [0.1, 0.2, 0.4, 0.9]
@@ -104,27 +104,6 @@ def test_first_and_second_points_have_no_prediction():
 def test_a_found_point_is_refused():
     with pytest.raises(PredictError, match="already found"):
         Predictor().centre({(XS[0], YS[0]): 0.3}, XS[0], YS[0], XS, YS)
-
-
-# ------------------------------------------------------------------------------
-# midpoint centres along a line
-# ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("at", [0.15, 0.3, 0.65])
-def test_midpoint_centre_is_exact_on_a_polynomial_of_its_points(at):
-    positions = [0.1, 0.2, 0.4, 0.9]
-    cubic = lambda x: 0.2 - 0.3 * x + 0.5 * x * x - 0.1 * x ** 3
-    quadratic = lambda x: 0.2 - 0.3 * x + 0.5 * x * x
-    # the middle interval has two points each side; the first and last have three points in all
-    function = cubic if at == 0.3 else quadratic
-    assert along_line(positions, [function(x) for x in positions], at) == pytest.approx(function(at), abs=1e-12)
-
-
-def test_midpoint_centre_skips_a_point_not_found():
-    positions = [0.1, 0.2, 0.4, 0.9]
-    line = lambda x: 0.1 + 0.2 * x
-    values = [line(0.1), None, line(0.4), line(0.9)]
-    assert along_line(positions, values, 0.3) == pytest.approx(line(0.3))
 
 
 # ------------------------------------------------------------------------------

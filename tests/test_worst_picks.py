@@ -186,7 +186,7 @@ def test_max_capacitance_is_the_least_last_load(clock_last, clear_last):
 # ------------------------------------------------------------------------------
 
 def made_up_table(found):
-    return {"found": found, "middles": dict(found), "steps": {}, "checked": [],
+    return {"found": found, "middles": dict(found), "steps": {}, "checked": [], "lines": {},
             "predictor": constraints.Predictor()}
 
 
@@ -202,11 +202,11 @@ def test_midpoint_check_keeps_the_greatest_error(monkeypatch, errors_ns):
 
     monkeypatch.setattr(constraints, "_search_point", search_point)
     table = made_up_table(found)
-    add_clock, add_clear = constraints._check_between(SimpleNamespace(point=lambda: None), clock_slews,
+    add_clock, add_clear = constraints._check_between(SimpleNamespace(point=lambda: None, sessions=SimpleNamespace(steps=0)), clock_slews,
                                                       clear_slews, table, "neighbour")
     checked = table["checked"]
     along_clock = [entry for entry in checked if entry["axis"] == 0]
-    assert along_clock == [{"axis": 0, "low": 0.1, "high": 0.3, "error_ps": 1.3}]
+    assert along_clock == [{"axis": 0, "low": 0.1, "high": 0.3, "added": False, "error_ps": 1.3}]
     assert add_clock == set() and add_clear == set()
 
 
@@ -221,7 +221,7 @@ def test_midpoint_check_adds_the_interval_when_the_greatest_is_past_the_share(mo
         return value, value
 
     monkeypatch.setattr(constraints, "_search_point", search_point)
-    add_clock, _ = constraints._check_between(SimpleNamespace(point=lambda: None), clock_slews, clear_slews,
+    add_clock, _ = constraints._check_between(SimpleNamespace(point=lambda: None, sessions=SimpleNamespace(steps=0)), clock_slews, clear_slews,
                                               made_up_table(found), "neighbour")
     assert constraints.CONSTRAINT_SHARE * constraints.CONSTRAINT_LIMIT_PS == 1.5
     assert add_clock == {0.2}
@@ -236,6 +236,11 @@ class MidpointBench:
     def __init__(self, off):
         self.off = off
         self.calls = 0
+        self.sessions = self
+
+    @property
+    def steps(self):
+        return self.calls
 
     def point(self):
         pass
@@ -247,16 +252,27 @@ class MidpointBench:
 
 @pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("first, second", [(0.0012, 0.0019), (0.0019, 0.0012)])
-def test_tested_midpoint_is_searched_only_past_the_share(first, second, sign):
+def test_tested_midpoint_past_the_share_adds_its_interval(first, second, sign):
     clock_slews, clear_slews = [0.1, 0.3], [0.1, 0.5, 0.9]
     found = {(x, y): 0.2 for x in clock_slews for y in clear_slews}
-    bench = MidpointBench({0.1: sign * first, 0.9: sign * second})
+    off = {0.1: sign * first, 0.9: sign * second}
+    bench = MidpointBench(off)
     table = made_up_table(found)
-    add_clock, _ = constraints._check_between(bench, clock_slews, clear_slews, table, "predicted")
-    along_clock = [entry for entry in table["checked"] if entry["axis"] == 0]
-    assert add_clock == {0.2}
-    assert along_clock[0]["error_ps"] == pytest.approx(1.9, abs=0.5)
-    assert (0.2, 0.5) not in table["found"] and (0.2, 0.9 if first > second else 0.1) not in table["found"]
+    add_clock, add_clear = constraints._check_between(bench, clock_slews, clear_slews, table, "predicted")
+    assert add_clock == {0.2} and add_clear == set()
+    entry = next(entry for entry in table["checked"] if entry["axis"] == 0)
+    assert entry["added"] and entry["error_ps"] is None
+
+    # lines after the first past the share are not tested, and a midpoint that passes below the
+    # share is past it after one run; the clear intervals take two lines each
+    past = 2 if sign > 0 else 1
+    assert bench.calls == (past if first > second else 2 + 2 + past) + 2 * 2 * 2
+
+    # the error comes from the new line once it is searched
+    for y in clear_slews:
+        found[(0.2, y)] = 0.2 + off.get(y, 0.0)
+    constraints._added_errors(table)
+    assert entry["error_ps"] == pytest.approx(1.9)
 
 
 def test_tested_midpoint_within_the_share_costs_two_transients():
@@ -266,7 +282,7 @@ def test_tested_midpoint_within_the_share_costs_two_transients():
     table = made_up_table(found)
     add_clock, add_clear = constraints._check_between(bench, clock_slews, clear_slews, table, "predicted")
     assert add_clock == set() and add_clear == set()
-    assert all(entry["error_ps"] is None for entry in table["checked"])
+    assert all(entry["error_ps"] is None and not entry["added"] for entry in table["checked"])
     assert bench.calls == 2 * (3 + 2 * 2)
 
 
@@ -276,8 +292,9 @@ def test_tested_midpoint_within_the_share_costs_two_transients():
 
 def made_up_result(errors, longest_s=1.0):
     return {"cell": FLOP, "kind": "recovery", "values": [[0.1]], "steps": {"0.01,0.01": 9},
-            "between": [{"error_ps": error} for error in errors], "index_1": [0.01], "index_2": [0.01],
-            "stats": {"points": 1, "steps": 9, "simulated": 9, "seconds": 1, "sessions": 1,
+            "between": [{"error_ps": error, "added": error is not None and error > 1.5} for error in errors],
+            "index_1": [0.01], "index_2": [0.01],
+            "stats": {"points": 1, "steps": 9, "search_steps": 7, "simulated": 9, "seconds": 1, "sessions": 1,
                       "longest_session_s": longest_s}}
 
 
@@ -302,7 +319,7 @@ def test_cell_report_names_the_longest_session(tmp_path, longest):
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_bench_report_prints_the_worst_difference(sign):
-    stats = {"points": 4, "steps": 40, "seconds": 4.0, "longest_session_s": 2.0}
+    stats = {"points": 4, "steps": 40, "search_steps": 30, "seconds": 4.0, "longest_session_s": 2.0}
     plain = {"index_1": [0.1, 0.2], "index_2": [0.1, 0.2], "values": [[0.1, 0.2], [0.3, 0.4]], "stats": stats}
     deltas = [[0.0005, -0.0021 * sign], [0.0012 * sign, 0.0]]
     moved = {**plain, "values": [[v + d for v, d in zip(row, drow)] for row, drow in zip(plain["values"], deltas)],

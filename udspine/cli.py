@@ -124,21 +124,23 @@ def report(kit, records, results, command, root, seconds):
         lines.append(f"| {result['cell']} | {_table_name(result)} | {stats['points']} | {stats['steps']} | "
                      f"{stats['simulated']} | {stats['sessions']} | {stats['longest_session_s']} | {stats['seconds']} |")
     lines += ["", "## 2 Constraints", "",
-              "The table below gives each constraint at the fastest slews of both pins, the transients of the "
-              "table per table point, midpoint tests and undisturbed runs included, and the midpoint tests that "
-              "added points. A midpoint within 1.5 ps of the interpolated value is tested, not searched, so its "
-              "error is not known; the worst error is over the midpoints searched.", "",
-              "| cell | constraint | at fastest slews (ps) | transients per point | intervals checked "
-              "| intervals added | worst midpoint error (ps) | size |",
-              "|---|---|---|---|---|---|---|---|"]
+              "The table below gives each constraint at the fastest slews of both pins, the transients per table "
+              "point of the points' own searches and tests, the transients of the whole table per table point, "
+              "which adds the midpoint tests whose lines were not added, and the midpoint tests that added points. "
+              "A midpoint within 1.5 ps of the interpolated value is tested, not searched, so its error is not "
+              "known; the worst error is over the midpoints of the added lines.", "",
+              "| cell | constraint | at fastest slews (ps) | search transients per point | all transients per point "
+              "| intervals checked | intervals added | worst midpoint error (ps) | size |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         if result.get("kind") in ("recovery", "removal"):
             stats = result["stats"]
             errors = [entry["error_ps"] for entry in result["between"] if entry["error_ps"] is not None]
             worst_ps = f"{max(errors):.2f}" if errors else "none searched"
-            added = sum(1 for error in errors if error > constraints.CONSTRAINT_SHARE * constraints.CONSTRAINT_LIMIT_PS)
+            added = sum(1 for entry in result["between"] if entry["added"])
             lines.append(f"| {result['cell']} | {result['kind']} | {result['values'][0][0] * 1000:.1f} "
-                         f"| {stats['steps'] / stats['points']:.2f} | {len(result['between'])} | {added} | {worst_ps} "
+                         f"| {stats['search_steps'] / stats['points']:.2f} | {stats['steps'] / stats['points']:.2f} "
+                         f"| {len(result['between'])} | {added} | {worst_ps} "
                          f"| {len(result['index_1'])} by {len(result['index_2'])} |")
     return "\n".join(lines) + "\n"
 
@@ -218,12 +220,13 @@ def bench_report(tables, cell, command, made_at):
              "The predicted and neighbour-seeded searches each built the recovery_rising and removal_rising "
              "tables as `udspine lib` does, with the points added between entries, and plain bisection then "
              "searched every point of the predicted table. The runs used no cache, and each row's worth of "
-             "points ran in a session of its own. A point's count includes every transient of its table: "
-             "the undisturbed run of each CLK slew and the midpoint searches that added no point. Differences "
-             "are taken over the points that both tables hold.", "",
-             "| constraint | search | points | transients per point | seconds per table | longest session (s) "
-             "| largest difference from plain (ps) |",
-             "|---|---|---|---|---|---|---|"]
+             "points ran in a session of its own. The search count of a point is the transients spent at it: "
+             "its search, the undisturbed run of its CLK slew where it was the first point of a row, and the "
+             "midpoint tests made at it. The count of all transients adds the midpoint tests and searches whose "
+             "lines were not added. Differences are taken over the points that both tables hold.", "",
+             "| constraint | search | points | search transients per point | all transients per point "
+             "| seconds per table | longest session (s) | largest difference from plain (ps) |",
+             "|---|---|---|---|---|---|---|---|"]
     for kind in BENCH_KINDS:
         plain = tables[(kind, "plain")]
         for method in constraints.METHODS:
@@ -235,8 +238,8 @@ def bench_report(tables, cell, command, made_at):
                 raise BuildError(f"{kind}: the {method} table and the plain one share no point")
             difference = max(abs(mine[point] - theirs[point]) * 1000 for point in common)
             lines.append(f"| {kind} | {BENCH_LABELS[method]} | {stats['points']} "
-                         f"| {stats['steps'] / stats['points']:.2f} | {stats['seconds']:.1f} "
-                         f"| {stats['longest_session_s']:.1f} | {difference:.2f} |")
+                         f"| {stats['search_steps'] / stats['points']:.2f} | {stats['steps'] / stats['points']:.2f} "
+                         f"| {stats['seconds']:.1f} | {stats['longest_session_s']:.1f} | {difference:.2f} |")
     lines += ["", "## 2 Prediction errors", "",
               "The table below gives the worst error of the predicted search's centres in each table, by kind "
               "of prediction (section 7.3 of the design).", "",

@@ -5,7 +5,7 @@
 import time
 
 from .bench import EDGE_NS, Bench, BenchError, RowSessions, Wave, constant, stats
-from .predict import Predictor, along_line
+from .predict import Predictor
 from .search import Search, SearchError, delay_within, held_and_captured
 
 # bench timing
@@ -20,6 +20,9 @@ SEED_SHARE    = 0.1
 ROW_SESSIONS = 1
 
 METHODS = ("predicted", "neighbour", "plain")
+
+# a midpoint check past its limit, before its error is measured
+OVER = "over"
 
 # points added between constraint entries
 CONSTRAINT_ROUNDS   = 3
@@ -165,7 +168,7 @@ def constraint_table(root, corner, cell, kind, cache=True, method="predicted", c
     if index is None:
         bench.sessions.points = rows * len(slews)
     clock_slews, clear_slews = (list(slews), list(slews)) if index is None else (list(index[0]), list(index[1]))
-    table = {"found": {}, "middles": {}, "steps": {}, "checked": [], "predictor": Predictor()}
+    table = {"found": {}, "middles": {}, "steps": {}, "checked": [], "lines": {}, "predictor": Predictor()}
     try:
         _search_grid(bench, kind, clock_slews, clear_slews, table, method, centres, plain_width_ns)
         for _ in range(CONSTRAINT_ROUNDS if refined and method != "plain" else 0):
@@ -175,16 +178,32 @@ def constraint_table(root, corner, cell, kind, cache=True, method="predicted", c
             clock_slews = sorted(set(clock_slews) | add_clock)
             clear_slews = sorted(set(clear_slews) | add_clear)
             _search_grid(bench, kind, clock_slews, clear_slews, table, method, None, None)
+            _added_errors(table)
     finally:
         bench.close()
     found = table["found"]
-    return {"cell": bench.cell, "kind": kind, "pin": bench.spec["clear"], "method": method,
-            "related_pin": bench.spec["clock"], "index_1": clock_slews, "index_2": clear_slews,
-            "values": [[found[(x, y)] for y in clear_slews] for x in clock_slews],
-            "undisturbed": getattr(bench, "undisturbed", {}), "steps": table["steps"],
-            "between": table["checked"], "predicted_error_ps": {kind: round(error * 1000, 3) for kind, error
-                                                                in table["predictor"].worst.items()},
-            "stats": stats(bench.sessions, started, len(clock_slews) * len(clear_slews))}
+    result = {"cell": bench.cell, "kind": kind, "pin": bench.spec["clear"], "method": method,
+              "related_pin": bench.spec["clock"], "index_1": clock_slews, "index_2": clear_slews,
+              "values": [[found[(x, y)] for y in clear_slews] for x in clock_slews],
+              "undisturbed": getattr(bench, "undisturbed", {}), "steps": table["steps"],
+              "between": table["checked"], "predicted_error_ps": {kind: round(error * 1000, 3) for kind, error
+                                                                  in table["predictor"].worst.items()},
+              "stats": stats(bench.sessions, started, len(clock_slews) * len(clear_slews))}
+    result["stats"]["search_steps"] = sum(table["steps"].get(_label((x, y)), 0)
+                                          for x in clock_slews for y in clear_slews)
+    return result
+
+
+def _label(point):
+    return f"{point[0]:g},{point[1]:g}"
+
+
+def _added_errors(table):
+    """Midpoint errors of the intervals just added, from the points their new lines found."""
+    for entry in table["checked"]:
+        if entry["added"] and entry["error_ps"] is None:
+            lines = table["lines"][(entry["axis"], entry["low"], entry["high"])]
+            entry["error_ps"] = round(max(abs(table["found"][at] - expected) for at, expected in lines) * 1000, 2)
 
 
 def _search_point(bench, kind, clock_slew, clear_slew, seed, centred=False):
@@ -228,7 +247,8 @@ def _search_grid(bench, kind, clock_slews, clear_slews, table, method, centres, 
                 predictor.record(guess, centre, middle)
         found[(clock_slew, clear_slew)] = value
         middles[(clock_slew, clear_slew)] = middle
-        table["steps"][f"{clock_slew:g},{clear_slew:g}"] = bench.sessions.steps - before
+        label = _label((clock_slew, clear_slew))
+        table["steps"][label] = table["steps"].get(label, 0) + bench.sessions.steps - before
 
 
 def _lines(axis):
@@ -236,7 +256,12 @@ def _lines(axis):
 
 
 def _check_between(bench, clock_slews, clear_slews, table, method="predicted"):
-    """Midpoints of each new interval, searched on three lines of the other axis, row by row."""
+    """Midpoints of each new interval on three lines of the other axis, row by row: tested at the
+    limit either side of the interpolated value when predicted, searched when neighbour-seeded.
+
+    An interval whose midpoint lies past the limit on one line is added without testing its other
+    lines, and its error is measured once its new line is searched.
+    """
     found, middles, checked, predictor = table["found"], table["middles"], table["checked"], table["predictor"]
     done = {(entry["axis"], entry["low"], entry["high"]) for entry in checked}
     points = []
@@ -248,49 +273,42 @@ def _check_between(bench, clock_slews, clear_slews, table, method="predicted"):
             middle = 0.5 * (low + high)
             for line in _lines(across):
                 expected = 0.5 * (found[point(low, line)] + found[point(high, line)])
-                centre = along_line(along, [middles.get(point(position, line)) for position in along], middle)
-                points.append((axis, low, high, point(middle, line), expected, centre))
+                points.append((axis, low, high, point(middle, line), expected))
 
     # the points go row by row, so that each session holds points of few rows
     errors, limit_ns = {}, CONSTRAINT_SHARE * CONSTRAINT_LIMIT_PS / 1000
-    for axis, low, high, at, expected, centre in sorted(points, key=lambda entry: entry[3]):
-        bench.point()
+    for axis, low, high, at, expected in sorted(points, key=lambda entry: entry[3]):
         key = (axis, low, high)
+        table["lines"].setdefault(key, []).append((at, expected))
+        if errors.get(key) == OVER:
+            continue
+        bench.point()
+        before = bench.sessions.steps
         if method == "predicted":
-            value, middle = _tested_point(bench, at, expected, centre, limit_ns, predictor)
-            if value is None:
-                errors.setdefault(key, None)
-                continue
+            inside = _inside(bench, at, expected, limit_ns)
+            errors[key] = errors.get(key) if inside else OVER
         else:
             value, middle = _search_point(bench, bench.__class__.__name__.lower(), *at, (expected, SEED_WIDTH_NS))
-        found[at], middles[at] = value, middle
-        errors[key] = max(errors.get(key) or 0.0, abs(value - expected) * 1000)
+            found[at], middles[at] = value, middle
+            errors[key] = max(errors.get(key) or 0.0, abs(value - expected) * 1000)
+        table["steps"][_label(at)] = table["steps"].get(_label(at), 0) + bench.sessions.steps - before
 
     add = ({}, {})
-    for axis, low, high, _, _, _ in points:
+    for axis, low, high, _, _ in points:
         key = (axis, low, high)
-        if key not in errors or any((entry["axis"], entry["low"], entry["high"]) == key for entry in checked):
+        if any((entry["axis"], entry["low"], entry["high"]) == key for entry in checked):
             continue
-        error = errors[key]
-        checked.append({"axis": axis, "low": low, "high": high,
-                        "error_ps": None if error is None else round(error, 2)})
-        if error is not None and error > CONSTRAINT_SHARE * CONSTRAINT_LIMIT_PS:
-            add[axis][0.5 * (low + high)] = error
+        error = errors.get(key)
+        added = error == OVER or (error is not None and error > CONSTRAINT_SHARE * CONSTRAINT_LIMIT_PS)
+        checked.append({"axis": axis, "low": low, "high": high, "added": added,
+                        "error_ps": None if error in (None, OVER) else round(error, 2)})
+        if added:
+            add[axis][0.5 * (low + high)] = True
     return set(add[0]), set(add[1])
 
 
-def _tested_point(bench, at, expected, centre, limit_ns, predictor):
-    """A midpoint tested at the limit either side of the interpolated value, and searched only
-    where it lies outside; (None, None) when it lies inside."""
-    kind = bench.__class__.__name__.lower()
+def _inside(bench, at, expected, limit_ns):
+    """Whether a midpoint's constraint lies within the limit either side of the interpolated value,
+    from the outcomes at those two values."""
     search = Search(lambda value: bench.passes(value, *at))
-    if not search.outcome(expected - limit_ns) and search.outcome(expected + limit_ns):
-        return None, None
-    seed = predictor.bracket("midpoint", centre, SEED_WIDTH_NS)
-    try:
-        value = search.centred(*seed)
-    except SearchError as error:
-        raise SearchError(f"{bench.cell} {kind} at {bench.spec['clock']} {at[0]} ns, "
-                          f"{bench.spec['clear']} {at[1]} ns: {error}") from None
-    predictor.record("midpoint", centre, search.middle)
-    return value, search.middle
+    return not search.outcome(expected - limit_ns) and search.outcome(expected + limit_ns)

@@ -30,21 +30,6 @@ def _quadratic_log(points, at):
             + y2 * (t - x0) * (t - x1) / ((x2 - x0) * (x2 - x1)))
 
 
-def along_line(positions, values, at, reach=2):
-    """Polynomial through up to `reach` found points on each side of a position between two of them."""
-    upper = next(index for index, position in enumerate(positions) if position > at)
-    chosen = [(positions[index], values[index]) for index in range(max(upper - reach, 0), min(upper + reach, len(positions)))
-              if values[index] is not None]
-    total = 0.0
-    for index, (x0, y0) in enumerate(chosen):
-        weight = 1.0
-        for other, (x1, _) in enumerate(chosen):
-            if other != index:
-                weight *= (at - x1) / (x0 - x1)
-        total += weight * y0
-    return total
-
-
 class Predictor:
     """Centres of the next points of one table, and the worst error of each kind so far.
 

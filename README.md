@@ -16,7 +16,7 @@ make lib
 make test
 ```
 
-`make lib` characterises the default sample at tt and writes `build/lib/tt/udspine_cells_tt.lib` with a short report, `build/lib/tt/report.md`. `make test` builds the library, runs the pytest suite, the off-grid constraint check `udspine check offgrid`, the wire calibration `udspine check calibration`, the spine extraction check `udspine check extraction`, the crosstalk check `udspine check crosstalk`, the playback of the reduced spine and driver models `udspine check playback`, the lecture claims `udspine lecture`, and then `signoff run signoff/udspine.toml`. `make study` runs what does not fit in CI, today the crosstalk runs of the 64-tap spines. `make study-settings` compares the ngspice settings of each deck family against a tight reference and names the cheapest setting within the rules. Results are cached in `build/cache/` by the complete input of each ngspice session, so a second run simulates only what changed. A session that misses after steps read from the cache runs those steps in ngspice first, so that the missed step starts from the state its key stands for. An entry that cannot be read, or that does not hold a finite value of every measure of its step, is taken as a miss: the step is simulated again, the entry is rewritten, and a note naming the entry is printed.
+`make lib` characterises the default sample at tt and writes `build/lib/tt/udspine_cells_tt.lib` with a short report, `build/lib/tt/report.md`. `make test` builds the library, runs the pytest suite, the off-grid constraint check `udspine check offgrid`, the wire calibration `udspine check calibration`, the spine extraction check `udspine check extraction`, the crosstalk check `udspine check crosstalk`, the playback of the reduced spine and driver models `udspine check playback`, the lecture claims `udspine lecture`, and then `signoff run signoff/udspine.toml`. `make study` runs what does not fit in CI, today the crosstalk runs of the 64-tap spines. `make study-settings` compares the ngspice settings of each deck family against a tight reference and names the cheapest setting within the rules. `make test` prints the wall time of each of its steps and keeps them in `build/steps.txt`. Each table row's worth of points runs in an ngspice session of its own, so that no session runs long. Every deck includes the kit's process section written out as `build/CORNER/models/SECTION.spice`, the section's own lines with their includes made absolute, because ngspice reads a section through `.lib` in about 7 s against 1 s for the same lines included. Results are cached in `build/cache/` by the complete input of each ngspice session, so a second run simulates only what changed. A session that misses after steps read from the cache runs those steps in ngspice first, so that the missed step starts from the state its key stands for. An entry that cannot be read, or that does not hold a finite value of every measure of its step, is taken as a miss: the step is simulated again, the entry is rewritten, and a note naming the entry is printed.
 
 ## 2 Tools
 
@@ -24,7 +24,7 @@ The project needs the machine's tools below. The Python packages come from PyPI 
 
 | tool | used for |
 |---|---|
-| ngspice | every simulation, one session per table, in pipe mode |
+| ngspice | every simulation, one session per table row's worth of points, in pipe mode |
 | Magic | cell extraction, called by `signoff extract`, and extraction of the calibration wires and the spines |
 | matplotlib | the crosstalk error histograms |
 | OpenSTA | reading the written Liberty, in the sign-off |
@@ -43,7 +43,7 @@ The library holds the cells, arcs and tables below, all from ngspice at tt (1.80
 | sky130_fd_sc_hd__clkbuf_8 | A to X delay and slew, pin capacitance |
 | sky130_fd_sc_hd__dfrtp_1 | CLK to Q (rising_edge), RESET_B to Q (clear), recovery_rising and removal_rising of RESET_B to CLK, pin capacitance |
 
-Delay and slew tables start from the kit's index values and gain midpoints where a lookup between points errs by more than half of 5% or 2 ps. Constraint tables start from the kit's seven-point transition index and gain midpoints where a fresh search between points differs from the lookup by more than 1.5 ps, half of the 3 ps limit of the off-grid check. Recovery passes while CLK-to-Q is within 10% (violation_delay_degrade_pct) of its undisturbed value, and removal passes while Q stays within 10% of its rail and the next edge still captures. Each point is bisected to 0.5 ps. `lib/udspine_cells_tt.lib` is the committed sample, and the sign-off compares it with the one just built.
+Delay and slew tables start from the kit's index values and gain midpoints where a lookup between points errs by more than half of 5% or 2 ps. Constraint tables start from the kit's seven-point transition index and gain midpoints where a fresh search between points differs from the lookup by more than 1.5 ps, half of the 3 ps limit of the off-grid check. Recovery passes while CLK-to-Q is within 10% (violation_delay_degrade_pct) of its undisturbed value, and removal passes while Q stays within 10% of its rail and the next edge still captures. Each point is bisected to 0.5 ps from a bracket centred on a prediction from the points already found, with a half-width of twice the worst error of that kind of prediction so far in the table and at least 1 ps; the centre is tried first and then the bracket's end on the side its outcome points to, and the bracket is doubled up to four times before the point is an error. A point between two found points is interpolated and corrected by the same interpolation's deviation on the neighbouring line, a point with found neighbours in its row and the rows above is extrapolated along both axes, the first row is extrapolated along the row and the first point of a row along its column. The first point of a table is searched over the whole clock phase, a point with a single found neighbour takes the neighbour seed, and the first prediction of each kind takes the neighbour seed's half-width. A midpoint between entries is first tested 1.5 ps either side of the interpolated value, and searched only where it lies outside. `lib/udspine_cells_tt.lib` is the committed sample, and the sign-off compares it with the one just built.
 
 ## 4 Spine model
 
@@ -85,4 +85,4 @@ The reports below are committed under `reports/`. Each names the command and com
 
 ## 7 Other commands
 
-`udspine check reset-pulse` runs short RESET_B pulses on dfrtp_1 and reports whether each meets the delay-only pulse rule and whether Q keeps its new state. `make bench` prints the transients per point and the seconds per table of dfrtp_1's recovery table, against a plain bisection over a 400 ps bracket on the same points. `udspine --help` lists the subcommands.
+`udspine check reset-pulse` runs short RESET_B pulses on dfrtp_1 and reports whether each meets the delay-only pulse rule and whether Q keeps its new state. `make bench` builds dfrtp_1's recovery and removal tables with the predicted brackets and with the earlier neighbour seeds, without the cache, and then bisects every point of the predicted tables plainly over a 400 ps bracket; it prints the transients per point, the seconds per table, the longest session and the largest difference from plain bisection of each. `udspine --help` lists the subcommands.
