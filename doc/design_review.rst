@@ -656,3 +656,91 @@ either case.
      - The skip is removed, and a missing Magic fails with the extraction's
        own error.
      - tests/test_spine_extraction.py.
+
+
+7 Findings of the cheaper runs
+==============================
+
+Before the macro pins, the runs were made cheaper without changing what they
+measure: each deck family runs at its measured cheapest setting, constraint
+points take predicted brackets, a session holds one table row's worth of
+points, and ``make test`` times its steps. The table below gives the review's
+findings F3 to F5 on the revised plan and the faults found on the way, with
+their cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - F3
+     - The 64-tap clock and async pair of the extraction set drove RESET_B
+       from buf_2: a hand load of 332.59 fF against buf_2's max_capacitance
+       of 315.87 fF, and a far-end rise slew of 1.763 ns (1.798 ns in
+       ngspice) against the 1.5 ns max_transition.
+     - high
+     - Each spine of a pair is held to its driver's max_capacitance and its
+       pin's max_transition, with its coupling to the other spine grounded
+       (M = 1). The 64-tap pair has clkbuf_8 on both spines (RESET_B load
+       332.56 fF against 909.13 fF, far-end slew 0.471 ns), with a 9.5 um
+       CLK lead that keeps the RESET_B lead inside 20 um. The 8-tap pair
+       keeps buf_2.
+     - tests/test_spine_extraction.py (the buf_2 pair refused naming its
+       figure and limit, limits just inside and just past, the load against
+       a hand sum of its terms); ``udspine check extraction`` at commit
+       5ac4e84.
+   * - F4
+     - Values bisected to 0.5 ps cannot show the 0.1 ps rule of the settings
+       comparison.
+     - medium
+     - ``udspine study settings`` bisects each constraint of its sample to
+       10 fs and compares delays, slews and driver crossings at fixed stimuli,
+       against reltol 1e-5 with gear at half the step. Every reltol 1e-3
+       candidate missed (up to 0.67 ps and 0.64%). The cell family runs at
+       reltol 1e-4 with trap at 200 ps (0.008 ps, 0.064% on slews), the row
+       family at reltol 1e-4 with trap at 40 ps (0.051%), and the driver and
+       pi decks at reltol 1e-4 with gear (0.051%).
+     - tests/test_settings.py (the choice just inside and past 0.1 ps and
+       0.1%, a missing family and a garbled figure refused);
+       ``udspine study settings`` at commit 55482ce.
+   * - F5
+     - The least count of a bracket and the bar of 6 transients a point.
+     - medium
+     - Each point is bracketed about a prediction, with twice the worst
+       error of that kind of prediction so far and at least 1 ps, tried from
+       the centre out, so a 1 ps bracket costs 3 transients. A midpoint
+       check is two outcomes at 1.5 ps either side of the interpolated
+       value, one when it passes below, in place of a search.
+     - tests/test_predict.py; ``udspine bench`` (BENCH_RUN).
+   * - S1
+     - A session read the kit's model section through ``.lib`` in 7.2 s,
+       so sessions of one table row each would have added about 100 model
+       loads to ``make lib``.
+     - medium
+     - The decks include the section's own lines written out with absolute
+       includes, read in 1.0 s. The values are those of the ``.lib`` line.
+     - tests/test_sessions.py (a delay step through both, equal to every
+       digit; a missing section refused).
+   * - S2
+     - One session per table ran 290 s for recovery and 669 s for removal.
+     - low
+     - Each row's worth of points is a session of its own. A split table
+       gives the values of one session to every digit.
+     - tests/test_sessions.py (a recovery and a delay table split and
+       whole); ``udspine lib`` (LIB_RUN).
+   * - S3
+     - The pi deck's earlier setting (reltol 1e-6, trap) lay 0.11% from the
+       reference on the 8-tap pi model's driver-pin rise slew, and a run at
+       reltol 1e-7 outside the study lay 0.04 to 0.05% from it, so on this
+       deck the reference carries about half of the 0.1% rule itself.
+     - low
+     - None. The family runs at the setting the rule picks, reltol 1e-4
+       with gear; the playback figures move by about 0.1% against their 5%
+       limit.
+     - ``udspine study settings`` at commit 55482ce, section 4 of its
+       report.
+

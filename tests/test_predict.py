@@ -70,6 +70,17 @@ def test_column_interpolation_takes_the_deviation_of_the_column_beside(line):
     assert centre == pytest.approx(function(XS[1], YS[1]), abs=1e-12)
 
 
+@pytest.mark.parametrize("line", [0, 2])
+def test_deviation_beside_is_scaled_by_the_change_across_the_interval(line):
+    product = lambda x, y: (0.3 + 2 * x) * y * y
+    found = table(product, [(XS[1], YS[0]), (XS[1], YS[2])] + [(XS[line], y) for y in YS[:3]])
+    assert Predictor().centre(found, XS[1], YS[1], XS, YS) == ("between", pytest.approx(product(XS[1], YS[1])))
+    transposed = lambda x, y: product(y, x)
+    found = table(transposed, [(XS[0], YS[1]), (XS[2], YS[1])] + [(x, YS[line]) for x in XS[:3]])
+    assert Predictor().centre(found, XS[1], YS[1], XS, YS) == ("between",
+                                                               pytest.approx(transposed(XS[1], YS[1])))
+
+
 def test_interpolation_without_a_line_beside_is_linear():
     found = {(XS[0], YS[0]): 0.1, (XS[0], YS[2]): 0.5}
     assert Predictor().centre(found, XS[0], YS[1], XS, YS) == ("midpoint", pytest.approx(0.1 + 0.4 * 0.2 / 0.6))

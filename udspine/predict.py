@@ -30,6 +30,12 @@ def _quadratic_log(points, at):
             + y2 * (t - x0) * (t - x1) / ((x2 - x0) * (x2 - x1)))
 
 
+def _scaled(deviation, change, beside):
+    if beside != 0 and RATIO_RANGE[0] <= change / beside <= RATIO_RANGE[1]:
+        return deviation * change / beside
+    return deviation
+
+
 class Predictor:
     """Centres of the next points of one table, and the worst error of each kind so far.
 
@@ -93,16 +99,21 @@ class Predictor:
 
     @staticmethod
     def _between(at, xs, ys, i, j):
+        """Interpolation between the point's neighbours in its row or column, with the deviation from
+        the same interpolation on the neighbouring line, scaled by the ratio of the two lines' changes
+        across the interval where that ratio is moderate."""
         if at(i, j - 1) is not None and at(i, j + 1) is not None:
             lerp = lambda a: _line((ys[j - 1], at(a, j - 1)), (ys[j + 1], at(a, j + 1)), ys[j])
+            change = lambda a: at(a, j + 1) - at(a, j - 1)
             for row in (i - 1, i + 1):
                 if None not in (at(row, j - 1), at(row, j), at(row, j + 1)):
-                    return lerp(i) + at(row, j) - lerp(row)
+                    return lerp(i) + _scaled(at(row, j) - lerp(row), change(i), change(row))
         if at(i - 1, j) is not None and at(i + 1, j) is not None:
             lerp = lambda b: _line((xs[i - 1], at(i - 1, b)), (xs[i + 1], at(i + 1, b)), xs[i])
+            change = lambda b: at(i + 1, b) - at(i - 1, b)
             for column in (j - 1, j + 1):
                 if None not in (at(i - 1, column), at(i, column), at(i + 1, column)):
-                    return lerp(j) + at(i, column) - lerp(column)
+                    return lerp(j) + _scaled(at(i, column) - lerp(column), change(j), change(column))
         return None
 
     @staticmethod
