@@ -76,3 +76,31 @@ def measures(lines, names, scale=1.0):
         if len(words) >= 2 and words[0] in names:
             found[words[0]] = float(words[1]) * scale
     return found
+
+
+# ------------------------------------------------------------------------------
+# release bench stand-in
+# ------------------------------------------------------------------------------
+
+class ConstraintStandIn:
+    """Release bench stand-in whose step passes at and above a made-up constraint, counting its runs."""
+
+    cell = "made_up_flop"
+    spec = {"clock": "CLK", "clear": "RESET_B"}
+
+    def __init__(self, constraint):
+        self.constraint = constraint
+        self.calls = 0
+        self.sessions = self
+
+    @property
+    def steps(self):
+        return self.calls
+
+    def point(self):
+        pass
+
+    def passes(self, value, clock_slew, clear_slew):
+        self.calls += 1
+        return value >= self.constraint(clock_slew, clear_slew)
+

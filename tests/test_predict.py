@@ -5,6 +5,7 @@
 import math
 
 import pytest
+from conftest import ConstraintStandIn
 
 from udspine import constraints
 from udspine.predict import LEAST_HALF_WIDTH_NS, PredictError, Predictor
@@ -189,34 +190,12 @@ def test_centred_search_gives_up_after_four_widenings(passes):
 # searched table
 # ------------------------------------------------------------------------------
 
-class TableBench:
-    """Stand-in of a release bench whose outcome is a made-up constraint."""
-
-    def __init__(self, function):
-        self.function = function
-        self.spec = {"clock": "CLK", "clear": "RESET_B"}
-        self.cell = "made_up_flop"
-        self.count = 0
-        self.sessions = self
-
-    @property
-    def steps(self):
-        return self.count
-
-    def point(self):
-        pass
-
-    def passes(self, value, clock_slew, clear_slew):
-        self.count += 1
-        return value >= self.function(clock_slew, clear_slew)
-
-
 def searched_table(method, function):
-    bench = TableBench(function)
+    bench = ConstraintStandIn(function)
     xs, ys = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5], [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5]
     searched = {"found": {}, "middles": {}, "steps": {}, "checked": [], "predictor": Predictor()}
     constraints._search_grid(bench, "recovery", xs, ys, searched, method, None, None)
-    return searched, bench.count
+    return searched, bench.calls
 
 
 @pytest.mark.parametrize("method", ["predicted", "neighbour"])

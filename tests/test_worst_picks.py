@@ -5,7 +5,7 @@
 from types import SimpleNamespace
 
 import pytest
-from conftest import CASES
+from conftest import CASES, ConstraintStandIn
 
 from udspine import bench, cli, constraints, extract, tables, wire
 from udspine.bench import BenchError, Levels
@@ -227,27 +227,10 @@ def test_midpoint_check_adds_the_interval_when_the_greatest_is_past_the_share(mo
     assert add_clock == {0.2}
 
 
-class MidpointBench:
-    """Release bench stand-in whose constraint is 0.2 ns but off by a given amount at the midpoints."""
-
-    cell = "made_up_flop"
-    spec = {"clock": "CLK", "clear": "RESET_B"}
-
-    def __init__(self, off):
-        self.off = off
-        self.calls = 0
-        self.sessions = self
-
-    @property
-    def steps(self):
-        return self.calls
-
-    def point(self):
-        pass
-
-    def passes(self, value, clock_slew, clear_slew):
-        self.calls += 1
-        return value >= 0.2 + (self.off.get(clear_slew, 0.0) if clock_slew == 0.2 else 0.0)
+def midpoint_bench(off):
+    """A constraint of 0.2 ns, off by a given amount at the midpoints of CLK 0.1 to 0.3 ns."""
+    return ConstraintStandIn(lambda clock_slew, clear_slew:
+                             0.2 + (off.get(clear_slew, 0.0) if clock_slew == 0.2 else 0.0))
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -256,7 +239,7 @@ def test_tested_midpoint_past_the_share_adds_its_interval(first, second, sign):
     clock_slews, clear_slews = [0.1, 0.3], [0.1, 0.5, 0.9]
     found = {(x, y): 0.2 for x in clock_slews for y in clear_slews}
     off = {0.1: sign * first, 0.9: sign * second}
-    bench = MidpointBench(off)
+    bench = midpoint_bench(off)
     table = made_up_table(found)
     add_clock, add_clear = constraints._check_between(bench, clock_slews, clear_slews, table, "predicted")
     assert add_clock == {0.2} and add_clear == set()
@@ -278,7 +261,7 @@ def test_tested_midpoint_past_the_share_adds_its_interval(first, second, sign):
 def test_tested_midpoint_within_the_share_costs_two_transients():
     clock_slews, clear_slews = [0.1, 0.3], [0.1, 0.5, 0.9]
     found = {(x, y): 0.2 for x in clock_slews for y in clear_slews}
-    bench = MidpointBench({0.1: 0.0014, 0.9: -0.0014})
+    bench = midpoint_bench({0.1: 0.0014, 0.9: -0.0014})
     table = made_up_table(found)
     add_clock, add_clear = constraints._check_between(bench, clock_slews, clear_slews, table, "predicted")
     assert add_clock == set() and add_clear == set()
