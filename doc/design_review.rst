@@ -433,8 +433,10 @@ reports/crosstalk_tt.md.
        tap of the met2 8-tap spine is 105 ps against 84.7 ps for M = 2, and
        the falling spine's is 50.1 ps against 63.5 ps (``udspine check
        crosstalk`` at commit ae2fe00). The worst error over the CI set is
-       +27.1% (met4, tap8, falling slew). The rising spine's delay shift from
-       M = 0 to 2 is 25.8 ps against 34.2 ps for 2 Cc lumped at the driver.
+       +26.2% (met4, tap8, falling slew, at commit 87a10b5 with the row
+       decks at their chosen setting; +27.1% at ae2fe00). The rising spine's
+       delay shift from M = 0 to 2 is 25.8 ps against 34.2 ps for 2 Cc
+       lumped at the driver.
      - medium
      - None. The limit of 10% stands and M = 2 is listed as a miss. A bound
        that holds needs the neighbours' own edges, which the macro
