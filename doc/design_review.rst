@@ -733,7 +733,8 @@ their cover.
      - Each row's worth of points is a session of its own. A split table
        gives the values of one session to every digit.
      - tests/test_sessions.py (a recovery and a delay table split and
-       whole); ``udspine lib`` (LIB_RUN).
+       whole); ``udspine lib`` at commit bd8d161, whose longest session ran
+       21.1 s in the removal table on 4 workers.
    * - S3
      - The pi deck's earlier setting (reltol 1e-6, trap) lay 0.11% from the
        reference on the 8-tap pi model's driver-pin rise slew, and a run at
