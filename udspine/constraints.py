@@ -65,7 +65,7 @@ def seed_from(found, x, y, xs, ys):
 class ReleaseBench:
     """An asynchronous pin released about the active clock edge, with data high."""
 
-    def __init__(self, root, corner, cell, deck, cache=True, points=None, setting=None):
+    def __init__(self, root, corner, cell, deck, cache=True, setting=None):
         first       = Bench(root, corner, cell, deck, cache, setting=setting)
         self.spec   = first.spec
         self.levels = first.levels
@@ -73,7 +73,7 @@ class ReleaseBench:
         self.cell   = first.cell
         row         = len(self.kit.index_values(cell, self.spec["clock"])[0])
         self.sessions = RowSessions(first, lambda: Bench(root, corner, cell, deck, cache, kit=self.kit,
-                                                         setting=setting), points or row)
+                                                         setting=setting), row)
         self.load   = self.kit.index_values(cell, self.spec["clock"])[1][0]
         self.edge   = PHASE_NS + self.levels.ramp_ns(MAX_SLEW_NS, True) / 2 + 0.5
         self.pct    = self.kit.degrade_pct(cell)
@@ -100,8 +100,8 @@ class ReleaseBench:
 
 class Recovery(ReleaseBench):
 
-    def __init__(self, root, corner, cell, cache=True, points=None, setting=None):
-        super().__init__(root, corner, cell, "recovery.sp", cache, points, setting)
+    def __init__(self, root, corner, cell, cache=True, setting=None):
+        super().__init__(root, corner, cell, "recovery.sp", cache, setting)
         self.undisturbed = {}
 
     def clock_to_output(self, recovery, clock_slew, clear_slew):
@@ -130,8 +130,8 @@ class Recovery(ReleaseBench):
 
 class Removal(ReleaseBench):
 
-    def __init__(self, root, corner, cell, cache=True, points=None, setting=None):
-        super().__init__(root, corner, cell, "removal.sp", cache, points, setting)
+    def __init__(self, root, corner, cell, cache=True, setting=None):
+        super().__init__(root, corner, cell, "removal.sp", cache, setting)
 
     def passes(self, removal, clock_slew, clear_slew):
         clock = self.clock(clock_slew, 3)
@@ -162,12 +162,10 @@ def constraint_table(root, corner, cell, kind, cache=True, method="predicted", c
     if method == "plain" and (plain_width_ns is None or centres is None):
         raise SearchError("plain bisection needs its width and the centre of every point")
     started = time.monotonic()
-    points = rows * len(index[1]) if index is not None else None
-    bench = SEARCHES[kind](root, corner, cell, cache, points)
+    bench = SEARCHES[kind](root, corner, cell, cache)
     slews = bench.kit.index_values(cell, bench.spec["clock"])[0]
-    if index is None:
-        bench.sessions.points = rows * len(slews)
     clock_slews, clear_slews = (list(slews), list(slews)) if index is None else (list(index[0]), list(index[1]))
+    bench.sessions.points = rows * len(clear_slews)
     table = {"found": {}, "middles": {}, "steps": {}, "checked": [], "lines": {}, "predictor": Predictor()}
     try:
         _search_grid(bench, kind, clock_slews, clear_slews, table, method, centres, plain_width_ns)

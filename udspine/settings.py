@@ -66,18 +66,20 @@ def plain(value):
 
 # the settings the decks were written with; the settings study scales its steps from these
 BASELINE = {
-    "cell":   Setting(1e-4, "gear", 100),
-    "row":    Setting(1e-4, "gear", 20),
-    "driver": Setting(1e-4, "gear", 100),
-    "pi":     Setting(1e-6, "trap", 5, print_step_ps=1),
+    "cell":        Setting(1e-4, "gear", 100),
+    "capacitance": Setting(1e-4, "gear", 100),
+    "row":         Setting(1e-4, "gear", 20),
+    "driver":      Setting(1e-4, "gear", 100),
+    "pi":          Setting(1e-6, "trap", 5, print_step_ps=1),
 }
 
 # the cheapest settings within the rules of `udspine study settings` at tt
 FAMILIES = {
-    "cell":   Setting(1e-4, "trap", 200),
-    "row":    Setting(1e-4, "trap", 40),
-    "driver": Setting(1e-4, "gear", 100),
-    "pi":     Setting(1e-4, "gear", 5, print_step_ps=1),
+    "cell":        Setting(1e-4, "trap", 200),
+    "capacitance": Setting(1e-4, "gear", 100),
+    "row":         Setting(1e-4, "trap", 40),
+    "driver":      Setting(1e-4, "gear", 100),
+    "pi":          Setting(1e-4, "gear", 5, print_step_ps=1),
 }
 
 DECKS = {
@@ -87,8 +89,8 @@ DECKS = {
     "recovery.sp":     "cell",
     "removal.sp":      "cell",
     "pulse.sp":        "cell",
-    "pin_cap.sp":      "cell",
-    "crossing_cap.sp": "cell",
+    "pin_cap.sp":      "capacitance",
+    "crossing_cap.sp": "capacitance",
     "crosstalk.sp":    "row",
     "driver.sp":       "driver",
     "playback.sp":     "pi",
@@ -97,6 +99,7 @@ DECKS = {
 # the driver deck and the pi deck it feeds are studied and set as one family
 STUDIED = {
     "cell":          ("cell",),
+    "capacitance":   ("capacitance",),
     "row":           ("row",),
     "driver and pi": ("driver", "pi"),
 }

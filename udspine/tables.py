@@ -183,10 +183,10 @@ def clear_table(root, corner, cell, cache=True):
 # pin capacitance
 # ------------------------------------------------------------------------------
 
-def pin_caps(root, corner, cell, cache=True, spec=None):
+def pin_caps(root, corner, cell, cache=True, spec=None, setting=None):
     """Charge over swing of each input, worst over the other inputs' levels."""
     started = time.monotonic()
-    bench = Bench(root, corner, cell, "pin_cap.sp", cache, spec=spec)
+    bench = Bench(root, corner, cell, "pin_cap.sp", cache, spec=spec, setting=setting)
     levels = bench.levels
     result = {}
     try:
@@ -256,7 +256,7 @@ def weighted(band_farads, edges, share):
     return total / math.log(1 / (1 - share))
 
 
-def crossing_caps(root, corner, cell, cache=True, spec=None, slew_ns=CAP_SLEW_NS, pins=None):
+def crossing_caps(root, corner, cell, cache=True, spec=None, slew_ns=CAP_SLEW_NS, pins=None, setting=None):
     """Capacitance of each input up to each output crossing of each edge, in pF, driven by a ramp of
     the given slew, worst over the other inputs' levels; of the given pins, or of every input.
 
@@ -266,7 +266,7 @@ def crossing_caps(root, corner, cell, cache=True, spec=None, slew_ns=CAP_SLEW_NS
     upper slew crossing than its charge over the swing.
     """
     started = time.monotonic()
-    bench = Bench(root, corner, cell, "crossing_cap.sp", cache, spec=spec)
+    bench = Bench(root, corner, cell, "crossing_cap.sp", cache, spec=spec, setting=setting)
     try:
         unknown = sorted(set(pins or ()) - set(bench.inputs))
         if unknown:

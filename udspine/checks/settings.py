@@ -21,18 +21,21 @@ RELTOLS          = (1e-3, 1e-4)
 METHODS          = ("gear", "trap")
 STEP_FACTORS     = (1, 2)
 REFERENCE_RELTOL = 1e-5
-REFERENCE_FACTOR = 0.5
+# a pin's charge is integrated over its whole edge and settling, which the cell family's
+# steps leave up to 16% wrong, so the capacitance decks are stepped down from the baseline
+FAMILY_STEP_FACTORS = {"capacitance": (0.5, 1)}
 
 # rules against the reference
 CONSTRAINT_PS = 0.1
 FIGURE_PCT    = 0.1
-KINDS         = ("constraint", "delay", "slew", "crossing")
+KINDS         = ("constraint", "delay", "slew", "crossing", "capacitance")
 
 # sample
 FLOP          = "sky130_fd_sc_hd__dfrtp_1"
 BUFFERS       = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_8")
 ROW_DRIVER    = "sky130_fd_sc_hd__clkbuf_8"
 SPINES        = (("met2", 8), ("met2", 64))
+CROSSING_PINS = ("CLK", "RESET_B")
 SLEW_NS       = playback.SLEWS_NS[0]
 RESOLUTION_NS = 1e-5
 # half the clock phase, so that a release at either end stays inside the bench at 1.5 ns slews
@@ -60,16 +63,26 @@ def candidates(family):
     """Label and member settings of each candidate, then the reference and, where no candidate
     matches the baseline, the baseline itself."""
     found = []
+    factors = step_factors(family)
     for reltol in RELTOLS:
         for method in METHODS:
-            for factor in STEP_FACTORS:
+            for factor in factors:
                 settings = members(family, reltol, method, factor)
                 found.append((_label(settings), settings))
-    found.append((REFERENCE, members(family, REFERENCE_RELTOL, "gear", REFERENCE_FACTOR)))
+    found.append((REFERENCE, members(family, REFERENCE_RELTOL, "gear", reference_factor(family))))
     today = {member: BASELINE[member] for member in STUDIED[family]}
     if all(settings != today for _, settings in found):
         found.append((TODAY, today))
     return found
+
+
+def step_factors(family):
+    return FAMILY_STEP_FACTORS.get(family, STEP_FACTORS)
+
+
+def reference_factor(family):
+    """Half the least maximum step of the family's candidates."""
+    return min(step_factors(family)) / 2
 
 
 def _label(settings):
@@ -119,6 +132,22 @@ def cell_sample(root, corner, setting, kit):
     return figures
 
 
+def capacitance_sample(root, corner, setting, kit):
+    figures = {}
+    for cell in (*BUFFERS, FLOP):
+        pins = tables.pin_caps(root, corner, cell, False, setting=setting)["pins"]
+        for pin, values in pins.items():
+            for name, value in values.items():
+                figures[f"{_short(cell)} {pin} {name}"] = ("capacitance", value)
+    spec = {"kind": "tap", "outputs": kit.outputs(FLOP)}
+    crossing = tables.crossing_caps(root, corner, FLOP, False, spec=spec, pins=list(CROSSING_PINS), setting=setting)
+    for pin in CROSSING_PINS:
+        for edge, values in crossing["pins"][pin].items():
+            for share, value in zip(crossing["shares"][edge], values):
+                figures[f"{_short(FLOP)} {pin} {edge} capacitance up to {share:g}"] = ("capacitance", value)
+    return figures
+
+
 def row_sample(root, corner, setting, kit, prepared):
     figures = {}
     for layer, taps in SPINES:
@@ -155,6 +184,8 @@ def run_sample(root, corner, family, label, settings, prepared):
     started, simulated = time.monotonic(), step_seconds()
     if family == "cell":
         figures = cell_sample(root, corner, settings["cell"], kit)
+    elif family == "capacitance":
+        figures = capacitance_sample(root, corner, settings["capacitance"], kit)
     elif family == "row":
         figures = row_sample(root, corner, settings["row"], kit, prepared)
     else:
@@ -181,7 +212,7 @@ def run(root, kit, workers=None, cache=True):
     prepared = prepare(root, kit, cache)
     # the row family first, because its 64-tap transients are the longest jobs
     jobs = [(run_sample, (str(root), kit.corner, family, label, settings, prepared))
-            for family in ("row", "cell", "driver and pi") for label, settings in candidates(family)]
+            for family in ("row", "cell", "capacitance", "driver and pi") for label, settings in candidates(family)]
     return run_jobs(jobs, workers, label="ngspice", unit="setting")
 
 
@@ -277,7 +308,7 @@ def _binding(row):
 
 def _setting_text(family, label):
     if label == REFERENCE:
-        return f"reference ({_label(members(family, REFERENCE_RELTOL, 'gear', REFERENCE_FACTOR))})"
+        return f"reference ({_label(members(family, REFERENCE_RELTOL, 'gear', reference_factor(family)))})"
     if label == TODAY:
         return "baseline (" + ", ".join(f"{member} {BASELINE[member].label}" for member in STUDIED[family]) + ")"
     return label
@@ -307,10 +338,11 @@ def report(samples, chosen, kit, command, commit, seconds, workers):
              "maximum transient step. The study runs a fixed sample of each family at eight candidate settings "
              f"and at a reference setting of reltol {plain(REFERENCE_RELTOL)}, gear and half the baseline maximum "
              "step. A candidate is within the rules when every constraint of the sample lies within "
-             f"{CONSTRAINT_PS:g} ps of the reference and every delay, slew and crossing within {FIGURE_PCT:g}%. "
+             f"{CONSTRAINT_PS:g} ps of the reference and every delay, slew, crossing and capacitance within {FIGURE_PCT:g}%. "
              "The chosen setting of a family is the candidate within the rules whose sample takes the fewest "
              "seconds. The candidates take reltol 1e-3 or 1e-4, gear or trap, and the baseline maximum step or "
-             "twice it. The driver deck and the pi deck it feeds form one family: a candidate gives both the "
+             "twice it, except the capacitance decks, whose candidates take the baseline step or half it and whose "
+             "reference takes a quarter of it. The driver deck and the pi deck it feeds form one family: a candidate gives both the "
              "same reltol and method and scales each deck's own baseline step. The seconds are the time "
              "ngspice spent in the sample's transients, with the model loads at session start left out, and "
              "no step of the sample is read from the cache.", "",
@@ -324,6 +356,10 @@ def report(samples, chosen, kit, command, commit, seconds, workers):
                                 *((cell, "A", "delay.sp") for cell in BUFFERS)):
         points = ", ".join(f"{slew:g} ns {load:g} pF" for slew, load in _points(kit.index_values(cell, related)))
         lines.append(f"| cell | {deck} | {_short(cell)} {related} at {points} | delay and slew |")
+    lines += [f"| capacitance | pin_cap.sp | {', '.join(_short(cell) for cell in (*BUFFERS, FLOP))}, every input "
+              f"in every state of the others | {counts.get(('capacitance', 'capacitance'), 0)} capacitances in all |",
+              f"| capacitance | crossing_cap.sp | {_short(FLOP)} {' and '.join(CROSSING_PINS)} at "
+              f"{tables.CAP_SLEW_NS:g} ns, up to each output crossing | with the pin capacitances |"]
     spines = " and ".join(f"{layer} {taps}-tap" for layer, taps in SPINES)
     lines += [f"| row | crosstalk.sp | {spines} {_short(FLOP)} spines from {_short(ROW_DRIVER)} at {SLEW_NS:g} ns, "
               f"driver pin and every tap | {counts.get(('row', 'delay'), 0)} delays, "
@@ -341,21 +377,22 @@ def report(samples, chosen, kit, command, commit, seconds, workers):
               "differences of the chosen setting from the reference. A family with no candidate within the "
               "rules keeps its baseline.", "",
               "| family | baseline | seconds | chosen | seconds | constraint (ps) | delay (%) | slew (%) "
-              "| crossing (%) |", "|---|---|---|---|---|---|---|---|---|"]
+              "| crossing (%) | capacitance (%) |", "|---|---|---|---|---|---|---|---|---|---|"]
     for family, found in chosen.items():
         base = _baseline(family, found)
         picked = next((row for row in found["rows"] if row["label"] == found["chosen"]), None)
         if picked is None:
             lines.append(f"| {family} | {_setting_text(family, base['label'])} | {base['seconds']:.1f} "
-                         f"| none within the rules, baseline kept | - | - | - | - | - |")
+                         f"| none within the rules, baseline kept | - | - | - | - | - | - |")
             continue
         lines.append(f"| {family} | {_setting_text(family, base['label'])} | {base['seconds']:.1f} | {picked['label']} "
                      f"| {picked['seconds']:.1f} | " + " | ".join(_worst_cell(picked, kind) for kind in KINDS) + " |")
     lines += ["", "## 3 Every setting", "",
               "The table below gives every setting of each family: the seconds of its sample and its worst "
               "difference from the reference for each kind of figure.", "",
-              "| family | setting | seconds | constraint (ps) | delay (%) | slew (%) | crossing (%) | within the rules |",
-              "|---|---|---|---|---|---|---|---|"]
+              "| family | setting | seconds | constraint (ps) | delay (%) | slew (%) | crossing (%) | capacitance (%) "
+              "| within the rules |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for family, found in chosen.items():
         for row in found["rows"]:
             within = "-" if row["label"] == REFERENCE else ("yes" if row["within"] else "no")
