@@ -79,6 +79,17 @@ def test_other_setting_renders_its_lines():
     assert "tran 0.5p 8.123457n 0 2.5p\n" in pi
 
 
+def test_capacitance_family_steps_down_from_the_baseline():
+    steps = {setting["capacitance"].max_step_ps for label, setting in study.candidates("capacitance")
+             if label not in (study.REFERENCE, study.TODAY)}
+    reference = dict(study.candidates("capacitance"))[study.REFERENCE]["capacitance"]
+    assert steps == {50, 100}
+    assert (reference.reltol, reference.method, reference.max_step_ps) == (1e-5, "gear", 25)
+    assert settings.family("pin_cap.sp") == settings.family("crossing_cap.sp") == "capacitance"
+    cell_reference = dict(study.candidates("cell"))[study.REFERENCE]["cell"]
+    assert cell_reference.max_step_ps == 50
+
+
 def test_unknown_deck_and_method_fail():
     with pytest.raises(SettingError, match="no family"):
         settings.family("lecture.sp")
@@ -103,6 +114,7 @@ def chosen(samples):
     ("constraint", -219.893, -219.993, -219.9931),
     ("delay", 100.0, 100.1, 100.1001),
     ("slew", 100.0, 99.9, 99.8999),
+    ("capacitance", 3.7918, 3.7918 * 1.001, 3.7918 * 1.0010001),
 ])
 def test_cheapest_within_the_rule(kind, reference, inside, outside):
     samples = [sample("reference", 9.0, reference, kind), sample("inside", 5.0, inside, kind),
