@@ -76,7 +76,7 @@ BASELINE = {
 # the cheapest settings within the rules of `udspine study settings` at tt
 FAMILIES = {
     "cell":        Setting(1e-4, "trap", 200),
-    "capacitance": Setting(1e-4, "gear", 100),
+    "capacitance": Setting(1e-3, "gear", 50),
     "row":         Setting(1e-4, "trap", 40),
     "driver":      Setting(1e-4, "gear", 100),
     "pi":          Setting(1e-4, "gear", 5, print_step_ps=1),
