@@ -117,9 +117,9 @@ library ("udspine_cells_tt") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.0021482611;
-      rise_capacitance : 0.0021190389;
-      fall_capacitance : 0.0021774833;
+      capacitance : 0.0019206694;
+      rise_capacitance : 0.0019210889;
+      fall_capacitance : 0.00192025;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -221,9 +221,9 @@ library ("udspine_cells_tt") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.0044374361;
-      rise_capacitance : 0.0046253667;
-      fall_capacitance : 0.0042495056;
+      capacitance : 0.0042472333;
+      rise_capacitance : 0.0042489778;
+      fall_capacitance : 0.0042454889;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -331,27 +331,27 @@ library ("udspine_cells_tt") {
     pin ("CLK") {
       direction : "input";
       clock : "true";
-      capacitance : 0.0023223417;
-      rise_capacitance : 0.0022943222;
-      fall_capacitance : 0.0023503611;
+      capacitance : 0.0020708444;
+      rise_capacitance : 0.0020710222;
+      fall_capacitance : 0.0020706667;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("D") {
       direction : "input";
-      capacitance : 0.002473925;
-      rise_capacitance : 0.0024498167;
-      fall_capacitance : 0.0024980333;
+      capacitance : 0.0021518778;
+      rise_capacitance : 0.0021519333;
+      fall_capacitance : 0.0021518222;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("RESET_B") {
       direction : "input";
-      capacitance : 0.00440055;
-      rise_capacitance : 0.0044153056;
-      fall_capacitance : 0.0043857944;
+      capacitance : 0.0037792861;
+      rise_capacitance : 0.0037905222;
+      fall_capacitance : 0.00376805;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";

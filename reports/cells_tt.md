@@ -1,22 +1,22 @@
 # udspine cells at tt
 
-Made by `udspine lib --corner tt` at commit bd8d161d9f94, in 174 s.
+Made by `udspine lib --corner tt` at commit ec3ce2bebbd9, in 254 s.
 
 ## 1 Tables
 
-The tables below were characterised in ngspice, each row's worth of points in a session of its own. The longest session ran 21.1 s, in the removal table of sky130_fd_sc_hd__dfrtp_1.
+The tables below were characterised in ngspice, each row's worth of points in a session of its own. The longest session ran 29.5 s, in the removal table of sky130_fd_sc_hd__dfrtp_1.
 
 | cell | table | points | transients | simulated | sessions | longest session (s) | seconds |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__buf_2 | A to X | 100 | 199 | 0 | 29 | 0.22 | 3.36 |
-| sky130_fd_sc_hd__buf_2 | pin capacitance | 1 | 1 | 0 | 1 | 0.18 | 0.18 |
-| sky130_fd_sc_hd__clkbuf_8 | A to X | 110 | 218 | 0 | 32 | 0.21 | 3.21 |
-| sky130_fd_sc_hd__clkbuf_8 | pin capacitance | 1 | 1 | 0 | 1 | 0.21 | 0.21 |
-| sky130_fd_sc_hd__dfrtp_1 | recovery | 112 | 753 | 383 | 26 | 10.13 | 105.65 |
-| sky130_fd_sc_hd__dfrtp_1 | removal | 110 | 677 | 348 | 25 | 21.09 | 173.16 |
-| sky130_fd_sc_hd__dfrtp_1 | RESET_B to Q | 81 | 644 | 0 | 23 | 0.16 | 2.57 |
-| sky130_fd_sc_hd__dfrtp_1 | CLK to Q | 49 | 85 | 0 | 13 | 0.17 | 1.28 |
-| sky130_fd_sc_hd__dfrtp_1 | pin capacitance | 3 | 12 | 0 | 1 | 0.1 | 0.1 |
+| sky130_fd_sc_hd__buf_2 | A to X | 100 | 199 | 199 | 29 | 1.14 | 27.41 |
+| sky130_fd_sc_hd__buf_2 | pin capacitance | 1 | 1 | 1 | 1 | 0.71 | 0.71 |
+| sky130_fd_sc_hd__clkbuf_8 | A to X | 110 | 218 | 218 | 32 | 2.1 | 50.31 |
+| sky130_fd_sc_hd__clkbuf_8 | pin capacitance | 1 | 1 | 1 | 1 | 0.85 | 0.85 |
+| sky130_fd_sc_hd__dfrtp_1 | recovery | 112 | 753 | 753 | 26 | 15.06 | 156.79 |
+| sky130_fd_sc_hd__dfrtp_1 | removal | 110 | 677 | 677 | 25 | 29.51 | 254.24 |
+| sky130_fd_sc_hd__dfrtp_1 | RESET_B to Q | 81 | 644 | 644 | 23 | 12.52 | 196.92 |
+| sky130_fd_sc_hd__dfrtp_1 | CLK to Q | 49 | 85 | 85 | 13 | 4.96 | 49.94 |
+| sky130_fd_sc_hd__dfrtp_1 | pin capacitance | 3 | 12 | 12 | 1 | 2.16 | 2.16 |
 
 ## 2 Constraints
 
