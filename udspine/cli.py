@@ -171,8 +171,8 @@ def lib(arguments):
     (root / "build" / kit.corner).mkdir(parents=True, exist_ok=True)
     (root / "build" / kit.corner / "results.json").write_text(json.dumps(results, indent=1))
     seconds = time.monotonic() - started
-    write_report(folder / "report.md", report(kit, records, results, f"udspine lib --corner {kit.corner}",
-                                              root, seconds))
+    command = f"udspine lib --corner {kit.corner}" + (" --no-cache" if arguments.no_cache else "")
+    write_report(folder / "report.md", report(kit, records, results, command, root, seconds))
     print(f"wrote {path}")
 
 
