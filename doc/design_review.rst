@@ -433,8 +433,9 @@ reports/crosstalk_tt.md.
        tap of the met2 8-tap spine is 105 ps against 84.7 ps for M = 2, and
        the falling spine's is 50.1 ps against 63.5 ps (``udspine check
        crosstalk`` at commit ae2fe00). The worst error over the CI set is
-       +26.2% (met4, tap8, falling slew, at commit 87a10b5 with the row
-       decks at their chosen setting; +27.1% at ae2fe00). The rising spine's
+       +28.1% (met4, tap8, falling slew, at commit 07b7209 with the row
+       decks and pin capacitances at their chosen settings; +27.1% at
+       ae2fe00). The rising spine's
        delay shift from M = 0 to 2 is 25.8 ps against 34.2 ps for 2 Cc
        lumped at the driver.
      - medium
@@ -681,20 +682,20 @@ their cover.
      - covering test or run
    * - F3
      - The 64-tap clock and async pair of the extraction set drove RESET_B
-       from buf_2: a hand load of 332.59 fF against buf_2's max_capacitance
-       of 315.87 fF, and a far-end rise slew of 1.763 ns (1.798 ns in
-       ngspice) against the 1.5 ns max_transition.
+       from buf_2: a hand load of 332.6 fF against buf_2's max_capacitance
+       of 315.87 fF, and a far-end rise slew of 1.76 ns (1.80 ns in
+       ngspice) against the 1.5 ns max_transition (tests/test_spine_extraction.py).
      - high
      - Each spine of a pair is held to its driver's max_capacitance and its
        pin's max_transition, with its coupling to the other spine grounded
        (M = 1). The 64-tap pair has clkbuf_8 on both spines (RESET_B load
-       332.56 fF against 909.13 fF, far-end slew 0.471 ns), with a 9.5 um
+       332.50 fF against 909.13 fF, far-end slew 0.471 ns), with a 9.5 um
        CLK lead that keeps the RESET_B lead inside 20 um. The 8-tap pair
        keeps buf_2.
      - tests/test_spine_extraction.py (the buf_2 pair refused naming its
        figure and limit, limits just inside and just past, the load against
        a hand sum of its terms); ``udspine check extraction`` at commit
-       5ac4e84.
+       07b7209.
    * - F4
      - Values bisected to 0.5 ps cannot show the 0.1 ps rule of the settings
        comparison.
@@ -702,13 +703,15 @@ their cover.
      - ``udspine study settings`` bisects each constraint of its sample to
        10 fs and compares delays, slews and driver crossings at fixed stimuli,
        against reltol 1e-5 with gear at half the step. Every reltol 1e-3
-       candidate missed (up to 0.67 ps and 0.64%). The cell family runs at
-       reltol 1e-4 with trap at 200 ps (0.008 ps, 0.064% on slews), the row
-       family at reltol 1e-4 with trap at 40 ps (0.051%), and the driver and
-       pi decks at reltol 1e-4 with gear (0.051%).
+       candidate of the cell, row, driver and pi decks missed (up to 0.67 ps
+       and 0.64%). The cell family runs at reltol 1e-4 with trap at 200 ps
+       (0.008 ps, 0.064% on slews), the row family at reltol 1e-4 with trap
+       at 40 ps (0.060%), the driver and pi decks at reltol 1e-4 with gear
+       (0.051%), and the capacitance decks at reltol 1e-3 with gear at 50 ps
+       (0.088%, row S4).
      - tests/test_settings.py (the choice just inside and past 0.1 ps and
        0.1%, a missing family and a garbled figure refused);
-       ``udspine study settings`` at commit 55482ce.
+       ``udspine study settings`` at commit f8e32a8.
    * - F5
      - The least count of a bracket and the bar of 6 transients a point.
      - medium
@@ -717,7 +720,11 @@ their cover.
        the centre out, so a 1 ps bracket costs 3 transients. A midpoint
        check is two outcomes at 1.5 ps either side of the interpolated
        value, one when it passes below, in place of a search.
-     - tests/test_predict.py; ``udspine bench`` (BENCH_RUN).
+     - tests/test_predict.py; ``udspine bench`` at commit f8e32a8: 5.54
+       transients a point on recovery and 5.12 on removal for the points'
+       own searches and tests (6.72 and 6.15 with the midpoint tests that
+       added no line), against 8.60 and 8.35 with neighbour seeds and 12.12
+       and 12.00 plain, every value within 0.39 ps of plain bisection.
    * - S1
      - A session read the kit's model section through ``.lib`` in 7.2 s,
        so sessions of one table row each would have added about 100 model
@@ -733,8 +740,8 @@ their cover.
      - Each row's worth of points is a session of its own. A split table
        gives the values of one session to every digit.
      - tests/test_sessions.py (a recovery and a delay table split and
-       whole); ``udspine lib`` at commit bd8d161, whose longest session ran
-       21.1 s in the removal table on 4 workers.
+       whole); ``udspine lib --no-cache`` at commit 0ac4985, whose longest
+       session ran 28.0 s in the removal table on 4 workers.
    * - S3
      - The pi deck's earlier setting (reltol 1e-6, trap) lay 0.11% from the
        reference on the 8-tap pi model's driver-pin rise slew, and a run at
@@ -744,6 +751,25 @@ their cover.
      - None. The family runs at the setting the rule picks, reltol 1e-4
        with gear; the playback figures move by about 0.1% against their 5%
        limit.
-     - ``udspine study settings`` at commit 55482ce, section 4 of its
+     - ``udspine study settings`` at commit f8e32a8, section 4 of its
        report.
+   * - S4
+     - The settings sample held no capacitance deck, yet the pin and
+       crossing capacitance decks ran at the cell family's setting: with
+       trap at 200 ps the pin capacitances rose by up to 16% (RESET_B
+       3.780 to 4.401 fF), and the 64-tap pair test, whose load takes them
+       from the library, failed. The study then showed a fault of the
+       earlier setting too: with gear at 100 ps the falling charge of CLK
+       and D read 12.8% and 15.5% above the reference, so the sample's CLK
+       and D capacitances, means of rise and fall, were 6.4% and 7.8% high.
+     - high
+     - The two capacitance decks form a family of their own, whose
+       candidates take the baseline step and half it against reltol 1e-5
+       at a quarter of it. They run at reltol 1e-3 with gear at 50 ps
+       (0.088%). CLK now reads 2.071 fF and D 2.152 fF, 6.0% and 7.2%
+       below the sample at commit 69d5ce1.
+     - tests/test_settings.py (the family's steps and reference, its 0.1%
+       rule just inside and past); tests/test_spine_extraction.py (the
+       64-tap pair's load); ``udspine study settings`` at commit f8e32a8;
+       ``udspine lib --no-cache`` at commit 0ac4985.
 

@@ -1,22 +1,22 @@
 # udspine cells at tt
 
-Made by `udspine lib --corner tt` at commit ec3ce2bebbd9, in 254 s.
+Made by `udspine lib --corner tt --no-cache` at commit 0ac498537912, in 282 s.
 
 ## 1 Tables
 
-The tables below were characterised in ngspice, each row's worth of points in a session of its own. The longest session ran 29.5 s, in the removal table of sky130_fd_sc_hd__dfrtp_1.
+The tables below were characterised in ngspice, each row's worth of points in a session of its own. The longest session ran 28.0 s, in the removal table of sky130_fd_sc_hd__dfrtp_1.
 
 | cell | table | points | transients | simulated | sessions | longest session (s) | seconds |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__buf_2 | A to X | 100 | 199 | 199 | 29 | 1.14 | 27.41 |
-| sky130_fd_sc_hd__buf_2 | pin capacitance | 1 | 1 | 1 | 1 | 0.71 | 0.71 |
-| sky130_fd_sc_hd__clkbuf_8 | A to X | 110 | 218 | 218 | 32 | 2.1 | 50.31 |
-| sky130_fd_sc_hd__clkbuf_8 | pin capacitance | 1 | 1 | 1 | 1 | 0.85 | 0.85 |
-| sky130_fd_sc_hd__dfrtp_1 | recovery | 112 | 753 | 753 | 26 | 15.06 | 156.79 |
-| sky130_fd_sc_hd__dfrtp_1 | removal | 110 | 677 | 677 | 25 | 29.51 | 254.24 |
-| sky130_fd_sc_hd__dfrtp_1 | RESET_B to Q | 81 | 644 | 644 | 23 | 12.52 | 196.92 |
-| sky130_fd_sc_hd__dfrtp_1 | CLK to Q | 49 | 85 | 85 | 13 | 4.96 | 49.94 |
-| sky130_fd_sc_hd__dfrtp_1 | pin capacitance | 3 | 12 | 12 | 1 | 2.16 | 2.16 |
+| sky130_fd_sc_hd__buf_2 | A to X | 100 | 199 | 199 | 29 | 1.07 | 25.37 |
+| sky130_fd_sc_hd__buf_2 | pin capacitance | 1 | 1 | 1 | 1 | 0.73 | 0.73 |
+| sky130_fd_sc_hd__clkbuf_8 | A to X | 110 | 218 | 218 | 32 | 1.74 | 46.01 |
+| sky130_fd_sc_hd__clkbuf_8 | pin capacitance | 1 | 1 | 1 | 1 | 0.81 | 0.81 |
+| sky130_fd_sc_hd__dfrtp_1 | recovery | 112 | 753 | 753 | 26 | 14.37 | 161.0 |
+| sky130_fd_sc_hd__dfrtp_1 | removal | 110 | 677 | 677 | 25 | 28.01 | 281.3 |
+| sky130_fd_sc_hd__dfrtp_1 | RESET_B to Q | 81 | 644 | 644 | 23 | 9.87 | 198.9 |
+| sky130_fd_sc_hd__dfrtp_1 | CLK to Q | 49 | 85 | 85 | 13 | 4.36 | 48.08 |
+| sky130_fd_sc_hd__dfrtp_1 | pin capacitance | 3 | 12 | 12 | 1 | 2.33 | 2.33 |
 
 ## 2 Constraints
 

@@ -1,6 +1,6 @@
 # Crosstalk: hand ladders against coupled runs at tt
 
-Made by `udspine check crosstalk --corner tt` at commit 87a10b57b78f.
+Made by `udspine check crosstalk --corner tt` at commit 07b7209f9c97.
 
 Each spine is extracted as by `udspine check extraction` and run in ngspice from its clkbuf_8 driver, with the tap cells' C-extracted netlists at the taps, while both neighbours are driven from their own drivers in the same direction, held low, or in the opposite direction. Each neighbour is loaded with the tap pin capacitance at each tap, so that it switches at the spine's rate. The hand model's pi ladder (2 sections a segment) with Miller factors 0, 1, 2 is run with the same driver and tap cells. The input slew is 100 ps. Compared are the 50% delay from the driver's input and the 20-80% slew, rising and falling, at the driver pin and every tap. The limit is 10% worst per Miller factor.
 
@@ -10,9 +10,9 @@ The table below lists the spines run, with the transients that were simulated ra
 
 | spine | points | transients | simulated in this run |
 |---|---|---|---|
-| met2_w0p14_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 | 108 | 4 | 0 |
-| met3_w0p3_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 | 108 | 4 | 0 |
-| met4_w0p3_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 | 108 | 4 | 0 |
+| met2_w0p14_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 | 108 | 4 | 4 |
+| met3_w0p3_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 | 108 | 4 | 4 |
+| met4_w0p3_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 | 108 | 4 | 4 |
 
 ## 2 Worst error per Miller factor
 
@@ -20,9 +20,9 @@ The table below gives the worst error of each Miller factor, with the histogram 
 
 | M | points | worst error (%) | spine | node | figure | histogram | data |
 |---|---|---|---|---|---|---|---|
-| 0 | 108 | -4.67 | met2_w0p14_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 | driver | slew rise | crosstalk_tt_m0.png | crosstalk_tt_m0.csv |
-| 1 | 108 | -2.30 | met4_w0p3_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 | tap8 | slew rise | crosstalk_tt_m1.png | crosstalk_tt_m1.csv |
-| 2 | 108 | +26.17 | met4_w0p3_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 | tap8 | slew fall | crosstalk_tt_m2.png | crosstalk_tt_m2.csv |
+| 0 | 108 | -3.62 | met2_w0p14_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 | driver | slew rise | crosstalk_tt_m0.png | crosstalk_tt_m0.csv |
+| 1 | 108 | -2.34 | met4_w0p3_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 | tap8 | slew rise | crosstalk_tt_m1.png | crosstalk_tt_m1.csv |
+| 2 | 108 | +28.11 | met4_w0p3_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 | tap8 | slew fall | crosstalk_tt_m2.png | crosstalk_tt_m2.csv |
 
 ## 3 Misses
 
@@ -30,4 +30,4 @@ The Miller factors below miss.
 
 | M | reason | pending row |
 |---|---|---|
-| m2 | worst +26.2% at tap8 (slew) | yes |
+| m2 | worst +28.1% at tap8 (slew) | yes |

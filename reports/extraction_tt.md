@@ -1,6 +1,6 @@
 # Spine extraction against the hand model at tt
 
-Made by `udspine check extraction --corner tt` at commit 5ac4e849ee57.
+Made by `udspine check extraction --corner tt` at commit 07b7209f9c97.
 
 Each layout is one spine row drawn by a generated Magic script: the driver (clkbuf_8, lead 10 um), the tap cells at their LEF pitch, a via stack down to each pin, and the two neighbours at minimum spacing where the spine has them. It is flattened and extracted with style ngspice() and extresist. The network is cut at the labels on the via stacks, which Magic places on top of each stack's lowest contact. Resistance is taken from the driver node to the far tap node by nodal analysis. Capacitance is the spine's total, with coupling at a Miller factor of 1: the whole net's, less the pin capacitance of each cell's own C-extracted netlist. The limits are 5% on resistance and 10% on capacitance (Lecture 9, "Wire extraction").
 
@@ -64,10 +64,10 @@ The table below gives each spine's driver load and far-end 20-80% slew from the 
 
 | layout | net | driver | load (fF) | max_capacitance (fF) | far-end slew (ns) | max_transition (ns) |
 |---|---|---|---|---|---|---|
-| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | driver | clkbuf_8 | 29.84 | 909.13 | 0.094 | 1.5 |
-| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | reset_b_driver | buf_2 | 42.19 | 315.87 | 0.240 | 1.5 |
-| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l9p5_pair_RESET_B_clkbuf_8 | driver | clkbuf_8 | 239.99 | 909.13 | 0.347 | 1.5 |
-| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l9p5_pair_RESET_B_clkbuf_8 | reset_b_driver | clkbuf_8 | 332.56 | 909.13 | 0.471 | 1.5 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | driver | clkbuf_8 | 28.78 | 909.13 | 0.093 | 1.5 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | reset_b_driver | buf_2 | 42.18 | 315.87 | 0.240 | 1.5 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l9p5_pair_RESET_B_clkbuf_8 | driver | clkbuf_8 | 231.51 | 909.13 | 0.336 | 1.5 |
+| met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l9p5_pair_RESET_B_clkbuf_8 | reset_b_driver | clkbuf_8 | 332.50 | 909.13 | 0.471 | 1.5 |
 
 ## 4 Cut
 
@@ -77,7 +77,7 @@ The table below checks that the cut loses no capacitance: the spine network's ca
 |---|---|---|---|---|
 | met1_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | driver | 20.534 | 20.534 | +0.0000 |
 | met1_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | driver | 157.163 | 157.163 | -0.0000 |
-| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | driver | 15.820 | 15.820 | -0.0000 |
+| met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10 | driver | 15.820 | 15.820 | +0.0000 |
 | met2_w0p14_dfrtp_1_CLK_t8_n2_clkbuf_8_l10 | driver | 26.318 | 26.318 | +0.0000 |
 | met2_w0p14_dfrtp_1_CLK_t64_n0_clkbuf_8_l10 | driver | 113.962 | 113.962 | +0.0000 |
 | met2_w0p14_dfrtp_1_CLK_t64_n2_clkbuf_8_l10 | driver | 195.672 | 195.672 | -0.0000 |
@@ -92,7 +92,7 @@ The table below checks that the cut loses no capacitance: the spine network's ca
 | met2_w0p14_dfrtp_4_CLK_t16_n0_clkbuf_8_l10 | driver | 31.837 | 31.837 | +0.0000 |
 | met2_w0p14_dfstp_2_CLK_t16_n0_clkbuf_8_l10 | driver | 29.565 | 29.565 | +0.0000 |
 | met2_w0p14_dfbbp_1_CLK_t16_n0_clkbuf_8_l10 | driver | 34.309 | 34.309 | +0.0000 |
-| met2_w0p14_dlrtp_1_GATE_t16_n0_clkbuf_8_l10 | driver | 22.083 | 22.083 | -0.0000 |
+| met2_w0p14_dlrtp_1_GATE_t16_n0_clkbuf_8_l10 | driver | 22.083 | 22.083 | +0.0000 |
 | met2_w0p14_dlclkp_4_CLK_t16_n0_clkbuf_8_l10 | driver | 41.190 | 41.190 | +0.0000 |
 | met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | driver | 18.956 | 18.956 | +0.0000 |
 | met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10_pair_RESET_B_buf_2 | reset_b_driver | 28.150 | 28.150 | +0.0000 |

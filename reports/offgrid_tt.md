@@ -1,6 +1,6 @@
 # Constraints off the grid: sky130_fd_sc_hd__dfrtp_1
 
-Made by `udspine check offgrid --corner tt` at commit 87a10b57b78f.
+Made by `udspine check offgrid --corner tt` at commit 07b7209f9c97.
 
 Each point below was searched afresh in ngspice and compared with the table's bilinear value.
 

@@ -1,6 +1,6 @@
 # Clear pulses on sky130_fd_sc_hd__dfrtp_1
 
-Made by `udspine check reset-pulse --corner tt` at commit 87a10b57b78f.
+Made by `udspine check reset-pulse --corner tt` at commit 07b7209f9c97.
 
 Q holds one when RESET_B falls for the width below, with D high and 10 ps edges. The rule column is the delay-only pulse rule (clear delay within 10% of the undisturbed one), and the held column says whether the output is still within 10% of ground 3 ns after the pulse began.
 
