@@ -461,9 +461,11 @@ reports/crosstalk_tt.md.
        runs the 64-tap spines, in 25 minutes on 8 cores. At 64 taps the
        worst errors are −11.1% for M = 0 and −20.2% for M = 2, both on met2
        at the driver pin, and −3.1% for M = 1 (``udspine study crosstalk`` at
-       commit 7f932c5).
-     - reports/crosstalk_study_tt.md; rows crosstalk-study:m0 and
-       crosstalk-study:m2.
+       commit 7f932c5). With the row decks and pin capacitances at their
+       chosen settings they are −9.9%, −20.5% and −3.4%, so M = 0 lies
+       inside its limit by 0.1% (``udspine study crosstalk`` at commit
+       07b7209).
+     - reports/crosstalk_study_tt.md; row crosstalk-study:m2.
 
 
 5 Findings of the reduction and driver models
