@@ -728,16 +728,19 @@ their cover.
        added no line), against 8.60 and 8.35 with neighbour seeds and 12.12
        and 12.00 plain, every value within 0.39 ps of plain bisection.
    * - S1
-     - A session read the kit's model section through ``.lib`` in 7.2 s,
-       so sessions of one table row each would have added about 100 model
-       loads to ``make lib``.
+     - A session read the kit's model section through ``.lib`` in 7.2 s
+       (``time ngspice -b`` on one dfrtp_1 deck in each form, at commit
+       69d5ce1), so sessions of one table row each would have added about
+       100 model loads to ``make lib``.
      - medium
      - The decks include the section's own lines written out with absolute
        includes, read in 1.0 s. The values are those of the ``.lib`` line.
      - tests/test_sessions.py (a delay step through both, equal to every
        digit; a missing section refused).
    * - S2
-     - One session per table ran 290 s for recovery and 669 s for removal.
+     - One session per table ran 290 s for recovery and 669 s for removal
+       (``udspine lib`` at commit e922a2a, reports/cells_tt.md before this
+       change).
      - low
      - Each row's worth of points is a session of its own. A split table
        gives the values of one session to every digit.

@@ -16,7 +16,7 @@ make lib
 make test
 ```
 
-`make lib` characterises the default sample at tt and writes `build/lib/tt/udspine_cells_tt.lib` with a short report, `build/lib/tt/report.md`. `make test` builds the library, runs the pytest suite, the off-grid constraint check `udspine check offgrid`, the wire calibration `udspine check calibration`, the spine extraction check `udspine check extraction`, the crosstalk check `udspine check crosstalk`, the playback of the reduced spine and driver models `udspine check playback`, the lecture claims `udspine lecture`, and then `signoff run signoff/udspine.toml`. `make study` runs what does not fit in CI, today the crosstalk runs of the 64-tap spines. `make study-settings` compares the ngspice settings of each deck family against a tight reference and names the cheapest setting within the rules. `make test` prints the wall time of each of its steps and keeps them in `build/steps.txt`. Each table row's worth of points runs in an ngspice session of its own, so that no session runs long. Every deck includes the kit's process section written out as `build/CORNER/models/SECTION.spice`, the section's own lines with their includes made absolute, because ngspice reads a section through `.lib` in about 7 s against 1 s for the same lines included. Results are cached in `build/cache/` by the complete input of each ngspice session, so a second run simulates only what changed. A session that misses after steps read from the cache runs those steps in ngspice first, so that the missed step starts from the state its key stands for. An entry that cannot be read, or that does not hold a finite value of every measure of its step, is taken as a miss: the step is simulated again, the entry is rewritten, and a note naming the entry is printed.
+`make lib` characterises the default sample at tt and writes `build/lib/tt/udspine_cells_tt.lib` with a short report, `build/lib/tt/report.md`. `make test` builds the library, runs the pytest suite, the off-grid constraint check `udspine check offgrid`, the wire calibration `udspine check calibration`, the spine extraction check `udspine check extraction`, the crosstalk check `udspine check crosstalk`, the playback of the reduced spine and driver models `udspine check playback`, the lecture claims `udspine lecture`, and then `signoff run signoff/udspine.toml`. `make study` runs what does not fit in CI, today the crosstalk runs of the 64-tap spines. `make study-settings` compares the ngspice settings of each deck family against a tight reference and names the cheapest setting within the rules. `make test` prints the wall time of each of its steps and keeps them in `build/steps.txt`. Each table row's worth of points runs in an ngspice session of its own, so that no session runs long. Every deck includes the kit's process section written out as `build/CORNER/models/SECTION.spice`, the section's own lines with their includes made absolute, because ngspice reads a section through `.lib` several times slower than the same lines included (review row S1). Results are cached in `build/cache/` by the complete input of each ngspice session, so a second run simulates only what changed. A session that misses after steps read from the cache runs those steps in ngspice first, so that the missed step starts from the state its key stands for. An entry that cannot be read, or that does not hold a finite value of every measure of its step, is taken as a miss: the step is simulated again, the entry is rewritten, and a note naming the entry is printed.
 
 ## 2 Tools
 
