@@ -10,7 +10,7 @@ BIN    := $(VENV)/bin
 # run from the working tree, so that a patched copy of the project runs its own sources
 UDSPINE := $(BIN)/python -m udspine.cli
 
-.PHONY: lib test bench calibration extraction crosstalk playback study study-settings lecture
+.PHONY: lib lib-full test bench calibration extraction crosstalk playback study study-settings lecture
 
 $(BIN)/udspine: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -20,6 +20,20 @@ $(BIN)/udspine: pyproject.toml
 
 lib: $(BIN)/udspine
 	$(UDSPINE) lib --corner $(CORNER)
+
+# every cell and arc, off the grid, against the kit and signed off; run on a clean tree and commit
+# lib/udspine_full_tt.lib with the reports it writes
+FULL := lib/udspine_full_$(CORNER).lib
+
+lib-full: $(BIN)/udspine
+	$(UDSPINE) lib --corner $(CORNER) --full $(if $(JOBS),--jobs $(JOBS))
+	cp build/lib/$(CORNER)/full/report.md reports/cells_full_$(CORNER).md
+	$(UDSPINE) check offgrid --corner $(CORNER) --full
+	cp build/$(CORNER)/offgrid_full.md reports/offgrid_full_$(CORNER).md
+	$(UDSPINE) histograms --corner $(CORNER) --library $(FULL) --to reports
+	signoff run signoff/udspine_full.toml > build/signoff_full_$(CORNER).txt 2>&1; \
+	  $(UDSPINE) verdict --corner $(CORNER) --output build/signoff_full_$(CORNER).txt \
+	    --command "signoff run signoff/udspine_full.toml" --to reports/signoff_full_$(CORNER).md
 
 # each step's wall time goes to build/steps.txt, printed as a table at the end
 STEP := sh .ci/step
@@ -35,6 +49,9 @@ test:
 	$(STEP) crosstalk $(UDSPINE) check crosstalk --corner $(CORNER)
 	$(STEP) playback $(UDSPINE) check playback --corner $(CORNER)
 	$(STEP) lecture $(UDSPINE) lecture
+	$(STEP) full $(UDSPINE) check full --corner $(CORNER)
+	$(STEP) signoff-full sh -c 'signoff run signoff/udspine_full.toml || \
+	  { echo "the committed $(FULL) fails its sign-off; rebuild it with make lib-full"; exit 1; }'
 	$(STEP) signoff signoff run signoff/udspine.toml
 	@echo
 	@echo "step times on $$(nproc) cores:"

@@ -15,6 +15,7 @@ from udspine.spice import SPICEINIT
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = Path(__file__).resolve().parent / "cases"
 LIBRARY = liberty.library_path(ROOT, "tt")
+FULL    = ROOT / "lib" / "udspine_full_tt.lib"
 FLOP    = "sky130_fd_sc_hd__dfrtp_1"
 
 
@@ -34,6 +35,16 @@ def built_library():
     return read
 
 
+@pytest.fixture
+def full_library():
+    """Reader of the committed full library, called inside the test so that a missing file fails it."""
+    def read():
+        if not FULL.is_file():
+            pytest.fail(f"full library {FULL} is missing; run `make lib-full` and commit it", pytrace=False)
+        return parse_liberty(FULL.read_text())
+    return read
+
+
 # ------------------------------------------------------------------------------
 # constraint tables of the built library
 # ------------------------------------------------------------------------------
@@ -41,17 +52,17 @@ def built_library():
 plain = liberty.text
 
 
-def constraint_tables(library, cell=FLOP, pin="RESET_B"):
-    """Index and values of each rising constraint timing group on a pin, by timing type."""
-    return {kind: {"related_pin": timing["related_pin"], **timing["tables"]["rise_constraint"]}
+def constraint_tables(library, cell=FLOP, pin="RESET_B", side="rise_constraint"):
+    """Index and values of one table of each constraint timing group on a pin, by timing type."""
+    return {kind: {"related_pin": timing["related_pin"], **timing["tables"][side]}
             for kind, timing in liberty.timing_tables(library, cell, pin).items()
-            if "rise_constraint" in timing["tables"]}
+            if side in timing["tables"]}
 
 
 @pytest.fixture
-def flop_constraints(built_library):
-    """Recovery and removal tables of the flop's clear pin in the built library."""
-    return lambda: constraint_tables(built_library())
+def flop_constraints(full_library):
+    """Recovery and removal tables of the flop's clear pin in the committed full library."""
+    return lambda: constraint_tables(full_library())
 
 
 # ------------------------------------------------------------------------------

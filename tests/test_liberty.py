@@ -8,6 +8,7 @@ from conftest import FLOP, constraint_tables, plain
 from liberty.parser import parse_liberty
 
 from udspine import liberty
+from udspine.cli import BuildError, check_window
 
 SLEWS  = [0.1, 0.3, 0.7]
 LOADS  = [1.0, 2.0, 4.0, 8.0]
@@ -138,24 +139,32 @@ def test_built_library_cells(built_library):
     assert {("CLK", "rising_edge"), ("RESET_B", "clear")} <= timing_types(output)
 
 
-def test_built_library_recovery_and_removal(built_library):
-    tables = constraint_tables(built_library())
-    assert set(tables) == {"recovery_rising", "removal_rising"}
-    recovery, removal = tables["recovery_rising"], tables["removal_rising"]
-    for table in (recovery, removal):
+def test_built_library_holds_recovery_alone(built_library):
+    assert set(constraint_tables(built_library())) == {"recovery_rising"}
+
+
+WINDOWS = (("RESET_B", "recovery_rising", "removal_rising", "rise_constraint"),
+           ("D", "setup_rising", "hold_rising", "rise_constraint"),
+           ("D", "setup_rising", "hold_rising", "fall_constraint"))
+
+
+@pytest.mark.parametrize("pin, first, second, side", WINDOWS)
+def test_full_library_windows_are_positive(full_library, pin, first, second, side):
+    tables = constraint_tables(full_library(), pin=pin, side=side)
+    assert {first, second} <= set(tables)
+    for table in (tables[first], tables[second]):
         assert table["related_pin"] == "CLK"
         assert len(table["index_1"]) >= 7 and len(table["index_2"]) >= 7
         assert len(table["values"]) == len(table["index_1"])
         assert all(len(row) == len(table["index_2"]) for row in table["values"])
 
     # each table may carry its own added points, so the other one is looked up
-    for table, other in ((recovery, removal), (removal, recovery)):
+    for table, other in ((tables[first], tables[second]), (tables[second], tables[first])):
         for i, x in enumerate(table["index_1"]):
             for j, y in enumerate(table["index_2"]):
                 window = table["values"][i][j] + liberty.lookup(other["index_1"], other["index_2"],
                                                                 other["values"], x, y)
-                assert window > 0, f"recovery plus removal is {window * 1000:.1f} ps at CLK {x} ns, RESET_B {y} ns"
-
+                assert window > 0, f"{first} plus {second} ({side}) is {window * 1000:.1f} ps at CLK {x} ns, {pin} {y} ns"
 
 
 def test_reader_refuses_a_missing_cell_or_pin(kit):
@@ -165,3 +174,36 @@ def test_reader_refuses_a_missing_cell_or_pin(kit):
         liberty.timing_tables(library, "sky130_fd_sc_hd__buf_2", "X")
     with pytest.raises(liberty.LibertyError, match="0 pins"):
         liberty.timing_tables(library, FLOP, "Q_N")
+
+
+# ------------------------------------------------------------------------------
+# windows of the assembled cell
+# ------------------------------------------------------------------------------
+
+def windowed(first_values, second_values, side="rise_constraint", kinds=("setup", "hold")):
+    arcs = [{"kind": kind, "constraint": side, "index_1": SLEWS, "index_2": LOADS, "values": values}
+            for kind, values in zip(kinds, (first_values, second_values))]
+    return {"name": FLOP, "arcs": arcs}
+
+
+@pytest.mark.parametrize("kinds", [("setup", "hold"), ("recovery", "removal")])
+@pytest.mark.parametrize("side", ["rise_constraint", "fall_constraint"])
+def test_window_just_positive_passes_and_just_negative_fails(kinds, side):
+    first = offset(VALUES, 0.0)
+    for low in ((0, 0), (2, 3)):
+        # the sum is 1e-6 ns at one point and larger elsewhere, in either table
+        for order in (0, 1):
+            second = [[-value + 0.5 for value in row] for row in first]
+            second[low[0]][low[1]] = -first[low[0]][low[1]] + 1e-6
+            tables = (first, second) if order == 0 else (second, first)
+            check_window(windowed(*tables, side, kinds), *kinds)
+            second[low[0]][low[1]] = -first[low[0]][low[1]] - 1e-6
+            tables = (first, second) if order == 0 else (second, first)
+            with pytest.raises(BuildError, match=f"{kinds[0]} plus {kinds[1]} \\({side}\\)"):
+                check_window(windowed(*tables, side, kinds), *kinds)
+
+
+def test_window_of_one_table_is_passed_over():
+    record = windowed(VALUES, VALUES)
+    record["arcs"] = record["arcs"][:1]
+    check_window(record, "setup", "hold")

@@ -26,6 +26,15 @@ def test_limit_just_inside_and_just_past(kind, sign):
     assert not passed and error == pytest.approx(sign * 3.0001, abs=1e-9)
 
 
+@pytest.mark.parametrize("kind", ["setup_rising", "hold_rising", "min_pulse_width"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_share_limit_just_inside_and_just_past(kind, sign):
+    # 5% of 100 ps is past the 2 ps floor; 5% of 20 ps is not
+    for fresh, limit in ((0.100, 5.0), (0.020, 2.0)):
+        assert judge(kind, fresh + sign * (limit - 0.0001) / 1000, fresh)[1]
+        assert not judge(kind, fresh + sign * (limit + 0.0001) / 1000, fresh)[1]
+
+
 def test_missing_value_fails():
     with pytest.raises(CheckError):
         judge("recovery_rising", None, 0.1)
@@ -46,6 +55,13 @@ def test_points_are_off_the_grid_and_reach_the_last_interval():
     assert any(related > index[-2] and constrained > index[-2] for related, constrained in points)
 
 
+def test_points_of_one_axis_are_off_the_grid_and_reach_the_last_interval():
+    index = [0.01, 0.023, 0.053, 0.12, 0.28, 0.65, 1.5]
+    points = off_grid(index)
+    assert all(len(point) == 1 and point[0] not in index and index[0] < point[0] < index[-1] for point in points)
+    assert any(point[0] > index[-2] for point in points)
+
+
 # ------------------------------------------------------------------------------
 # library input
 # ------------------------------------------------------------------------------
@@ -54,10 +70,11 @@ def test_tables_read_back_from_a_written_library(kit, tmp_path):
     path = tmp_path / "cells.lib"
     path.write_text(liberty.write(kit, [made_up_buffer(), made_up_flop()], "udspine_cells_test", "made-up"))
     tables = read_tables(path, FLOP)
-    assert set(tables) == {"recovery_rising", "removal_rising"}
-    assert tables["recovery_rising"]["index_1"] == SLEWS
-    assert tables["removal_rising"]["index_2"] == LOADS
-    assert tables["recovery_rising"]["related_pin"] == "CLK"
+    recovery, removal = (("RESET_B", kind, "rise_constraint") for kind in ("recovery_rising", "removal_rising"))
+    assert set(tables) == {recovery, removal}
+    assert tables[recovery]["index_1"] == SLEWS
+    assert tables[removal]["index_2"] == LOADS
+    assert tables[recovery]["related_pin"] == "CLK"
 
 
 def test_missing_library_fails(tmp_path):
@@ -73,16 +90,23 @@ def test_garbled_library_fails(kit, tmp_path):
         read_tables(path, FLOP)
 
 
-def test_library_without_removal_fails(kit, tmp_path):
+def test_library_without_recovery_fails(kit, tmp_path):
     flop = made_up_flop()
-    flop["arcs"] = [arc for arc in flop["arcs"] if arc["kind"] != "removal"]
+    flop["arcs"] = [arc for arc in flop["arcs"] if arc["kind"] != "recovery"]
     path = tmp_path / "cells.lib"
     path.write_text(liberty.write(kit, [flop], "udspine_cells_test", "made-up"))
-    with pytest.raises(CheckError, match="removal_rising"):
+    with pytest.raises(CheckError, match="recovery_rising"):
         read_tables(path, FLOP)
 
 
+def test_full_library_without_setup_fails(kit, tmp_path):
+    path = tmp_path / "cells.lib"
+    path.write_text(liberty.write(kit, [made_up_flop()], "udspine_cells_test", "made-up"))
+    with pytest.raises(CheckError, match="D setup_rising rise_constraint"):
+        read_tables(path, FLOP, offgrid.FULL)
+
+
 def test_report_marks_a_miss():
-    row = {"kind": "removal_rising", "related": 1.0, "constrained": 1.0, "table_ps": 757.0,
+    row = {"pin": "RESET_B", "kind": "removal_rising", "side": "rise_constraint", "at": (1.0, 1.0), "table_ps": 757.0,
            "fresh_ps": 771.1, "error_ps": -14.1, "limit_ps": 3.0, "passed": False, "transients": 7}
     assert "FAIL" in offgrid.report([row], FLOP, "udspine check offgrid", "none")

@@ -3,8 +3,10 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import functools
 import json
 import os
+import re
 import subprocess
 import sys
 import time
@@ -12,7 +14,7 @@ from pathlib import Path
 
 from . import constraints, driver, histogram, lecture, liberty, network, reduce, tables, wire
 from .bench import CELLS, BenchError
-from .checks import calibration, crosstalk, extraction, offgrid, pending, playback, reset_pulse
+from .checks import calibration, crosstalk, extraction, full_library, offgrid, pending, playback, reset_pulse
 from .checks import settings as settings_study
 from .extract import ExtractError
 from .layout import LayoutError
@@ -48,13 +50,20 @@ def commit(root):
 # udspine lib
 # ------------------------------------------------------------------------------
 
-def jobs_for(root, corner, cells, cache):
+def jobs_for(root, corner, cells, cache, full=False):
+    """The sample's tables of each cell, or with full every table; the longest first."""
     jobs = []
     for cell in cells:
         spec = CELLS[cell]
         if spec["kind"] == "flop":
+            if full:
+                from . import pulses
+                jobs += [(functools.partial(constraints.constraint_table, edge=edge), (root, corner, cell, kind, cache))
+                         for kind in ("setup", "hold") for edge in ("rise", "fall")]
+                jobs.append((constraints.constraint_table, (root, corner, cell, "removal", cache)))
+                jobs += [(pulses.pulse_table, (root, corner, cell, pin, level, cache))
+                         for pin, level in ((spec["clock"], "high"), (spec["clock"], "low"), (spec["clear"], "low"))]
             jobs += [(constraints.constraint_table, (root, corner, cell, "recovery", cache)),
-                     (constraints.constraint_table, (root, corner, cell, "removal", cache)),
                      (tables.clear_table, (root, corner, cell, cache)),
                      (tables.clk_to_q_table, (root, corner, cell, cache))]
         else:
@@ -64,7 +73,8 @@ def jobs_for(root, corner, cells, cache):
 
 
 def assemble(kit, cells, results):
-    """Liberty cell records from the job results; recovery plus removal must be positive."""
+    """Liberty cell records from the job results; recovery plus removal and setup plus hold must be
+    positive."""
     records = []
     for cell in cells:
         mine = [result for result in results if result["cell"] == cell]
@@ -89,24 +99,35 @@ def assemble(kit, cells, results):
             record["function"] = "IQ"
             record["clock"] = spec["clock"]
             record["ff"] = {"clear": f"!{spec['clear']}", "clocked_on": spec["clock"], "next_state": spec["data"]}
-            _check_window(record)
+            for pair in WINDOWS:
+                check_window(record, *pair)
         records.append(record)
     return records
 
 
-def _check_window(record):
-    tables = {arc["kind"]: arc for arc in record["arcs"] if arc["kind"] in ("recovery", "removal")}
-    if set(tables) != {"recovery", "removal"}:
-        return
-    for kind, table in tables.items():
-        other = tables["removal" if kind == "recovery" else "recovery"]
-        for i, x in enumerate(table["index_1"]):
-            for j, y in enumerate(table["index_2"]):
-                total = table["values"][i][j] + liberty.lookup(other["index_1"], other["index_2"],
-                                                                other["values"], x, y)
-                if total <= 0:
-                    raise BuildError(f"{record['name']}: recovery plus removal is {total * 1000:.1f} ps "
-                                     f"at related {x} ns, constrained {y} ns; it must be positive")
+# constraints whose sum is the width of the window a pin must be steady in
+WINDOWS = (("recovery", "removal"), ("setup", "hold"))
+
+
+def check_window(record, first, second):
+    """Each written point of either table of a pair, with the other's lookup there, sums above zero.
+
+    The sample holds recovery without removal, so a pair with one table is passed over.
+    """
+    for side in liberty.SIDES:
+        tables = {arc["kind"]: arc for arc in record["arcs"]
+                  if arc["kind"] in (first, second) and arc.get("constraint", "rise_constraint") == side}
+        if set(tables) != {first, second}:
+            continue
+        for kind, table in tables.items():
+            other = tables[second if kind == first else first]
+            for i, x in enumerate(table["index_1"]):
+                for j, y in enumerate(table["index_2"]):
+                    total = table["values"][i][j] + liberty.lookup(other["index_1"], other["index_2"],
+                                                                    other["values"], x, y)
+                    if total <= 0:
+                        raise BuildError(f"{record['name']}: {first} plus {second} ({side}) is {total * 1000:.1f} ps "
+                                         f"at related {x} ns, constrained {y} ns; it must be positive")
 
 
 def report(kit, records, results, command, root, seconds):
@@ -124,30 +145,42 @@ def report(kit, records, results, command, root, seconds):
         lines.append(f"| {result['cell']} | {_table_name(result)} | {stats['points']} | {stats['steps']} | "
                      f"{stats['simulated']} | {stats['sessions']} | {stats['longest_session_s']} | {stats['seconds']} |")
     lines += ["", "## 2 Constraints", "",
-              "The table below gives each constraint at the fastest slews of both pins, the transients per table "
+              "The table below gives each constraint at the fastest slews, the transients per table "
               "point of the points' own searches and tests, the transients of the whole table per table point, "
               "which adds the midpoint tests whose lines were not added, and the midpoint tests that added points. "
-              "A midpoint within 1.5 ps of the interpolated value is tested, not searched, so its error is not "
-              "known; the worst error is over the midpoints of the added lines.", "",
-              "| cell | constraint | at fastest slews (ps) | search transients per point | all transients per point "
-              "| intervals checked | intervals added | worst midpoint error (ps) | size |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "A midpoint within half the off-grid limit of the interpolated value is tested, not searched, so its "
+              "error is not known; the worst error is over the midpoints of the added lines.", "",
+              "| cell | constraint | table | at fastest slews (ps) | search transients per point "
+              "| all transients per point | intervals checked | intervals added | worst midpoint error (ps) | size |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for result in results:
-        if result.get("kind") in ("recovery", "removal"):
+        if result.get("kind") in liberty.CONSTRAINTS:
             stats = result["stats"]
             errors = [entry["error_ps"] for entry in result["between"] if entry["error_ps"] is not None]
             worst_ps = f"{max(errors):.2f}" if errors else "none searched"
             added = sum(1 for entry in result["between"] if entry["added"])
-            lines.append(f"| {result['cell']} | {result['kind']} | {result['values'][0][0] * 1000:.1f} "
-                         f"| {stats['search_steps'] / stats['points']:.2f} | {stats['steps'] / stats['points']:.2f} "
-                         f"| {len(result['between'])} | {added} | {worst_ps} "
-                         f"| {len(result['index_1'])} by {len(result['index_2'])} |")
+            first = result["values"][0] if result["index_2"] is None else result["values"][0][0]
+            size = (f"{len(result['index_1'])}" if result["index_2"] is None
+                    else f"{len(result['index_1'])} by {len(result['index_2'])}")
+            lines.append(f"| {result['cell']} | {_table_name(result)} | {result.get('constraint', 'rise_constraint')} "
+                         f"| {first * 1000:.1f} | {stats['search_steps'] / stats['points']:.2f} "
+                         f"| {stats['steps'] / stats['points']:.2f} | {len(result['between'])} | {added} | {worst_ps} "
+                         f"| {size} |")
     return "\n".join(lines) + "\n"
 
 
 def _table_name(result):
+    if result.get("kind") == "min_pulse_width":
+        return f"min_pulse_width of {result['pin']}"
+    if result.get("kind") in ("setup", "hold"):
+        return f"{result['kind']} of {result['pin']}"
     return result.get("kind") or ("pin capacitance" if "pins" in result else
                                   f"{result['related_pin']} to {result['pin']}")
+
+
+def full_library_path(root, corner):
+    """The committed library of every cell and arc, which `udspine lib --full` writes."""
+    return Path(root) / "lib" / f"udspine_full_{corner}.lib"
 
 
 def lib(arguments):
@@ -158,22 +191,79 @@ def lib(arguments):
     if unknown:
         raise BuildError(f"no bench for {', '.join(unknown)}")
     kit.extract(cells)
+    made_at = commit(root)
     started = time.monotonic()
-    jobs = jobs_for(str(root), arguments.corner, cells, not arguments.no_cache)
+    jobs = jobs_for(str(root), arguments.corner, cells, not arguments.no_cache, arguments.full)
     results = run_jobs(jobs, arguments.jobs)
     records = assemble(kit, cells, results)
-    path = liberty.library_path(root, kit.corner)
-    comment = (f"Written by udspine lib from its own ngspice runs at {kit.corner}; "
-               f"header attributes from the kit Liberty of the corner.")
-    folder = path.parent
+    command = (f"udspine lib --corner {kit.corner}" + (" --full" if arguments.full else "")
+               + (" --no-cache" if arguments.no_cache else ""))
+    if arguments.full:
+        path = full_library_path(root, kit.corner)
+        comment = (f"Generated file: written by `{command}` at commit {made_at} from its own ngspice runs at "
+                   f"{kit.corner}, every cell and arc at zero spine length; header attributes from the kit "
+                   f"Liberty of the corner. Rebuild it with make lib-full.")
+        folder = root / "build" / "lib" / kit.corner / "full"
+    else:
+        path = liberty.library_path(root, kit.corner)
+        comment = (f"Written by udspine lib from its own ngspice runs at {kit.corner}; "
+                   f"header attributes from the kit Liberty of the corner.")
+        folder = path.parent
     folder.mkdir(parents=True, exist_ok=True)
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(liberty.write(kit, records, path.stem, comment))
     (root / "build" / kit.corner).mkdir(parents=True, exist_ok=True)
-    (root / "build" / kit.corner / "results.json").write_text(json.dumps(results, indent=1))
+    (folder / "results.json" if arguments.full else root / "build" / kit.corner / "results.json").write_text(
+        json.dumps(results, indent=1))
     seconds = time.monotonic() - started
-    command = f"udspine lib --corner {kit.corner}" + (" --no-cache" if arguments.no_cache else "")
     write_report(folder / "report.md", report(kit, records, results, command, root, seconds))
     print(f"wrote {path}")
+
+
+# ------------------------------------------------------------------------------
+# udspine verdict
+# ------------------------------------------------------------------------------
+
+VERDICTS = ("SIGNOFF PASS", "SIGNOFF OPEN", "SIGNOFF PARTIAL", "SIGNOFF FAIL", "SIGNOFF ERROR")
+
+
+def verdict_line(output, command):
+    """The last line of a sign-off run, which must be its verdict."""
+    last = next((line.strip() for line in reversed(output.splitlines()) if line.strip()), "")
+    if not last.startswith(VERDICTS):
+        raise BuildError(f"`{command}` printed no verdict; its last line is {last!r}")
+    return last
+
+
+def verdict_report(output, command, made_at, library, writer, written_at):
+    """The sign-off of a library as a short report: the verdict and what the run printed."""
+    lines = [line.rstrip() for line in output.splitlines()]
+    last = verdict_line(output, command)
+    text = [f"# Sign-off of {library}", "",
+            f"Made by `{command}` at commit {made_at}, on the library that `{writer}` wrote at commit {written_at}.",
+            "",
+            f"The verdict is `{last}`.", "",
+            "## 1 Output", "",
+            "The run printed the lines below.", "", "```", *lines, "```"]
+    return "\n".join(text) + "\n"
+
+
+def verdict(arguments):
+    root = Path(arguments.root).resolve()
+    library = full_library_path(root, arguments.corner)
+    output = Path(arguments.output)
+    for path, what in ((library, "full library"), (output, "sign-off output")):
+        if not path.is_file():
+            raise BuildError(f"{what} not found: {path}")
+    found = re.search(r"written by `([^`]+)` at commit (\S+) ", library.read_text().split("\n", 1)[0])
+    if found is None:
+        raise BuildError(f"{library} does not say what wrote it and at which commit")
+    header, made_at = found.groups()
+    text = verdict_report(output.read_text(), arguments.command, commit(root), library.relative_to(root), header,
+                          made_at)
+    write_report(Path(arguments.to), text)
+    if not verdict_line(output.read_text(), arguments.command).startswith("SIGNOFF PASS"):
+        raise BuildError(f"the full library is not signed off; see {arguments.to}")
 
 
 # ------------------------------------------------------------------------------
@@ -260,13 +350,41 @@ def check_offgrid(arguments):
     root = Path(arguments.root).resolve()
     kit = Kit(corner=arguments.corner, root=root)
     cell = kit.cell_name(arguments.cell)
-    library = Path(arguments.library or liberty.library_path(root, kit.corner))
-    rows = offgrid.run(str(root), kit.corner, cell, library)
-    write_report(root / "build" / kit.corner / "offgrid.md",
-                 offgrid.report(rows, cell, f"udspine check offgrid --corner {kit.corner}", commit(root)))
+    if arguments.full:
+        library, required = Path(arguments.library or full_library_path(root, kit.corner)), offgrid.FULL
+    else:
+        library, required = Path(arguments.library or liberty.library_path(root, kit.corner)), offgrid.SAMPLE
+    rows = offgrid.run(str(root), kit.corner, cell, library, required)
+    command = f"udspine check offgrid --corner {kit.corner}" + (" --full" if arguments.full else "")
+    write_report(root / "build" / kit.corner / ("offgrid_full.md" if arguments.full else "offgrid.md"),
+                 offgrid.report(rows, cell, command, commit(root)))
     misses = [row for row in rows if not row["passed"]]
     if misses:
         raise BuildError(f"{len(misses)} of {len(rows)} points off the grid miss their limit")
+
+
+def check_full(arguments):
+    root = Path(arguments.root).resolve()
+    kit = Kit(corner=arguments.corner, root=root)
+    cell = kit.cell_name(arguments.cell)
+    paths = (Path(arguments.library or full_library_path(root, kit.corner)),
+             Path(arguments.sample or liberty.library_path(root, kit.corner)))
+    full = full_library.read(paths[0], "full library")
+    sample = full_library.read(paths[1], "sample library")
+    sample_rows = full_library.compare_sample(full_library.figures(full), full_library.figures(sample))
+    fresh_rows = []
+    for point in full_library.points(full, kit, cell):
+        fresh, _ = offgrid.fresh(str(root), kit.corner, cell, point["pin"], point["kind"], point["side"], point["at"],
+                                 point["table_ns"])
+        difference, passed = full_library.judge(point["table_ns"], fresh)
+        fresh_rows.append({**point, "fresh_ns": fresh, "difference_ps": difference, "passed": passed})
+    shown = tuple(path.relative_to(root) if path.is_relative_to(root) else path for path in paths)
+    write_report(root / "build" / kit.corner / "full_library.md",
+                 full_library.report(sample_rows, fresh_rows, shown, f"udspine check full --corner {kit.corner}",
+                                     commit(root)))
+    found = full_library.misses(sample_rows, fresh_rows)
+    if found:
+        raise BuildError(f"{full_library.REMEDY}:\n" + "\n".join(found))
 
 
 def check_calibration(arguments):
@@ -448,7 +566,14 @@ def main(argv=None):
     command.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
     command.add_argument("--jobs", type=int, default=None)
     command.add_argument("--no-cache", action="store_true")
+    command.add_argument("--full", action="store_true", help="every table, written to lib/udspine_full_CORNER.lib")
     command.set_defaults(run=lib)
+    command = commands.add_parser("verdict", help="the full library's sign-off as a report")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--output", required=True, help="what `signoff run` printed")
+    command.add_argument("--command", required=True)
+    command.add_argument("--to", required=True)
+    command.set_defaults(run=verdict)
     command = commands.add_parser("bench", help="search cost of the recovery and removal tables")
     command.add_argument("--corner", default="tt")
     command.add_argument("--cell", default="sky130_fd_sc_hd__dfrtp_1")
@@ -477,7 +602,14 @@ def main(argv=None):
     command.add_argument("--corner", default="tt")
     command.add_argument("--cell", default="sky130_fd_sc_hd__dfrtp_1")
     command.add_argument("--library", default=None)
+    command.add_argument("--full", action="store_true", help="every constraint table of the full library")
     command.set_defaults(run=check_offgrid)
+    command = checks.add_parser("full", help="committed full library against the sample and fresh searches")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--cell", default="sky130_fd_sc_hd__dfrtp_1")
+    command.add_argument("--library", default=None)
+    command.add_argument("--sample", default=None)
+    command.set_defaults(run=check_full)
     command = checks.add_parser("calibration", help="hand wire model against Magic on calibration layouts")
     command.add_argument("--corner", default="tt")
     command.add_argument("--jobs", type=int, default=None)
@@ -522,7 +654,7 @@ def main(argv=None):
             LayoutError, NetworkError, SpineError, extraction.ExtractionCheckError,
             pending.PendingError, crosstalk.CrosstalkError, histogram.HistogramError, playback.PlaybackError,
             reduce.ReduceError, driver.DriverError, PredictError, SettingError,
-            settings_study.SettingsStudyError) as error:
+            settings_study.SettingsStudyError, full_library.FullLibraryError) as error:
         print(f"udspine: {error}", file=sys.stderr)
         return 1
     return 0

@@ -82,22 +82,31 @@ class Writer:
 # ------------------------------------------------------------------------------
 
 def template_name(kind, index_1, index_2):
+    if index_2 is None:
+        return f"{kind}_{len(index_1)}"
     return f"{kind}_{len(index_1)}x{len(index_2)}"
+
+
+def _template_kind(arc):
+    if arc["kind"] in TABLES:
+        return "delay"
+    return "constraint" if arc["index_2"] is not None else "width"
 
 
 def _templates(cells):
     shapes = {}
     for cell in cells:
         for arc in cell["arcs"]:
-            kind = "delay" if arc["kind"] in ("combinational", "rising_edge", "clear") else "constraint"
-            shapes[template_name(kind, arc["index_1"], arc["index_2"])] = (kind, len(arc["index_1"]),
-                                                                         len(arc["index_2"]))
+            kind = _template_kind(arc)
+            sizes = (len(arc["index_1"]), None if arc["index_2"] is None else len(arc["index_2"]))
+            shapes[template_name(kind, arc["index_1"], arc["index_2"])] = (kind, *sizes)
     return shapes
 
 
 VARIABLES = {
     "delay":      ("input_net_transition", "total_output_net_capacitance"),
     "constraint": ("related_pin_transition", "constrained_pin_transition"),
+    "width":      ("related_pin_transition",),
 }
 
 TABLES = {
@@ -108,7 +117,10 @@ TABLES = {
 
 SENSES = {"combinational": "positive_unate", "rising_edge": "non_unate", "clear": "positive_unate"}
 
-CONSTRAINTS = {"recovery": "recovery_rising", "removal": "removal_rising"}
+# timing groups of the constraint tables, in the order a pin lists them
+CONSTRAINTS = {"setup": "setup_rising", "hold": "hold_rising", "recovery": "recovery_rising",
+               "removal": "removal_rising", "min_pulse_width": "min_pulse_width"}
+SIDES       = ("rise_constraint", "fall_constraint")
 
 
 def write(kit, cells, name, comment):
@@ -134,10 +146,11 @@ def write(kit, cells, name, comment):
     out.close()
     for template, (kind, size_1, size_2) in sorted(_templates(cells).items()):
         out.open("lu_table_template", template)
-        out.attribute("variable_1", VARIABLES[kind][0])
-        out.attribute("variable_2", VARIABLES[kind][1])
+        for position, variable in enumerate(VARIABLES[kind]):
+            out.attribute(f"variable_{position + 1}", variable)
         out.line(f"index_1 ({row(range(1, size_1 + 1))});")
-        out.line(f"index_2 ({row(range(1, size_2 + 1))});")
+        if size_2 is not None:
+            out.line(f"index_2 ({row(range(1, size_2 + 1))});")
         out.close()
     for cell in cells:
         _cell(out, cell)
@@ -170,9 +183,10 @@ def _cell(out, cell):
         out.attribute("max_transition", cell["max_transition"])
         out.attribute("related_power_pin", "VPWR")
         out.attribute("related_ground_pin", "VGND")
-        for arc in cell["arcs"]:
-            if arc["pin"] == pin and arc["kind"] in CONSTRAINTS:
-                _constraint(out, arc)
+        for kind in CONSTRAINTS:
+            arcs = [arc for arc in cell["arcs"] if arc["pin"] == pin and arc["kind"] == kind]
+            if arcs:
+                _constraint(out, arcs)
         out.close()
     out.open("pin", cell["output"])
     out.attribute("direction", "output")
@@ -198,13 +212,23 @@ def _delay(out, arc):
     out.close()
 
 
-def _constraint(out, arc):
+def _constraint(out, arcs):
+    """One timing group of a constraint: its rise and fall tables, each on its own grid."""
+    first = arcs[0]
+    sides = [arc.get("constraint", "rise_constraint") for arc in arcs]
+    if len(set(sides)) != len(sides) or not set(sides) <= set(SIDES):
+        raise LibertyError(f"{first['cell']}/{first['pin']} {first['kind']}: tables {sides}")
+    if len({(arc["related_pin"], arc["degrade_pct"]) for arc in arcs}) != 1:
+        raise LibertyError(f"{first['cell']}/{first['pin']} {first['kind']}: tables of other related pins")
     out.open("timing")
-    out.attribute("related_pin", arc["related_pin"])
-    out.attribute("timing_type", CONSTRAINTS[arc["kind"]])
-    out.attribute("violation_delay_degrade_pct", arc["degrade_pct"])
-    template = template_name("constraint", arc["index_1"], arc["index_2"])
-    out.table("rise_constraint", template, arc["index_1"], arc["index_2"], arc["values"])
+    out.attribute("related_pin", first["related_pin"])
+    out.attribute("timing_type", CONSTRAINTS[first["kind"]])
+    out.attribute("violation_delay_degrade_pct", first["degrade_pct"])
+    for side in SIDES:
+        for arc in arcs:
+            if arc.get("constraint", "rise_constraint") == side:
+                template = template_name(_template_kind(arc), arc["index_1"], arc["index_2"])
+                out.table(side, template, arc["index_1"], arc["index_2"], arc["values"])
     out.close()
 
 
@@ -212,20 +236,36 @@ def _constraint(out, arc):
 # reading back
 # ------------------------------------------------------------------------------
 
+def _locate(axis, value):
+    """Interval of an index that holds a value, the first or last past its ends, and the share into it."""
+    if len(axis) < 2:
+        raise LibertyError("an index needs two points to interpolate")
+    position = 0
+    while position < len(axis) - 2 and value > axis[position + 1]:
+        position += 1
+    return position, (value - axis[position]) / (axis[position + 1] - axis[position])
+
+
 def lookup(index_1, index_2, values, x, y):
     """Table value at (x, y), bilinear inside the grid and linear past its ends."""
-    def locate(axis, value):
-        if len(axis) < 2:
-            raise LibertyError("an index needs two points to interpolate")
-        position = 0
-        while position < len(axis) - 2 and value > axis[position + 1]:
-            position += 1
-        return position, (value - axis[position]) / (axis[position + 1] - axis[position])
-    i, u = locate(index_1, x)
-    j, v = locate(index_2, y)
+    i, u = _locate(index_1, x)
+    j, v = _locate(index_2, y)
     return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
             + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
 
+
+
+def lookup_1d(index, values, x):
+    """Table value at x, linear inside the index and past its ends."""
+    position, share = _locate(index, x)
+    return (1 - share) * values[position] + share * values[position + 1]
+
+
+def table_value(table, x, y=None):
+    """Value of a read or written table at a point, bilinear or linear by its shape."""
+    if table["index_2"] is None:
+        return lookup_1d(table["index_1"], table["values"], x)
+    return lookup(table["index_1"], table["index_2"], table["values"], x, y)
 
 
 def text(value):
@@ -261,11 +301,18 @@ def timing_tables(library, cell, pin):
             if group.get_attribute("values") is None:
                 continue
             index_1 = [float(value) for value in group.get_array("index_1").ravel()]
-            index_2 = [float(value) for value in group.get_array("index_2").ravel()]
-            values = group.get_array("values").tolist()
-            if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
-                raise LibertyError(f"{cell}/{pin} {kind} {group.group_name} is not "
-                                   f"{len(index_1)} by {len(index_2)}")
+            if group.get_attribute("index_2") is None:
+                index_2 = None
+                values = [float(value) for value in group.get_array("values").ravel()]
+                if len(values) != len(index_1):
+                    raise LibertyError(f"{cell}/{pin} {kind} {group.group_name} holds {len(values)} values "
+                                       f"on {len(index_1)} points")
+            else:
+                index_2 = [float(value) for value in group.get_array("index_2").ravel()]
+                values = group.get_array("values").tolist()
+                if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+                    raise LibertyError(f"{cell}/{pin} {kind} {group.group_name} is not "
+                                       f"{len(index_1)} by {len(index_2)}")
             tables[group.group_name] = {"index_1": index_1, "index_2": index_2, "values": values}
         timings[kind] = {"related_pin": text(timing["related_pin"]), "tables": tables}
     return timings

@@ -8,11 +8,25 @@ from liberty.parser import parse_liberty
 
 from .. import constraints
 from ..bench import CELLS
-from ..liberty import LibertyError, lookup, timing_tables
+from ..liberty import CONSTRAINTS, LibertyError, table_value, timing_tables
 from ..search import Search
 
-LIMIT_PS = {"recovery_rising": constraints.CONSTRAINT_LIMIT_PS, "removal_rising": constraints.CONSTRAINT_LIMIT_PS}
-KINDS    = {"recovery_rising": "recovery", "removal_rising": "removal"}
+# recovery and removal as one class in ps; the others 5% or 2 ps, whichever is larger
+LIMIT_PS  = {"recovery_rising": constraints.CONSTRAINT_LIMIT_PS, "removal_rising": constraints.CONSTRAINT_LIMIT_PS}
+LIMIT_PCT = 5.0
+FLOOR_PS  = 2.0
+
+KINDS  = {timing: kind for kind, timing in CONSTRAINTS.items()}
+EDGES  = {"rise_constraint": "rise", "fall_constraint": "fall"}
+LEVELS = {"rise_constraint": "high", "fall_constraint": "low"}
+
+# the tables of each library, by pin, timing type and table
+SAMPLE = {("RESET_B", "recovery_rising", "rise_constraint")}
+FULL   = SAMPLE | {("RESET_B", "removal_rising", "rise_constraint"),
+                   ("D", "setup_rising", "rise_constraint"), ("D", "setup_rising", "fall_constraint"),
+                   ("D", "hold_rising", "rise_constraint"), ("D", "hold_rising", "fall_constraint"),
+                   ("CLK", "min_pulse_width", "rise_constraint"), ("CLK", "min_pulse_width", "fall_constraint"),
+                   ("RESET_B", "min_pulse_width", "fall_constraint")}
 
 
 class CheckError(Exception):
@@ -23,8 +37,9 @@ class CheckError(Exception):
 # tables and points
 # ------------------------------------------------------------------------------
 
-def read_tables(path, cell):
-    """Constraint tables of a cell in a written library, by timing type."""
+def read_tables(path, cell, required=SAMPLE):
+    """Constraint tables of a cell in a written library, by pin, timing type and table; each of the
+    required ones must be there."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"library not found: {path}")
@@ -34,29 +49,44 @@ def read_tables(path, cell):
         raise CheckError(f"{path} does not parse: {error}") from error
     if "clear" not in CELLS.get(cell, {}):
         raise CheckError(f"{cell} has no asynchronous pin to check")
-    pin = CELLS[cell]["clear"]
+    spec = CELLS[cell]
     tables = {}
-    try:
-        for kind, timing in timing_tables(library, cell, pin).items():
-            if kind in LIMIT_PS:
-                tables[kind] = {"pin": pin, "related_pin": timing["related_pin"],
-                                **timing["tables"]["rise_constraint"]}
-    except (LibertyError, KeyError) as error:
-        raise CheckError(f"{path}: {cell}/{pin}: {error}") from error
-    missing = set(LIMIT_PS) - set(tables)
+    for pin in (spec["data"], spec["clear"], spec["clock"]):
+        try:
+            timings = timing_tables(library, cell, pin)
+        except (LibertyError, KeyError) as error:
+            raise CheckError(f"{path}: {cell}/{pin}: {error}") from error
+        for kind, timing in timings.items():
+            if kind not in KINDS:
+                continue
+            for side, table in timing["tables"].items():
+                tables[(pin, kind, side)] = {"related_pin": timing["related_pin"], **table}
+    missing = sorted(set(required) - set(tables))
     if missing:
-        raise CheckError(f"{cell} has no {', '.join(sorted(missing))} table in {path}")
+        raise CheckError(f"{cell} has no {', '.join(' '.join(key) for key in missing)} table in {path}")
     return tables
 
 
-def off_grid(index_1, index_2):
-    """Points off the grid in both axes, inside and in the last interval."""
-    def at(axis, interval, share):
-        interval %= len(axis) - 1
-        return axis[interval] + share * (axis[interval + 1] - axis[interval])
-    return [(at(index_1, 2, 1 / 3), at(index_2, 3, 2 / 3)),
-            (at(index_1, -1, 1 / 2), at(index_2, -1, 1 / 2)),
-            (at(index_1, 1, 1 / 2), at(index_2, -1, 1 / 3))]
+def _at(axis, interval, share):
+    interval %= len(axis) - 1
+    return axis[interval] + share * (axis[interval + 1] - axis[interval])
+
+
+def off_grid(index_1, index_2=None):
+    """Points off the grid in both axes, inside and in the last interval; on a single axis for a
+    table of one."""
+    if index_2 is None:
+        return [(_at(index_1, 2, 1 / 3),), (_at(index_1, -1, 1 / 2),), (_at(index_1, 1, 1 / 2),)]
+    return [(_at(index_1, 2, 1 / 3), _at(index_2, 3, 2 / 3)),
+            (_at(index_1, -1, 1 / 2), _at(index_2, -1, 1 / 2)),
+            (_at(index_1, 1, 1 / 2), _at(index_2, -1, 1 / 3))]
+
+
+def limit_ps(kind, fresh_ns):
+    """The limit of a kind of constraint at a fresh value."""
+    if kind in LIMIT_PS:
+        return LIMIT_PS[kind]
+    return max(abs(fresh_ns) * 1000 * LIMIT_PCT / 100, FLOOR_PS)
 
 
 def judge(kind, table_ns, fresh_ns):
@@ -64,42 +94,57 @@ def judge(kind, table_ns, fresh_ns):
     if table_ns is None or fresh_ns is None:
         raise CheckError(f"{kind}: a value to compare is missing")
     error = (table_ns - fresh_ns) * 1000
-    return error, abs(error) <= LIMIT_PS[kind]
+    return error, abs(error) <= limit_ps(kind, fresh_ns)
+
+
+# ------------------------------------------------------------------------------
+# fresh searches
+# ------------------------------------------------------------------------------
+
+def fresh(root, corner, cell, pin, kind, side, at, seed_ns):
+    """A fresh search of one constraint at one point, from a bracket about the seed; its value and
+    transients."""
+    if kind == "min_pulse_width":
+        from .. import pulses
+        return pulses.search_width(root, corner, cell, pin, LEVELS[side], at[0], seed_ns)
+    bench = constraints.SEARCHES[KINDS[kind]](root, corner, cell, edge=EDGES[side])
+    try:
+        bench.point()
+        search = Search(lambda value: bench.passes(value, *at))
+        return search.run(seed_ns, constraints.SEED_WIDTH_NS), search.steps
+    finally:
+        bench.close()
 
 
 # ------------------------------------------------------------------------------
 # run
 # ------------------------------------------------------------------------------
 
-def run(root, corner, cell, library):
+def run(root, corner, cell, library, required=SAMPLE):
     rows = []
-    for kind, table in read_tables(library, cell).items():
-        bench = constraints.SEARCHES[KINDS[kind]](root, corner, cell)
-        try:
-            for related, constrained in off_grid(table["index_1"], table["index_2"]):
-                written = lookup(table["index_1"], table["index_2"], table["values"], related, constrained)
-                bench.point()
-                search = Search(lambda value: bench.passes(value, related, constrained))
-                fresh = search.run(written, constraints.SEED_WIDTH_NS)
-                error, passed = judge(kind, written, fresh)
-                rows.append({"kind": kind, "related": related, "constrained": constrained,
-                             "table_ps": written * 1000, "fresh_ps": fresh * 1000,
-                             "error_ps": error, "limit_ps": LIMIT_PS[kind], "passed": passed,
-                             "transients": search.steps})
-        finally:
-            bench.close()
+    for (pin, kind, side), table in sorted(read_tables(library, cell, required).items()):
+        for at in off_grid(table["index_1"], table["index_2"]):
+            written = table_value(table, *at)
+            value, transients = fresh(root, corner, cell, pin, kind, side, at, written)
+            error, passed = judge(kind, written, value)
+            rows.append({"pin": pin, "kind": kind, "side": side, "at": at, "table_ps": written * 1000,
+                         "fresh_ps": value * 1000, "error_ps": error, "limit_ps": limit_ps(kind, value),
+                         "passed": passed, "transients": transients})
     return rows
 
 
 def report(rows, cell, command, commit):
     lines = [f"# Constraints off the grid: {cell}", "",
              f"Made by `{command}` at commit {commit}.", "",
-             "Each point below was searched afresh in ngspice and compared with the table's bilinear value.", "",
-             "| constraint | related_pin_transition (ns) | constrained_pin_transition (ns) | table (ps) "
-             "| search (ps) | error (ps) | limit (ps) | result |",
-             "|---|---|---|---|---|---|---|---|"]
+             "Each point below was searched afresh in ngspice and compared with the table's bilinear value, or "
+             "its linear value on a table of one axis. The limit is 3 ps for recovery and removal, and 5% or "
+             "2 ps, whichever is larger, for the others.", "",
+             "| pin | constraint | table | related_pin_transition (ns) | constrained_pin_transition (ns) "
+             "| table (ps) | search (ps) | error (ps) | limit (ps) | result |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        lines.append(f"| {row['kind']} | {row['related']:.4f} | {row['constrained']:.4f} | {row['table_ps']:.1f} "
-                     f"| {row['fresh_ps']:.1f} | {row['error_ps']:+.2f} | {row['limit_ps']:.0f} "
-                     f"| {'pass' if row['passed'] else 'FAIL'} |")
+        constrained = f"{row['at'][1]:.4f}" if len(row["at"]) > 1 else "none"
+        lines.append(f"| {row['pin']} | {row['kind']} | {row['side']} | {row['at'][0]:.4f} | {constrained} "
+                     f"| {row['table_ps']:.1f} | {row['fresh_ps']:.1f} | {row['error_ps']:+.2f} "
+                     f"| {row['limit_ps']:.1f} | {'pass' if row['passed'] else 'FAIL'} |")
     return "\n".join(lines) + "\n"
