@@ -30,7 +30,8 @@ STEP = {"input": "A", "output": "Q", "clock": "CLK", "pin": "RESET_B", "input_pw
         "end": {"rise": 1.62, "fall": 0.18}, "victim_pwl": "0 0 1e-9 1.8", "aggressor_pwl": "0 0",
         "nodes": [("driver", "driver"), ("tap8", "tap8")], "edge": "fall", "ramp_pwl": "0 1.8 2e-9 0",
         "level": 0.9, "step_ns": 0.0125, "windows": [("band_rise_0", 1.0, 1.1)], "rise_from_ns": 0.9,
-        "rise_to_ns": 3.9, "fall_from_ns": 3.9, "fall_to_ns": 7.0}
+        "rise_to_ns": 3.9, "fall_from_ns": 3.9, "fall_to_ns": 7.0, "output_edge": "rise", "active_ns": 2.5,
+        "before_ns": 2.5, "band_v": 1.62}
 
 # SHA-256 of deck text and step as rendered before the settings were taken out of the decks, when the
 # decks still read the model section through .lib
@@ -49,6 +50,9 @@ BEFORE = {
     "playback.sp":     "ee3f49970a468bb5b130781fd21b4f20fb94acf882384eb8894cafc4f5f422c0",
 }
 
+# decks written after the settings were taken out, which have no earlier text
+LATER = {"pulse_width.sp"}
+
 
 def rendered(name, setting=None):
     deck = Deck(name, setting=setting, **TEXT)
@@ -56,7 +60,7 @@ def rendered(name, setting=None):
 
 
 def test_every_family_deck_is_hashed():
-    assert set(BEFORE) == set(settings.DECKS)
+    assert set(BEFORE) | LATER == set(settings.DECKS)
 
 
 @pytest.mark.parametrize("name", sorted(BEFORE))
@@ -65,7 +69,7 @@ def test_baseline_renders_the_earlier_text(name):
     assert hashlib.sha256(text.encode()).hexdigest() == BEFORE[name]
 
 
-@pytest.mark.parametrize("name", sorted(BEFORE))
+@pytest.mark.parametrize("name", sorted(settings.DECKS))
 def test_deck_takes_its_family_setting(name):
     assert rendered(name) == rendered(name, FAMILIES[settings.family(name)])
 

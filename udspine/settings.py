@@ -89,6 +89,7 @@ DECKS = {
     "recovery.sp":     "cell",
     "removal.sp":      "cell",
     "pulse.sp":        "cell",
+    "pulse_width.sp":  "cell",
     "pin_cap.sp":      "capacitance",
     "crossing_cap.sp": "capacitance",
     "crosstalk.sp":    "row",
