@@ -15,6 +15,7 @@ from udspine.spice import SPICEINIT
 ROOT    = Path(__file__).resolve().parent.parent
 CASES   = Path(__file__).resolve().parent / "cases"
 LIBRARY = liberty.library_path(ROOT, "tt")
+FULL    = ROOT / "lib" / "udspine_full_tt.lib"
 FLOP    = "sky130_fd_sc_hd__dfrtp_1"
 
 
@@ -32,6 +33,16 @@ def built_library():
                         pytrace=False)
         return parse_liberty(LIBRARY.read_text())
     return read
+
+
+@pytest.fixture
+def full_library():
+    """Path of the committed full library, checked inside the test so that a missing file fails it."""
+    def path():
+        if not FULL.is_file():
+            pytest.fail(f"full library {FULL} is missing; `make lib-full` writes it", pytrace=False)
+        return FULL
+    return path
 
 
 # ------------------------------------------------------------------------------
