@@ -12,7 +12,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import constraints, driver, histogram, lecture, liberty, network, reduce, tables, wire
+from . import constraints, driver, histogram, lecture, liberty, network, pulses, reduce, tables, wire
 from .bench import CELLS, BenchError
 from .checks import calibration, crosstalk, extraction, full_library, offgrid, pending, playback, reset_pulse
 from .checks import settings as settings_study
@@ -57,12 +57,11 @@ def jobs_for(root, corner, cells, cache, full=False):
         spec = CELLS[cell]
         if spec["kind"] == "flop":
             if full:
-                from . import pulses
                 jobs += [(functools.partial(constraints.constraint_table, edge=edge), (root, corner, cell, kind, cache))
                          for kind in ("setup", "hold") for edge in ("rise", "fall")]
                 jobs.append((constraints.constraint_table, (root, corner, cell, "removal", cache)))
                 jobs += [(pulses.pulse_table, (root, corner, cell, pin, level, cache))
-                         for pin, level in ((spec["clock"], "high"), (spec["clock"], "low"), (spec["clear"], "low"))]
+                         for pin, level in pulses.pulses_of(spec)]
             jobs += [(constraints.constraint_table, (root, corner, cell, "recovery", cache)),
                      (tables.clear_table, (root, corner, cell, cache)),
                      (tables.clk_to_q_table, (root, corner, cell, cache))]
@@ -654,7 +653,7 @@ def main(argv=None):
             LayoutError, NetworkError, SpineError, extraction.ExtractionCheckError,
             pending.PendingError, crosstalk.CrosstalkError, histogram.HistogramError, playback.PlaybackError,
             reduce.ReduceError, driver.DriverError, PredictError, SettingError,
-            settings_study.SettingsStudyError, full_library.FullLibraryError) as error:
+            settings_study.SettingsStudyError, full_library.FullLibraryError, pulses.PulseError) as error:
         print(f"udspine: {error}", file=sys.stderr)
         return 1
     return 0

@@ -257,6 +257,8 @@ def lookup(index_1, index_2, values, x, y):
 
 def lookup_1d(index, values, x):
     """Table value at x, linear inside the index and past its ends."""
+    if len(values) != len(index) or any(value is None for value in values):
+        raise LibertyError(f"a table of {len(index)} points holds the values {values}")
     position, share = _locate(index, x)
     return (1 - share) * values[position] + share * values[position + 1]
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .. import constraints
+from .. import constraints, pulses
 from ..bench import CELLS
 from ..liberty import CONSTRAINTS, LibertyError, table_value, timing_tables
 from ..search import Search
@@ -105,8 +105,8 @@ def fresh(root, corner, cell, pin, kind, side, at, seed_ns):
     """A fresh search of one constraint at one point, from a bracket about the seed; its value and
     transients."""
     if kind == "min_pulse_width":
-        from .. import pulses
-        return pulses.search_width(root, corner, cell, pin, LEVELS[side], at[0], seed_ns)
+        found = pulses.fresh_width(root, corner, cell, pin, LEVELS[side], at[0], centre=seed_ns)
+        return found["value"], found["transients"]
     bench = constraints.SEARCHES[KINDS[kind]](root, corner, cell, edge=EDGES[side])
     try:
         bench.point()
