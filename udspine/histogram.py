@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# histogram.py  crosstalk error histograms and their CSV
+# histogram.py  error histograms, worst picks and their CSV
 # ------------------------------------------------------------------------------
 
 import csv
@@ -70,14 +70,24 @@ def error_pct(row):
     return (row["hand_ps"] - extracted) / extracted * 100
 
 
-def _pick(rows, errors):
-    """Per M, the row of greatest absolute error; the first one wins a tie."""
+def largest(rows, errors, group):
+    """Per group, the row of greatest absolute error; the first one wins a tie."""
     picks = {}
     for row, error in zip(rows, errors):
-        miller = _miller(row["miller"])
-        if miller not in picks or abs(error) > abs(picks[miller][1]):
-            picks[miller] = (row, error)
-    return dict(sorted(picks.items()))
+        key = group(row)
+        if key not in picks or abs(error) > abs(picks[key][1]):
+            picks[key] = (row, error)
+    return picks
+
+
+def as_written(error, decimals):
+    """An error as a CSV line prints it; adding zero turns a printed -0.000 into 0.000."""
+    return float(f"{error:.{decimals}f}") + 0.0
+
+
+def _pick(rows, errors):
+    """Per M, the row of greatest absolute error; the first one wins a tie."""
+    return dict(sorted(largest(rows, errors, lambda row: _miller(row["miller"])).items()))
 
 
 def worst(rows):
@@ -92,15 +102,15 @@ def worst(rows):
 # bins
 # ------------------------------------------------------------------------------
 
-def bins(errors, width_pct):
+def bins(errors, width, unit="%"):
     """Edges at multiples of the width covering every error, and the counts.
 
     A bin holds its lower edge and not its upper one, so an error on an edge
     counts in the bin above it, the top one included.
     """
-    if isinstance(width_pct, bool) or not isinstance(width_pct, numbers.Real) \
-            or not math.isfinite(width_pct) or width_pct <= 0:
-        raise HistogramError(f"bin width {width_pct!r} % must be a positive number")
+    if isinstance(width, bool) or not isinstance(width, numbers.Real) \
+            or not math.isfinite(width) or width <= 0:
+        raise HistogramError(f"bin width {width!r} {unit} must be a positive number")
     errors = np.asarray(list(errors), dtype=float)
     if errors.size == 0:
         raise HistogramError("no error to bin")
@@ -109,7 +119,7 @@ def bins(errors, width_pct):
 
     # Snap quotients that lie on an edge before taking the floor, since 0.3 / 0.1
     # comes out as 2.9999999999999996 and would fall in the bin below.
-    quotients = errors / width_pct
+    quotients = errors / width
     nearest   = np.round(quotients)
     on_edge   = np.abs(quotients - nearest) <= EDGE_SHARE * np.maximum(1.0, np.abs(nearest))
     indices   = np.where(on_edge, nearest, np.floor(quotients)).astype(np.int64)
@@ -118,8 +128,8 @@ def bins(errors, width_pct):
     low    = int(indices.min())
     high   = int(indices.max()) + 1
     if high - low > MOST_BINS:
-        raise HistogramError(f"{high - low} bins of {width_pct} % exceed {MOST_BINS}; widen the bins")
-    edges  = np.arange(low, high + 1) * width_pct
+        raise HistogramError(f"{high - low} bins of {width} {unit} exceed {MOST_BINS}; widen the bins")
+    edges  = np.arange(low, high + 1) * width
     counts = np.bincount(indices - low, minlength=high - low)
     return edges, counts
 
@@ -139,27 +149,32 @@ def _line(row, error):
             "error_pct":    f"{error:.{PCT_DECIMALS}f}"}
 
 
-def _write_csv(path, rows, errors):
+def write_csv(path, columns, lines):
+    """A header and one line per dict of already formatted fields."""
     with open(path, "w", newline="") as stream:
-        writer = csv.DictWriter(stream, fieldnames=COLUMNS, lineterminator="\n")
+        writer = csv.DictWriter(stream, fieldnames=columns, lineterminator="\n")
         writer.writeheader()
-        for row, error in zip(rows, errors):
-            writer.writerow(_line(row, error))
+        for line in lines:
+            writer.writerow(line)
 
 
-def _number(text, path, line_number, column):
+def number(text, column):
     try:
         value = float(text)
     except ValueError:
         value = math.nan
     if not math.isfinite(value):
-        raise HistogramError(f"{path} line {line_number}: {column} {text!r} is not a number")
+        raise HistogramError(f"{column} {text!r} is not a number")
     return value
 
 
-def read_csv(path):
-    """Rows of a written CSV with miller, the times and the error as numbers."""
+def read_rows(path, columns, texts=(), numbers=(), others=None):
+    """Rows of a written CSV, the text columns checked for a value and the number columns read.
+
+    others maps a column to a reader of its own, which raises HistogramError on a bad field.
+    """
     path = Path(path)
+    others = others or {}
     rows = []
     try:
         with open(path, newline="") as stream:
@@ -169,7 +184,7 @@ def read_csv(path):
             header = next(reader, None)
             if header is None:
                 raise HistogramError(f"{path} line 1: no header")
-            missing = [name for name in COLUMNS if name not in header]
+            missing = [name for name in columns if name not in header]
             if missing:
                 raise HistogramError(f"{path} line 1: missing column {', '.join(missing)}")
             if len(set(header)) != len(header):
@@ -182,13 +197,14 @@ def read_csv(path):
                     raise HistogramError(f"{path} line {line_number}: {len(fields)} fields where the "
                                          f"header has {len(header)}")
                 row = dict(zip(header, fields))
-                for name in TEXT_FIELDS:
-                    if not row[name]:
-                        raise HistogramError(f"{path} line {line_number}: {name} is empty")
-                for name in NUMBER_FIELDS + ("error_pct",):
-                    row[name] = _number(row[name], path, line_number, name)
                 try:
-                    row["miller"] = _miller(_number(row["miller"], path, line_number, "miller"))
+                    for name in texts:
+                        if not row[name]:
+                            raise HistogramError(f"{name} is empty")
+                    for name in numbers:
+                        row[name] = number(row[name], name)
+                    for name, read in others.items():
+                        row[name] = read(row[name])
                 except HistogramError as error:
                     raise HistogramError(f"{path} line {line_number}: {error}") from None
                 rows.append(row)
@@ -197,6 +213,12 @@ def read_csv(path):
     except (OSError, UnicodeDecodeError) as error:
         raise HistogramError(f"{path} cannot be read: {error}") from None
     return rows
+
+
+def read_csv(path):
+    """Rows of a written crosstalk CSV with miller, the times and the error as numbers."""
+    return read_rows(path, COLUMNS, TEXT_FIELDS, NUMBER_FIELDS + ("error_pct",),
+                     {"miller": lambda text: _miller(number(text, "miller"))})
 
 
 # ------------------------------------------------------------------------------
@@ -209,8 +231,9 @@ def _title(rows, miller):
     return f"{named}, M = {miller}"
 
 
-def _write_png(path, rows, errors, miller, width_pct, limit_pct):
-    edges, counts = bins(errors, width_pct)
+def draw(path, errors, width, title, label="error (%)", limit=None, unit="%"):
+    """A PNG histogram of the errors, with dashed lines at plus and minus the limit when given."""
+    edges, counts = bins(errors, width, unit)
 
     # Draw on a bare Figure with its own Agg canvas rather than through pyplot,
     # so that the caller's backend and open figures are left alone.
@@ -221,14 +244,14 @@ def _write_png(path, rows, errors, miller, width_pct, limit_pct):
     axes.stairs(counts, edges, color="black", linewidth=0.6)
 
     # limit lines
-    if limit_pct is not None:
-        for side in (-limit_pct, limit_pct):
+    if limit is not None:
+        for side in (-limit, limit):
             axes.axvline(side, color="red", linestyle="--", linewidth=1)
 
     # axes and labels
-    axes.set_xlabel("error (%)")
+    axes.set_xlabel(label)
     axes.set_ylabel("points")
-    axes.set_title(_title(rows, miller), fontsize=TITLE_POINTS)
+    axes.set_title(title, fontsize=TITLE_POINTS)
     axes.yaxis.get_major_locator().set_params(integer=True)
     figure.tight_layout()
     figure.savefig(path, format="png", dpi=DPI)
@@ -253,8 +276,7 @@ def write(rows, folder, stem, width_pct=1.0, limit_pct=None):
 
     # The worst is picked from the errors as rounded for the CSV, so that a
     # reader picking it again from the file lands on the same row and value.
-    # Adding zero turns a printed -0.000 into 0.000.
-    written = [float(f"{error:.{PCT_DECIMALS}f}") + 0.0 for error in errors]
+    written = [as_written(error, PCT_DECIMALS) for error in errors]
     picks   = _pick(rows, written)
 
     # files per M
@@ -268,8 +290,8 @@ def write(rows, folder, stem, width_pct=1.0, limit_pct=None):
 
         csv_path = folder / f"{stem}_m{miller}.csv"
         png_path = folder / f"{stem}_m{miller}.png"
-        _write_csv(csv_path, group, values)
-        _write_png(png_path, group, values, miller, width_pct, limit_pct)
+        write_csv(csv_path, COLUMNS, [_line(row, error) for row, error in zip(group, values)])
+        draw(png_path, values, width_pct, _title(group, miller), limit=limit_pct)
 
         summaries.append({"miller":       miller,
                           "points":       len(group),
