@@ -503,6 +503,20 @@ def check_reset_pulse(arguments):
 
 
 # ------------------------------------------------------------------------------
+# udspine histograms
+# ------------------------------------------------------------------------------
+
+def histograms(arguments):
+    from .checks import kit_histograms
+
+    root = Path(arguments.root).resolve()
+    kit = Kit(corner=arguments.corner, root=root)
+    command = f"udspine histograms --corner {kit.corner} --library {arguments.library} --to {arguments.to}"
+    text = kit_histograms.run(kit, arguments.library, arguments.to, command, commit(root))
+    write_report(Path(arguments.to) / f"{kit_histograms.stem(kit.corner)}.md", text)
+
+
+# ------------------------------------------------------------------------------
 # udspine spine
 # ------------------------------------------------------------------------------
 
@@ -596,6 +610,11 @@ def main(argv=None):
     command = commands.add_parser("lecture", help="the lecture's wire claims measured in ngspice")
     command.add_argument("--no-cache", action="store_true")
     command.set_defaults(run=lecture_claims)
+    command = commands.add_parser("histograms", help="zero-length constraints against the kit's tables")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--library", required=True)
+    command.add_argument("--to", required=True)
+    command.set_defaults(run=histograms)
     command = commands.add_parser("check", help="own checks")
     checks = command.add_subparsers(dest="check", required=True)
     command = checks.add_parser("offgrid", help="fresh constraint searches between table points")

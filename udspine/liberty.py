@@ -2,6 +2,7 @@
 # liberty.py  Liberty writer for the kit cells at zero length
 # ------------------------------------------------------------------------------
 
+import math
 from pathlib import Path
 
 HEADER_SKIP = {"revision", "default_wire_load", "default_wire_load_mode", "library_features"}
@@ -263,6 +264,9 @@ def lookup_1d(index, values, x):
 
 def table_value(table, x, y=None):
     """Value of a read or written table at a point, bilinear or linear by its shape."""
+    if (table["index_2"] is None) != (y is None):
+        raise LibertyError(f"a table with {1 if table['index_2'] is None else 2} axes looked up at "
+                           f"{1 if y is None else 2}")
     if table["index_2"] is None:
         return lookup_1d(table["index_1"], table["values"], x)
     return lookup(table["index_1"], table["index_2"], table["values"], x, y)
@@ -278,12 +282,18 @@ def library_path(root, corner):
     return Path(root) / "build" / "lib" / corner / f"udspine_cells_{corner}.lib"
 
 
-def pin_group(library, cell, pin):
-    """The group of one pin of one cell in a parsed library."""
+def cell_group(library, cell):
+    """The group of one cell in a parsed library."""
     cells = [group for group in library.get_groups("cell") if group.args and text(group.args[0]) == cell]
     if len(cells) != 1:
         raise LibertyError(f"the library holds {len(cells)} cells named {cell}")
-    pins = [group for group in cells[0].get_groups("pin") if group.args and text(group.args[0]) == pin]
+    return cells[0]
+
+
+def pin_group(library, cell, pin):
+    """The group of one pin of one cell in a parsed library."""
+    pins = [group for group in cell_group(library, cell).get_groups("pin")
+            if group.args and text(group.args[0]) == pin]
     if len(pins) != 1:
         raise LibertyError(f"{cell} holds {len(pins)} pins named {pin}")
     return pins[0]
@@ -296,23 +306,31 @@ def timing_tables(library, cell, pin):
         kind = text(timing["timing_type"])
         if kind in timings:
             raise LibertyError(f"{cell}/{pin} holds more than one {kind} timing group")
-        tables = {}
-        for group in timing.groups:
-            if group.get_attribute("values") is None:
-                continue
-            index_1 = [float(value) for value in group.get_array("index_1").ravel()]
-            if group.get_attribute("index_2") is None:
-                index_2 = None
-                values = [float(value) for value in group.get_array("values").ravel()]
-                if len(values) != len(index_1):
-                    raise LibertyError(f"{cell}/{pin} {kind} {group.group_name} holds {len(values)} values "
-                                       f"on {len(index_1)} points")
-            else:
-                index_2 = [float(value) for value in group.get_array("index_2").ravel()]
-                values = group.get_array("values").tolist()
-                if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
-                    raise LibertyError(f"{cell}/{pin} {kind} {group.group_name} is not "
-                                       f"{len(index_1)} by {len(index_2)}")
-            tables[group.group_name] = {"index_1": index_1, "index_2": index_2, "values": values}
+        tables = {group.group_name: read_table(group, f"{cell}/{pin} {kind}")
+                  for group in timing.groups if group.get_attribute("values") is not None}
         timings[kind] = {"related_pin": text(timing["related_pin"]), "tables": tables}
     return timings
+
+
+def read_table(group, where):
+    """Index and values of one table group; a table without index_2 has one axis and a flat row of values."""
+    name = f"{where} {group.group_name}"
+    try:
+        index_1 = [float(value) for value in group.get_array("index_1").ravel()]
+        if group.get_attribute("index_2") is None:
+            index_2 = None
+            values = [float(value) for value in group.get_array("values").ravel()]
+            flat = values
+        else:
+            index_2 = [float(value) for value in group.get_array("index_2").ravel()]
+            values = [[float(value) for value in row] for row in group.get_array("values").tolist()]
+            flat = [value for row in values for value in row]
+    except (TypeError, ValueError) as error:
+        raise LibertyError(f"{name} does not read as numbers: {error}") from None
+    if index_2 is None and len(values) != len(index_1):
+        raise LibertyError(f"{name} holds {len(values)} values on {len(index_1)} points")
+    if index_2 is not None and (len(values) != len(index_1) or any(len(row) != len(index_2) for row in values)):
+        raise LibertyError(f"{name} is not {len(index_1)} by {len(index_2)}")
+    if not all(math.isfinite(value) for value in index_1 + (index_2 or []) + flat):
+        raise LibertyError(f"{name} holds a value that is not a finite number")
+    return {"index_1": index_1, "index_2": index_2, "values": values}
