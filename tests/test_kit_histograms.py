@@ -7,14 +7,15 @@ from pathlib import Path
 
 import pytest
 from conftest import CASES, FLOP, ROOT
+from liberty.parser import parse_liberty
 from test_liberty import HAND, LOADS, SLEWS, VALUES
 
 from udspine import cli, histogram, liberty
 from udspine.bench import Levels
 from udspine.checks import kit_histograms
-from udspine.histogram import HistogramError
 from udspine.checks.kit_histograms import (FLOOR_PS, MOST_BINS, KitHistogramError, at_floor, bin_width, compare,
                                            floors, median, read_csv, read_kit, read_library, summaries)
+from udspine.histogram import HistogramError
 from udspine.kit import Kit, KitError
 
 CASE = CASES / "kit_histograms_made_up.lib"
@@ -159,6 +160,13 @@ def test_one_axis_and_fall_tables_read(written_tables):
     setup = written_tables[("D", "setup_rising", "fall_constraint")]
     assert (setup["index_1"], setup["index_2"]) == (RELATED, CONSTRAINED)
     assert setup["related_pin"] == "CLK"
+
+
+def test_timing_tables_read_one_axis_tables():
+    timings = liberty.timing_tables(parse_liberty(CASE.read_text()), FLOP, "CLK")
+    pulse = timings["min_pulse_width"]["tables"]
+    assert set(pulse) == {"rise_constraint", "fall_constraint"}
+    assert all(table["index_2"] is None and len(table["values"]) == len(RELATED) for table in pulse.values())
 
 
 # ------------------------------------------------------------------------------
