@@ -70,6 +70,7 @@ The reports below are committed under `reports/`. Each names the command and com
 | `reports/playback_tt.md` | `udspine check playback` (written as `build/tt/playback.md`) |
 | `reports/lecture_claims.md` | `udspine lecture` (written as `build/lecture_claims.md`) |
 | `reports/settings_tt.md` | `udspine study settings` (written as `build/tt/settings.md`) |
+| `reports/kit_constraints_tt.md`, with a histogram and CSV per kind of constraint | `udspine histograms --corner tt --library lib/udspine_cells_tt.lib --to reports` (written where `--to` points) |
 
 ## 6 Checks of the wire model
 
@@ -85,4 +86,4 @@ The reports below are committed under `reports/`. Each names the command and com
 
 ## 7 Other commands
 
-`udspine check reset-pulse` runs short RESET_B pulses on dfrtp_1 and reports whether each meets the delay-only pulse rule and whether Q keeps its new state. `make bench` builds dfrtp_1's recovery and removal tables with the predicted brackets and with the earlier neighbour seeds, without the cache, and then bisects every point of the predicted tables plainly over a 400 ps bracket; it prints the transients per point, the seconds per table, the longest session and the largest difference from plain bisection of each. `udspine --help` lists the subcommands.
+`udspine check reset-pulse` runs short RESET_B pulses on dfrtp_1 and reports whether each meets the delay-only pulse rule and whether Q keeps its new state. `make bench` builds dfrtp_1's recovery and removal tables with the predicted brackets and with the earlier neighbour seeds, without the cache, and then bisects every point of the predicted tables plainly over a 400 ps bracket; it prints the transients per point, the seconds per table, the longest session and the largest difference from plain bisection of each. `udspine histograms` looks each dfrtp_1 constraint of a written library up at the kit's own index points, bilinearly or, on a pulse-width table, linearly, and gives the error against the kit's table of the corner per constraint and as one histogram per kind (setup, hold, recovery, removal, min_pulse_width). A constraint held by one library only is listed, and a missing or garbled library or a table of another shape fails the command. `udspine --help` lists the subcommands.
