@@ -5,7 +5,7 @@ README.md  udspine set-up and use
 -->
 # udspine
 
-udspine characterises the boundary timing of sky130 macros whose clock and asynchronous reset or set pins run along long spines to rows of sky130_fd_sc_hd flops. Every number it writes comes from its own ngspice runs on the installed kit. The first release characterises the kit cells at zero spine length: sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__dfrtp_1 at the tt corner, with dfrtp_1's recovery and removal found by bisection. It also holds the hand model of a spine, read from Magic's own technology terms and calibrated against Magic, with its pi, T and L ladders and its Elmore delay, and the spines themselves, laid out and extracted by Magic as networks with a named node at the driver and at every tap.
+udspine characterises the boundary timing of sky130 macros whose clock and asynchronous reset or set pins run along long spines to rows of sky130_fd_sc_hd flops. Every number it writes comes from its own ngspice runs on the installed kit. The first release characterises the kit cells at zero spine length: sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__dfrtp_1 at the tt corner, with dfrtp_1's setup, hold, recovery, removal and minimum pulse widths found by bisection. It also holds the hand model of a spine, read from Magic's own technology terms and calibrated against Magic, with its pi, T and L ladders and its Elmore delay, and the spines themselves, laid out and extracted by Magic as networks with a named node at the driver and at every tap.
 
 ## 1 Set-up
 
@@ -16,7 +16,7 @@ make lib
 make test
 ```
 
-`make lib` characterises the default sample at tt and writes `build/lib/tt/udspine_cells_tt.lib` with a short report, `build/lib/tt/report.md`. `make test` builds the library, runs the pytest suite, the off-grid constraint check `udspine check offgrid`, the wire calibration `udspine check calibration`, the spine extraction check `udspine check extraction`, the crosstalk check `udspine check crosstalk`, the playback of the reduced spine and driver models `udspine check playback`, the lecture claims `udspine lecture`, and then `signoff run signoff/udspine.toml`. `make study` runs what does not fit in CI, today the crosstalk runs of the 64-tap spines. `make study-settings` compares the ngspice settings of each deck family against a tight reference and names the cheapest setting within the rules. `make test` prints the wall time of each of its steps and keeps them in `build/steps.txt`. Each table row's worth of points runs in an ngspice session of its own, so that no session runs long. Every deck includes the kit's process section written out as `build/CORNER/models/SECTION.spice`, the section's own lines with their includes made absolute, because ngspice reads a section through `.lib` several times slower than the same lines included (review row S1). Results are cached in `build/cache/` by the complete input of each ngspice session, so a second run simulates only what changed. A session that misses after steps read from the cache runs those steps in ngspice first, so that the missed step starts from the state its key stands for. An entry that cannot be read, or that does not hold a finite value of every measure of its step, is taken as a miss: the step is simulated again, the entry is rewritten, and a note naming the entry is printed.
+`make lib` characterises the CI sample at tt and writes `build/lib/tt/udspine_cells_tt.lib` with a short report, `build/lib/tt/report.md`. `make test` builds the sample, runs the pytest suite, the off-grid constraint check `udspine check offgrid`, the wire calibration `udspine check calibration`, the spine extraction check `udspine check extraction`, the crosstalk check `udspine check crosstalk`, the playback of the reduced spine and driver models `udspine check playback`, the lecture claims `udspine lecture`, the checks of the committed full library (`udspine check full` and `signoff run signoff/udspine_full.toml`), and then `signoff run signoff/udspine.toml`. `make lib-full` builds the full library outside CI (section 3). `make study` runs what does not fit in CI, today the crosstalk runs of the 64-tap spines. `make study-settings` compares the ngspice settings of each deck family against a tight reference and names the cheapest setting within the rules. `make test` prints the wall time of each of its steps and keeps them in `build/steps.txt`. Each table row's worth of points runs in an ngspice session of its own, so that no session runs long. Every deck includes the kit's process section written out as `build/CORNER/models/SECTION.spice`, the section's own lines with their includes made absolute, because ngspice reads a section through `.lib` several times slower than the same lines included (review row S1). Results are cached in `build/cache/` by the complete input of each ngspice session, so a second run simulates only what changed. A session that misses after steps read from the cache runs those steps in ngspice first, so that the missed step starts from the state its key stands for. An entry that cannot be read, or that does not hold a finite value of every measure of its step, is taken as a miss: the step is simulated again, the entry is rewritten, and a note naming the entry is printed.
 
 ## 2 Tools
 
@@ -26,7 +26,7 @@ The project needs the machine's tools below. The Python packages come from PyPI 
 |---|---|
 | ngspice | every simulation, one session per table row's worth of points, in pipe mode |
 | Magic | cell extraction, called by `signoff extract`, and extraction of the calibration wires and the spines |
-| matplotlib | the crosstalk error histograms |
+| matplotlib | the crosstalk error histograms and the histograms against the kit |
 | OpenSTA | reading the written Liberty, in the sign-off |
 | Yosys | reading the written Liberty, in the sign-off |
 | signoff | the project's sign-off |
@@ -35,15 +35,26 @@ The project needs the machine's tools below. The Python packages come from PyPI 
 
 ## 3 Outputs
 
-The library holds the cells, arcs and tables below, all from ngspice at tt (1.80 V, 25 C) on the C-extracted netlists that `signoff extract` writes.
+Two libraries are written, both from ngspice at tt (1.80 V, 25 C) on the C-extracted netlists that `signoff extract` writes. The CI sample is rebuilt in every CI run. The full library holds every cell and arc. It costs more simulation than CI can hold on 2 cores, so `make lib-full` builds it outside CI and its result is committed.
 
-| cell | arcs and tables |
+| library | cells, arcs and tables |
 |---|---|
-| sky130_fd_sc_hd__buf_2 | A to X delay and slew, pin capacitance |
-| sky130_fd_sc_hd__clkbuf_8 | A to X delay and slew, pin capacitance |
-| sky130_fd_sc_hd__dfrtp_1 | CLK to Q (rising_edge), RESET_B to Q (clear), recovery_rising and removal_rising of RESET_B to CLK, pin capacitance |
+| `build/lib/tt/udspine_cells_tt.lib`, committed as `lib/udspine_cells_tt.lib` | buf_2 and clkbuf_8 A to X delay and slew; dfrtp_1 CLK to Q (rising_edge), RESET_B to Q (clear) and recovery_rising of RESET_B to CLK; pin capacitance of every cell |
+| `lib/udspine_full_tt.lib` | all of the sample, and dfrtp_1's removal_rising of RESET_B, setup_rising and hold_rising of D to CLK (rise_constraint and fall_constraint), and min_pulse_width of CLK (high and low) and of RESET_B (low) |
 
-Delay and slew tables start from the kit's index values and gain midpoints where a lookup between points errs by more than half of 5% or 2 ps. Constraint tables start from the kit's seven-point transition index and gain midpoints where a fresh search between points differs from the lookup by more than 1.5 ps, half of the 3 ps limit of the off-grid check. Recovery passes while CLK-to-Q is within 10% (violation_delay_degrade_pct) of its undisturbed value, and removal passes while Q stays within 10% of its rail and the next edge still captures. Each point is bisected to 0.5 ps from a bracket centred on a prediction from the points already found, with a half-width of twice the worst error of that kind of prediction so far in the table and at least 1 ps; the centre is tried first and then the bracket's end on the side its outcome points to, and the bracket is doubled up to four times before the point is an error. A point between two found points is interpolated and corrected by the same interpolation's deviation on the neighbouring line, a point with found neighbours in its row and the rows above is extrapolated along both axes, the first row is extrapolated along the row and the first point of a row along its column. The first point of a table is searched over the whole clock phase, a point with a single found neighbour takes the neighbour seed, and the first prediction of each kind takes the neighbour seed's half-width. A midpoint between entries is first tested 1.5 ps either side of the interpolated value, and searched only where it lies outside. `lib/udspine_cells_tt.lib` is the committed sample, and the sign-off compares it with the one just built.
+Delay and slew tables start from the kit's index values and gain midpoints where a lookup between points errs by more than half of 5% or 2 ps. Constraint tables start from the kit's seven-point transition index and gain midpoints where a fresh search between points differs from the lookup by more than half the off-grid limit: 3 ps for recovery and removal, and 5% or 2 ps, whichever is larger, for the others. The pass rules follow the kit's violation_delay_degrade_pct of 10%:
+
+| constraint | a step passes when |
+|---|---|
+| recovery, setup | the clock-to-output delay is within 10% of its undisturbed value |
+| removal, hold | Q stays within 10% of VDD of its old rail, and the next clock edge still captures |
+| min_pulse_width | every output takes its new value with its delay within 10% of the undisturbed one and then stays within 10% of its new rail until the next active edge, worst over the states in which the cell holds state (CLK low and high for RESET_B, Q rising and falling for CLK) |
+
+A pulse narrower than the point at which its two ramps meet at the rail cannot carry its pin's transition, so that width is the least a search tries, and a table point that passes there is at that floor.
+
+Each point is bisected to 0.5 ps from a bracket centred on a prediction from the points already found, with a half-width of twice the worst error of that kind of prediction so far in the table and at least 1 ps; the centre is tried first and then the bracket's end on the side its outcome points to, and the bracket is doubled up to four times before the point is an error. A point between two found points is interpolated and corrected by the same interpolation's deviation on the neighbouring line, a point with found neighbours in its row and the rows above is extrapolated along both axes, the first row is extrapolated along the row and the first point of a row along its column. The first point of a table is searched over the whole clock phase, a point with a single found neighbour takes the neighbour seed, and the first prediction of each kind takes the neighbour seed's half-width. A midpoint between entries of a two-axis table is first tested at half the limit either side of the interpolated value, and searched only where it lies outside.
+
+In CI the sign-off compares the sample just built with `lib/udspine_cells_tt.lib`. The committed full library is judged in three ways, and a miss of any fails CI with a message naming `make lib-full`. `signoff run signoff/udspine_full.toml` judges it whole. `udspine check full` requires its tables and capacitances that the sample also holds to equal the sample's within 0.5 ps or 1%, and searches a fixed list of its other points afresh (at least one of each table kind), each to agree within 0.5 ps. `make lib-full` runs the off-grid check on every constraint table of the full library, compares its dfrtp_1 constraints with the kit's tables, and ends with `signoff run signoff/udspine_full.toml`, whose verdict it writes with the command and commit to `reports/signoff_full_tt.md`. The full library's header names the command and commit that wrote it. Run it on a clean tree and commit the library with its reports.
 
 ## 4 Spine model
 
@@ -61,6 +72,7 @@ The reports below are committed under `reports/`. Each names the command and com
 |---|---|
 | `reports/cells_tt.md` | `make lib` (written as `build/lib/tt/report.md`) |
 | `reports/offgrid_tt.md` | `udspine check offgrid` (written as `build/tt/offgrid.md`) |
+| `reports/cells_full_tt.md`, `reports/offgrid_full_tt.md`, `reports/signoff_full_tt.md` | `make lib-full` |
 | `reports/bench_tt.md` | `make bench` (written as `build/tt/bench.md`) |
 | `reports/reset_pulse_tt.md` | `udspine check reset-pulse` (written as `build/tt/reset_pulse.md`) |
 | `reports/calibration_tt.md` | `udspine check calibration` (written as `build/tt/calibration.md`) |
@@ -70,7 +82,7 @@ The reports below are committed under `reports/`. Each names the command and com
 | `reports/playback_tt.md` | `udspine check playback` (written as `build/tt/playback.md`) |
 | `reports/lecture_claims.md` | `udspine lecture` (written as `build/lecture_claims.md`) |
 | `reports/settings_tt.md` | `udspine study settings` (written as `build/tt/settings.md`) |
-| `reports/kit_constraints_tt.md`, with a histogram and CSV per kind of constraint | `udspine histograms --corner tt --library lib/udspine_cells_tt.lib --to reports` (written where `--to` points) |
+| `reports/kit_constraints_tt.md`, with a histogram and CSV per kind of constraint | `make lib-full`, which runs `udspine histograms --corner tt --library lib/udspine_full_tt.lib --to reports` |
 
 ## 6 Checks of the wire model
 
