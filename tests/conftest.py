@@ -98,6 +98,7 @@ class ConstraintStandIn:
 
     cell = "made_up_flop"
     spec = {"clock": "CLK", "clear": "RESET_B"}
+    pin  = "RESET_B"
 
     def __init__(self, constraint):
         self.constraint = constraint

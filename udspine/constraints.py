@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# constraints.py  recovery and removal searches and tables
+# constraints.py  recovery, removal, setup and hold searches and tables
 # ------------------------------------------------------------------------------
 
 import time
@@ -20,6 +20,7 @@ SEED_SHARE    = 0.1
 ROW_SESSIONS = 1
 
 METHODS = ("predicted", "neighbour", "plain")
+EDGES   = ("rise", "fall")
 
 # a midpoint check past its limit, before its error is measured
 OVER = "over"
@@ -31,7 +32,7 @@ CONSTRAINT_SHARE    = 0.5
 
 
 # ------------------------------------------------------------------------------
-# recovery and removal
+# constraint benches
 # ------------------------------------------------------------------------------
 
 def snake(xs, ys):
@@ -62,22 +63,35 @@ def seed_from(found, x, y, xs, ys):
     return near, max(SEED_WIDTH_NS, SEED_SHARE * abs(y - ys[k]))
 
 
-class ReleaseBench:
-    """An asynchronous pin released about the active clock edge, with data high."""
+class ConstraintBench:
+    """A constrained pin switched about the active clock edge, one session per row of points."""
 
-    def __init__(self, root, corner, cell, deck, cache=True, setting=None):
-        first       = Bench(root, corner, cell, deck, cache, setting=setting)
+    deck  = None
+    role  = None
+    edges = ("rise",)
+
+    def __init__(self, root, corner, cell, cache=True, setting=None, edge="rise"):
+        if edge not in self.edges:
+            allowed = " or ".join(f"{name}_constraint" for name in self.edges)
+            raise BenchError(f"{type(self).__name__.lower()} has no {edge}_constraint, only {allowed}")
+        first       = Bench(root, corner, cell, self.deck, cache, setting=setting)
         self.spec   = first.spec
         self.levels = first.levels
         self.kit    = first.kit
         self.cell   = first.cell
-        row         = len(self.kit.index_values(cell, self.spec["clock"])[0])
-        self.sessions = RowSessions(first, lambda: Bench(root, corner, cell, deck, cache, kit=self.kit,
-                                                         setting=setting), row)
-        self.load   = self.kit.index_values(cell, self.spec["clock"])[1][0]
-        self.edge   = PHASE_NS + self.levels.ramp_ns(MAX_SLEW_NS, True) / 2 + 0.5
-        self.pct    = self.kit.degrade_pct(cell)
-        self.bench  = None
+        if self.role not in self.spec:
+            raise BenchError(f"{self.cell} has no {self.role} pin to constrain")
+        self.pin        = self.spec[self.role]
+        self.other      = self.spec["data" if self.role == "clear" else "clear"]
+        self.rising     = edge == "rise"
+        self.constraint = f"{edge}_constraint"
+        row             = len(self.kit.index_values(cell, self.spec["clock"])[0])
+        self.sessions   = RowSessions(first, lambda: Bench(root, corner, cell, self.deck, cache, kit=self.kit,
+                                                           setting=setting), row)
+        self.load       = self.kit.index_values(cell, self.spec["clock"])[1][0]
+        self.edge       = PHASE_NS + self.levels.ramp_ns(MAX_SLEW_NS, True) / 2 + 0.5
+        self.pct        = self.kit.degrade_pct(cell)
+        self.bench      = None
 
     def point(self):
         """Opens the bench of the next point."""
@@ -92,77 +106,138 @@ class ReleaseBench:
             wave.edge(self.edge + count * PHASE_NS, slew)
         return wave
 
-    def release(self, at_ns, slew):
-        if at_ns - self.levels.ramp_ns(slew, True) <= 0:
-            raise BenchError(f"release at {at_ns:.4f} ns lies before the bench starts")
-        return Wave(self.levels).edge(at_ns, slew)
+    def switch(self, at_ns, slew, rising=True, pin=None):
+        if at_ns - self.levels.ramp_ns(slew, rising) <= 0:
+            raise BenchError(f"{pin or self.pin} switches at {at_ns:.4f} ns, before the bench starts")
+        return Wave(self.levels, start_high=not rising).edge(at_ns, slew)
 
+    def pwls(self, clock, moved, other):
+        return {self.spec["clock"]: clock.pwl(), self.pin: moved.pwl(), self.other: other}
 
-class Recovery(ReleaseBench):
-
-    def __init__(self, root, corner, cell, cache=True, setting=None):
-        super().__init__(root, corner, cell, "recovery.sp", cache, setting)
-        self.undisturbed = {}
-
-    def clock_to_output(self, recovery, clock_slew, clear_slew):
-        clock = self.clock(clock_slew, 2)
-        reference = self.edge
-        clear = self.release(reference - recovery, clear_slew)
-        pwls = {self.spec["clock"]: clock.pwl(), self.spec["clear"]: clear.pwl(),
-                self.spec["data"]: constant(self.levels, True)}
-        start = self.edge - self.levels.ramp_ns(clock_slew, True) / 2
+    def run(self, measures, may_fail=(), **values):
         if self.bench is None:
             self.point()
-        values = self.bench.run(["clk_to_q"], may_fail=["clk_to_q"], clock=self.spec["clock"],
-                                output=self.spec["output"], pwls=pwls, load_pf=self.load,
-                                tstop_ns=self.edge + PHASE_NS, from_ns=start)
-        return None if values["clk_to_q"] is None else values["clk_to_q"] * 1e9
+        return self.bench.run(measures, may_fail, output=self.spec["output"], load_pf=self.load, **values)
 
-    def passes(self, recovery, clock_slew, clear_slew):
+
+class PushOutBench(ConstraintBench):
+    """Passes while the measured clock-to-output delay stays within the degrade limit."""
+
+    def __init__(self, root, corner, cell, cache=True, setting=None, edge="rise"):
+        super().__init__(root, corner, cell, cache, setting, edge)
+        self.undisturbed = {}
+
+    def passes(self, value, clock_slew, pin_slew):
         if clock_slew not in self.undisturbed:
             delay = self.clock_to_output(PHASE_NS, clock_slew, EDGE_NS)
             if delay is None:
-                raise BenchError(f"no clock-to-output edge with {self.spec['clear']} released a phase early")
+                raise BenchError(f"no clock-to-output edge with {self.pin} switched a phase early")
             self.undisturbed[clock_slew] = delay
-        return delay_within(self.clock_to_output(recovery, clock_slew, clear_slew),
+        return delay_within(self.clock_to_output(value, clock_slew, pin_slew),
                             self.undisturbed[clock_slew], self.pct)
 
 
-class Removal(ReleaseBench):
+class Recovery(PushOutBench):
+    deck, role = "recovery.sp", "clear"
 
-    def __init__(self, root, corner, cell, cache=True, setting=None):
-        super().__init__(root, corner, cell, "removal.sp", cache, setting)
+    def clock_to_output(self, recovery, clock_slew, clear_slew):
+        clock = self.clock(clock_slew, 2)
+        clear = self.switch(self.edge - recovery, clear_slew)
+        start = self.edge - self.levels.ramp_ns(clock_slew, True) / 2
+        values = self.run(["clk_to_q"], may_fail=["clk_to_q"], clock=self.spec["clock"],
+                          pwls=self.pwls(clock, clear, constant(self.levels, True)),
+                          tstop_ns=self.edge + PHASE_NS, from_ns=start)
+        return None if values["clk_to_q"] is None else values["clk_to_q"] * 1e9
+
+
+class Removal(ConstraintBench):
+    deck, role = "removal.sp", "clear"
 
     def passes(self, removal, clock_slew, clear_slew):
         clock = self.clock(clock_slew, 3)
-        clear = self.release(self.edge + removal, clear_slew)
-        pwls = {self.spec["clock"]: clock.pwl(), self.spec["clear"]: clear.pwl(),
-                self.spec["data"]: constant(self.levels, True)}
+        clear = self.switch(self.edge + removal, clear_slew)
         ramp = self.levels.ramp_ns(clock_slew, True)
-        if self.bench is None:
-            self.point()
-        values = self.bench.run(["q_peak", "q_end"], output=self.spec["output"], pwls=pwls,
-                                load_pf=self.load, tstop_ns=self.edge + 2.5 * PHASE_NS,
-                                from_ns=self.edge - ramp / 2, to_ns=self.edge + 2 * PHASE_NS - ramp / 2)
+        values = self.run(["q_peak", "q_end"], pwls=self.pwls(clock, clear, constant(self.levels, True)),
+                          tstop_ns=self.edge + 2.5 * PHASE_NS, from_ns=self.edge - ramp / 2,
+                          to_ns=self.edge + 2 * PHASE_NS - ramp / 2)
         return held_and_captured(values["q_peak"], values["q_end"], self.levels.vdd, self.pct)
 
 
-SEARCHES = {"recovery": Recovery, "removal": Removal}
+class DataBench(ConstraintBench):
+    """D switched about the second rising clock edge, after the first has captured its old value.
 
+    RESET_B is released a phase before the first edge and stays high.
+    """
+
+    role, edges = "data", EDGES
+
+    def __init__(self, root, corner, cell, cache=True, setting=None, edge="rise"):
+        super().__init__(root, corner, cell, cache, setting, edge)
+        self.measured = self.edge + 2 * PHASE_NS
+
+    def data(self, at_ns, slew):
+        # The edge that captures the old value must stay undisturbed, so a data change this
+        # close to it is refused rather than judged.
+        if at_ns < self.edge + PHASE_NS / 2:
+            raise BenchError(f"{self.pin} switches at {at_ns:.4f} ns, within half a phase of the edge "
+                             f"at {self.edge:.4f} ns that captures its old value")
+        return self.switch(at_ns, slew, self.rising)
+
+    def released(self):
+        return self.switch(self.edge - PHASE_NS, EDGE_NS, pin=self.other).pwl()
+
+
+class Setup(DataBench, PushOutBench):
+    deck = "setup.sp"
+
+    def clock_to_output(self, setup, clock_slew, data_slew):
+        clock = self.clock(clock_slew, 4)
+        data = self.data(self.measured - setup, data_slew)
+        start = self.measured - self.levels.ramp_ns(clock_slew, True) / 2
+        values = self.run(["clk_to_q"], may_fail=["clk_to_q"], clock=self.spec["clock"],
+                          edge="rise" if self.rising else "fall", pwls=self.pwls(clock, data, self.released()),
+                          tstop_ns=self.measured + PHASE_NS, from_ns=start)
+        return None if values["clk_to_q"] is None else values["clk_to_q"] * 1e9
+
+
+class Hold(DataBench):
+    deck = "hold.sp"
+
+    def passes(self, hold, clock_slew, data_slew):
+        clock = self.clock(clock_slew, 5)
+        data = self.data(self.measured + hold, data_slew)
+        ramp = self.levels.ramp_ns(clock_slew, True)
+        held = "low" if self.rising else "high"
+        values = self.run(["q_held", "q_end"], held=held, pwls=self.pwls(clock, data, self.released()),
+                          tstop_ns=self.measured + 2.5 * PHASE_NS, from_ns=self.measured - ramp / 2,
+                          to_ns=self.measured + 2 * PHASE_NS - ramp / 2)
+        return held_and_captured(values["q_held"], values["q_end"], self.levels.vdd, self.pct,
+                                 held_high=not self.rising)
+
+
+SEARCHES = {"recovery": Recovery, "removal": Removal, "setup": Setup, "hold": Hold}
+
+
+# ------------------------------------------------------------------------------
+# constraint tables
+# ------------------------------------------------------------------------------
 
 def constraint_table(root, corner, cell, kind, cache=True, method="predicted", centres=None, refined=True,
-                     rows=ROW_SESSIONS, plain_width_ns=None, index=None):
+                     rows=ROW_SESSIONS, plain_width_ns=None, index=None, edge="rise"):
     """One constraint table, each point bisected to the resolution, a session to each row's worth.
 
     The index is the kit's for both pins unless given; points are added between its entries
-    where a lookup errs, unless the table is searched plain or not refined.
+    where a lookup errs, unless the table is searched plain or not refined. The edge is that of
+    the constrained pin, and recovery and removal have the rising one only.
     """
+    if kind not in SEARCHES:
+        raise SearchError(f"unknown constraint {kind!r}; one of {', '.join(SEARCHES)}")
     if method not in METHODS:
         raise SearchError(f"unknown search method {method!r}; one of {', '.join(METHODS)}")
     if method == "plain" and (plain_width_ns is None or centres is None):
         raise SearchError("plain bisection needs its width and the centre of every point")
     started = time.monotonic()
-    bench = SEARCHES[kind](root, corner, cell, cache)
+    bench = SEARCHES[kind](root, corner, cell, cache, edge=edge)
     slews = bench.kit.index_values(cell, bench.spec["clock"])[0]
     clock_slews, clear_slews = (list(slews), list(slews)) if index is None else (list(index[0]), list(index[1]))
     bench.sessions.points = rows * len(clear_slews)
@@ -180,8 +255,8 @@ def constraint_table(root, corner, cell, kind, cache=True, method="predicted", c
     finally:
         bench.close()
     found = table["found"]
-    result = {"cell": bench.cell, "kind": kind, "pin": bench.spec["clear"], "method": method,
-              "related_pin": bench.spec["clock"], "index_1": clock_slews, "index_2": clear_slews,
+    result = {"cell": bench.cell, "kind": kind, "constraint": bench.constraint, "pin": bench.pin,
+              "method": method, "related_pin": bench.spec["clock"], "index_1": clock_slews, "index_2": clear_slews,
               "values": [[found[(x, y)] for y in clear_slews] for x in clock_slews],
               "undisturbed": getattr(bench, "undisturbed", {}), "steps": table["steps"],
               "between": table["checked"], "predicted_error_ps": {kind: round(error * 1000, 3) for kind, error
@@ -214,7 +289,7 @@ def _search_point(bench, kind, clock_slew, clear_slew, seed, centred=False):
             value = search.centred(*seed) if centred else search.run(*seed)
     except SearchError as error:
         raise SearchError(f"{bench.cell} {kind} at {bench.spec['clock']} {clock_slew} ns, "
-                          f"{bench.spec['clear']} {clear_slew} ns: {error}") from None
+                          f"{bench.pin} {clear_slew} ns: {error}") from None
     return value, search.middle
 
 
@@ -310,3 +385,4 @@ def _inside(bench, at, expected, limit_ns):
     from the outcomes at those two values."""
     search = Search(lambda value: bench.passes(value, *at))
     return not search.outcome(expected - limit_ns) and search.outcome(expected + limit_ns)
+

@@ -23,12 +23,17 @@ def delay_within(delay, undisturbed, degrade_pct):
     return delay <= undisturbed * (1 + degrade_pct / 100)
 
 
-def held_and_captured(peak, end, vdd, degrade_pct):
-    """A removal or hold step: the output stays near its old rail and the next edge captures."""
-    if peak is None or end is None:
-        raise SearchError("removal step without its output levels")
+def held_and_captured(extreme, end, vdd, degrade_pct, held_high=False):
+    """A removal or hold step: the output stays near its old rail and the next edge captures the other.
+
+    The extreme is the output's highest level while held low, or its lowest while held high.
+    """
+    if extreme is None or end is None:
+        raise SearchError("removal or hold step without its output levels")
     band = vdd * degrade_pct / 100
-    return peak <= band and end >= vdd - band
+    if held_high:
+        return extreme >= vdd - band and end <= band
+    return extreme <= band and end >= vdd - band
 
 
 def worst(values):

@@ -88,6 +88,8 @@ DECKS = {
     "clear.sp":        "cell",
     "recovery.sp":     "cell",
     "removal.sp":      "cell",
+    "setup.sp":        "cell",
+    "hold.sp":         "cell",
     "pulse.sp":        "cell",
     "pulse_width.sp":  "cell",
     "pin_cap.sp":      "capacitance",

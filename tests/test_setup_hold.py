@@ -1,0 +1,203 @@
+# ------------------------------------------------------------------------------
+# test_setup_hold.py  setup and hold of the flop's D pin
+# ------------------------------------------------------------------------------
+
+import pytest
+from conftest import FLOP, ROOT
+
+from udspine.bench import BenchError
+from udspine.constraints import PHASE_NS, SEARCHES, Hold, Recovery, Removal, Setup, constraint_table
+from udspine.search import SearchError, held_and_captured
+
+VDD        = 1.8
+HAIR       = 1e-6
+CLOCK_SLEW = 0.0531329
+DATA_SLEW  = 0.122474
+
+
+# ------------------------------------------------------------------------------
+# recorded benches
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def local_root(kit, tmp_path):
+    """Repository stand-in holding the flop netlist, so that session folders stay in tmp_path."""
+    netlists = tmp_path / "build" / "tt" / "netlists"
+    netlists.mkdir(parents=True)
+    (netlists / f"{FLOP}.spice").write_text(kit.netlist(FLOP))
+    return str(tmp_path)
+
+
+def recorded(bench, answers):
+    """Swaps the bench's ngspice step for a list of answers, keeping the arguments of each call."""
+    calls = []
+
+    def run(measures, may_fail=(), **arguments):
+        calls.append(arguments)
+        return answers[len(calls) - 1]
+
+    bench.point()
+    bench.bench.run = run
+    return calls
+
+
+def crossings(pwl, level):
+    """Every threshold crossing of a PWL text in ns, each with its direction."""
+    numbers = [float(value) for value in pwl.split()]
+    points = list(zip([time * 1e9 for time in numbers[0::2]], numbers[1::2]))
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if min(v0, v1) < level <= max(v0, v1) and v0 != v1:
+            found.append((t0 + (level - v0) / (v1 - v0) * (t1 - t0), v1 > v0))
+    return found
+
+
+def rising_clock(bench, call):
+    level = VDD * bench.levels.pct["input_threshold_pct_rise"] / 100
+    return [time for time, rising in crossings(call["pwls"]["CLK"], level) if rising]
+
+
+def data_change(bench, call):
+    level = VDD * bench.levels.pct["input_threshold_pct_rise"] / 100
+    changes = crossings(call["pwls"]["D"], level)
+    assert len(changes) == 1, changes
+    return changes[0]
+
+
+def released(bench, call):
+    level = VDD * bench.levels.pct["input_threshold_pct_rise"] / 100
+    changes = crossings(call["pwls"]["RESET_B"], level)
+    assert len(changes) == 1 and changes[0][1], changes
+    return changes[0][0]
+
+
+# ------------------------------------------------------------------------------
+# hold pass rule on both rails
+# ------------------------------------------------------------------------------
+
+def test_held_low_bump_against_the_band():
+    assert held_and_captured(0.18 - HAIR, VDD, VDD, 10)
+    assert not held_and_captured(0.18 + HAIR, VDD, VDD, 10)
+
+
+def test_held_high_dip_against_the_band():
+    assert held_and_captured(1.62 + HAIR, 0.0, VDD, 10, held_high=True)
+    assert not held_and_captured(1.62 - HAIR, 0.0, VDD, 10, held_high=True)
+
+
+def test_captured_end_on_both_rails():
+    assert held_and_captured(0.0, 1.62 + HAIR, VDD, 10)
+    assert not held_and_captured(0.0, 1.62 - HAIR, VDD, 10)
+    assert held_and_captured(VDD, 0.18 - HAIR, VDD, 10, held_high=True)
+    assert not held_and_captured(VDD, 0.18 + HAIR, VDD, 10, held_high=True)
+
+
+@pytest.mark.parametrize("held_high", [False, True])
+@pytest.mark.parametrize("extreme, end", [(None, 0.9), (0.9, None)])
+def test_hold_needs_both_levels(held_high, extreme, end):
+    with pytest.raises(SearchError, match="without its output levels"):
+        held_and_captured(extreme, end, VDD, 10, held_high=held_high)
+
+
+# ------------------------------------------------------------------------------
+# setup bench
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_setup_push_out_against_the_degrade_limit(local_root, edge):
+    bench = Setup(local_root, "tt", FLOP, cache=False, edge=edge)
+    calls = recorded(bench, [{"clk_to_q": 0.300e-9}, {"clk_to_q": (0.330 - HAIR) * 1e-9},
+                             {"clk_to_q": (0.330 + HAIR) * 1e-9}, {"clk_to_q": None}])
+    assert bench.passes(0.08, CLOCK_SLEW, DATA_SLEW)
+    assert not bench.passes(0.07, CLOCK_SLEW, DATA_SLEW)
+    assert not bench.passes(0.06, CLOCK_SLEW, DATA_SLEW)
+    assert all(call["edge"] == edge for call in calls)
+
+
+def test_setup_without_an_undisturbed_edge_raises(local_root):
+    bench = Setup(local_root, "tt", FLOP, cache=False)
+    recorded(bench, [{"clk_to_q": None}])
+    with pytest.raises(BenchError, match="no clock-to-output edge with D switched a phase early"):
+        bench.passes(0.08, CLOCK_SLEW, DATA_SLEW)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("setup", [0.15, -0.2])
+def test_setup_switches_data_before_the_second_clock_edge(local_root, edge, setup):
+    bench = Setup(local_root, "tt", FLOP, cache=False, edge=edge)
+    calls = recorded(bench, [{"clk_to_q": 0.30e-9}, {"clk_to_q": 0.31e-9}])
+    assert bench.passes(setup, CLOCK_SLEW, DATA_SLEW)
+
+    for call, expected in ((calls[0], PHASE_NS), (calls[1], setup)):
+        capture, measured = rising_clock(bench, call)
+        change, rising = data_change(bench, call)
+        assert rising == (edge == "rise")
+        assert measured - change == pytest.approx(expected, abs=1e-9)
+        assert released(bench, call) < capture < change
+        assert capture < call["from_ns"] < measured
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_hold_bump_against_the_band(local_root, edge):
+    bench = Hold(local_root, "tt", FLOP, cache=False, edge=edge)
+    inside, past, end = ((0.18 - HAIR, 0.18 + HAIR, VDD) if edge == "rise" else (1.62 + HAIR, 1.62 - HAIR, 0.0))
+    calls = recorded(bench, [{"q_held": inside, "q_end": end}, {"q_held": past, "q_end": end}])
+    assert bench.passes(-0.03, CLOCK_SLEW, DATA_SLEW)
+    assert not bench.passes(-0.04, CLOCK_SLEW, DATA_SLEW)
+    assert all(call["held"] == ("low" if edge == "rise" else "high") for call in calls)
+
+
+@pytest.mark.parametrize("level", [{"q_held": None, "q_end": VDD}, {"q_held": 0.0, "q_end": None}])
+def test_hold_step_without_a_level_raises(local_root, level):
+    bench = Hold(local_root, "tt", FLOP, cache=False)
+    recorded(bench, [level])
+    with pytest.raises(SearchError):
+        bench.passes(-0.03, CLOCK_SLEW, DATA_SLEW)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("hold", [0.25, -0.1])
+def test_hold_switches_data_after_the_second_clock_edge(local_root, edge, hold):
+    bench = Hold(local_root, "tt", FLOP, cache=False, edge=edge)
+    calls = recorded(bench, [{"q_held": 0.0 if edge == "rise" else VDD, "q_end": VDD if edge == "rise" else 0.0}])
+    assert bench.passes(hold, CLOCK_SLEW, DATA_SLEW)
+
+    call = calls[0]
+    capture, measured, following = rising_clock(bench, call)
+    change, rising = data_change(bench, call)
+    assert rising == (edge == "rise")
+    assert change - measured == pytest.approx(hold, abs=1e-9)
+    assert released(bench, call) < capture < call["from_ns"] < measured
+    assert call["to_ns"] < following < call["tstop_ns"]
+
+
+def test_data_change_near_the_capturing_edge_is_refused(local_root):
+    bench = Setup(local_root, "tt", FLOP, cache=False)
+    recorded(bench, [{"clk_to_q": 0.30e-9}])
+    with pytest.raises(BenchError, match="captures its old value"):
+        bench.passes(1.9 * PHASE_NS, CLOCK_SLEW, DATA_SLEW)
+
+
+# ------------------------------------------------------------------------------
+# kinds and edges
+# ------------------------------------------------------------------------------
+
+def test_searches_hold_every_kind():
+    assert set(SEARCHES) == {"recovery", "removal", "setup", "hold"}
+
+
+@pytest.mark.parametrize("search", [Recovery, Removal])
+def test_release_benches_have_no_falling_constraint(search):
+    with pytest.raises(BenchError, match="no fall_constraint, only rise_constraint"):
+        search(str(ROOT), "tt", FLOP, cache=False, edge="fall")
+
+
+def test_table_of_a_falling_recovery_is_refused():
+    with pytest.raises(BenchError, match="no fall_constraint"):
+        constraint_table(str(ROOT), "tt", FLOP, "recovery", False, edge="fall")
+
+
+@pytest.mark.parametrize("kind, edge", [("skew", "rise"), ("setup", "both")])
+def test_unknown_kind_or_edge_is_refused(kind, edge):
+    with pytest.raises((SearchError, BenchError), match="unknown constraint|no both_constraint"):
+        constraint_table(str(ROOT), "tt", FLOP, kind, False, edge=edge)
