@@ -6,7 +6,8 @@ import pytest
 from conftest import FLOP, ROOT
 
 from udspine.bench import BenchError
-from udspine.constraints import PHASE_NS, SEARCHES, Hold, Recovery, Removal, Setup, constraint_table
+from udspine.constraints import (PHASE_NS, SEARCHES, Hold, Recovery, Removal, Setup, WindowError, check_window,
+                                 constraint_table)
 from udspine.search import SearchError, held_and_captured
 
 VDD        = 1.8
@@ -201,3 +202,65 @@ def test_table_of_a_falling_recovery_is_refused():
 def test_unknown_kind_or_edge_is_refused(kind, edge):
     with pytest.raises((SearchError, BenchError), match="unknown constraint|no both_constraint"):
         constraint_table(str(ROOT), "tt", FLOP, kind, False, edge=edge)
+
+
+# ------------------------------------------------------------------------------
+# setup plus hold
+# ------------------------------------------------------------------------------
+
+INDEX = [0.01, 0.1]
+SETUP = [[0.10, 0.20], [0.30, 0.40]]
+
+
+def table(kind, values, index_1=INDEX, index_2=INDEX, constraint="rise_constraint"):
+    return {"cell": FLOP, "kind": kind, "pin": "D", "related_pin": "CLK", "constraint": constraint,
+            "index_1": list(index_1), "index_2": list(index_2), "values": values}
+
+
+def negated(values, offset):
+    return [[offset - value for value in row] for row in values]
+
+
+def test_window_just_positive_passes():
+    least = check_window(table("setup", SETUP), table("hold", negated(SETUP, HAIR)))
+    assert least["window_ns"] == pytest.approx(HAIR, abs=1e-12)
+
+
+@pytest.mark.parametrize("offset", [0.0, -HAIR])
+def test_window_at_or_below_zero_fails(offset):
+    with pytest.raises(WindowError, match="setup plus hold \\(rise_constraint\\) is .* it must be positive"):
+        check_window(table("setup", SETUP), table("hold", negated(SETUP, offset)))
+
+
+@pytest.mark.parametrize("narrow", [(0, 0), (1, 1)])
+def test_window_picks_the_narrowest_point_in_both_orders(narrow):
+    hold = negated(SETUP, 0.05)
+    hold[narrow[0]][narrow[1]] -= 0.04
+    setup_table, hold_table = table("setup", SETUP), table("hold", hold)
+    for first, second in ((setup_table, hold_table), (hold_table, setup_table)):
+        least = check_window(first, second)
+        assert least["window_ns"] == pytest.approx(0.01, abs=1e-12)
+        assert (least["related"], least["constrained"]) == (INDEX[narrow[0]], INDEX[narrow[1]])
+
+
+def test_window_fails_at_a_point_only_the_other_table_holds():
+    hold = table("hold", [[-0.09, -0.19], [-0.30, -0.31], [-0.29, -0.39]], index_1=[0.01, 0.055, 0.1])
+    with pytest.raises(WindowError, match="at CLK 0.055 ns, D 0.01 ns"):
+        check_window(table("setup", SETUP), hold)
+
+
+@pytest.mark.parametrize("garble", ["missing", "none", "shape", "one point", "edge"])
+def test_window_refuses_garbled_tables(garble):
+    setup, hold = table("setup", SETUP), table("hold", negated(SETUP, 0.05))
+    if garble == "missing":
+        del hold["values"]
+    elif garble == "none":
+        hold["values"][1][0] = None
+    elif garble == "shape":
+        hold["values"] = hold["values"][:1]
+    elif garble == "one point":
+        hold["index_1"], hold["values"] = [0.01], hold["values"][:1]
+    else:
+        hold["constraint"] = "fall_constraint"
+    with pytest.raises(WindowError):
+        check_window(setup, hold)

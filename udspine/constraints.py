@@ -2,9 +2,11 @@
 # constraints.py  recovery, removal, setup and hold searches and tables
 # ------------------------------------------------------------------------------
 
+import math
 import time
 
 from .bench import EDGE_NS, Bench, BenchError, RowSessions, Wave, constant, stats
+from .liberty import lookup
 from .predict import Predictor
 from .search import Search, SearchError, delay_within, held_and_captured
 
@@ -29,6 +31,10 @@ OVER = "over"
 CONSTRAINT_ROUNDS   = 3
 CONSTRAINT_LIMIT_PS = 3.0
 CONSTRAINT_SHARE    = 0.5
+
+
+class WindowError(SearchError):
+    pass
 
 
 # ------------------------------------------------------------------------------
@@ -386,3 +392,49 @@ def _inside(bench, at, expected, limit_ns):
     search = Search(lambda value: bench.passes(value, *at))
     return not search.outcome(expected - limit_ns) and search.outcome(expected + limit_ns)
 
+
+# ------------------------------------------------------------------------------
+# constraint windows
+# ------------------------------------------------------------------------------
+
+def check_window(first, second):
+    """Narrowest window of a pair of tables of one constrained edge, such as setup and hold.
+
+    Every point of each table is added to the other table's bilinear value there. The least sum
+    is returned with its table and point, and a sum at or below zero raises.
+    """
+    for table in (first, second):
+        _check_shape(table)
+    for key in ("cell", "pin", "related_pin", "constraint"):
+        if first[key] != second[key]:
+            raise WindowError(f"{first['kind']} and {second['kind']} differ in {key}: "
+                              f"{first[key]} against {second[key]}")
+    least = None
+    for table, other in ((first, second), (second, first)):
+        for i, x in enumerate(table["index_1"]):
+            for j, y in enumerate(table["index_2"]):
+                total = table["values"][i][j] + lookup(other["index_1"], other["index_2"], other["values"], x, y)
+                if least is None or total < least["window_ns"]:
+                    least = {"window_ns": total, "kind": table["kind"], "related": x, "constrained": y}
+    if least["window_ns"] <= 0:
+        raise WindowError(f"{first['cell']}: {first['kind']} plus {second['kind']} ({first['constraint']}) is "
+                          f"{least['window_ns'] * 1000:.1f} ps at {first['related_pin']} {least['related']} ns, "
+                          f"{first['pin']} {least['constrained']} ns; it must be positive")
+    return least
+
+
+def _check_shape(table):
+    missing = [key for key in ("cell", "kind", "pin", "related_pin", "constraint", "index_1", "index_2", "values")
+               if key not in table]
+    if missing:
+        raise WindowError(f"constraint table without {', '.join(missing)}")
+    name = f"{table['kind']} {table['constraint']}"
+    index_1, index_2, values = table["index_1"], table["index_2"], table["values"]
+    if len(index_1) < 2 or len(index_2) < 2:
+        raise WindowError(f"{name} needs two points on each index to interpolate")
+    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+        raise WindowError(f"{name} values are not {len(index_1)} by {len(index_2)}")
+    for row in values:
+        for value in row:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise WindowError(f"{name} holds {value!r} where a value in ns belongs")
