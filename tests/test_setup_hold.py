@@ -3,8 +3,10 @@
 # ------------------------------------------------------------------------------
 
 import pytest
-from conftest import FLOP, ROOT
+from conftest import CASES, FLOP, ROOT, measures, ngspice_batch
+from liberty.parser import parse_liberty
 
+from udspine import liberty
 from udspine.bench import BenchError
 from udspine.constraints import (PHASE_NS, SEARCHES, Hold, Recovery, Removal, Setup, WindowError, check_window,
                                  constraint_table)
@@ -14,6 +16,8 @@ VDD        = 1.8
 HAIR       = 1e-6
 CLOCK_SLEW = 0.0531329
 DATA_SLEW  = 0.122474
+
+FULL_LIBRARY = ROOT / "lib" / "udspine_full_tt.lib"
 
 
 # ------------------------------------------------------------------------------
@@ -264,3 +268,82 @@ def test_window_refuses_garbled_tables(garble):
         hold["constraint"] = "fall_constraint"
     with pytest.raises(WindowError):
         check_window(setup, hold)
+
+
+# ------------------------------------------------------------------------------
+# one setup point against a deck of its own
+# ------------------------------------------------------------------------------
+
+SETUP_POINT_NS = 0.01
+MARGIN_NS      = 0.001
+
+
+@pytest.fixture
+def full_library():
+    """Reader of the committed full library, called inside the test so that a missing file fails it."""
+    def read():
+        if not FULL_LIBRARY.is_file():
+            pytest.fail(f"full library {FULL_LIBRARY} is missing; it is written by `make lib-full`", pytrace=False)
+        return parse_liberty(FULL_LIBRARY.read_text())
+    return read
+
+
+def written_setup(library, slew=SETUP_POINT_NS):
+    timings = liberty.timing_tables(library, FLOP, "D")
+    if "setup_rising" not in timings or "rise_constraint" not in timings["setup_rising"]["tables"]:
+        pytest.fail(f"{FULL_LIBRARY} holds no setup_rising rise_constraint on {FLOP}/D", pytrace=False)
+    written = timings["setup_rising"]["tables"]["rise_constraint"]
+    if slew not in written["index_1"] or slew not in written["index_2"]:
+        pytest.fail(f"setup_rising of {FLOP}/D has no point at {slew} ns on both indexes", pytrace=False)
+    return written["values"][written["index_1"].index(slew)][written["index_2"].index(slew)]
+
+
+def ramp(levels, at_ns, slew_ns, high):
+    """PWL of D or CLK rising through its input threshold at each given time, falling between."""
+    share = levels["input_threshold_pct_rise"] / 100
+    full = slew_ns * levels["slew_derate_from_library"] / (
+        (levels["slew_upper_threshold_pct_rise"] - levels["slew_lower_threshold_pct_rise"]) / 100)
+    points, level = ["0 0"], 0.0
+    for time in at_ns:
+        start = time - full * (share if level == 0.0 else 1 - share)
+        level_next = high if level == 0.0 else 0.0
+        points += [f"{start:.6f}n {level:g}", f"{start + full:.6f}n {level_next:g}"]
+        level = level_next
+    return " ".join(points)
+
+
+def setup_delays(kit, folder, setup_ns):
+    """CLK-to-Q delays at the measured edge with D settled 2 ns early and at setup_ns plus and minus
+    1 ps; a missing delay is None where ngspice reports that measure as failed."""
+    levels, slew, measured = kit.thresholds, SETUP_POINT_NS, 5.0
+    ports = [port.lower() for port in kit.ports(FLOP)]
+    (folder / "cell.spice").write_text(kit.netlist(FLOP))
+    names = {"settled": measured - 2.0, "late": measured - setup_ns - MARGIN_NS,
+             "short": measured - setup_ns + MARGIN_NS}
+    deck = (CASES / "setup_point.sp").read_text().format(
+        models=kit.section_path.resolve(), netlist="cell.spice", temp=kit.temp, vdd=kit.vdd, cell=FLOP,
+        clock=ramp(levels, [1.0, 3.0, measured], slew, kit.vdd),
+        load_farad=kit.index_values(FLOP, "CLK")[1][0] * 1e-12,
+        vin=kit.vdd * levels["input_threshold_pct_rise"] / 100,
+        vout=kit.vdd * levels["output_threshold_pct_rise"] / 100,
+        **{name: ramp(levels, [at], slew, kit.vdd) for name, at in names.items()},
+        **{f"{name}_ports": " ".join(f"{port}_{name}" if port in ("d", "q") else port for port in ports)
+           for name in names})
+    lines, tail = ngspice_batch(folder, deck)
+    found = measures(lines, [f"delay_{name}" for name in names], 1e9)
+    failed = {name for name in names if any(f"delay_{name}" in line and "failed" in line.lower() for line in lines)}
+    for name in names:
+        assert f"delay_{name}" in found or name in failed, f"delay_{name} neither measured nor failed:\n{tail}"
+    return {name: found.get(f"delay_{name}") for name in names}
+
+
+@pytest.mark.spice
+def test_written_setup_against_a_deck_of_its_own(kit, full_library, tmp_path):
+    setup_ns = written_setup(full_library())
+    delays = setup_delays(kit, tmp_path, setup_ns)
+    settled = delays["settled"]
+    assert settled is not None and settled > 0, delays
+    limit = settled * (1 + kit.degrade_pct(FLOP) / 100)
+    where = f"setup {setup_ns * 1000:.2f} ps at CLK and D {SETUP_POINT_NS} ns, delays {delays} ns, limit {limit:.5f} ns"
+    assert delays["late"] is not None and delays["late"] <= limit, f"fails 1 ps past the written {where}"
+    assert delays["short"] is None or delays["short"] > limit, f"passes 1 ps short of the written {where}"
