@@ -299,7 +299,7 @@ def written_setup(library, slew=SETUP_POINT_NS):
 
 
 def ramp(levels, at_ns, slew_ns, high):
-    """PWL of D or CLK rising through its input threshold at each given time, falling between."""
+    """PWL that crosses the input threshold at each given time, rising first and then alternating."""
     share = levels["input_threshold_pct_rise"] / 100
     full = slew_ns * levels["slew_derate_from_library"] / (
         (levels["slew_upper_threshold_pct_rise"] - levels["slew_lower_threshold_pct_rise"]) / 100)
@@ -313,8 +313,8 @@ def ramp(levels, at_ns, slew_ns, high):
 
 
 def setup_delays(kit, folder, setup_ns):
-    """CLK-to-Q delays at the measured edge with D settled 2 ns early and at setup_ns plus and minus
-    1 ps; a missing delay is None where ngspice reports that measure as failed."""
+    """CLK-to-Q delays at the measured edge with D settled 2 ns early, and with D at setup_ns plus and
+    minus 1 ps. A delay is None only where ngspice reports its measure as failed."""
     levels, slew, measured = kit.thresholds, SETUP_POINT_NS, 5.0
     ports = [port.lower() for port in kit.ports(FLOP)]
     (folder / "cell.spice").write_text(kit.netlist(FLOP))
