@@ -3,8 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import pytest
-from conftest import CASES, FLOP, ROOT, measures, ngspice_batch
-from liberty.parser import parse_liberty
+from conftest import CASES, FLOP, FULL, ROOT, measures, ngspice_batch
 
 from udspine import liberty
 from udspine.bench import BenchError
@@ -16,8 +15,6 @@ VDD        = 1.8
 HAIR       = 1e-6
 CLOCK_SLEW = 0.0531329
 DATA_SLEW  = 0.122474
-
-FULL_LIBRARY = ROOT / "lib" / "udspine_full_tt.lib"
 
 
 # ------------------------------------------------------------------------------
@@ -278,20 +275,10 @@ SETUP_POINT_NS = 0.01
 MARGIN_NS      = 0.001
 
 
-@pytest.fixture
-def full_library():
-    """Reader of the committed full library, called inside the test so that a missing file fails it."""
-    def read():
-        if not FULL_LIBRARY.is_file():
-            pytest.fail(f"full library {FULL_LIBRARY} is missing; it is written by `make lib-full`", pytrace=False)
-        return parse_liberty(FULL_LIBRARY.read_text())
-    return read
-
-
 def written_setup(library, slew=SETUP_POINT_NS):
     timings = liberty.timing_tables(library, FLOP, "D")
     if "setup_rising" not in timings or "rise_constraint" not in timings["setup_rising"]["tables"]:
-        pytest.fail(f"{FULL_LIBRARY} holds no setup_rising rise_constraint on {FLOP}/D", pytrace=False)
+        pytest.fail(f"{FULL} holds no setup_rising rise_constraint on {FLOP}/D", pytrace=False)
     written = timings["setup_rising"]["tables"]["rise_constraint"]
     if slew not in written["index_1"] or slew not in written["index_2"]:
         pytest.fail(f"setup_rising of {FLOP}/D has no point at {slew} ns on both indexes", pytrace=False)
