@@ -8,7 +8,6 @@ from conftest import FLOP, constraint_tables, plain
 from liberty.parser import parse_liberty
 
 from udspine import liberty
-from udspine.cli import BuildError, check_window
 
 SLEWS  = [0.1, 0.3, 0.7]
 LOADS  = [1.0, 2.0, 4.0, 8.0]
@@ -174,36 +173,3 @@ def test_reader_refuses_a_missing_cell_or_pin(kit):
         liberty.timing_tables(library, "sky130_fd_sc_hd__buf_2", "X")
     with pytest.raises(liberty.LibertyError, match="0 pins"):
         liberty.timing_tables(library, FLOP, "Q_N")
-
-
-# ------------------------------------------------------------------------------
-# windows of the assembled cell
-# ------------------------------------------------------------------------------
-
-def windowed(first_values, second_values, side="rise_constraint", kinds=("setup", "hold")):
-    arcs = [{"kind": kind, "constraint": side, "index_1": SLEWS, "index_2": LOADS, "values": values}
-            for kind, values in zip(kinds, (first_values, second_values))]
-    return {"name": FLOP, "arcs": arcs}
-
-
-@pytest.mark.parametrize("kinds", [("setup", "hold"), ("recovery", "removal")])
-@pytest.mark.parametrize("side", ["rise_constraint", "fall_constraint"])
-def test_window_just_positive_passes_and_just_negative_fails(kinds, side):
-    first = offset(VALUES, 0.0)
-    for low in ((0, 0), (2, 3)):
-        # the sum is 1e-6 ns at one point and larger elsewhere, in either table
-        for order in (0, 1):
-            second = [[-value + 0.5 for value in row] for row in first]
-            second[low[0]][low[1]] = -first[low[0]][low[1]] + 1e-6
-            tables = (first, second) if order == 0 else (second, first)
-            check_window(windowed(*tables, side, kinds), *kinds)
-            second[low[0]][low[1]] = -first[low[0]][low[1]] - 1e-6
-            tables = (first, second) if order == 0 else (second, first)
-            with pytest.raises(BuildError, match=f"{kinds[0]} plus {kinds[1]} \\({side}\\)"):
-                check_window(windowed(*tables, side, kinds), *kinds)
-
-
-def test_window_of_one_table_is_passed_over():
-    record = windowed(VALUES, VALUES)
-    record["arcs"] = record["arcs"][:1]
-    check_window(record, "setup", "hold")

@@ -98,8 +98,7 @@ def assemble(kit, cells, results):
             record["function"] = "IQ"
             record["clock"] = spec["clock"]
             record["ff"] = {"clear": f"!{spec['clear']}", "clocked_on": spec["clock"], "next_state": spec["data"]}
-            for pair in WINDOWS:
-                check_window(record, *pair)
+            check_windows(record)
         records.append(record)
     return records
 
@@ -108,25 +107,15 @@ def assemble(kit, cells, results):
 WINDOWS = (("recovery", "removal"), ("setup", "hold"))
 
 
-def check_window(record, first, second):
-    """Each written point of either table of a pair, with the other's lookup there, sums above zero.
-
-    The sample holds recovery without removal, so a pair with one table is passed over.
-    """
-    for side in liberty.SIDES:
-        tables = {arc["kind"]: arc for arc in record["arcs"]
-                  if arc["kind"] in (first, second) and arc.get("constraint", "rise_constraint") == side}
-        if set(tables) != {first, second}:
-            continue
-        for kind, table in tables.items():
-            other = tables[second if kind == first else first]
-            for i, x in enumerate(table["index_1"]):
-                for j, y in enumerate(table["index_2"]):
-                    total = table["values"][i][j] + liberty.lookup(other["index_1"], other["index_2"],
-                                                                    other["values"], x, y)
-                    if total <= 0:
-                        raise BuildError(f"{record['name']}: {first} plus {second} ({side}) is {total * 1000:.1f} ps "
-                                         f"at related {x} ns, constrained {y} ns; it must be positive")
+def check_windows(record):
+    """Each pair of tables of one edge sums above zero; the sample holds recovery without removal,
+    so a pair with one table is passed over."""
+    for first, second in WINDOWS:
+        for side in liberty.SIDES:
+            tables = {arc["kind"]: arc for arc in record["arcs"]
+                      if arc["kind"] in (first, second) and arc.get("constraint", "rise_constraint") == side}
+            if set(tables) == {first, second}:
+                constraints.check_window(tables[first], tables[second])
 
 
 def report(kit, records, results, command, root, seconds):
