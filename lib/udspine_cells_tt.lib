@@ -61,12 +61,6 @@ library ("udspine_cells_tt") {
     temperature : 25;
     tree_type : "balanced_tree";
   }
-  lu_table_template ("constraint_11x10") {
-    variable_1 : "related_pin_transition";
-    variable_2 : "constrained_pin_transition";
-    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
-  }
   lu_table_template ("constraint_14x8") {
     variable_1 : "related_pin_transition";
     variable_2 : "constrained_pin_transition";
@@ -377,28 +371,6 @@ library ("udspine_cells_tt") {
             "-0.4139583366, -0.4103684478, -0.4038975451, -0.3892266541, -0.3533319233, -0.3104089377, -0.2636870009, -0.046243315", \
             "-0.4308673434, -0.4274609464, -0.4212976449, -0.4065395281, -0.3708932567, -0.3290251416, -0.2825713132, -0.0686588168", \
             "-0.4454295759, -0.4417497399, -0.4355568753, -0.4210116458, -0.3852863014, -0.3440026555, -0.2980285168, -0.0873120447" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : "removal_rising";
-        violation_delay_degrade_pct : 10;
-        rise_constraint ("constraint_11x10") {
-          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
-          index_2 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
-          values ( \
-            "0.2768554688, 0.2762304688, 0.2792111542, 0.2956813821, 0.34710485, 0.4101226357, 0.4700458625, 0.5331461185, 0.5912964809, 0.6987173746", \
-            "0.2815079439, 0.2808458345, 0.2839515199, 0.3005711619, 0.3518510904, 0.4150644431, 0.4748896125, 0.5377813479, 0.5960780659, 0.7037173746", \
-            "0.292381762, 0.2915293645, 0.2947974508, 0.311326219, 0.3627065942, 0.4257483758, 0.4856232433, 0.548749446, 0.6067214148, 0.7141695105", \
-            "0.3165371657, 0.3159164157, 0.31898321, 0.3354957881, 0.3869120597, 0.4498176081, 0.5094412259, 0.5721223089, 0.6302219815, 0.7370833773", \
-            "0.3412223033, 0.3402786196, 0.3433280187, 0.3600519318, 0.4115266215, 0.4742943057, 0.533381122, 0.5960930732, 0.653500222, 0.759749248", \
-            "0.3611308424, 0.3602747031, 0.3635369211, 0.3802070972, 0.4315024458, 0.4937569837, 0.5527534579, 0.6149976668, 0.6724534812, 0.7782140379", \
-            "0.3972886433, 0.3962362518, 0.3993980222, 0.4161695491, 0.4671083282, 0.5288593374, 0.5870514042, 0.6490064215, 0.7057140765, 0.8106033406", \
-            "0.4243879145, 0.4235349077, 0.4268402091, 0.4430285275, 0.4939203593, 0.5548079423, 0.6131558898, 0.6743908437, 0.7310835317, 0.8348187571", \
-            "0.4491060829, 0.4480223825, 0.4510735429, 0.4677488919, 0.5181771034, 0.5784313894, 0.635809614, 0.6969655719, 0.7530937082, 0.8565544502", \
-            "0.4689181689, 0.4679602299, 0.4710317107, 0.4874239116, 0.5377088011, 0.5973915072, 0.6543054972, 0.714917444, 0.7708727338, 0.8739267394", \
-            "0.4991953262, 0.498533485, 0.5016555272, 0.5179770624, 0.5672152478, 0.6260126075, 0.6815041743, 0.7415503205, 0.797310021, 0.8990340079" \
           );
         }
       }
