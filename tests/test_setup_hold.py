@@ -17,6 +17,59 @@ CLOCK_SLEW = 0.0531329
 DATA_SLEW  = 0.122474
 
 
+REFERENCE = {"q_delay": 0.30e-9, "q_settle": 0.33e-9}
+
+
+def levels(edge, held_v):
+    return {"q_held": held_v, "q_end": VDD if edge == "rise" else 0.0}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_taken_history_opens_its_window_at_the_pushed_out_settling(local_root, edge):
+    bench = Hold(local_root, "tt", FLOP, cache=False, edge=edge)
+    inside, past = (0.18 - HAIR, 0.18 + HAIR) if edge == "rise" else (1.62 + HAIR, 1.62 - HAIR)
+    calls = recorded(bench, [REFERENCE, levels(edge, inside), levels(edge, past)])
+    assert bench.taken(-0.03, CLOCK_SLEW, DATA_SLEW)
+    assert not bench.taken(-0.03, CLOCK_SLEW, DATA_SLEW)
+    assert len(calls) == 3 and calls[0]["clock"] == "CLK"
+
+    # D arrives at the captured value a phase early and leaves at the hold
+    _, measured, following = rising_clock(bench, calls[1])
+    level = VDD * bench.levels.pct["input_threshold_pct_rise"] / 100
+    changes = crossings(calls[1]["pwls"]["D"], level)
+    assert [rising for _, rising in changes] == [edge == "fall", edge == "rise"]
+    assert measured - changes[0][0] == pytest.approx(PHASE_NS, abs=1e-9)
+    assert changes[1][0] - measured == pytest.approx(-0.03, abs=1e-9)
+    assert calls[1]["from_ns"] == pytest.approx(measured + 0.33 + 0.1 * 0.30, abs=1e-9)
+    assert calls[1]["to_ns"] < following
+
+
+def test_both_histories_must_pass(local_root):
+    bench = Hold(local_root, "tt", FLOP, cache=False)
+    calls = recorded(bench, [REFERENCE, levels("rise", 0.0), levels("rise", 0.18 + HAIR)])
+    assert not bench.passes(-0.03, CLOCK_SLEW, DATA_SLEW)
+    assert len(calls) == 3
+
+    # a taken history that fails decides without the held one
+    calls = recorded(bench, [levels("rise", 0.18 + HAIR)])
+    assert not bench.passes(-0.03, CLOCK_SLEW, DATA_SLEW)
+    assert len(calls) == 1
+
+
+def test_data_leaving_before_it_arrives_fails_without_a_run(local_root):
+    bench = Hold(local_root, "tt", FLOP, cache=False)
+    calls = recorded(bench, [])
+    assert not bench.taken(-PHASE_NS, CLOCK_SLEW, DATA_SLEW)
+    assert calls == []
+
+
+def test_reference_without_an_output_edge_raises(local_root):
+    bench = Hold(local_root, "tt", FLOP, cache=False)
+    recorded(bench, [{"q_delay": None, "q_settle": 0.33e-9}])
+    with pytest.raises(BenchError, match="does not take the captured value"):
+        bench.taken(-0.03, CLOCK_SLEW, DATA_SLEW)
+
+
 # ------------------------------------------------------------------------------
 # recorded benches
 # ------------------------------------------------------------------------------
@@ -144,8 +197,8 @@ def test_hold_bump_against_the_band(local_root, edge):
     bench = Hold(local_root, "tt", FLOP, cache=False, edge=edge)
     inside, past, end = ((0.18 - HAIR, 0.18 + HAIR, VDD) if edge == "rise" else (1.62 + HAIR, 1.62 - HAIR, 0.0))
     calls = recorded(bench, [{"q_held": inside, "q_end": end}, {"q_held": past, "q_end": end}])
-    assert bench.passes(-0.03, CLOCK_SLEW, DATA_SLEW)
-    assert not bench.passes(-0.04, CLOCK_SLEW, DATA_SLEW)
+    assert bench.held(-0.03, CLOCK_SLEW, DATA_SLEW)
+    assert not bench.held(-0.04, CLOCK_SLEW, DATA_SLEW)
     assert all(call["held"] == ("low" if edge == "rise" else "high") for call in calls)
 
 
@@ -154,7 +207,7 @@ def test_hold_step_without_a_level_raises(local_root, level):
     bench = Hold(local_root, "tt", FLOP, cache=False)
     recorded(bench, [level])
     with pytest.raises(SearchError):
-        bench.passes(-0.03, CLOCK_SLEW, DATA_SLEW)
+        bench.held(-0.03, CLOCK_SLEW, DATA_SLEW)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -162,7 +215,7 @@ def test_hold_step_without_a_level_raises(local_root, level):
 def test_hold_switches_data_after_the_second_clock_edge(local_root, edge, hold):
     bench = Hold(local_root, "tt", FLOP, cache=False, edge=edge)
     calls = recorded(bench, [{"q_held": 0.0 if edge == "rise" else VDD, "q_end": VDD if edge == "rise" else 0.0}])
-    assert bench.passes(hold, CLOCK_SLEW, DATA_SLEW)
+    assert bench.held(hold, CLOCK_SLEW, DATA_SLEW)
 
     call = calls[0]
     capture, measured, following = rising_clock(bench, call)

@@ -207,15 +207,67 @@ class Setup(DataBench, PushOutBench):
 
 
 class Hold(DataBench):
+    """Worst over two histories of Q: already holding the value the measured edge captures, and
+    taking it at that edge. A step passes only when both pass."""
+
     deck = "hold.sp"
 
+    def __init__(self, root, corner, cell, cache=True, setting=None, edge="rise"):
+        super().__init__(root, corner, cell, cache, setting, edge)
+        self.undisturbed = {}
+
     def passes(self, hold, clock_slew, data_slew):
-        clock = self.clock(clock_slew, 5)
+        return self.taken(hold, clock_slew, data_slew) and self.held(hold, clock_slew, data_slew)
+
+    def held(self, hold, clock_slew, data_slew):
+        """Q holds the captured value from before the edge until the next one, which captures the new."""
         data = self.data(self.measured + hold, data_slew)
         ramp = self.levels.ramp_ns(clock_slew, True)
-        held = "low" if self.rising else "high"
-        values = self.run(["q_held", "q_end"], held=held, pwls=self.pwls(clock, data, self.released()),
-                          tstop_ns=self.measured + 2.5 * PHASE_NS, from_ns=self.measured - ramp / 2,
+        return self._judged(clock_slew, data, self.measured - ramp / 2)
+
+    def taken(self, hold, clock_slew, data_slew):
+        """Q takes the captured value at the edge, within the push-out of its undisturbed settling,
+        and holds it until the next edge, which captures the new."""
+        data = self._returning(self.measured + hold, data_slew)
+        if data is None:
+            return False
+        reference = self.reference(clock_slew)
+        opens = self.measured + reference["settle"] + self.pct / 100 * reference["delay"]
+        return self._judged(clock_slew, data, opens)
+
+    def reference(self, clock_slew):
+        """Delay and settling time in ns of Q taking the captured value with D held a phase past the edge."""
+        if clock_slew not in self.undisturbed:
+            clock = self.clock(clock_slew, 5)
+            data = self._returning(self.measured + PHASE_NS, EDGE_NS)
+            rail = self.levels.vdd * self.pct / 100
+            values = self.run(["q_delay", "q_settle"], may_fail=["q_delay", "q_settle"], held=self._rail,
+                              pwls=self.pwls(clock, data, self.released()), tstop_ns=self.measured + PHASE_NS,
+                              from_ns=self.measured, to_ns=self.measured + PHASE_NS, clock=self.spec["clock"],
+                              from_clock_ns=self.measured - self.levels.ramp_ns(clock_slew, True) / 2,
+                              band_v=round(self.levels.vdd - rail if self._rail == "high" else rail, 9))
+            if values["q_delay"] is None or values["q_settle"] is None:
+                raise BenchError(f"{self.spec['output']} does not take the captured value at CLK {clock_slew} ns")
+            self.undisturbed[clock_slew] = {"delay": values["q_delay"] * 1e9, "settle": values["q_settle"] * 1e9}
+        return self.undisturbed[clock_slew]
+
+    @property
+    def _rail(self):
+        return "low" if self.rising else "high"
+
+    def _returning(self, at_ns, slew):
+        """D at the other value, switched to the captured one a phase before the edge and back at the
+        time given; None when it would leave before it has arrived."""
+        data = Wave(self.levels, start_high=self.rising).edge(self.measured - PHASE_NS, EDGE_NS)
+        if at_ns - self.levels.ramp_ns(slew, not self.rising) <= data.points[-1][0]:
+            return None
+        return data.edge(at_ns, slew)
+
+    def _judged(self, clock_slew, data, from_ns):
+        clock = self.clock(clock_slew, 5)
+        ramp = self.levels.ramp_ns(clock_slew, True)
+        values = self.run(["q_held", "q_end"], held=self._rail, pwls=self.pwls(clock, data, self.released()),
+                          tstop_ns=self.measured + 2.5 * PHASE_NS, from_ns=from_ns,
                           to_ns=self.measured + 2 * PHASE_NS - ramp / 2)
         return held_and_captured(values["q_held"], values["q_end"], self.levels.vdd, self.pct,
                                  held_high=not self.rising)
