@@ -778,3 +778,110 @@ their cover.
        64-tap pair's load); ``udspine study settings`` at commit f8e32a8;
        ``udspine lib --no-cache`` at commit 0ac4985.
 
+
+
+8 Findings of the full zero-length library
+==========================================
+
+dfrtp_1 now carries every constraint at zero length: setup and hold of D on
+both edges, recovery, removal, and the pulse widths of CLK (high and low) and
+RESET_B (low). Those tables cost more than CI can hold on 2 cores, so the
+library is split into the CI sample and a full library built by
+``make lib-full`` (README section 3). The table below gives the review's F1
+with the run that covers it and the faults found on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - F1
+     - The CI budget did not close: the parts built took 54.1 min on 2 cores
+       at commit 16adf27, and dfrtp_1's setup and hold tables would add about
+       1900 core-s. Built, the two setup tables took 1037 core-s at commit
+       7bed566, the two hold tables 2085 core-s at commit 8806760 and the
+       three pulse-width tables 241 core-s.
+     - high
+     - The CI sample keeps buf_2 and clkbuf_8 delay, slew and capacitance,
+       and dfrtp_1's clock-to-output, clear, recovery and capacitance, which
+       the faults need. Removal, setup, hold and the pulse widths are built
+       by ``make lib-full`` (21 min on 8 cores at commit 8806760 with all
+       but the hold tables read from the cache; hold fall alone took
+       1171 s) into the
+       committed ``lib/udspine_full_tt.lib``, which CI judges with
+       ``signoff run signoff/udspine_full.toml``, with its sample tables
+       against the sample just built (0.5 ps or 1%), and with fresh searches
+       at eight fixed points of its other tables (0.5 ps).
+     - ``.ci/run`` on a clean clone on 2 cores, step table below;
+       tests/test_full_library.py (a sample table just inside and past
+       0.5 ps and 1%, a capacitance past 1%, a missing, garbled or
+       misshapen library); reports/signoff_full_tt.md.
+   * - H1
+     - Hold judged only with Q already holding the value that the edge
+       captures passed at −507.6 ps on the fall table at CLK 282 ps, D
+       1288 ps, where ``signoff run signoff/udspine_full.toml`` at commit
+       7bed566 found the cell failing at −482.2 ps from Q = 0. With Q taking
+       the captured value at the edge, the hold at that point is −375.7 ps.
+     - high
+     - Hold is the worst over both histories of Q: already holding the
+       captured value, and taking it at the edge, judged from the edge's
+       undisturbed settling pushed out by 10% of its delay until the next
+       edge. The second history binds at every point probed, and moves hold
+       at 10/10 ps from −95.7 to −26.9 ps (fall) and from −45.9 to −37.1 ps
+       (rise). The kit median of the constraints went from 16.6% to 9.4%.
+     - tests/test_setup_hold.py (each history's window, both required, data
+       leaving before it arrives); ``make lib-full`` at commit 8806760,
+       reports/signoff_full_tt.md.
+   * - H2
+     - The held-state pulse rule gives RESET_B 302.9 ps at 10 ps, bound by
+       CLK high, against the kit's 180.8 ps, which is where the delay-only
+       rule passes with CLK low (181.4 ps). From 122 ps on CLK high, 202 ps
+       on CLK low and 282 ps on RESET_B, every pulse width lies at the width
+       where its two ramps meet at the rail.
+     - low
+     - None. A pulse narrower than its ramps cannot carry the transition of
+       the table's index, and the kit writes the same width at 0.5 and
+       1.5 ns. The points at that floor are counted in
+       reports/kit_constraints_tt.md.
+     - tests/test_pulses.py (clears of 140 to 180 ps meet the delay-only
+       rule and fail the held-state rule; the written RESET_B width at 10 ps
+       is at least 190 ps); reports/kit_constraints_tt.md.
+   * - H3
+     - The settings study's sample holds no setup, hold or pulse-width deck,
+       and these decks run at the cell family's setting (reltol 1e-4, trap,
+       200 ps). Bisected to 10 fs outside the study at commit 8806760, hold
+       on the fall table at CLK 282 ps, D 1288 ps lies 1.03 ps from the
+       reference and the CLK high width at 10 ps 0.11 ps, against the 0.1 ps
+       rule; gear at 100 or 200 ps lies 0.24 ps from it. Setup at 10/10 ps
+       and the RESET_B width at 10 ps agree to 10 fs.
+     - medium
+     - Open in ``signoff/pending`` as ``settings:cell:hold``. The shift is
+       below the 0.5 ps resolution at 10/10 ps and 5% of the off-grid limit
+       at the point probed; the study is to take these decks into its sample
+       and choose their family's setting.
+     - The probe named; ``udspine study settings`` once these decks are in
+       its sample.
+   * - H4
+     - Search transients per point are above the bar of 6 on three tables:
+       setup rise 6.04, hold rise 7.75 and hold fall 9.49, where each hold
+       step runs both histories. A pulse-width point searches two states at
+       about 6 to 7 transients each (12.6 to 14.4 a point).
+     - low
+     - None in this change. The tables are built outside CI, and the CI
+       budget is met without them.
+     - reports/cells_full_tt.md, section 2.
+   * - H5
+     - The fourth planted fault doubles the length of X12 in dfrtp_1, the
+       NMOS gated by RESET_B from a_1462_47 to VGND under X2 in the
+       pull-down of a_1283_21, which drives the Q inverter.
+     - none
+     - At 10 ps and 0.5 fF it moves the rising clock-to-output delay from
+       300.60 to 315.75 ps (+15.15 ps, +5.0%) and recovery at 10/10 ps from
+       −201.66 to −197.27 ps (+4.39 ps), so ``rebuilt`` of the sample fails
+       on value.
+     - ``[[fault]]`` entry with tests/faults/reset_nmos_length.patch in
+       ``signoff run signoff/udspine.toml``.
