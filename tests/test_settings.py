@@ -31,7 +31,7 @@ STEP = {"input": "A", "output": "Q", "clock": "CLK", "pin": "RESET_B", "input_pw
         "nodes": [("driver", "driver"), ("tap8", "tap8")], "edge": "fall", "ramp_pwl": "0 1.8 2e-9 0",
         "level": 0.9, "step_ns": 0.0125, "windows": [("band_rise_0", 1.0, 1.1)], "rise_from_ns": 0.9,
         "rise_to_ns": 3.9, "fall_from_ns": 3.9, "fall_to_ns": 7.0, "output_edge": "rise", "active_ns": 2.5,
-        "before_ns": 2.5, "band_v": 1.62, "held": "high"}
+        "before_ns": 2.5, "band_v": 1.62, "held": "high", "from_clock_ns": 4.25}
 
 # SHA-256 of deck text and step as rendered before the settings were taken out of the decks, when the
 # decks still read the model section through .lib
