@@ -66,6 +66,32 @@ def flop_constraints(full_library):
 
 
 # ------------------------------------------------------------------------------
+# benches with recorded steps
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def local_root(kit, tmp_path):
+    """Repository stand-in holding the flop netlist, so that session folders stay in tmp_path."""
+    netlists = tmp_path / "build" / "tt" / "netlists"
+    netlists.mkdir(parents=True)
+    (netlists / f"{FLOP}.spice").write_text(kit.netlist(FLOP))
+    return str(tmp_path)
+
+
+def recorded(bench, answers):
+    """Swaps the bench's ngspice step for a list of answers, keeping the arguments of each call."""
+    calls = []
+
+    def run(measures, may_fail=(), **arguments):
+        calls.append(arguments)
+        return answers[len(calls) - 1]
+
+    bench.point()
+    bench.bench.run = run
+    return calls
+
+
+# ------------------------------------------------------------------------------
 # ngspice in batch mode
 # ------------------------------------------------------------------------------
 
@@ -93,15 +119,12 @@ def measures(lines, names, scale=1.0):
 # release bench stand-in
 # ------------------------------------------------------------------------------
 
-class ConstraintStandIn:
-    """Release bench stand-in whose step passes at and above a made-up constraint, counting its runs."""
+class CountingStandIn:
+    """Bench stand-in of a made-up flop that counts its runs as steps of its own sessions."""
 
     cell = "made_up_flop"
-    spec = {"clock": "CLK", "clear": "RESET_B"}
-    pin  = "RESET_B"
 
-    def __init__(self, constraint):
-        self.constraint = constraint
+    def __init__(self):
         self.calls = 0
         self.sessions = self
 
@@ -111,6 +134,17 @@ class ConstraintStandIn:
 
     def point(self):
         pass
+
+
+class ConstraintStandIn(CountingStandIn):
+    """Release bench stand-in whose step passes at and above a made-up constraint, counting its runs."""
+
+    spec = {"clock": "CLK", "clear": "RESET_B"}
+    pin  = "RESET_B"
+
+    def __init__(self, constraint):
+        super().__init__()
+        self.constraint = constraint
 
     def passes(self, value, clock_slew, clear_slew):
         self.calls += 1

@@ -4,7 +4,7 @@
 
 import jinja2
 import pytest
-from conftest import CASES, FLOP, ROOT, measures, ngspice_batch
+from conftest import CASES, FLOP, ROOT, CountingStandIn, measures, ngspice_batch
 from liberty.parser import parse_liberty
 
 from udspine import liberty, pulses
@@ -133,25 +133,16 @@ def test_no_pass_within_the_widenings_raises():
 # tables from a stand-in bench
 # ------------------------------------------------------------------------------
 
-class PulseStandIn:
+class PulseStandIn(CountingStandIn):
     """Pulse bench stand-in whose states pass at and above made-up widths, counting its runs."""
 
-    cell   = "made_up_flop"
     pin    = "CLK"
     high   = True
     states = ("Q rising", "Q falling")
 
     def __init__(self, widths):
+        super().__init__()
         self.widths = widths
-        self.calls = 0
-        self.sessions = self
-
-    @property
-    def steps(self):
-        return self.calls
-
-    def point(self):
-        pass
 
     def floor(self, slew):
         return slew / 0.6

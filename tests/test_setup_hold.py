@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import pytest
-from conftest import CASES, FLOP, FULL, ROOT, measures, ngspice_batch
+from conftest import CASES, FLOP, FULL, ROOT, measures, ngspice_batch, recorded
 
 from udspine import liberty
 from udspine.bench import BenchError
@@ -73,28 +73,6 @@ def test_reference_without_an_output_edge_raises(local_root):
 # ------------------------------------------------------------------------------
 # recorded benches
 # ------------------------------------------------------------------------------
-
-@pytest.fixture
-def local_root(kit, tmp_path):
-    """Repository stand-in holding the flop netlist, so that session folders stay in tmp_path."""
-    netlists = tmp_path / "build" / "tt" / "netlists"
-    netlists.mkdir(parents=True)
-    (netlists / f"{FLOP}.spice").write_text(kit.netlist(FLOP))
-    return str(tmp_path)
-
-
-def recorded(bench, answers):
-    """Swaps the bench's ngspice step for a list of answers, keeping the arguments of each call."""
-    calls = []
-
-    def run(measures, may_fail=(), **arguments):
-        calls.append(arguments)
-        return answers[len(calls) - 1]
-
-    bench.point()
-    bench.bench.run = run
-    return calls
-
 
 def crossings(pwl, level):
     """Every threshold crossing of a PWL text in ns, each with its direction."""

@@ -4,7 +4,7 @@
 
 import numpy
 import pytest
-from conftest import FLOP
+from conftest import FLOP, recorded
 
 from udspine.bench import BenchError, Levels, Wave
 from udspine.constraints import PHASE_NS, Recovery, Removal
@@ -92,28 +92,6 @@ def test_edge_before_time_zero_raises():
 
 CLOCK_SLEW = 0.0531329
 CLEAR_SLEW = 0.122474
-
-
-@pytest.fixture
-def local_root(kit, tmp_path):
-    """Repository stand-in holding the flop netlist, so that session folders stay in tmp_path."""
-    netlists = tmp_path / "build" / "tt" / "netlists"
-    netlists.mkdir(parents=True)
-    (netlists / f"{FLOP}.spice").write_text(kit.netlist(FLOP))
-    return str(tmp_path)
-
-
-def recorded(search, answers):
-    """Swaps the bench's ngspice step for a list of answers, keeping the arguments of each call."""
-    calls = []
-
-    def run(measures, may_fail=(), **arguments):
-        calls.append(arguments)
-        return answers[len(calls) - 1]
-
-    search.point()
-    search.bench.run = run
-    return calls
 
 
 def edges_ns(search, call):

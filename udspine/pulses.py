@@ -239,16 +239,21 @@ class ClearLow(PulseBench):
                 self.spec["clear"]: self.pulse(Wave(self.levels, start_high=True), slew, width).pwl()}
 
 
-class ClockHigh(PulseBench):
-    """CLK high captures a new D on its rising edge."""
+class ClockPulse(PulseBench):
+    """A CLK pulse whose rising edge captures a new D, held as Q rising and as Q falling."""
 
     role   = "clock"
-    high   = True
     edge   = "rise"
     states = ("Q rising", "Q falling")
 
     def rising(self, state):
         return state == "Q rising"
+
+
+class ClockHigh(ClockPulse):
+    """CLK high captures a new D on its rising edge."""
+
+    high = True
 
     def active(self, slew, width):
         return self.at(slew), START_NS
@@ -260,16 +265,10 @@ class ClockHigh(PulseBench):
                 self.spec["clear"]: constant(self.levels, True)}
 
 
-class ClockLow(PulseBench):
+class ClockLow(ClockPulse):
     """CLK low, ended by the rising edge that must capture the D set while CLK was high."""
 
-    role   = "clock"
-    high   = False
-    edge   = "rise"
-    states = ("Q rising", "Q falling")
-
-    def rising(self, state):
-        return state == "Q rising"
+    high = False
 
     def active(self, slew, width):
         return self.at(slew) + self.span(slew, width), self.at(slew)
