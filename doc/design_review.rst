@@ -816,7 +816,8 @@ with the run that covers it and the faults found on the way.
        ``signoff run signoff/udspine_full.toml``, with its sample tables
        against the sample just built (0.5 ps or 1%), and with fresh searches
        at eight fixed points of its other tables (0.5 ps).
-     - ``.ci/run`` on a clean clone on 2 cores, step table below;
+     - ``.ci/run`` on a clean clone on 2 cores at commit 5545fe0, table
+       below;
        tests/test_full_library.py (a sample table just inside and past
        0.5 ps and 1%, a capacitance past 1%, a missing, garbled or
        misshapen library); reports/signoff_full_tt.md.
@@ -885,3 +886,56 @@ with the run that covers it and the faults found on the way.
        on value.
      - ``[[fault]]`` entry with tests/faults/reset_nmos_length.patch in
        ``signoff run signoff/udspine.toml``.
+
+The clean-clone run that covers F1 (``HOME=$(mktemp -d) CI=true taskset -c 0,1
+bash .ci/run`` at commit 5545fe0) gave the step times below, against the run
+at commit 43ec2bb before the split. It ended with SIGNOFF PASS on the sample
+(7 checks, 4 of 4 faults) and on the committed full library (5 checks), and
+its built sample was byte-equal to ``lib/udspine_cells_tt.lib``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - step
+     - 43ec2bb (s)
+     - 5545fe0 (s)
+   * - install
+     - 52
+     - 53
+   * - lib (the sample)
+     - 406
+     - 290
+   * - pytest
+     - 240
+     - 294
+   * - offgrid
+     - 16
+     - 9
+   * - calibration
+     - 17
+     - 18
+   * - extraction
+     - 58
+     - 75
+   * - crosstalk
+     - 40
+     - 63
+   * - playback
+     - 485
+     - 534
+   * - lecture
+     - 21
+     - 20
+   * - full (``udspine check full``)
+     - none
+     - 43
+   * - signoff-full (``signoff run signoff/udspine_full.toml``)
+     - none
+     - 10
+   * - signoff, with its faults
+     - 480
+     - 733
+   * - CI wall time
+     - 1815
+     - 2142
