@@ -98,4 +98,4 @@ The reports below are committed under `reports/`. Each names the command and com
 
 ## 7 Other commands
 
-`udspine check reset-pulse` runs short RESET_B pulses on dfrtp_1 and reports whether each meets the delay-only pulse rule and whether Q keeps its new state. `make bench` builds dfrtp_1's recovery and removal tables with the predicted brackets and with the earlier neighbour seeds, without the cache, and then bisects every point of the predicted tables plainly over a 400 ps bracket; it prints the transients per point, the seconds per table, the longest session and the largest difference from plain bisection of each. `udspine histograms` looks each dfrtp_1 constraint of a written library up at the kit's own index points, bilinearly or, on a pulse-width table, linearly, and gives the error against the kit's table of the corner per constraint and as one histogram per kind (setup, hold, recovery, removal, min_pulse_width). A constraint held by one library only is listed, and a missing or garbled library or a table of another shape fails the command. `udspine --help` lists the subcommands.
+`udspine check reset-pulse` runs short RESET_B pulses on dfrtp_1 and reports whether each meets the delay-only pulse rule and whether Q keeps its new state. `make bench` builds dfrtp_1's recovery and removal tables with the predicted brackets and with the earlier neighbour seeds, without the cache, and then bisects every point of the predicted tables plainly over a 400 ps bracket; it prints the transients per point, the seconds per table, the longest session and the largest difference from plain bisection of each. `udspine histograms` looks each dfrtp_1 constraint of a written library up at the kit's own index points, bilinearly or, on a pulse-width table, linearly, and gives the error against the kit's table of the corner per constraint and as one histogram per kind (setup, hold, recovery, removal, min_pulse_width). A constraint held by one library only is listed, and a missing or garbled library or a table of another shape fails the command. `udspine verdict` writes what `signoff run` printed for the full library as a report, with the command and commit of the run and of the library, and fails unless the last line is `SIGNOFF PASS`. `udspine --help` lists the subcommands.
