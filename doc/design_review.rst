@@ -856,14 +856,17 @@ with the run that covers it and the faults found on the way.
        and these decks run at the cell family's setting (reltol 1e-4, trap,
        200 ps). Bisected to 10 fs outside the study at commit 8806760, hold
        on the fall table at CLK 282 ps, D 1288 ps lies 1.03 ps from the
-       reference and the CLK high width at 10 ps 0.11 ps, against the 0.1 ps
-       rule; gear at 100 or 200 ps lies 0.24 ps from it. Setup at 10/10 ps
-       and the RESET_B width at 10 ps agree to 10 fs.
+       reference, hold fall at 10/10 ps 0.45 ps and the CLK high width at
+       10 ps 0.11 ps, against the 0.1 ps rule; gear at 100 or 200 ps lies
+       0.24 ps from it at the first point and 0.12 ps at the second. Setup
+       rise and fall and hold rise at 10/10 ps and the CLK low and RESET_B
+       widths at 10 ps agree within 0.01 ps.
      - medium
      - Open in ``signoff/pending`` as ``settings:cell:hold``. The shift is
-       below the 0.5 ps resolution at 10/10 ps and 5% of the off-grid limit
-       at the point probed; the study is to take these decks into its sample
-       and choose their family's setting.
+       below the 0.5 ps resolution at 10/10 ps and 6% of the off-grid limit
+       at the slow point; the study is to take these decks into its sample
+       and choose their family's setting, which no candidate tried here
+       meets on hold fall.
      - The probe named; ``udspine study settings`` once these decks are in
        its sample.
    * - H4
