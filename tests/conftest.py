@@ -54,9 +54,8 @@ plain = liberty.text
 
 def constraint_tables(library, cell=FLOP, pin="RESET_B", side="rise_constraint"):
     """Index and values of one table of each constraint timing group on a pin, by timing type."""
-    return {kind: {"related_pin": timing["related_pin"], **timing["tables"][side]}
-            for kind, timing in liberty.timing_tables(library, cell, pin).items()
-            if side in timing["tables"]}
+    return {kind: table for (name, kind, table_side), table in liberty.constraint_tables(library, cell).items()
+            if name == pin and table_side == side}
 
 
 @pytest.fixture

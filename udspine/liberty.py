@@ -314,6 +314,32 @@ def timing_tables(library, cell, pin):
     return timings
 
 
+def constraint_tables(library, cell):
+    """Every constraint table of a cell in a parsed library, by pin, timing type and table, each with
+    its related pin and violation_delay_degrade_pct."""
+    tables = {}
+    for pin in cell_group(library, cell).get_groups("pin"):
+        pin_name = text(pin.args[0])
+        for timing in pin.get_groups("timing"):
+            timing_type = text(timing["timing_type"])
+            if timing_type not in CONSTRAINTS.values():
+                continue
+            if timing["related_pin"] is None:
+                raise LibertyError(f"{cell}/{pin_name} {timing_type} has no related_pin")
+            found = [group for group in timing.groups if group.group_name in SIDES]
+            if not found:
+                raise LibertyError(f"{cell}/{pin_name} {timing_type} holds no constraint table")
+            degrade = timing["violation_delay_degrade_pct"]
+            for group in found:
+                key = (pin_name, timing_type, group.group_name)
+                if key in tables:
+                    raise LibertyError(f"{cell} holds {' '.join(key)} twice")
+                tables[key] = {"related_pin": text(timing["related_pin"]),
+                               "degrade_pct": None if degrade is None else float(degrade),
+                               **read_table(group, f"{cell}/{pin_name} {timing_type}")}
+    return tables
+
+
 def read_table(group, where):
     """Index and values of one table group; a table without index_2 has one axis and a flat row of values."""
     name = f"{where} {group.group_name}"

@@ -8,7 +8,7 @@ from pathlib import Path
 from .bench import CELLS, EDGE_NS, Bench, BenchError, RowSessions, Wave, constant, stats
 from .kit import Kit
 from .predict import Predictor
-from .search import WIDENINGS, Search, SearchError, delay_within, worst
+from .search import WIDENINGS, Search, SearchError, delay_within, on_rail, worst
 from .tables import allowed_ns
 
 # state set-up before the pulse
@@ -49,8 +49,7 @@ def on_new_rail(extreme, rising, vdd, degrade_pct):
     """Whether the output's level farthest from its new rail lies within the band of that rail."""
     if extreme is None:
         raise SearchError("pulse step without the output's extreme over the held window")
-    band = vdd * degrade_pct / 100
-    return extreme >= vdd - band if rising else extreme <= band
+    return on_rail(extreme, rising, vdd, degrade_pct)
 
 
 def held_state(delay, undisturbed, extreme, rising, vdd, degrade_pct):

@@ -23,6 +23,12 @@ def delay_within(delay, undisturbed, degrade_pct):
     return delay <= undisturbed * (1 + degrade_pct / 100)
 
 
+def on_rail(level, high, vdd, degrade_pct):
+    """Whether a level lies within degrade_pct of VDD of the high or the low rail."""
+    band = vdd * degrade_pct / 100
+    return level >= vdd - band if high else level <= band
+
+
 def held_and_captured(extreme, end, vdd, degrade_pct, held_high=False):
     """A removal or hold step: the output stays near its old rail and the next edge captures the other.
 
@@ -30,10 +36,7 @@ def held_and_captured(extreme, end, vdd, degrade_pct, held_high=False):
     """
     if extreme is None or end is None:
         raise SearchError("removal or hold step without its output levels")
-    band = vdd * degrade_pct / 100
-    if held_high:
-        return extreme >= vdd - band and end <= band
-    return extreme <= band and end >= vdd - band
+    return on_rail(extreme, held_high, vdd, degrade_pct) and on_rail(end, not held_high, vdd, degrade_pct)
 
 
 def worst(values):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from ..liberty import LibertyError, table_value, text, timing_tables
+from ..liberty import LibertyError, constraint_tables, table_value, text, timing_tables
 
 # agreement with the sample just built: a time within 0.5 ps or 1%, a capacitance within 1%
 SAMPLE_PS   = 0.5
@@ -118,13 +118,15 @@ def compare_sample(full, sample):
 def points(library, kit, cell):
     """The fixed points, each with its written value; a point off the written grid is an error."""
     index = kit.index_values(cell, "CLK")[0]
+    try:
+        tables = constraint_tables(library, cell)
+    except LibertyError as error:
+        raise FullLibraryError(f"the constraint tables of {cell} cannot be read: {error}") from None
     chosen = []
     for pin, kind, side, positions in POINTS:
-        try:
-            timing = timing_tables(library, cell, pin)[kind]
-            table = timing["tables"][side]
-        except (LibertyError, KeyError) as error:
-            raise FullLibraryError(f"{cell}/{pin} has no {kind} {side}: {error}") from None
+        table = tables.get((pin, kind, side))
+        if table is None:
+            raise FullLibraryError(f"{cell}/{pin} has no {kind} {side}")
         at = [index[position] for position in positions]
         axes = [table["index_1"]] + ([table["index_2"]] if table["index_2"] is not None else [])
         if len(axes) != len(at):
@@ -132,7 +134,7 @@ def points(library, kit, cell):
         for axis, value in zip(axes, at):
             if not any(abs(entry - value) <= 1e-9 for entry in axis):
                 raise FullLibraryError(f"{cell}/{pin} {kind} {side}: {value} ns is not on its grid")
-        chosen.append({"pin": pin, "kind": kind, "side": side, "related_pin": timing["related_pin"],
+        chosen.append({"pin": pin, "kind": kind, "side": side, "related_pin": table["related_pin"],
                        "at": at, "table_ns": table_value(table, *at)})
     return chosen
 

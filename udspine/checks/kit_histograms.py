@@ -7,10 +7,10 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .. import histogram
+from .. import histogram, liberty
 from ..bench import Levels
 from ..histogram import HistogramError
-from ..liberty import CONSTRAINTS, SIDES, LibertyError, cell_group, number, read_table, table_value, text
+from ..liberty import CONSTRAINTS, SIDES, LibertyError, number, table_value
 
 FLOP = "sky130_fd_sc_hd__dfrtp_1"
 
@@ -61,27 +61,8 @@ def _order(key):
 
 def constraint_tables(library, cell, source):
     """Constraint tables of a cell, by (pin, timing_type, table), with their related pin and degrade."""
-    tables = {}
     try:
-        for pin in cell_group(library, cell).get_groups("pin"):
-            pin_name = text(pin.args[0])
-            for timing in pin.get_groups("timing"):
-                timing_type = text(timing["timing_type"])
-                if timing_type not in KINDS:
-                    continue
-                if timing["related_pin"] is None:
-                    raise LibertyError(f"{cell}/{pin_name} {timing_type} has no related_pin")
-                found = [group for group in timing.groups if group.group_name in TABLES]
-                if not found:
-                    raise LibertyError(f"{cell}/{pin_name} {timing_type} holds no constraint table")
-                degrade = timing["violation_delay_degrade_pct"]
-                for group in found:
-                    key = (pin_name, timing_type, group.group_name)
-                    if key in tables:
-                        raise LibertyError(f"{cell} holds {name(key)} twice")
-                    tables[key] = {"related_pin": text(timing["related_pin"]),
-                                   "degrade_pct": None if degrade is None else float(degrade),
-                                   **read_table(group, f"{cell}/{pin_name} {timing_type}")}
+        tables = liberty.constraint_tables(library, cell)
     except (LibertyError, TypeError, ValueError) as error:
         raise KitHistogramError(f"{source}: {error}") from None
     return dict(sorted(tables.items(), key=lambda item: _order(item[0])))

@@ -8,7 +8,7 @@ from liberty.parser import parse_liberty
 
 from .. import constraints, pulses
 from ..bench import CELLS
-from ..liberty import CONSTRAINTS, LibertyError, table_value, timing_tables
+from ..liberty import CONSTRAINTS, LibertyError, constraint_tables, table_value
 from ..search import Search
 
 # recovery and removal as one class in ps; the others 5% or 2 ps, whichever is larger
@@ -49,18 +49,10 @@ def read_tables(path, cell, required=SAMPLE):
         raise CheckError(f"{path} does not parse: {error}") from error
     if "clear" not in CELLS.get(cell, {}):
         raise CheckError(f"{cell} has no asynchronous pin to check")
-    spec = CELLS[cell]
-    tables = {}
-    for pin in (spec["data"], spec["clear"], spec["clock"]):
-        try:
-            timings = timing_tables(library, cell, pin)
-        except (LibertyError, KeyError) as error:
-            raise CheckError(f"{path}: {cell}/{pin}: {error}") from error
-        for kind, timing in timings.items():
-            if kind not in KINDS:
-                continue
-            for side, table in timing["tables"].items():
-                tables[(pin, kind, side)] = {"related_pin": timing["related_pin"], **table}
+    try:
+        tables = constraint_tables(library, cell)
+    except (LibertyError, KeyError) as error:
+        raise CheckError(f"{path}: {cell}: {error}") from error
     missing = sorted(set(required) - set(tables))
     if missing:
         raise CheckError(f"{cell} has no {', '.join(' '.join(key) for key in missing)} table in {path}")
