@@ -826,23 +826,31 @@ with the run that covers it and the faults found on the way.
        captures passed at −507.6 ps on the fall table at CLK 282 ps, D
        1288 ps, where ``signoff run signoff/udspine_full.toml`` at commit
        7bed566 found the cell failing at −482.2 ps from Q = 0. With Q taking
-       the captured value at the edge, the hold at that point is −375.7 ps.
+       the captured value at the edge, the hold at that point is −375.7 ps
+       (bisected to 0.5 ps with the hold bench of commit 8806760, outside
+       the library).
      - high
      - Hold is the worst over both histories of Q: already holding the
        captured value, and taking it at the edge, judged from the edge's
        undisturbed settling pushed out by 10% of its delay until the next
        edge. The second history binds at every point probed, and moves hold
        at 10/10 ps from −95.7 to −26.9 ps (fall) and from −45.9 to −37.1 ps
-       (rise). The kit median of the constraints went from 16.6% to 9.4%.
+       (rise), by ``udspine lib --corner tt --full`` at commits 7bed566 and
+       8806760. The kit median of the constraints that
+       ``signoff run signoff/udspine_full.toml`` records went from 16.6% to
+       9.4% between the same two libraries.
      - tests/test_setup_hold.py (each history's window, both required, data
        leaving before it arrives); ``make lib-full`` at commit 8806760,
        reports/signoff_full_tt.md.
    * - H2
      - The held-state pulse rule gives RESET_B 302.9 ps at 10 ps, bound by
-       CLK high, against the kit's 180.8 ps, which is where the delay-only
-       rule passes with CLK low (181.4 ps). From 122 ps on CLK high, 202 ps
-       on CLK low and 282 ps on RESET_B, every pulse width lies at the width
-       where its two ramps meet at the rail.
+       CLK high, against the kit's 180.8 ps, which lies among the clears of
+       140 to 180 ps that meet the delay-only rule with CLK low while Q
+       returns to one (``udspine check reset-pulse`` at commit 07b7209,
+       reports/reset_pulse_tt.md). From 122 ps on CLK high, 202 ps on CLK
+       low and 282 ps on RESET_B, every pulse width lies at the width where
+       its two ramps meet at the rail (``udspine lib --corner tt --full``
+       at commit 8806760).
      - low
      - None. A pulse narrower than its ramps cannot carry the transition of
        the table's index, and the kit writes the same width at 0.5 and
@@ -873,7 +881,8 @@ with the run that covers it and the faults found on the way.
      - Search transients per point are above the bar of 6 on three tables:
        setup rise 6.04, hold rise 7.75 and hold fall 9.49, where each hold
        step runs both histories. A pulse-width point searches two states at
-       about 6 to 7 transients each (12.6 to 14.4 a point).
+       about 6 to 7 transients each (12.6 to 14.4 a point). The figures are
+       those of ``udspine lib --corner tt --full`` at commit 8806760.
      - low
      - None in this change. The tables are built outside CI, and the CI
        budget is met without them.
@@ -885,8 +894,9 @@ with the run that covers it and the faults found on the way.
      - none
      - At 10 ps and 0.5 fF it moves the rising clock-to-output delay from
        300.60 to 315.75 ps (+15.15 ps, +5.0%) and recovery at 10/10 ps from
-       −201.66 to −197.27 ps (+4.39 ps), so ``rebuilt`` of the sample fails
-       on value.
+       −201.66 to −197.27 ps (+4.39 ps), by ``udspine lib --corner tt`` on
+       a copy of commit 21dc691 with the patch applied, so ``rebuilt`` of
+       the sample fails on value.
      - ``[[fault]]`` entry with tests/faults/reset_nmos_length.patch in
        ``signoff run signoff/udspine.toml``.
 
