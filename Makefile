@@ -10,7 +10,7 @@ BIN    := $(VENV)/bin
 # run from the working tree, so that a patched copy of the project runs its own sources
 UDSPINE := $(BIN)/python -m udspine.cli
 
-.PHONY: lib lib-full test bench calibration extraction crosstalk playback study study-settings lecture
+.PHONY: lib lib-full test bench calibration extraction crosstalk playback macro study study-settings lecture
 
 $(BIN)/udspine: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -48,6 +48,7 @@ test:
 	$(STEP) extraction $(UDSPINE) check extraction --corner $(CORNER)
 	$(STEP) crosstalk $(UDSPINE) check crosstalk --corner $(CORNER)
 	$(STEP) playback $(UDSPINE) check playback --corner $(CORNER)
+	$(STEP) macro $(UDSPINE) check macro --corner $(CORNER)
 	$(STEP) lecture $(UDSPINE) lecture
 	$(STEP) full $(UDSPINE) check full --corner $(CORNER)
 	$(STEP) signoff-full sh -c 'signoff run signoff/udspine_full.toml || \
@@ -72,8 +73,13 @@ crosstalk: $(BIN)/udspine
 playback: $(BIN)/udspine
 	$(UDSPINE) check playback --corner $(CORNER)
 
+macro: $(BIN)/udspine
+	$(UDSPINE) check macro --corner $(CORNER)
+
+# JOBS caps the ngspice workers of the macro study, for example JOBS=6; one per core when empty
 study: $(BIN)/udspine
 	$(UDSPINE) study crosstalk --corner $(CORNER)
+	$(UDSPINE) study macro --corner $(CORNER) $(if $(JOBS),--jobs $(JOBS))
 
 # JOBS caps the ngspice workers, for example JOBS=5; one per core when empty
 study-settings: $(BIN)/udspine

@@ -26,4 +26,4 @@ c{{ pin|lower }} {{ pin|lower }} 0 1f
 {% endfor %}
 
 * step and tolerances
-.option klu {{ setting.options }} trtol=0.15 chgtol=1e-16
+.option klu {{ setting.options }} chgtol=1e-16

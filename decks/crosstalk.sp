@@ -20,7 +20,7 @@ vaggressor aggressor 0 pwl(0 0 1 0)
 {% endfor %}
 
 * step and tolerances
-.option klu {{ setting.options }} trtol=0.15 chgtol=1e-16
+.option klu {{ setting.options }} chgtol=1e-16
 .end
 {% macro step(victim_pwl, aggressor_pwl, tstop_ns, nodes, t) %}
 alter @vin[pwl] = [ {{ victim_pwl }} ]

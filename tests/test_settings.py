@@ -23,7 +23,8 @@ TEXT = {"models": "tt.spice", "netlist": "cell.spice", "temp": 25, "vdd": 1.8,
         "powers": ("VPWR", "VPB"), "grounds": ("VGND", "VNB"), "inputs": ["CLK", "D", "RESET_B"],
         "outputs": ["Q"], "title": "met2 8 taps", "netlists": ["a.spice", "b.spice"], "network": "network.sp",
         "instances": ["xdriver in driver vdd 0 sky130_fd_sc_hd__clkbuf_8"], "driver_ohm": 310.5,
-        "near_farad": 2.5e-14, "pi_ohm": 41.25, "far_farad": 6.5e-14}
+        "near_farad": 2.5e-14, "pi_ohm": 41.25, "far_farad": 6.5e-14, "macro": "macro.spice", "subckt": "macro_8",
+        "load_pf": 0.0005, "pins": ["CLK", "RESET_B"]}
 STEP = {"input": "A", "output": "Q", "clock": "CLK", "pin": "RESET_B", "input_pwl": "0 0 1e-9 1.8",
         "pwls": {"CLK": "0 0 1e-9 1.8", "D": "0 1.8"}, "load_pf": 0.0017, "tstop_ns": 8.123456789,
         "from_ns": 4.5, "to_ns": 12.25, "t": THRESHOLDS, "late": {"rise": 1.26, "fall": 0.54},
@@ -31,7 +32,10 @@ STEP = {"input": "A", "output": "Q", "clock": "CLK", "pin": "RESET_B", "input_pw
         "nodes": [("driver", "driver"), ("tap8", "tap8")], "edge": "fall", "ramp_pwl": "0 1.8 2e-9 0",
         "level": 0.9, "step_ns": 0.0125, "windows": [("band_rise_0", 1.0, 1.1)], "rise_from_ns": 0.9,
         "rise_to_ns": 3.9, "fall_from_ns": 3.9, "fall_to_ns": 7.0, "output_edge": "rise", "active_ns": 2.5,
-        "before_ns": 2.5, "band_v": 1.62, "held": "high", "from_clock_ns": 4.25}
+        "before_ns": 2.5, "band_v": 1.62, "held": "high", "from_clock_ns": 4.25,
+        "probes": [{"name": "tap1", "node": "q_near", "edge": "rise", "cross_ns": 1.25, "band_v": 1.62,
+                    "held_ns": (2.0, 5.0), "held_high": True, "end_ns": 5.0}],
+        "elements": {"ccouple": 6.5e-15}, "table": "pins.txt"}
 
 # SHA-256 of deck text and step as rendered before the settings were taken out of the decks, when the
 # decks still read the model section through .lib
@@ -51,7 +55,7 @@ BEFORE = {
 }
 
 # decks written after the settings were taken out, which have no earlier text
-LATER = {"pulse_width.sp", "setup.sp", "hold.sp"}
+LATER = {"pulse_width.sp", "setup.sp", "hold.sp", "macro.sp", "tap.sp", "pair_drivers.sp"}
 
 
 def rendered(name, setting=None):
@@ -78,9 +82,46 @@ def test_other_setting_renders_its_lines():
     cell = rendered("delay.sp", Setting(1e-3, "trap", 200))
     assert ".option klu reltol=1e-3 trtol=0.15 chgtol=1e-16\n" in cell
     assert "tran 20p 8.123457n 0 200p\n" in cell
-    pi = rendered("playback.sp", Setting(1e-5, "gear", 2.5, print_step_ps=0.5))
+    pi = rendered("playback.sp", Setting(1e-5, "gear", 2.5, print_step_ps=0.5, trtol=None))
     assert ".option method=gear reltol=1e-5 vntol=1e-9 abstol=1e-15\n" in pi
     assert "tran 0.5p 8.123457n 0 2.5p\n" in pi
+
+
+def test_trtol_is_written_unless_left_to_ngspice():
+    loose = rendered("delay.sp", Setting(1e-4, "trap", 40, trtol=7))
+    assert ".option klu reltol=1e-4 trtol=7 chgtol=1e-16\n" in loose
+    default = rendered("delay.sp", Setting(1e-4, "trap", 40, trtol=None))
+    assert ".option klu reltol=1e-4 chgtol=1e-16\n" in default
+
+
+def test_label_names_an_unusual_trtol():
+    assert Setting(1e-4, "trap", 40).label == "reltol 1e-4, trap, 40 ps"
+    assert Setting(1e-4, "trap", 40, trtol=7).label == "reltol 1e-4, trap, 40 ps, trtol 7"
+    assert Setting(1e-4, "gear", 5, trtol=None).label == "reltol 1e-4, gear, 5 ps, default trtol"
+
+
+@pytest.mark.parametrize("trtol", [0, -1])
+def test_trtol_must_be_positive(trtol):
+    with pytest.raises(SettingError, match="trtol .* must be positive"):
+        Setting(1e-4, "trap", 40, trtol=trtol)
+
+
+def studied(family):
+    return [(label, members) for label, members in study.candidates(family)
+            if label not in (study.REFERENCE, study.TODAY)]
+
+
+def test_macro_candidates_span_the_trtols():
+    found = studied("macro")
+    labels = [label for label, _ in study.candidates("macro")]
+    assert len(found) == 24 and len(set(labels)) == len(labels)
+    assert {members["macro"].trtol for _, members in found} == {0.15, 1.0, 7.0}
+    assert "reltol 1e-4, trap, 40 ps, trtol 7" in labels
+    assert dict(study.candidates("macro"))[study.REFERENCE]["macro"].trtol == 0.15
+    for family in ("cell", "capacitance", "row", "driver and pi"):
+        assert len(studied(family)) == 8
+        assert all(setting.trtol == BASELINE[member].trtol
+                   for _, members in study.candidates(family) for member, setting in members.items())
 
 
 def test_capacitance_family_steps_down_from_the_baseline():

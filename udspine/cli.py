@@ -12,9 +12,10 @@ import sys
 import time
 from pathlib import Path
 
-from . import constraints, driver, histogram, lecture, liberty, network, pulses, reduce, tables, wire
+from . import constraints, driver, histogram, lecture, liberty, macro, network, pulses, reduce, tables, wire
 from .bench import CELLS, BenchError
 from .checks import calibration, crosstalk, extraction, full_library, offgrid, pending, playback, reset_pulse
+from .checks import macro as macro_check
 from .checks import settings as settings_study
 from .extract import ExtractError
 from .layout import LayoutError
@@ -22,6 +23,8 @@ from .network import NetworkError
 from .wire import SpineError
 from .kit import Kit, KitError
 from .predict import KINDS, PredictError
+from .row import RowError
+from .taps import TapModelError
 from .search import SearchError
 from .settings import SettingError
 from .spice import SpiceError, run_jobs
@@ -418,17 +421,21 @@ def study_crosstalk(arguments):
 def study_settings(arguments):
     root = Path(arguments.root).resolve()
     kit = Kit(corner=arguments.corner, root=root)
-    command = f"udspine study settings --corner {kit.corner}" + (f" --jobs {arguments.jobs}" if arguments.jobs else "")
+    families = arguments.family or list(settings_study.ORDER)
+    command = (f"udspine study settings --corner {kit.corner}" + (f" --jobs {arguments.jobs}" if arguments.jobs else "")
+               + "".join(f" --family '{family}'" for family in arguments.family))
+    stem = "settings" if not arguments.family else "settings_" + "_".join(family.replace(" ", "_")
+                                                                        for family in arguments.family)
     started = time.monotonic()
-    samples = settings_study.run(root, kit, arguments.jobs, not arguments.no_cache)
+    samples = settings_study.run(root, kit, arguments.jobs, not arguments.no_cache, families)
     seconds = time.monotonic() - started
     folder = root / "build" / kit.corner
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "settings.json").write_text(json.dumps(samples, indent=1))
-    chosen = settings_study.choose(samples)
+    (folder / f"{stem}.json").write_text(json.dumps(samples, indent=1))
+    chosen = settings_study.choose(samples, [family for family in settings_study.ORDER if family in families])
     workers = arguments.jobs or len(os.sched_getaffinity(0))
-    write_report(folder / "settings.md", settings_study.report(samples, chosen, kit, command, commit(root), seconds,
-                                                               workers))
+    write_report(folder / f"{stem}.md", settings_study.report(samples, chosen, kit, command, commit(root), seconds,
+                                                              workers))
 
 
 def _crosstalk(root, kit, chosen, arguments, stem, command, rows, area=crosstalk.AREA):
@@ -488,6 +495,62 @@ def check_reset_pulse(arguments):
         rows += reset_pulse.run(str(root), kit.corner, cell, clock_high)
     write_report(root / "build" / kit.corner / "reset_pulse.md",
                  reset_pulse.report(rows, cell, f"udspine check reset-pulse --corner {kit.corner}", commit(root)))
+
+
+# ------------------------------------------------------------------------------
+# udspine macro, check macro and study macro
+# ------------------------------------------------------------------------------
+
+def _macros(root, kit, selection, arguments, command, title, stem, errors_to=None):
+    kit.extract(sorted({kit.cell_name(cell) for drawn, _, _ in selection.values()
+                        for cell in (drawn.spine.cell, drawn.spine.driver, drawn.partner.driver)}))
+    errors, half_width = {}, macro_check.STUDY_HALF_WIDTH_NS
+    if errors_to is None:
+        errors, half_width = macro_check.read_errors(macro_check.errors_path(root, kit.corner)), None
+    started = time.monotonic()
+    results, counts = macro_check.run(root, kit, selection, arguments.jobs, not arguments.no_cache, errors,
+                                      half_width)
+    seconds = time.monotonic() - started
+    folder = root / "build" / kit.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{stem}.json").write_text(json.dumps(results, indent=1, default=str))
+    workers = arguments.jobs or len(os.sched_getaffinity(0))
+    write_report(folder / f"{stem}.md", macro_check.report(results, counts, kit, command, commit(root), seconds,
+                                                           workers, title))
+    if errors_to is not None:
+        macro_check.write_errors(errors_to, results, command, commit(root))
+    found = macro_check.misses(results)
+    if found:
+        raise BuildError("windows that are not positive:\n" + "\n".join(found))
+
+
+def macro_pins(arguments):
+    root = Path(arguments.root).resolve()
+    kit = Kit(corner=arguments.corner, root=root)
+    drawn = macro_check.pair_named(kit, arguments.id)
+    labels = arguments.figure or [figure.label for figure in macro.figures(drawn.partner.pin)]
+    for label in labels:
+        macro.figure_named(drawn.partner.pin, label)
+    point = macro.Point(arguments.clock, arguments.other)
+    command = (f"udspine macro {drawn.name} --corner {kit.corner} --clock {arguments.clock:g} "
+               f"--other {arguments.other:g}" + "".join(f" --figure '{label}'" for label in arguments.figure))
+    _macros(root, kit, {drawn.name: (drawn, [point], labels)}, arguments, command,
+            f"Macro-pin constraints of {drawn.name}", f"macros/{drawn.name}")
+
+
+def check_macro(arguments):
+    root = Path(arguments.root).resolve()
+    kit = Kit(corner=arguments.corner, root=root)
+    _macros(root, kit, macro_check.ci_selection(kit), arguments, f"udspine check macro --corner {kit.corner}",
+            "Macro-pin constraints of the CI pairs", "macro")
+
+
+def study_macro(arguments):
+    root = Path(arguments.root).resolve()
+    kit = Kit(corner=arguments.corner, root=root)
+    _macros(root, kit, macro_check.study_selection(kit), arguments,
+            f"udspine study macro --corner {kit.corner}" + (f" --jobs {arguments.jobs}" if arguments.jobs else ""),
+            "Macro-pin constraints of the study", "macro_study", macro_check.errors_path(root, kit.corner))
 
 
 # ------------------------------------------------------------------------------
@@ -595,6 +658,18 @@ def main(argv=None):
     command.add_argument("--sections", type=int, default=1)
     command.add_argument("--miller", type=float, default=1.0)
     command.set_defaults(run=spine)
+    command = commands.add_parser("macro", help="constraints at the macro pins of one clock and async pair")
+    command.add_argument("id", help="layout name of the pair, as udspine check extraction writes it")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--clock", type=float, default=macro_check.POINT.clock_ns,
+                         help="transition of the macro CLK pin in ns (default %(default)s)")
+    command.add_argument("--other", type=float, default=macro_check.POINT.other_ns,
+                         help="transition of the async or D pin a figure constrains, in ns (default %(default)s)")
+    command.add_argument("--figure", action="append", default=[], help="one figure, such as "
+                         "'recovery_rising RESET_B rise'; every figure when not given")
+    command.add_argument("--jobs", type=int, default=None, help="ngspice workers (default one per core)")
+    command.add_argument("--no-cache", action="store_true")
+    command.set_defaults(run=macro_pins)
     command = commands.add_parser("lecture", help="the lecture's wire claims measured in ngspice")
     command.add_argument("--no-cache", action="store_true")
     command.set_defaults(run=lecture_claims)
@@ -637,6 +712,12 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, default=None)
     command.add_argument("--no-cache", action="store_true")
     command.set_defaults(run=check_playback)
+    command = checks.add_parser("macro", help="macro-pin constraints of the 8- and 64-tap pairs, direct and "
+                                              "estimated")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--jobs", type=int, default=None)
+    command.add_argument("--no-cache", action="store_true")
+    command.set_defaults(run=check_macro)
     command = checks.add_parser("reset-pulse", help="short clear pulses against the delay-only pulse rule")
     command.add_argument("--corner", default="tt")
     command.add_argument("--cell", default="sky130_fd_sc_hd__dfrtp_1")
@@ -648,8 +729,16 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, default=None)
     command.add_argument("--no-cache", action="store_true")
     command.set_defaults(run=study_crosstalk)
+    command = studies.add_parser("macro", help="every macro-pin figure of both pairs at a second point and of "
+                                               "the 64-tap pair at 0.1/0.1 ns")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--jobs", type=int, default=None)
+    command.add_argument("--no-cache", action="store_true")
+    command.set_defaults(run=study_macro)
     command = studies.add_parser("settings", help="ngspice settings of each deck family against a tight reference")
     command.add_argument("--corner", default="tt")
+    command.add_argument("--family", action="append", default=[], choices=list(settings_study.ORDER),
+                         help="one deck family; every family when not given")
     command.add_argument("--jobs", type=int, default=None)
     command.add_argument("--no-cache", action="store_true")
     command.set_defaults(run=study_settings)
@@ -661,7 +750,8 @@ def main(argv=None):
             LayoutError, NetworkError, SpineError, extraction.ExtractionCheckError,
             pending.PendingError, crosstalk.CrosstalkError, histogram.HistogramError, playback.PlaybackError,
             reduce.ReduceError, driver.DriverError, PredictError, SettingError,
-            settings_study.SettingsStudyError, full_library.FullLibraryError, pulses.PulseError) as error:
+            settings_study.SettingsStudyError, full_library.FullLibraryError, pulses.PulseError,
+            macro.MacroError, macro_check.MacroCheckError, RowError, TapModelError) as error:
         print(f"udspine: {error}", file=sys.stderr)
         return 1
     return 0

@@ -298,23 +298,28 @@ def bench_for(root, corner, cell, pin, level, cache=True, setting=None, points=N
 # search
 # ------------------------------------------------------------------------------
 
-def least_width(passes, floor, centre=None, half_width=SEED_WIDTH_NS, widenings=WIDENINGS):
+def least_width(passes, floor, centre=None, half_width=SEED_WIDTH_NS, widenings=WIDENINGS, bounded=False):
     """Least passing width at or above the floor, whether it is the floor, and the search.
 
     Unseeded, the floor is tried first and the bracket grows upwards from it. Seeded, the centre
     is tried first; a pass walks down to the floor at most and a fail walks up, doubling the step.
+    Bounded, the walk down takes as many doublings as the walk up, and no fail nor floor inside
+    them is an error.
     """
     search = Search(passes)
     if centre is None:
         centre, half_width, widenings = floor, SEED_WIDTH_NS, FIRST_WIDENINGS
     centre = max(centre, floor)
     if search.outcome(centre):
-        near, step = centre, half_width
+        near, step, attempt = centre, half_width, 0
         while near > floor:
+            if bounded and attempt > widenings:
+                raise SearchError(f"no fail down to {near * 1000:.1f} ps after {widenings} widenings from "
+                                  f"{centre * 1000:.1f} ps")
             far = max(floor, centre - step)
             if not search.outcome(far):
                 return search.bisect(far, near), False, search
-            near, step = far, 2 * step
+            near, step, attempt = far, 2 * step, attempt + 1
         search.middle = floor
         return floor, True, search
 

@@ -30,7 +30,7 @@ SPICEINIT = (
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
 FATAL = re.compile(r"(?i)(^\s*(error|fatal)|aborted|timestep too small|singular matrix|"
-                   r"segmentation fault|not available|no such|unknown parameter|cannot open)")
+                   r"segmentation fault|not available|no such|unknown parameter|cannot open|too many args)")
 MEASURE = re.compile(r"^(?P<name>[a-z_][a-z0-9_]*)\s*=\s*(?P<value>\S+)(?:\s|$)", re.I)
 MEASURE_FAILED = re.compile(r"^\s*meas\s+\S+\s+(?P<name>[a-z_][a-z0-9_]*)\s.*failed!\s*$", re.I)
 MEASURE_ERROR = re.compile(r"^Error: measure\s+(?P<name>[a-z_][a-z0-9_]*)\s", re.I)
@@ -225,7 +225,8 @@ def parse_step(lines, measures, may_fail=()):
 class Session:
     """One ngspice process on one deck, driven one step at a time."""
 
-    def __init__(self, deck, runs, cache, files=None, binary="ngspice", spiceinit=SPICEINIT):
+    def __init__(self, deck, runs, cache, files=None, binary="ngspice", spiceinit=SPICEINIT, private=False):
+        """A private session runs in a folder of its worker's own, for decks that write files."""
         self.deck      = deck
         self.files     = dict(files or {})
         self.binary    = binary
@@ -242,7 +243,7 @@ class Session:
             "spiceinit": self.spiceinit,
             "ngspice": self.version,
         }, sort_keys=True).encode()).hexdigest()
-        self.folder = Path(runs) / base[:20]
+        self.folder = Path(runs) / base[:20] / (f"worker{os.getpid()}" if private else "")
         self._stage()
         digests = include_digests(deck, self.folder)
         self.history = hashlib.sha256((base + json.dumps(digests)).encode()).hexdigest()
@@ -299,15 +300,19 @@ class Session:
         allowed = ",".join(sorted(name.lower() for name in may_fail))
         return hashlib.sha256((self.history + commands + "\0" + allowed).encode()).hexdigest()
 
-    def step(self, commands, measures, may_fail=()):
-        """Runs one step (alters, analysis, measures) and returns its values."""
+    def step(self, commands, measures, may_fail=(), table=None):
+        """Runs one step (alters, analysis, measures) and returns its values.
+
+        A table, if given, names a file that the commands write and the function that reads named
+        values from it; those values are cached beside the measures.
+        """
         measures = [name.lower() for name in measures]
         may_fail = {name.lower() for name in may_fail}
         self.count += 1
         self.history = self.next_key(commands, may_fail)
         cached = self.cache.get(self.history, measures, may_fail) if self.cache else None
         if cached is not None:
-            self.unsent.append((commands, measures, may_fail))
+            self.unsent.append((commands, measures, may_fail, table))
             count_transient()
             return cached
 
@@ -315,23 +320,36 @@ class Session:
         # the state this step's key stands for, so they are run first in the same order.
         if self.process is None:
             self._start()
-        for index, (earlier, names, allowed) in enumerate(self.unsent):
-            self._run(earlier, names, allowed, f"@@catchup{self.count}_{index}")
+        for index, (earlier, names, allowed, written) in enumerate(self.unsent):
+            self._run(earlier, names, allowed, f"@@catchup{self.count}_{index}", written)
         self.unsent = []
 
-        values = self._run(commands, measures, may_fail, f"@@step{self.count}")
+        values = self._run(commands, measures, may_fail, f"@@step{self.count}", table)
         if self.cache:
             self.cache.put(self.history, values)
         count_transient()
         return values
 
-    def _run(self, commands, measures, may_fail, marker):
+    def _run(self, commands, measures, may_fail, marker, table=None):
         global _step_seconds
+        path = None
+        if table is not None:
+            path = self.folder / table[0]
+            path.unlink(missing_ok=True)
         started = time.monotonic()
         lines = self._exchange(commands.rstrip("\n"), marker)
         _step_seconds += time.monotonic() - started
         (self.folder / "last_step.txt").write_text(commands + "".join(lines))
-        values = parse_step(lines, measures, may_fail)
+        read = {}
+        if path is not None:
+            if not path.is_file():
+                raise SpiceError(f"ngspice wrote no {table[0]} in {self.folder}")
+            read = table[1](path)
+            path.unlink()
+        values = parse_step(lines, [name for name in measures if name not in read], may_fail)
+        for name in measures:
+            if name in read:
+                values[name] = _value(name, str(read[name]))
         self.simulated += 1
         return values
 

@@ -7,13 +7,14 @@ import time
 from dataclasses import replace
 from pathlib import Path
 
-from .. import driver, tables
+from .. import driver, macro, tables
 from ..bench import Bench
 from ..constraints import Recovery, Removal
 from ..kit import Kit
 from ..search import Search
 from ..settings import BASELINE, STUDIED, plain
 from ..spice import run_jobs, step_seconds
+from . import macro as macro_check
 from . import playback
 
 # candidates and reference
@@ -24,6 +25,9 @@ REFERENCE_RELTOL = 1e-5
 # a pin's charge is integrated over its whole edge and settling, which the cell family's
 # steps leave up to 16% wrong, so the capacitance decks are stepped down from the baseline
 FAMILY_STEP_FACTORS = {"capacitance": (0.5, 1)}
+# trtol sets most of the cost of the macro row's 64-tap transients, so that family's candidates
+# also loosen it. Every other family keeps its baseline trtol
+FAMILY_TRTOLS = {"macro": (0.15, 1.0, 7.0)}
 
 # rules against the reference
 CONSTRAINT_PS = 0.1
@@ -53,10 +57,14 @@ class SettingsStudyError(Exception):
 # settings of the study
 # ------------------------------------------------------------------------------
 
-def members(family, reltol, method, factor):
-    """The setting of each deck family in a studied family, its steps scaled from the baseline."""
-    return {member: replace(BASELINE[member].scaled(factor), reltol=reltol, method=method)
-            for member in STUDIED[family]}
+def members(family, reltol, method, factor, trtol=None):
+    """The setting of each deck family in a studied family, its steps scaled from the baseline.
+    A member keeps its baseline trtol unless one is given."""
+    found = {}
+    for member in STUDIED[family]:
+        setting = replace(BASELINE[member].scaled(factor), reltol=reltol, method=method)
+        found[member] = setting if trtol is None else replace(setting, trtol=trtol)
+    return found
 
 
 def candidates(family):
@@ -67,9 +75,10 @@ def candidates(family):
     for reltol in RELTOLS:
         for method in METHODS:
             for factor in factors:
-                settings = members(family, reltol, method, factor)
-                found.append((_label(settings), settings))
-    found.append((REFERENCE, members(family, REFERENCE_RELTOL, "gear", reference_factor(family))))
+                for trtol in trtols(family):
+                    settings = members(family, reltol, method, factor, trtol)
+                    found.append((_label(family, settings), settings))
+    found.append((REFERENCE, reference(family)))
     today = {member: BASELINE[member] for member in STUDIED[family]}
     if all(settings != today for _, settings in found):
         found.append((TODAY, today))
@@ -80,15 +89,27 @@ def step_factors(family):
     return FAMILY_STEP_FACTORS.get(family, STEP_FACTORS)
 
 
+def trtols(family):
+    """The trtols of the family's candidates, or None alone where its members keep their own."""
+    return FAMILY_TRTOLS.get(family, (None,))
+
+
 def reference_factor(family):
     """Half the least maximum step of the family's candidates."""
     return min(step_factors(family)) / 2
 
 
-def _label(settings):
+def reference(family):
+    """The members at the reference: reltol 1e-5, gear, half the least candidate step and the
+    least candidate trtol."""
+    return members(family, REFERENCE_RELTOL, "gear", reference_factor(family), min(trtols(family)))
+
+
+def _label(family, settings):
     first = next(iter(settings.values()))
     steps = " and ".join(plain(setting.max_step_ps) for setting in settings.values())
-    return f"reltol {plain(first.reltol)}, {first.method}, {steps} ps"
+    label = f"reltol {plain(first.reltol)}, {first.method}, {steps} ps"
+    return f"{label}, trtol {plain(first.trtol)}" if family in FAMILY_TRTOLS else label
 
 
 # ------------------------------------------------------------------------------
@@ -158,6 +179,45 @@ def row_sample(root, corner, setting, kit, prepared):
     return figures
 
 
+# macro rows at 0.1/0.1 ns: the 8-tap pair's recovery and removal bisected inside fixed brackets, and
+# every tap's clock-to-output delay of the 64-tap pair's recovery undisturbed and near its boundary, at the
+# estimate of its recovery
+MACRO_BRACKETS_NS = {"recovery_rising RESET_B rise": (-0.15, -0.05), "removal_rising RESET_B rise": (0.2, 0.3)}
+MACRO_NEAR_NS     = -0.18
+
+
+def _near_text():
+    return "its boundary" if MACRO_NEAR_NS is None else f"{MACRO_NEAR_NS * 1000:g} ps"
+
+
+def macro_sample(root, corner, setting, kit, prepared):
+    figures = {}
+    for taps, entry in prepared["macros"].items():
+        row = macro.MacroRow(kit, entry["drawn"], entry["network"])
+        labels = MACRO_BRACKETS_NS if taps == macro_check.SHORT_TAPS else {"recovery_rising RESET_B rise": None}
+        for label, bracket in labels.items():
+            figure = macro.figure_named(row.pin, label)
+            plan = macro.plan_for(kit, figure, macro_check.POINT, row.taps, row.pin, row.cell)
+            case = macro.cases(plan, figure)[0]
+            engine = macro.RowEngine(row, root, corner, plan, entry["load_pf"], False, setting)
+            try:
+                outcomes = macro.Outcomes(engine, case)
+                if bracket is not None:
+                    value = Search(outcomes.passes, resolution=RESOLUTION_NS).bisect(*bracket)
+                    figures[f"{taps} taps {label}"] = ("constraint", value * 1000)
+                    continue
+                for name, value in (("undisturbed", case.early()), ("near the boundary", MACRO_NEAR_NS)):
+                    step = case.step(value)
+                    for tap, measured in engine.measure(step).items():
+                        if measured.get("cross") is None:
+                            raise SettingsStudyError(f"{row.name} at {setting.label}: tap{tap} has no output edge "
+                                                     f"{name}")
+                        figures[f"{taps} taps tap{tap} delay {name}"] = ("delay", (measured["cross"] - step.at) * 1000)
+            finally:
+                engine.close()
+    return figures
+
+
 def driver_sample(root, corner, settings, kit, prepared):
     figures = {}
     for cell in BUFFERS:
@@ -188,6 +248,8 @@ def run_sample(root, corner, family, label, settings, prepared):
         figures = capacitance_sample(root, corner, settings["capacitance"], kit)
     elif family == "row":
         figures = row_sample(root, corner, settings["row"], kit, prepared)
+    elif family == "macro":
+        figures = macro_sample(root, corner, settings["macro"], kit, prepared)
     else:
         figures = driver_sample(root, corner, settings, kit, prepared)
     return {"family": family, "label": label, "settings": {member: setting.label for member, setting in settings.items()},
@@ -195,24 +257,36 @@ def run_sample(root, corner, family, label, settings, prepared):
             "figures": {name: {"kind": kind, "value": value} for name, (kind, value) in figures.items()}}
 
 
-def prepare(root, kit, cache):
+def prepare(root, kit, cache, families):
     """The inputs that every setting shares: the spines' networks, the tap capacitances and the
-    clkbuf_8 model, each at its family's own setting."""
-    prepared = {"networks": {}, "tap_farads": {}}
-    for layer, taps in SPINES:
-        described = playback.spine(kit, layer, taps, ROW_DRIVER)
-        prepared["networks"][taps] = playback.extracted(kit, root, described)
-        prepared["tap_farads"][taps] = playback.tap_farads(kit, root, described, cache)
-    prepared["fitted"] = driver.DriverModel(driver.characterise(str(root), kit.corner, ROW_DRIVER, cache))
+    clkbuf_8 model, each at its family's own setting, and the macro rows' pair networks."""
+    prepared = {"networks": {}, "tap_farads": {}, "macros": {}}
+    if {"row", "driver and pi"} & set(families):
+        for layer, taps in SPINES:
+            described = playback.spine(kit, layer, taps, ROW_DRIVER)
+            prepared["networks"][taps] = playback.extracted(kit, root, described)
+            prepared["tap_farads"][taps] = playback.tap_farads(kit, root, described, cache)
+        prepared["fitted"] = driver.DriverModel(driver.characterise(str(root), kit.corner, ROW_DRIVER, cache))
+    if "macro" in families:
+        for taps in (macro_check.SHORT_TAPS, macro_check.LONG_TAPS):
+            drawn = macro_check.pair_of(kit, taps)
+            entry = macro.prepare(root, kit, drawn, [macro_check.POINT], cache)
+            prepared["macros"][taps] = {key: entry[key] for key in ("drawn", "network", "load_pf")}
     return prepared
 
 
-def run(root, kit, workers=None, cache=True):
+# the macro and row families first, because their 64-tap transients are the longest jobs
+ORDER = ("macro", "row", "cell", "capacitance", "driver and pi")
+
+
+def run(root, kit, workers=None, cache=True, families=ORDER):
+    unknown = sorted(set(families) - set(STUDIED))
+    if unknown:
+        raise SettingsStudyError(f"no deck family {unknown[0]!r}; the families are {', '.join(STUDIED)}")
     kit.extract(sorted({FLOP, *BUFFERS}))
-    prepared = prepare(root, kit, cache)
-    # the row family first, because its 64-tap transients are the longest jobs
+    prepared = prepare(root, kit, cache, families)
     jobs = [(run_sample, (str(root), kit.corner, family, label, settings, prepared))
-            for family in ("row", "cell", "capacitance", "driver and pi") for label, settings in candidates(family)]
+            for family in ORDER if family in families for label, settings in candidates(family)]
     return run_jobs(jobs, workers, label="ngspice", unit="setting")
 
 
@@ -308,7 +382,7 @@ def _binding(row):
 
 def _setting_text(family, label):
     if label == REFERENCE:
-        return f"reference ({_label(members(family, REFERENCE_RELTOL, 'gear', reference_factor(family)))})"
+        return f"reference ({_label(family, reference(family))})"
     if label == TODAY:
         return "baseline (" + ", ".join(f"{member} {BASELINE[member].label}" for member in STUDIED[family]) + ")"
     return label
@@ -334,44 +408,61 @@ def report(samples, chosen, kit, command, commit, seconds, workers):
                 counts[(sample["family"], entry["kind"])] = counts.get((sample["family"], entry["kind"]), 0) + 1
     lines = [f"# Simulator settings at {kit.corner}", "",
              f"Generated by `{command}` at commit {commit}, in {seconds:.0f} s on {workers} workers.", "",
-             "Each family of decks runs at one ngspice setting of relative tolerance, integration method and "
-             "maximum transient step. The study runs a fixed sample of each family at eight candidate settings "
-             f"and at a reference setting of reltol {plain(REFERENCE_RELTOL)}, gear and half the baseline maximum "
-             "step. A candidate is within the rules when every constraint of the sample lies within "
+             "Each family of decks runs at one ngspice setting of relative tolerance, integration method, "
+             "maximum transient step and truncation-error tolerance (trtol). The study runs a fixed sample of "
+             f"each family at its candidate settings and at a reference setting of reltol {plain(REFERENCE_RELTOL)}, "
+             "gear and half the baseline maximum step. A candidate is within the rules when every constraint of "
+             "the sample lies within "
              f"{CONSTRAINT_PS:g} ps of the reference and every delay, slew, crossing and capacitance within {FIGURE_PCT:g}%. "
              "The chosen setting of a family is the candidate within the rules whose sample takes the fewest "
              "seconds. The candidates take reltol 1e-3 or 1e-4, gear or trap, and the baseline maximum step or "
-             "twice it, except the capacitance decks, whose candidates take the baseline step or half it and whose "
-             "reference takes a quarter of it. The driver deck and the pi deck it feeds form one family: a candidate gives both the "
-             "same reltol and method and scales each deck's own baseline step. The seconds are the time "
+             "twice it, which makes eight. The capacitance decks take the baseline step or half it instead, and "
+             "their reference takes a quarter of it. The macro family's candidates also take trtol 0.15, 1 or 7, "
+             "which makes 24, and its reference takes trtol 0.15. Every other deck keeps its baseline trtol "
+             "throughout, which is 0.15 except in the pi deck, where ngspice's default applies. The driver deck "
+             "and the pi deck it feeds form one family: a candidate gives both the same reltol and method and "
+             "scales each deck's own baseline step. The seconds are the time "
              "ngspice spent in the sample's transients, with the model loads at session start left out, and "
              "no step of the sample is read from the cache.", "",
              "## 1 Sample", "",
              "The table below gives the sample of each family. Constraints are bisected to "
              f"{RESOLUTION_NS * 1e6:g} fs here, against 0.5 ps in the library, so that a shift of 0.1 ps shows.", "",
-             "| family | deck | cells and points | figures |", "|---|---|---|---|",
-             f"| cell | recovery.sp, removal.sp | {_short(FLOP)} recovery and removal at CLK/RESET_B slews "
-             f"{constraint_points} ns | {counts.get(('cell', 'constraint'), 0)} constraints |"]
+             "| family | deck | cells and points | figures |", "|---|---|---|---|"]
+    rows = {"cell": [f"| cell | recovery.sp, removal.sp | {_short(FLOP)} recovery and removal at CLK/RESET_B slews "
+                     f"{constraint_points} ns | {counts.get(('cell', 'constraint'), 0)} constraints |"]}
     for cell, related, deck in ((FLOP, "CLK", "clk_to_q.sp"), (FLOP, "RESET_B", "clear.sp"),
                                 *((cell, "A", "delay.sp") for cell in BUFFERS)):
         points = ", ".join(f"{slew:g} ns {load:g} pF" for slew, load in _points(kit.index_values(cell, related)))
-        lines.append(f"| cell | {deck} | {_short(cell)} {related} at {points} | delay and slew |")
-    lines += [f"| capacitance | pin_cap.sp | {', '.join(_short(cell) for cell in (*BUFFERS, FLOP))}, every input "
-              f"in every state of the others | {counts.get(('capacitance', 'capacitance'), 0)} capacitances in all |",
-              f"| capacitance | crossing_cap.sp | {_short(FLOP)} {' and '.join(CROSSING_PINS)} at "
-              f"{tables.CAP_SLEW_NS:g} ns, up to each output crossing | with the pin capacitances |"]
+        rows["cell"].append(f"| cell | {deck} | {_short(cell)} {related} at {points} | delay and slew |")
+    rows["capacitance"] = [
+        f"| capacitance | pin_cap.sp | {', '.join(_short(cell) for cell in (*BUFFERS, FLOP))}, every input "
+        f"in every state of the others | {counts.get(('capacitance', 'capacitance'), 0)} capacitances in all |",
+        f"| capacitance | crossing_cap.sp | {_short(FLOP)} {' and '.join(CROSSING_PINS)} at "
+        f"{tables.CAP_SLEW_NS:g} ns, up to each output crossing | with the pin capacitances |"]
     spines = " and ".join(f"{layer} {taps}-tap" for layer, taps in SPINES)
-    lines += [f"| row | crosstalk.sp | {spines} {_short(FLOP)} spines from {_short(ROW_DRIVER)} at {SLEW_NS:g} ns, "
-              f"driver pin and every tap | {counts.get(('row', 'delay'), 0)} delays, "
-              f"{counts.get(('row', 'slew'), 0)} slews |"]
+    rows["row"] = [f"| row | crosstalk.sp | {spines} {_short(FLOP)} spines from {_short(ROW_DRIVER)} at {SLEW_NS:g} ns, "
+                   f"driver pin and every tap | {counts.get(('row', 'delay'), 0)} delays, "
+                   f"{counts.get(('row', 'slew'), 0)} slews |"]
+    brackets = ", ".join(f"{label.split()[0]} in {low * 1000:g} to {high * 1000:g} ps"
+                         for label, (low, high) in MACRO_BRACKETS_NS.items())
+    rows["macro"] = [f"| macro | macro.sp | the {macro_check.SHORT_TAPS}-tap {_short(FLOP)} pair at "
+                     f"{macro_check.POINT.label}: {brackets}; the {macro_check.LONG_TAPS}-tap pair: every tap's "
+                     f"clock-to-output delay of recovery undisturbed and at {_near_text()} | "
+                     f"{counts.get(('macro', 'constraint'), 0)} constraints, {counts.get(('macro', 'delay'), 0)} "
+                     f"delays |"]
+    rows["driver and pi"] = []
     for cell in BUFFERS:
         points = ", ".join(f"{slew:g} ns {load:g} pF"
                            for slew, load in _points((driver.slews(kit, cell), driver.loads(kit, cell))))
-        lines.append(f"| driver and pi | driver.sp | {_short(cell)} at {points}, every output crossing "
-                     f"| crossings |")
-    lines += [f"| driver and pi | playback.sp | {spines} spines, the {_short(ROW_DRIVER)} model at {SLEW_NS:g} ns, "
-              f"driver pin and every tap | {counts.get(('driver and pi', 'delay'), 0)} delays, "
-              f"{counts.get(('driver and pi', 'slew'), 0)} slews |", "",
+        rows["driver and pi"].append(f"| driver and pi | driver.sp | {_short(cell)} at {points}, every output "
+                                     f"crossing | crossings |")
+    rows["driver and pi"].append(f"| driver and pi | playback.sp | {spines} spines, the {_short(ROW_DRIVER)} model "
+                                 f"at {SLEW_NS:g} ns, driver pin and every tap | "
+                                 f"{counts.get(('driver and pi', 'delay'), 0)} delays, "
+                                 f"{counts.get(('driver and pi', 'slew'), 0)} slews |")
+    for family in chosen:
+        lines += rows[family]
+    lines += ["",
               "## 2 Chosen settings", "",
               "The table below gives the chosen setting of each family beside its baseline, with the worst "
               "differences of the chosen setting from the reference. A family with no candidate within the "

@@ -16,7 +16,7 @@ make lib
 make test
 ```
 
-`make lib` characterises the CI sample at tt and writes `build/lib/tt/udspine_cells_tt.lib` with a short report, `build/lib/tt/report.md`. `make test` builds the sample, runs the pytest suite, the off-grid constraint check `udspine check offgrid`, the wire calibration `udspine check calibration`, the spine extraction check `udspine check extraction`, the crosstalk check `udspine check crosstalk`, the playback of the reduced spine and driver models `udspine check playback`, the lecture claims `udspine lecture`, the checks of the committed full library (`udspine check full` and `signoff run signoff/udspine_full.toml`), and then `signoff run signoff/udspine.toml`. `make lib-full` builds the full library outside CI (section 3). `make study` runs what does not fit in CI, today the crosstalk runs of the 64-tap spines. `make study-settings` compares the ngspice settings of each deck family against a tight reference and names the cheapest setting within the rules. `make test` prints the wall time of each of its steps and keeps them in `build/steps.txt`. Each table row's worth of points runs in an ngspice session of its own, so that no session runs long. Every deck includes the kit's process section written out as `build/CORNER/models/SECTION.spice`, the section's own lines with their includes made absolute, because ngspice reads a section through `.lib` several times slower than the same lines included (review row S1). Results are cached in `build/cache/` by the complete input of each ngspice session, so a second run simulates only what changed. A session that misses after steps read from the cache runs those steps in ngspice first, so that the missed step starts from the state its key stands for. An entry that cannot be read, or that does not hold a finite value of every measure of its step, is taken as a miss: the step is simulated again, the entry is rewritten, and a note naming the entry is printed.
+`make lib` characterises the CI sample at tt and writes `build/lib/tt/udspine_cells_tt.lib` with a short report, `build/lib/tt/report.md`. `make test` builds the sample, runs the pytest suite, the off-grid constraint check `udspine check offgrid`, the wire calibration `udspine check calibration`, the spine extraction check `udspine check extraction`, the crosstalk check `udspine check crosstalk`, the playback of the reduced spine and driver models `udspine check playback`, the macro-pin constraints of the CI pairs `udspine check macro`, the lecture claims `udspine lecture`, the checks of the committed full library (`udspine check full` and `signoff run signoff/udspine_full.toml`), and then `signoff run signoff/udspine.toml`. `make lib-full` builds the full library outside CI (section 3). `make study` runs what does not fit in CI: the crosstalk runs of the 64-tap spines and the macro-pin study (section 7). `make study-settings` compares the ngspice settings of each deck family against a tight reference and names the cheapest setting within the rules. `make test` prints the wall time of each of its steps and keeps them in `build/steps.txt`. Each table row's worth of points runs in an ngspice session of its own, so that no session runs long. Every deck includes the kit's process section written out as `build/CORNER/models/SECTION.spice`, the section's own lines with their includes made absolute, because ngspice reads a section through `.lib` several times slower than the same lines included (review row S1). Results are cached in `build/cache/` by the complete input of each ngspice session, so a second run simulates only what changed. A session that misses after steps read from the cache runs those steps in ngspice first, so that the missed step starts from the state its key stands for. An entry that cannot be read, or that does not hold a finite value of every measure of its step, is taken as a miss: the step is simulated again, the entry is rewritten, and a note naming the entry is printed.
 
 ## 2 Tools
 
@@ -82,6 +82,9 @@ The reports below are committed under `reports/`. Each names the command and com
 | `reports/playback_tt.md` | `udspine check playback` (written as `build/tt/playback.md`) |
 | `reports/lecture_claims.md` | `udspine lecture` (written as `build/lecture_claims.md`) |
 | `reports/settings_tt.md` | `udspine study settings` (written as `build/tt/settings.md`) |
+| `reports/settings_macro_tt.md` | `udspine study settings --family macro` (written as `build/tt/settings_macro.md`) |
+| `reports/macro_tt.md` | `udspine check macro` (written as `build/tt/macro.md`) |
+| `reports/macro_study_tt.md` | `udspine study macro` (written as `build/tt/macro_study.md`) |
 | `reports/kit_constraints_tt.md`, with a histogram and CSV per kind of constraint | `make lib-full`, which runs `udspine histograms --corner tt --library lib/udspine_full_tt.lib --to reports` |
 
 ## 6 Checks of the wire model
@@ -96,6 +99,35 @@ The reports below are committed under `reports/`. Each names the command and com
 
 `udspine lecture` measures the wire claims of the lectures in ngspice: lumped and distributed RC delay and slew against the URC element and a 1000-section pi ladder, the Elmore delay of pi and T ladders of 1 to 20 sections, and the number of L sections needed to come within 5% of the distributed line. Every figure is given at 50%, 10-90% and 20-80%. A claim that does not hold is reported as such and does not fail the command.
 
-## 7 Other commands
+## 7 Constraints at the macro pins
+
+A macro is a clock and RESET_B pair of dfrtp_1 rows as `udspine check extraction` lays it out, named by its layout (for example `met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10_pair_RESET_B_buf_2`). Each macro pin drives its own driver cell into its spine: clkbuf_8 on CLK, and on RESET_B buf_2 at 8 taps and clkbuf_8 at 64 (section 6). The extracted pair network keeps the mutual capacitors of the two spines, a dfrtp_1 stands at every tap, and the macro pins D_NEAR and D_FAR drive the first and last tap's D while every other D is tied high. The macro netlist is written as `build/CORNER/macros/ID.spice`, with the ports below.
+
+| port | direction | connects to |
+|---|---|---|
+| CLK | input | the clock driver (clkbuf_8) |
+| RESET_B | input | the RESET_B driver |
+| D_NEAR, D_FAR | input | D of tap1 and of the last tap |
+| Q_NEAR, Q_FAR | output | Q of tap1 and of the last tap |
+| VPWR, VGND | supply | every cell |
+
+`udspine macro ID` finds the figures below at the macro pins of one pair, at the transitions `--clock` (CLK) and `--other` (the RESET_B or D pin a figure constrains, and RESET_B for its pulse), 0.1 ns each by default. Each is bisected to 0.5 ps on the transistor-level row, in which every tap's Q is probed in every run.
+
+| figure | constrained pin and edge | cases, worst of which binds |
+|---|---|---|
+| recovery_rising | RESET_B rise to CLK | |
+| removal_rising | RESET_B rise to CLK | |
+| min_pulse_width | CLK high, CLK low | every Q rising from reset with D high; the end taps' Q falling from one to D_NEAR and D_FAR low |
+| min_pulse_width | RESET_B low | CLK low; CLK high |
+| setup_rising | D_NEAR, D_FAR rise and fall to CLK | |
+| hold_rising | D_NEAR, D_FAR rise and fall to CLK | Q already holding the captured value; Q taking it at the edge |
+
+The rules are those of the zero-length tables (section 3), applied at every tap, and a step passes only when every tap passes. A clock-to-output delay runs from the macro clock pin, or from the macro RESET_B pin for its pulse, so the 10% allowance is of the macro-pin-to-output delay. The reference of each step uses the same data pattern as the step itself. The tap that fails at the greatest failing value binds, and the report names it with its case.
+
+The direct search starts from a bracket of 2 ps either side of the model estimate, doubled up to four times, and a bracket that holds no change of outcome after that is an error naming the estimate. The estimate searches one bare dfrtp_1 on each tap that can bind: the D pin's own tap, or both ends and every tap where the modelled arrivals turn. The tap cell's CLK and RESET_B come from one ngspice run of both driver cells' netlists, each into the pi model of its spine with the mutual capacitance joined between their far ends, and each tap's waveform follows by its two-moment transfer from the driver pin. The estimate is the greatest over those taps. Without the mutual capacitance each pi model grounds it. A pulse that peaks short of its rail at a tap is refused by the estimate as a fail. Beside both stands the users' present method: the zero-length constraint of `lib/udspine_full_tt.lib` at the macro-pin transitions plus the far-tap Elmore delay of the spine whose lateness makes the constraint larger (RESET_B for recovery, CLK for removal and hold, none for setup and pulse widths).
+
+`udspine check macro` runs every figure of the 8-tap pair and recovery and the CLK high pulse width of the 64-tap pair, at 0.1/0.1 ns, and fails when a figure is not found or recovery plus removal or setup plus hold is not positive. `udspine study macro` runs every figure of both pairs at 0.35/0.7 ns and of the 64-tap pair at 0.1/0.1 ns. The macro row deck forms a simulator-settings family of its own (section 1), chosen by `udspine study settings --family macro`.
+
+## 8 Other commands
 
 `udspine check reset-pulse` runs short RESET_B pulses on dfrtp_1 and reports whether each meets the delay-only pulse rule and whether Q keeps its new state. `make bench` builds dfrtp_1's recovery and removal tables with the predicted brackets and with the earlier neighbour seeds, without the cache, and then bisects every point of the predicted tables plainly over a 400 ps bracket; it prints the transients per point, the seconds per table, the longest session and the largest difference from plain bisection of each. `udspine histograms` looks each dfrtp_1 constraint of a written library up at the kit's own index points, bilinearly or, on a pulse-width table, linearly, and gives the error against the kit's table of the corner per constraint and as one histogram per kind (setup, hold, recovery, removal, min_pulse_width). A constraint held by one library only is listed, and a missing or garbled library or a table of another shape fails the command. `udspine verdict` writes what `signoff run` printed for the full library as a report, with the command and commit of the run and of the library, and fails unless the last line is `SIGNOFF PASS`. `udspine --help` lists the subcommands.
