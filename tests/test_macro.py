@@ -281,29 +281,30 @@ def test_width_far_below_its_estimate_is_an_error_too():
 # measured estimate errors
 # ------------------------------------------------------------------------------
 
-ERRORS = "# generated\nkind,taps,error_ps,figure,point\nrecovery,8,-3.5,r,0.1/0.1\nrecovery,64,21.3,r,0.1/0.1\n"
+RECOVERY = "recovery_rising RESET_B rise"
+ERRORS   = (f"# generated\nfigure,taps,error_ps,point\n{RECOVERY},8,-3.5,0.1/0.1\n{RECOVERY},64,21.3,0.1/0.1\n")
 
 
 def test_half_width_takes_the_nearest_tap_count():
-    errors = {("recovery", 8): -3.5, ("recovery", 64): 21.3}
-    assert half_width_ns(errors, "recovery", 8) == pytest.approx(0.0055)
-    assert half_width_ns(errors, "recovery", 48) == pytest.approx(0.0233)
-    assert half_width_ns(errors, "recovery", 16) == pytest.approx(0.0055)
-    assert half_width_ns(errors, "removal", 8) == pytest.approx(0.002)
+    errors = {(RECOVERY, 8): -3.5, (RECOVERY, 64): 21.3}
+    assert half_width_ns(errors, RECOVERY, 8) == pytest.approx(0.0055)
+    assert half_width_ns(errors, RECOVERY, 48) == pytest.approx(0.0233)
+    assert half_width_ns(errors, RECOVERY, 16) == pytest.approx(0.0055)
+    assert half_width_ns(errors, "removal_rising RESET_B rise", 8) == pytest.approx(0.002)
 
 
 def test_errors_read_back(tmp_path):
     path = tmp_path / "errors.csv"
     path.write_text(ERRORS)
-    assert read_errors(path) == {("recovery", 8): -3.5, ("recovery", 64): 21.3}
+    assert read_errors(path) == {(RECOVERY, 8): -3.5, (RECOVERY, 64): 21.3}
 
 
 @pytest.mark.parametrize("text, match", [
     (None, "not found"),
     ("kind,taps,error\nrecovery,8,1\n", "columns"),
-    (ERRORS + "recovery,eight,1.0,r,0.1/0.1\n", "row 4"),
-    (ERRORS + "recovery,8,1.0,r,0.1/0.1\n", "twice"),
-    (ERRORS + "nokind,8,1.0,r,0.1/0.1\n", "unknown"),
+    (ERRORS + f"{RECOVERY},eight,1.0,0.1/0.1\n", "row 4"),
+    (ERRORS + f"{RECOVERY},8,1.0,0.1/0.1\n", "twice"),
+    (ERRORS + "nokind_rising RESET_B rise,8,1.0,0.1/0.1\n", "no figure"),
 ])
 def test_missing_or_garbled_errors_fail(tmp_path, text, match):
     path = tmp_path / "errors.csv"

@@ -25,7 +25,7 @@ MEET_NS  = 1e-6
 
 # brackets: the direct search about the estimate, the estimate about the users' present method
 DIRECT_HALF_WIDTH_NS   = 0.002
-ESTIMATE_HALF_WIDTH_NS = 0.02
+ESTIMATE_HALF_WIDTH_NS = 0.005
 ESTIMATE_WIDENINGS     = 6
 
 TAP_DECK = "tap.sp"
@@ -928,10 +928,10 @@ def search_direct(engine, figure_cases, centres, label, half_width=DIRECT_HALF_W
                          f"widens to {widest:g} ps either side of it") from None
 
 
-def half_width_ns(errors, kind, taps):
-    """Half-width of the direct search's bracket: the estimate's measured error of the kind at the tap count,
-    or at the nearest tap count measured, plus the least half-width."""
-    measured = {count: error for (name, count), error in errors.items() if name == kind}
+def half_width_ns(errors, label, taps):
+    """Half-width of the direct search's bracket: the estimate's measured error of the figure at the tap
+    count, or at the nearest tap count measured, plus the least half-width."""
+    measured = {count: error for (name, count), error in errors.items() if name == label}
     if not measured:
         return DIRECT_HALF_WIDTH_NS
     nearest = min(measured, key=lambda count: (abs(count - taps), -count))
@@ -970,7 +970,7 @@ def run_figure(root, corner, prepared, point, label, cache=True):
     if figure.kind in COUPLED:
         quiet = estimate(model, plan, figure, root, corner, prepared["load_pf"], cache, method["zero_length"],
                          mutual=False, centre=with_mutual["value"])
-    half_width = prepared["half_width"] or half_width_ns(prepared["errors"], figure.kind, row.taps)
+    half_width = prepared["half_width"] or half_width_ns(prepared["errors"], figure.label, row.taps)
     found = direct(row, plan, figure, root, corner, prepared["load_pf"], cache, with_mutual["centres"], half_width)
     return {"macro": row.name, "taps": row.taps, "point": [point.clock_ns, point.other_ns], "figure": label,
             "kind": figure.kind, "pin": figure.pin, "side": figure.side, "direct": found,
