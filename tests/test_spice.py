@@ -241,10 +241,20 @@ def test_parse_step_reads_a_measure():
     (["del\x00ay = \x1b[K\n"],                         "measure delay missing"),
     (["delay ="],                                      "measure delay missing"),
     (["Error: no such vector v(out)\n"],               "ngspice: Error: no such vector"),
+    (["alter: too many args.\n", "delay = 1e-09\n"],    "ngspice: alter: too many args"),
 ])
 def test_parse_step_refuses_garbled_lines(lines, message):
     with pytest.raises(SpiceError, match=message):
         parse_step(lines, ["delay"])
+
+
+@pytest.mark.spice
+def test_alter_of_too_long_a_pwl_fails(tmp_path):
+    deck = "* long pwl\nvin in 0 pwl(0 0 1n 0 1.1n 1.8)\nr1 in out 1k\nc1 out 0 1p\n.end\n"
+    points = " ".join(f"{index * 1e-12:.6e} 0" for index in range(500))
+    with Session(deck, tmp_path, None) as session:
+        with pytest.raises(SpiceError, match="too many args"):
+            session.step(f"alter @vin[pwl] = [ {points} ]\ntran 1p 2n\nmeas tran level find v(out) at=1.5n", ["level"])
 
 
 def test_missing_binary(tmp_path):

@@ -158,13 +158,14 @@ class Plan:
             return rise * (1 - up) + fall * (1 - down)
         return fall * down + rise * up
 
-    def pulse(self, pin, high, at, width):
-        """A wave at the other level with one pulse whose first edge crosses at a time."""
-        wave = self.wave(pin, not high, at)
-        floor = self.floor(pin, high)
+    def pulse(self, wave, pin, at, width):
+        """Adds a pulse to a wave at its base level, its first edge crossing at a time; at the floor its two
+        ramps share their rail point, which Wave.edge would refuse as a ramp starting where one ended."""
+        floor = self.floor(pin, not wave.high)
         if width < floor - MEET_NS:
             raise BenchError(f"a {width * 1000:.2f} ps pulse on {pin} is narrower than its ramps allow "
                              f"({floor * 1000:.2f} ps at {self.slew(pin)} ns)")
+        wave.edge(at, self.slew(pin))
         if width - floor < MEET_NS:
             wave.points.pop()
         return wave.edge(at + width, self.slew(pin))
@@ -461,14 +462,18 @@ class PulseCase(Case):
         return Verdict(delay.passed and rail.passed, max(delay.score, rail.score), delay.note)
 
 
-class ClockHigh(PulseCase):
-    """A CLK high pulse whose rising edge captures: every Q from reset with D high (Q rising), or the end
-    taps' Q from one to D_NEAR and D_FAR low (Q falling)."""
+class ClockPulse(PulseCase):
+    """A CLK pulse whose rising edge captures: every Q from reset with D high (Q rising), or the end taps' Q
+    from one to D_NEAR and D_FAR low (Q falling)."""
 
     def moved(self):
         if self.name == "Q rising":
             return set(self.plan.taps), True
         return {1, self.plan.count}, False
+
+
+class ClockHigh(ClockPulse):
+    """A CLK high pulse captures on its rising edge."""
 
     def step(self, width, reference=None):
         plan = self.plan
@@ -477,16 +482,13 @@ class ClockHigh(PulseCase):
         data = {pin: _constant(plan, True) for pin in DATA_PINS}
         if self.name == "Q rising":
             at = release + plan.quiet(self.async_pin) + plan.lead(self.clock)
-            clock = plan.pulse(self.clock, True, at, span)
+            clock = plan.pulse(plan.wave(self.clock, False), self.clock, at, span)
         else:
             capture = release + plan.quiet(self.async_pin) + plan.lead(self.clock)
             change = capture + 2 * plan.quiet(self.clock) + plan.lead(DATA_PINS[0], False)
             at = change + plan.quiet(DATA_PINS[0]) + plan.lead(self.clock)
-            clock = plan.wave(self.clock, False, capture, capture + plan.quiet(self.clock))
-            clock.edge(at, plan.slew(self.clock))
-            if span - self.floor < MEET_NS:
-                clock.points.pop()
-            clock.edge(at + span, plan.slew(self.clock))
+            clock = plan.pulse(plan.wave(self.clock, False, capture, capture + plan.quiet(self.clock)), self.clock,
+                               at, span)
             data = {pin: plan.wave(pin, True, change) for pin in DATA_PINS}
         stop = at + span + plan.tail(self.clock, False) + HELD_NS
         waves = {self.clock: clock, self.async_pin: plan.wave(self.async_pin, False, release), **data}
@@ -495,14 +497,8 @@ class ClockHigh(PulseCase):
                     pulse=(self.clock, True, at, at + span))
 
 
-class ClockLow(PulseCase):
-    """A CLK low pulse ended by the rising edge that captures: every Q from reset with D high (Q rising), or
-    the end taps' Q from one to D_NEAR and D_FAR low (Q falling)."""
-
-    def moved(self):
-        if self.name == "Q rising":
-            return set(self.plan.taps), True
-        return {1, self.plan.count}, False
+class ClockLow(ClockPulse):
+    """A CLK low pulse is ended by the rising edge that captures."""
 
     def step(self, width, reference=None):
         plan = self.plan
@@ -518,12 +514,8 @@ class ClockLow(PulseCase):
             change = capture + plan.quiet(self.clock) + plan.lead(DATA_PINS[0], False)
             fall = change + plan.quiet(DATA_PINS[0]) + plan.lead(self.clock, False)
             data = {pin: plan.wave(pin, True, change) for pin in DATA_PINS}
-        clock = plan.wave(self.clock, False, capture)
-        clock.edge(fall, plan.slew(self.clock))
-        if span - self.floor < MEET_NS:
-            clock.points.pop()
+        clock = plan.pulse(plan.wave(self.clock, False, capture), self.clock, fall, span)
         at = fall + span
-        clock.edge(at, plan.slew(self.clock))
         stop = at + plan.tail(self.clock) + HELD_NS
         waves = {self.clock: clock, self.async_pin: plan.wave(self.async_pin, False, release), **data}
         start = at - plan.lead(self.clock)
@@ -545,12 +537,12 @@ class AsyncLow(PulseCase):
             clock = plan.wave(self.clock, False, capture, capture + plan.quiet(self.clock))
         else:
             clock = plan.wave(self.clock, False, capture)
-        wave = plan.wave(self.async_pin, False, release, fall)
         span = self.undisturbed() if width is None else width
-        if width is not None:
-            if span - self.floor < MEET_NS:
-                wave.points.pop()
-            wave.edge(fall + span, plan.slew(self.async_pin))
+        wave = plan.wave(self.async_pin, False, release)
+        if width is None:
+            wave.edge(fall, plan.slew(self.async_pin))
+        else:
+            plan.pulse(wave, self.async_pin, fall, span)
         stop = fall + span + plan.tail(self.async_pin) + HELD_NS
         waves = {self.clock: clock, self.async_pin: wave, **{pin: _constant(plan, True) for pin in DATA_PINS}}
         start = fall - plan.lead(self.async_pin, False)

@@ -15,16 +15,16 @@ FIGURES = ("delay", "slew")
 EDGES   = ("rise", "fall")
 
 
-def _ties(kit, cell, connect, prefix):
+def _ties(kit, cell, connect, prefix, rails=("vdd", "0")):
     """Instance ports of a kit cell: rails, the given nodes, async inputs off, other inputs low."""
     nodes = []
     for port in kit.ports(cell):
         if port in connect:
             nodes.append(connect[port])
         elif port in POWERS:
-            nodes.append("vdd")
+            nodes.append(rails[0])
         elif port in GROUNDS:
-            nodes.append("0")
+            nodes.append(rails[1])
         elif port in kit.outputs(cell):
             nodes.append(f"{prefix}{port.lower()}")
         elif port.endswith("_B"):
@@ -34,8 +34,8 @@ def _ties(kit, cell, connect, prefix):
     return nodes
 
 
-def instance(kit, name, cell, connect, prefix):
-    return f"x{name} {' '.join(_ties(kit, cell, connect, prefix))} {cell}"
+def instance(kit, name, cell, connect, prefix, rails=("vdd", "0")):
+    return f"x{name} {' '.join(_ties(kit, cell, connect, prefix, rails))} {cell}"
 
 
 def row_instances(kit, described, prefix, spine_nodes, taps, subckt, input_node):
@@ -154,17 +154,10 @@ class MacroRow:
         return f"xmacro.tap{tap}_q"
 
     def _instance(self, name, cell, connect):
-        nodes = []
-        for port in self.kit.ports(cell):
-            if port in connect:
-                nodes.append(connect[port])
-            elif port in POWERS:
-                nodes.append("VPWR")
-            elif port in GROUNDS:
-                nodes.append("VGND")
-            else:
-                raise RowError(f"{cell} port {port} has no connection in the macro")
-        return f"x{name} {' '.join(nodes)} {cell}"
+        unconnected = [port for port in self.kit.ports(cell) if port not in connect and port not in POWERS + GROUNDS]
+        if unconnected:
+            raise RowError(f"{cell} port {unconnected[0]} has no connection in the macro")
+        return instance(self.kit, name, cell, connect, "", SUPPLIES)
 
     def subcircuit(self, corner):
         """The macro netlist: drivers, the extracted pair and the C-extracted tap cells."""
