@@ -85,8 +85,8 @@ severity, fix and covering test or run.
      - tests/test_search.py (the 10% limit just inside and just past),
        tests/test_exact.py (one recovery and one removal point at the written
        value and 2 ps short), and the arcs check of
-       ``signoff run signoff/udspine.toml``. Judging each tap of a macro is
-       not built yet (plan:constraints:dfrtp_1-macro).
+       ``signoff run signoff/udspine.toml``. At the macro pins every tap is
+       judged in every run (section 9, ``udspine check macro``).
    * - R4
      - The bracket, taken as the zero-length value plus and minus the Elmore
        delay and 200 ps, leaves out the delay difference of the two drivers.
@@ -100,9 +100,11 @@ severity, fix and covering test or run.
        architecture, section 7.3).
      - At zero length the brackets are seeded from the neighbouring point and
        doubled up to four times, and tests/test_search.py checks that no
-       change of outcome after four widenings is an error. The reduced-model
-       centre and the 64-tap unseen spine in CI are not built yet
-       (plan:constraints:dfrtp_1-macro).
+       change of outcome after four widenings is an error. At the macro pins
+       the bracket is centred on the model estimate with a half-width of
+       2 ps plus its measured error, and the 64-tap pair runs in CI
+       (section 9, F3 and F6). The unseen-spine score is not built yet
+       (plan:regression:held-out-scoring).
    * - R5
      - The regression features (Elmore delay, far-end slew, driver) cannot see
        the macro-pin transitions. Two samples that differ only in RESET_B
@@ -157,8 +159,9 @@ severity, fix and covering test or run.
        architecture, section 11).
      - The CI wall time against 60 minutes on 2 cores, with
        ``signoff run signoff/udspine.toml`` run whole, and tests/test_exact.py.
-       The two macros are not built yet (plan:constraints:dfrtp_1-macro), nor
-       is ``udspine study`` (plan:regression:lhs-fit).
+       The two macros run in ``udspine check macro`` (section 9), and the
+       other points of both in ``udspine study macro``; the regression's
+       study is not built yet (plan:regression:lhs-fit).
    * - R9
      - Three points per transition axis miss the constraint between points.
        Zero-length dfrtp_1 recovery against CLK transition is −275, −352 and
@@ -245,7 +248,12 @@ that are not built yet. The table gives each case with its fix and status.
      - D setup and hold are characterised at the macro pins through the clock
        driver and spine, with all taps judged. They are written in the macro
        Liberty and included in the off-grid and unseen-spine checks.
-     - Not built yet. Row plan:constraints:macro-d-setup-hold.
+     - Built at the macro pins: setup and hold of D_NEAR and D_FAR to the
+       macro CLK pin on both edges, every tap judged, in
+       ``udspine check macro`` (section 9). On the 8-tap pair at 0.1/0.1 ns
+       hold is @@C1HOLD@@ ps against −43.6 ps at zero length. The macro
+       Liberty and the unseen-spine check are not built yet
+       (plan:output:macro-liberty, plan:regression:held-out-scoring).
    * - C2
      - The reset pulse-width rule passes a pulse that does not reset the flop.
        Q falls with its normal delay, but the latch has not stored 0, so Q
@@ -273,8 +281,8 @@ that are not built yet. The table gives each case with its fix and status.
        Magic gives 6.55 fF of coupling at 8 taps and 51.6 fF at 64, against
        6.10 and 48.3 fF of hand sidewall coupling (−6.9% and −6.4%,
        ``udspine check extraction``, reports/extraction_tt.md). The mutual
-       capacitors are kept in the pair's network.sp. The macro testbenches
-       that will use it are not built yet.
+       capacitors are kept in the pair's network.sp and in the macro netlist
+       that every macro-pin run simulates (section 9, K1).
    * - C4
      - The clock-to-output pass rule does not fit latch recovery or clock-gate
        disable. For dlrtp_1 recovery to falling GATE, Q rises from RESET_B, so
@@ -697,7 +705,7 @@ their cover.
      - tests/test_spine_extraction.py (the buf_2 pair refused naming its
        figure and limit, limits just inside and just past, the load against
        a hand sum of its terms); ``udspine check extraction`` at commit
-       07b7209.
+       07b7209. Its macro-pin run in CI is in section 9.
    * - F4
      - Values bisected to 0.5 ps cannot show the 0.1 ps rule of the settings
        comparison.
@@ -952,3 +960,150 @@ its built sample was byte-equal to ``lib/udspine_cells_tt.lib``.
    * - CI wall time
      - 1815
      - 2142
+
+
+9 Findings of the macro pins
+============================
+
+dfrtp_1 is now characterised at the macro pins of the two CI pairs: every
+figure of the 8-tap met2 pair (recovery, removal, the CLK high and low and
+RESET_B low pulse widths, and setup and hold of D_NEAR and D_FAR on both
+edges) and recovery and the CLK high pulse width of the 64-tap pair with
+clkbuf_8 on both spines, each found by bisection on the transistor-level row
+with every tap's Q probed, beside its model estimate and the users' present
+method (README section 7). The table below gives the review's F2, F3 and F6
+with the runs that cover them and the faults found on the way. The probes it
+names were run on the row outside the checks while this change was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - F2
+     - A pulse estimate built from two independent edges: a 300 ps CLK
+       pulse through clkbuf_8 into the 64-tap pair is 153 ps wide at the
+       driver pin and 136 ps at tap64, where isolated edges predict 279 ps.
+     - high
+     - The estimate drives the whole pulse through both driver cells'
+       netlists into the pi models of their spines and takes each tap's
+       waveform by its two-moment transfer. A pulse that does not pass the
+       cell's input threshold at a tap is refused as a fail, and one that
+       peaks short of its rail band is kept and noted as a triangle: at
+       the 64-tap CLK high width (399.2 ps direct) the row's tap64 CLK
+       peaks at 1.22 V and every flop still captures, so refusing pulses
+       short of 1.62 V put the estimate at 537.7 ps (+138.8 ps, run of
+       ``udspine check macro`` before commit f7e0e7d). The estimate is
+       @@F2EST@@. At 400 ps the reduced load gives 1.43 V at the driver pin and
+       1.38 V at tap64, the full extracted network with the same linear pin
+       capacitance 1.43 and 1.38 V, and the row 1.33 and 1.22 V, so the
+       rest of the miss is the tap cells' own load on a partial swing, which
+       no linear pin capacitance holds.
+     - ``udspine check macro`` (the 64-tap CLK high width, estimate and
+       direct side by side; a miss past the widest bracket is an error with
+       both figures, tests/test_macro.py); tests/test_taps.py (a pulse too
+       narrow to pass the input threshold at the far tap of a case written
+       for it is refused, and a wide one is not).
+   * - F3
+     - The 64-tap pair must run in CI, inside section 4's limits.
+     - high
+     - The 64-tap pair of section 7 (clkbuf_8 on both spines, RESET_B load
+       332.50 fF against 909.13 fF) runs recovery and the CLK high width at
+       0.1/0.1 ns in ``udspine check macro``: @@F3VALUES@@.
+     - ``udspine check macro`` in ``make test``, reports/macro_tt.md.
+   * - F6
+     - The zero-length table plus the arrival difference missed the 8-tap
+       recovery by 20.7 ps, 16.8 ps of it because the table's 10% allowance
+       is of the bare cell's delay (32 ps) where the macro's is of the
+       macro-pin-to-output delay (47 ps at tap8).
+     - high
+     - Every delay of a macro step runs from the macro clock pin (the macro
+       RESET_B pin for its pulse), so the allowance is of the
+       macro-pin-to-output delay, and the estimate searches one bare
+       dfrtp_1 on each tap that can bind, driven by that tap's modelled
+       waveforms and judged by that rule. It starts from the zero-length
+       constraint moved by the driver model's arrivals at the tap. On the
+       8-tap pair at 0.1/0.1 ns @@F6VALUES@@.
+     - tests/test_macro.py (a tap's delay from the macro clock pin just
+       inside and just past 10% of its macro delay, 505 ps passing against a
+       470 ps macro delay although 185 ps past a bare cell's 320 ps);
+       tests/test_macro_recovery.py (the written 8-tap recovery passes
+       0.1 ps past and fails 0.6 ps short in a deck written apart from the
+       project's decks); ``udspine check macro``.
+   * - K1
+     - The clock spine couples into the RESET_B spine where one edge falls
+       inside the other's ramp. At the 8-tap recovery boundary the RESET_B
+       delay from the macro pin to tap8 is 233.9 ps in the row, 264.1 ps
+       with CLK 1.4 ns later, and 239.8 ps with the mutual capacitors taken
+       out. A ramp behind the tail's resistance cannot hold the charge that
+       CLK couples in while buf_2's output swings, so a Miller factor from
+       the two spines' relative timing (clamped at 0) left the tap's edge
+       6.9 ps late and the coupling grounded 31.5 ps late.
+     - high
+     - Both driver cells' netlists run in one deck into their pi models,
+       the mutual capacitance between the two far ends, which gives 229.3 ps
+       at the boundary and 263.1 ps with CLK late. The estimate without the
+       mutual capacitance grounds it, and is run for recovery and removal,
+       the kinds whose two spines switch within each other's settling.
+     - ``udspine check macro`` (8-tap recovery @@K1VALUES@@).
+   * - K2
+     - The RESET_B edge at the taps is faster at the removal boundary than
+       in the model: 253.0 ps to tap8 in the row against 264.7 ps with
+       RESET_B 1 ns after CLK, 230.9 ps with the mutual capacitors taken out
+       against 239.6 ps before CLK. The tap cells load RESET_B less while
+       they settle from the CLK edge, which no linear pin capacitance holds,
+       and the modelled edge's 20% crossing comes 15 ps late.
+     - medium
+     - None in this change. The estimate is not gated; the regression is to
+       correct its residual (plan:regression:lhs-fit), and the direct
+       search's bracket takes each figure's measured error.
+     - ``udspine check macro`` (8-tap removal @@K2VALUES@@).
+   * - K3
+     - An alter of a PWL with 500 points or more is refused by ngspice with
+       ``alter: too many args.``, which the session did not read as an
+       error, so the step ran on the wave before.
+     - high
+     - The session fails on that line. A modelled waveform keeps the fewest
+       points that stay within 0.05% of the swing of it (Ramer, Douglas and
+       Peucker), and more than 480 is an error.
+     - tests/test_spice.py (500 points fail in ngspice, the line fails a
+       step); tests/test_taps.py (a waveform kept within its tolerance, one
+       needing more points refused).
+   * - K4
+     - The row family's setting (reltol 1e-4, trap, 40 ps, trtol 0.15) ran a
+       64-tap macro transient in 60 s and a CLK high step with its capture
+       pulse in 123 s, so the two 64-tap figures alone took 683 and 4216 s
+       (``udspine check macro --jobs 6`` before commit f7e0e7d). Candidates of
+       the row family at trtol 1 and 7 miss its 0.1% rule on the 8-tap
+       crosstalk deck's slews (0.22% at trtol 1).
+     - high
+     - The macro row deck forms a family of its own, whose sample is the
+       8-tap pair's recovery and removal bisected to 10 fs and every tap's
+       delay of the 64-tap pair's recovery undisturbed and at −180 ps. It
+       runs at reltol 1e-3, trap, 80 ps, trtol 0.15: 0.055 ps and 0.0044%
+       from the reference in 71.8 s against 245.9 s at the row family's
+       setting.
+     - ``udspine study settings --family macro`` at commit 885b814 with the
+       wave-for-wave refactor of commit eb58e7b in the tree
+       (reports/settings_macro_tt.md); tests/test_settings.py.
+   * - K5
+     - Sessions of one deck shared a run folder, so two workers running the
+       drivers' deck overwrote each other's table of pin waveforms, and one
+       run of ``udspine check macro`` ended on a missing file.
+     - medium
+     - A deck that writes a file runs in a session folder of its worker's
+       own.
+     - ``udspine check macro`` and ``udspine study macro`` on several
+       workers.
+   * - K6
+     - A pulse search whose estimate passes walked down to the floor without
+       a bound, so the 64-tap CLK high search walked 139 ps from an estimate
+       of 537.7 ps to 399 ps and reported no miss.
+     - medium
+     - The direct search's walk down takes as many doublings as its walk
+       up, and no fail inside them is an error naming the estimate.
+     - tests/test_macro.py (a width far below its estimate is an error).

@@ -7,12 +7,12 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import liberty, reduce, taps, wire
+from . import liberty, taps, wire
 from .bench import CELLS, EDGE_NS, Bench, BenchError, Levels, Wave
 from .kit import Kit
 from .pulses import least_width
 from .row import CLOCK, DATA_PINS, MacroRow
-from .search import RESOLUTION_NS, WIDENINGS, Search, SearchError, delay_within, held_and_captured, on_rail, worst
+from .search import WIDENINGS, Search, SearchError, delay_within, held_and_captured, on_rail, worst
 
 # macro-pin timing
 START_NS = 0.2
@@ -23,7 +23,7 @@ HELD_NS  = 3.0
 LONG_NS  = 2.0
 MEET_NS  = 1e-6
 
-# brackets: the direct search about the estimate, the estimate about the users' present method
+# brackets: the direct search about the estimate, the estimate about its seed
 DIRECT_HALF_WIDTH_NS   = 0.002
 ESTIMATE_HALF_WIDTH_NS = 0.005
 ESTIMATE_WIDENINGS     = 6
@@ -249,7 +249,8 @@ class Recovery(Case):
         first = START_NS + max(plan.lead(self.async_pin), plan.lead(self.clock))
         release = first + max(0.0, -value)
         clock = release + value
-        waves = {self.clock: plan.wave(self.clock, False, clock), self.async_pin: plan.wave(self.async_pin, False, release),
+        waves = {self.clock: plan.wave(self.clock, False, clock),
+                 self.async_pin: plan.wave(self.async_pin, False, release),
                  DATA_PINS[0]: _constant(plan, True), DATA_PINS[1]: _constant(plan, True)}
         probes = {tap: Probe(edge="rise", cross_ns=clock - plan.lead(self.clock)) for tap in plan.taps}
         return Step(waves, clock + plan.tail(self.clock) + SPINE_NS, probes, clock)
@@ -710,6 +711,7 @@ class Outcomes:
         self.case     = case
         self.failing  = {}
         self.notes    = {}
+        self.outcomes = {}
         self._reference = None
 
     def reference(self):
@@ -737,6 +739,12 @@ class Outcomes:
         return self._reference
 
     def passes(self, value):
+        """Whether a value passes at every tap; a value tried before is not run again."""
+        if value not in self.outcomes:
+            self.outcomes[value] = self._passes(value)
+        return self.outcomes[value]
+
+    def _passes(self, value):
         reference = self.reference()
         try:
             step = self.case.step(value, reference)

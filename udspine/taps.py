@@ -72,6 +72,7 @@ class SpineModel:
         self.taps      = taps
         self.names     = [f"{prefix}tap{index}" for index in range(1, taps + 1)]
         self._responses = {}
+        self._moments   = {}
 
     def loaded(self, farad):
         copy = reduce.Network(self.network.source)
@@ -97,11 +98,13 @@ class SpineModel:
     def pi(self, miller):
         return reduce.pi_model(self.loaded(self.pin_farad), miller)
 
-    def moments(self, tap, farad=None):
-        """First two moments in ns and ns^2 of a tap's transfer from the driver pin, couplings quiet."""
-        net = self.loaded(self.pin_farad if farad is None else farad)
-        metrics = reduce.tap_metrics(net, QUIET, [self.names[tap - 1]])[self.names[tap - 1]]
-        return metrics["m1"] * 1e9, metrics["m2"] * 1e18
+    def moments(self, tap):
+        """First two moments in ns and ns^2 of a tap's transfer from the driver pin, with the tap pins of a
+        whole pulse and the couplings quiet."""
+        if tap not in self._moments:
+            metrics = reduce.tap_metrics(self.loaded(self.pin_farad), QUIET, [self.names[tap - 1]])
+            self._moments[tap] = (metrics[self.names[tap - 1]]["m1"] * 1e9, metrics[self.names[tap - 1]]["m2"] * 1e18)
+        return self._moments[tap]
 
     def response(self, edge, slew_ns):
         """Every tap of one edge of the driver model behind its resistance into the pi model, couplings quiet,
@@ -150,7 +153,6 @@ class PairDrivers:
         self.spines  = spines
         self.pins    = list(spines)
         self.mutual  = mutual
-        self.levels  = None
         cells = sorted(set(drivers.values()))
         instances = []
         for pin in self.pins:
@@ -277,7 +279,8 @@ def _kept(times, volts, vdd):
         if last - first < 2:
             continue
         inside = slice(first + 1, last)
-        line = volts[first] + (volts[last] - volts[first]) * (times[inside] - times[first]) / (times[last] - times[first])
+        slope = (volts[last] - volts[first]) / (times[last] - times[first])
+        line = volts[first] + slope * (times[inside] - times[first])
         errors = numpy.abs(volts[inside] - line)
         worst = int(numpy.argmax(errors))
         if errors[worst] > tolerance:

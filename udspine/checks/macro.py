@@ -22,7 +22,8 @@ LONG_LABELS  = ("recovery_rising RESET_B rise", "min_pulse_width CLK high")
 STUDY_HALF_WIDTH_NS = 0.032
 
 ID = re.compile(r"^(?P<layer>met[1-4])_w(?P<width>[0-9p]+)_(?P<cell>\w+?_\d)_(?P<pin>[A-Z_]+?)_t(?P<taps>\d+)_n0_"
-                r"(?P<driver>[a-z]\w*?_\d)_l(?P<lead>[0-9p]+)_pair_(?P<partner>[A-Z_]+?)_(?P<partner_driver>[a-z]\w*?_\d)$")
+                r"(?P<driver>[a-z]\w*?_\d)_l(?P<lead>[0-9p]+)_pair_(?P<partner>[A-Z_]+?)_"
+                r"(?P<partner_driver>[a-z]\w*?_\d)$")
 
 
 class MacroCheckError(Exception):

@@ -5,7 +5,6 @@
 import math
 import time
 from dataclasses import replace
-from pathlib import Path
 
 from .. import driver, macro, tables
 from ..bench import Bench
