@@ -792,19 +792,20 @@ def search_case(outcomes, case, centre, half_width, widenings):
     return Search(outcomes.passes).centred(centre, half_width, widenings), False
 
 
-def worst_over_cases(engine, figure_cases, centres, half_width, widenings, label):
+def worst_over_cases(engine, figure_cases, centres, half_width, widenings, label, at=None):
     """The figure's value on one engine: its first case searched about its centre, each other case tried at
-    the worst value so far and searched only where it fails there."""
+    the worst value so far and searched only where it fails there. Given a value found elsewhere, every case
+    is first tried at it, and the value is None where every case passes there."""
     order = sorted(figure_cases, key=lambda case: -centres[case.label])
     result = {"value": None, "case": None, "tap": None, "floor": False, "cases": {}}
-    outcomes_of = {}
     for case in order:
-        outcomes = outcomes_of[case.label] = Outcomes(engine, case)
+        outcomes = Outcomes(engine, case)
+        worst_so_far = result["value"] if result["value"] is not None else at
         try:
-            if result["value"] is not None and outcomes.passes(result["value"]):
-                result["cases"][case.label] = {"value": None, "passes_at": result["value"], "tap": None}
+            if worst_so_far is not None and outcomes.passes(worst_so_far):
+                result["cases"][case.label] = {"value": None, "passes_at": worst_so_far, "tap": None}
                 continue
-            centre = centres[case.label] if result["value"] is None else max(centres[case.label], result["value"])
+            centre = centres[case.label] if worst_so_far is None else max(centres[case.label], worst_so_far)
             value, at_floor = search_case(outcomes, case, centre, half_width, widenings)
         except (SearchError, BenchError) as error:
             raise MacroError(f"{label}, {case.label}: {error}") from None
@@ -881,22 +882,28 @@ def seed(model, plan, figure, tap, zero_length):
 
 def estimate(model, plan, figure, root, corner, load_pf, cache, zero_length, mutual=True, centre=None):
     """The model estimate: one tap cell searched on each candidate tap's modelled waveforms by the macro rule,
-    the greatest over the taps, with the value of each case and tap. The first tap's search starts from its
-    seed, or from a centre if given, and every later tap's from the value found before it."""
+    the greatest over the taps. The first tap is searched from its seed, or from a centre if given; every
+    later tap is tried at the greatest value so far and searched only where it fails there."""
     figure_cases = cases(plan, figure)
-    per_tap, transients, half_width = {}, 0, ESTIMATE_HALF_WIDTH_NS
+    per_tap, transients, worst_so_far = {}, 0, None
     for tap in candidate_taps(model, plan, figure):
-        if centre is None:
-            centre = seed(model, plan, figure, tap, zero_length)
+        if worst_so_far is None:
+            centres = {case.label: seed(model, plan, figure, tap, zero_length) if centre is None else centre
+                       for case in figure_cases}
+            half_width = ESTIMATE_HALF_WIDTH_NS
+        else:
+            centres, half_width = {case.label: worst_so_far for case in figure_cases}, DIRECT_HALF_WIDTH_NS
         engine = TapEngine(model, tap, root, corner, plan, load_pf, cache, mutual)
         try:
-            per_tap[tap] = worst_over_cases(engine, figure_cases, {case.label: centre for case in figure_cases},
-                                            half_width, ESTIMATE_WIDENINGS, f"{figure.label} estimate at tap{tap}")
+            per_tap[tap] = worst_over_cases(engine, figure_cases, centres, half_width, ESTIMATE_WIDENINGS,
+                                            f"{figure.label} estimate at tap{tap}", worst_so_far)
         finally:
             engine.close()
         transients += engine.transients
-        centre, half_width = per_tap[tap]["value"], DIRECT_HALF_WIDTH_NS
-    tap, value = greatest_over_taps({tap: found["value"] for tap, found in per_tap.items()})
+        if per_tap[tap]["value"] is not None:
+            worst_so_far = max(per_tap[tap]["value"], worst_so_far if worst_so_far is not None else -math.inf)
+    tap, value = greatest_over_taps({tap: found["value"] for tap, found in per_tap.items()
+                                     if found["value"] is not None})
     centres = {}
     for case in figure_cases:
         searched = [found["cases"][case.label]["value"] for found in per_tap.values()

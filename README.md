@@ -5,7 +5,7 @@ README.md  udspine set-up and use
 -->
 # udspine
 
-udspine characterises the boundary timing of sky130 macros whose clock and asynchronous reset or set pins run along long spines to rows of sky130_fd_sc_hd flops. Every number it writes comes from its own ngspice runs on the installed kit. The first release characterises the kit cells at zero spine length: sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__dfrtp_1 at the tt corner, with dfrtp_1's setup, hold, recovery, removal and minimum pulse widths found by bisection. It also holds the hand model of a spine, read from Magic's own technology terms and calibrated against Magic, with its pi, T and L ladders and its Elmore delay, and the spines themselves, laid out and extracted by Magic as networks with a named node at the driver and at every tap.
+udspine characterises the boundary timing of sky130 macros whose clock and asynchronous reset or set pins run along long spines to rows of sky130_fd_sc_hd flops. Every number it writes comes from its own ngspice runs on the installed kit. The first release characterises the kit cells at zero spine length: sky130_fd_sc_hd__buf_2, sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__dfrtp_1 at the tt corner, with dfrtp_1's setup, hold, recovery, removal and minimum pulse widths found by bisection. It also holds the hand model of a spine, read from Magic's own technology terms and calibrated against Magic, with its pi, T and L ladders and its Elmore delay, and the spines themselves, laid out and extracted by Magic as networks with a named node at the driver and at every tap. dfrtp_1 is also characterised at the macro pins of a clock and RESET_B pair of 8 and of 64 taps, by direct search on the transistor-level row beside a model estimate (section 7).
 
 ## 1 Set-up
 
