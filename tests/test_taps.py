@@ -7,7 +7,7 @@ import pytest
 from conftest import CASES
 from test_waves import levels
 
-from udspine import taps
+from udspine import reduce, taps
 from udspine.bench import Wave
 from udspine.row import read_pair
 from udspine.taps import KEPT_SHARE, MOST_POINTS, TapModelError, TriangleError
@@ -134,3 +134,15 @@ def test_short_pulse_is_refused_at_the_far_tap(kit, local_root):
     with pytest.raises(TriangleError, match="short of the input threshold"):
         taps.pulse_peak(*short, True, 1.0, 1.5, THRESHOLD, "CLK at tap8")
     assert taps.pulse_peak(*long, True, 1.0, 11.0, THRESHOLD, "CLK at tap8") > kit.vdd * (1 - PCT / 100)
+
+
+# ------------------------------------------------------------------------------
+# one tap's transfer
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("m1, m2", [(0.05, 0.002), (0.02, 0.0009), (0.0, 0.0)])
+def test_one_tap_steps_as_the_arrays_do(m1, m2):
+    times = numpy.concatenate((numpy.linspace(0.0, 1.0, 400), numpy.linspace(1.02, 3.0, 60)))
+    wave = numpy.clip((times - 0.3) / 0.2, 0.0, 1.0) - numpy.clip((times - 1.5) / 0.3, 0.0, 1.0)
+    expected = reduce.filtered_taps(times, wave, [(m1, m2)])[0]
+    assert numpy.max(numpy.abs(taps.filtered_tap(times, wave, m1, m2) - expected)) < 1e-12
