@@ -1123,3 +1123,41 @@ names were run on the row outside the checks while this change was built.
      - The direct search's walk down takes as many doublings as its walk
        up, and no fail inside them is an error naming the estimate.
      - tests/test_macro.py (a width far below its estimate is an error).
+
+The study of ``udspine study macro`` at commit bd57e08
+(reports/macro_study_tt.md) ran every figure of both pairs at 0.35/0.7 ns
+and of the 64-tap pair at 0.1/0.1 ns, 39 searches and 1814 transients in
+3078 s on 5 workers. The table below gives the estimate's worst error per
+kind over its points, against the direct search; these errors size the
+direct search's bracket in CI (``data/estimate_errors_tt.csv``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - kind
+     - 8 taps (ps)
+     - 64 taps (ps)
+   * - recovery
+     - −3.0
+     - +22.0
+   * - removal
+     - −11.8
+     - −18.0
+   * - min_pulse_width
+     - 0.0
+     - −41.8
+   * - setup
+     - +2.3
+     - +29.8
+   * - hold
+     - −1.5
+     - −27.8
+
+Removal on the 64-tap pair binds in the middle of the row (tap31 at
+0.1/0.1 ns, tap32 at 0.35/0.7 ns), as the candidate taps at the turning
+points of the arrival difference allow. D_FAR's hold on the 64-tap pair is
++340.9 ps rising and +369.0 ps falling at 0.1/0.1 ns, where the zero-length
+table gives −44.8 and −38.2 ps (case C1). At 0.35/0.7 ns every pulse width
+of both pairs lies at the macro-pin floor, where the two ramps of the pin's
+own transition meet (583.3 ps for CLK, 1166.7 ps for RESET_B).
