@@ -251,8 +251,8 @@ that are not built yet. The table gives each case with its fix and status.
      - Built at the macro pins: setup and hold of D_NEAR and D_FAR to the
        macro CLK pin on both edges, every tap judged, in
        ``udspine check macro`` (section 9). On the 8-tap pair at 0.1/0.1 ns
-       hold is +93.9 to +94.7 ps (``udspine check macro`` at commit
-       3e5d544) where the zero-length table plus the clock spine's Elmore
+       hold is +94.0 to +94.8 ps (``udspine check macro`` at commit
+       ee359c0) where the zero-length table plus the clock spine's Elmore
        delay gives −43.6 ps. The macro
        Liberty and the unseen-spine check are not built yet
        (plan:output:macro-liberty, plan:regression:held-out-scoring).
@@ -1000,7 +1000,7 @@ names were run on the row outside the checks while this change was built.
        peaks at 1.22 V and every flop still captures, so refusing pulses
        short of 1.62 V put the estimate at 537.7 ps (+138.8 ps, run of
        ``udspine check macro`` before commit f7e0e7d). The estimate is
-       357.4 ps (−41.7 ps, ``udspine check macro`` at commit 3e5d544), a
+       357.4 ps (−41.7 ps, ``udspine check macro`` at commit ee359c0), a
        triangle peaking at 1.27 V at tap64. At 400 ps the reduced load
        gives 1.43 V at the driver pin and 1.38 V at tap64, the full
        extracted network with the same linear pin capacitance 1.43 and
@@ -1017,11 +1017,13 @@ names were run on the row outside the checks while this change was built.
      - high
      - The 64-tap pair of section 7 (clkbuf_8 on both spines, RESET_B load
        332.50 fF against 909.13 fF) runs recovery and the CLK high width at
-       0.1/0.1 ns in ``udspine check macro``: recovery −202.4 ps and the
+       0.1/0.1 ns in ``udspine check macro``: recovery −202.5 ps and the
        CLK high width 399.1 ps, both bound at tap64, against estimates of
        −181.5 and 357.4 ps and the present method's −123.2 and 175.2 ps
-       (at commit 3e5d544).
-     - ``udspine check macro`` in ``make test``, reports/macro_tt.md.
+       (at commit ee359c0).
+     - ``udspine check macro`` in ``make test``, reports/macro_tt.md; in the
+       clean-clone run of ``.ci/run`` on 2 cores at commit ee359c0 the step
+       took 409 s and 664 transients, and the whole run 1512 s.
    * - F6
      - The zero-length table plus the arrival difference missed the 8-tap
        recovery by 20.7 ps, 16.8 ps of it because the table's 10% allowance
@@ -1034,11 +1036,11 @@ names were run on the row outside the checks while this change was built.
        dfrtp_1 on each tap that can bind, driven by that tap's modelled
        waveforms and judged by that rule. It starts from the zero-length
        constraint moved by the driver model's arrivals at the tap. On the
-       8-tap pair at 0.1/0.1 ns the direct recovery is −96.8 ps (tap7
+       8-tap pair at 0.1/0.1 ns the direct recovery is −96.7 ps (tap7
        binds), the estimate −100.2 ps, without the mutual capacitance
        −68.1 ps, and the present method −213.3 ps. The estimates of setup,
        hold and the CLK widths lie within 2.1 ps of the direct values
-       (``udspine check macro`` at commit 3e5d544).
+       (``udspine check macro`` at commit ee359c0).
      - tests/test_macro.py (a tap's delay from the macro clock pin just
        inside and just past 10% of its macro delay, 505 ps passing against a
        470 ps macro delay although 185 ps past a bare cell's 320 ps);
@@ -1060,8 +1062,8 @@ names were run on the row outside the checks while this change was built.
        at the boundary and 263.1 ps with CLK late. The estimate without the
        mutual capacitance grounds it, and is run for recovery and removal,
        the kinds whose two spines switch within each other's settling.
-     - ``udspine check macro`` (8-tap recovery −96.8 ps direct against −100.2 ps estimated with the
-       mutual capacitance and −68.1 ps without it, at commit 3e5d544).
+     - ``udspine check macro`` (8-tap recovery −96.7 ps direct against −100.2 ps estimated with the
+       mutual capacitance and −68.1 ps without it, at commit ee359c0).
    * - K2
      - The RESET_B edge at the taps is faster at the removal boundary than
        in the model: 253.0 ps to tap8 in the row against 264.7 ps with
@@ -1073,8 +1075,8 @@ names were run on the row outside the checks while this change was built.
      - None in this change. The estimate is not gated; the regression is to
        correct its residual (plan:regression:lhs-fit), and the direct
        search's bracket takes each figure's measured error.
-     - ``udspine check macro`` (8-tap removal 246.3 ps direct against 231.1 ps estimated, and the
-       RESET_B low width 374.6 against 362.2 ps, at commit 3e5d544).
+     - ``udspine check macro`` (8-tap removal 246.2 ps direct against 231.1 ps estimated, and the
+       RESET_B low width 374.7 against 362.2 ps, at commit ee359c0).
    * - K3
      - An alter of a PWL with 500 points or more is refused by ngspice with
        ``alter: too many args.``, which the session did not read as an

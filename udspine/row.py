@@ -126,7 +126,6 @@ class MacroRow:
         self.pin     = self.partner.pin
         self.prefix  = f"{self.pin.lower()}_"
         self.network_text, self.nets = read_pair(network_path, self.taps, self.prefix)
-        self.network_path = Path(network_path)
         self.subckt  = drawn.name
 
     @property
