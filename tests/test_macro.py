@@ -9,7 +9,8 @@ from conftest import CASES
 from test_waves import levels
 
 from udspine import layout
-from udspine.checks.macro import MacroCheckError, misses, pair_named, pair_of, read_errors, windows
+from udspine.checks.macro import (MacroCheckError, misses, pair_named, pair_of, read_errors, search_notes,
+                                   windows)
 from udspine.macro import (Figure, MacroError, Outcomes, Plan, Recovery, Verdict, greatest_over_taps, half_width_ns,
                            search_direct)
 from udspine.row import MacroRow, RowError, read_pair
@@ -223,6 +224,22 @@ def test_closed_window_is_a_miss():
 
 def test_recovery_alone_has_no_window():
     assert windows([found("recovery", -0.0967)]) == []
+
+
+def test_triangle_note_of_the_estimate_is_reported():
+    result = {"figure": "min_pulse_width CLK high",
+              "direct": {"cases": {"Q rising": {"value": 0.3991, "note": ""}}},
+              "estimate": {"taps": {64: {"cases": {"Q rising": {"value": 0.3574,
+                                                                "note": "a triangle at tap64, peaking at 1.270 V"}}},
+                                    1: {"cases": {"Q rising": {"value": None, "passes_at": 0.3574}}}}}}
+    assert search_notes(result) == ["- min_pulse_width CLK high, estimate at tap64, Q rising: "
+                              "a triangle at tap64, peaking at 1.270 V"]
+
+
+def test_no_note_gives_no_line():
+    result = {"figure": "recovery_rising RESET_B rise", "direct": {"cases": {"recovery": {"note": ""}}},
+              "estimate": {"taps": {8: {"cases": {"recovery": {"note": ""}}}}}}
+    assert search_notes(result) == []
 
 
 # ------------------------------------------------------------------------------

@@ -504,6 +504,7 @@ def check_reset_pulse(arguments):
 def _macros(root, kit, selection, arguments, command, title, stem, errors_to=None):
     kit.extract(sorted({kit.cell_name(cell) for drawn, _, _ in selection.values()
                         for cell in (drawn.spine.cell, drawn.spine.driver, drawn.partner.driver)}))
+    command += " --no-cache" if arguments.no_cache else ""
     errors, half_width = {}, macro_check.STUDY_HALF_WIDTH_NS
     if errors_to is None:
         errors, half_width = macro_check.read_errors(macro_check.errors_path(root, kit.corner)), None

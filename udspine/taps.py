@@ -29,7 +29,7 @@ class TapModelError(Exception):
 
 
 class TriangleError(TapModelError):
-    """A pulse that peaks short of its rail at a tap."""
+    """A modelled pulse that does not pass the cell's input threshold at a tap."""
 
 
 # ------------------------------------------------------------------------------

@@ -197,6 +197,19 @@ def _binding(found):
     return f"{tap}, {found['case']}"
 
 
+def search_notes(result):
+    """Lines of the notes that a figure's searches left at the values they found."""
+    found = [("direct", None, result["direct"])]
+    found += [("estimate", tap, per_tap) for tap, per_tap in result["estimate"].get("taps", {}).items()]
+    lines = []
+    for search, tap, figure_found in found:
+        for case, outcome in figure_found.get("cases", {}).items():
+            if outcome.get("note"):
+                where = f"{search} at tap{tap}" if tap is not None else search
+                lines.append(f"- {result['figure']}, {where}, {case}: {outcome['note']}")
+    return lines
+
+
 def report(results, counts, kit, command, commit, seconds, workers, title):
     lines = [f"# {title} at {kit.corner}", "",
              f"Made by `{command}` at commit {commit}, in {seconds:.0f} s on {workers} workers, "
@@ -221,10 +234,11 @@ def report(results, counts, kit, command, commit, seconds, workers, title):
              "driver cells' netlists into the pi models of their spines with the mutual capacitance between "
              "their far ends, and each tap's waveform by its two-moment transfer. Without the mutual capacitance "
              "each pi model grounds it; this differs only where both spines switch within each other's "
-             "settling, so it is run for recovery and removal. A pulse that peaks short of its rail at a tap is "
-             "refused by the estimate as a fail. The present method is the zero-length constraint of "
-             "lib/udspine_full_tt.lib at the macro-pin transitions plus the far-tap Elmore delay of the reset "
-             "spine for recovery and of the clock spine for removal and hold.", ""]
+             "settling, so it is run for recovery and removal. A pulse that does not pass the cell's input "
+             "threshold at a tap is refused by the estimate as a fail; one that passes it and peaks short of "
+             "the band of its rail is kept and noted as a triangle. The present method is the zero-length "
+             "constraint of lib/udspine_full_tt.lib at the macro-pin transitions plus the far-tap Elmore delay "
+             "of the reset spine for recovery and of the clock spine for removal and hold.", ""]
     groups = {}
     for result in results:
         groups.setdefault((result["macro"], tuple(result["point"])), []).append(result)
@@ -246,6 +260,9 @@ def report(results, counts, kit, command, commit, seconds, workers, title):
                          f"{_ps(present['zero_length'])} | {_ps(present['elmore'])} | "
                          f"{direct['half_width'] * 1000:.1f} | {direct['transients']}, {estimate['transients']} | "
                          f"{result['seconds']:.0f} |")
+        notes = [line for result in members for line in search_notes(result)]
+        if notes:
+            lines += ["", "The searches left the notes below at the values they found."] + [""] + notes
         section += 1
         lines.append("")
     lines += [f"## {section} Windows", "",

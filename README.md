@@ -124,7 +124,7 @@ A macro is a clock and RESET_B pair of dfrtp_1 rows as `udspine check extraction
 
 The rules are those of the zero-length tables (section 3), applied at every tap, and a step passes only when every tap passes. A clock-to-output delay runs from the macro clock pin, or from the macro RESET_B pin for its pulse, so the 10% allowance is of the macro-pin-to-output delay. The reference of each step uses the same data pattern as the step itself. The tap that fails at the greatest failing value binds, and the report names it with its case.
 
-The direct search starts from a bracket about the model estimate whose half-width is 2 ps plus the estimate's worst measured error of that figure at the nearest tap count, doubled up to four times either way, and a bracket that holds no change of outcome after that is an error naming the estimate. The measured errors are the generated file `data/estimate_errors_tt.csv`, which `udspine study macro` writes. A figure of several cases searches first the case that the estimate finds binding, and tries each other case at the value found, searching it only where it fails there. The estimate searches one bare dfrtp_1 on each tap that can bind: the D pin's own tap, or both ends and every tap where the modelled arrivals turn. The first tap's search starts from the zero-length constraint moved by the driver model's arrivals at that tap, and each later tap is tried at the greatest value so far. The tap cell's CLK and RESET_B come from one ngspice run of both driver cells' netlists, each into the pi model of its spine with the mutual capacitance joined between their far ends, and each tap's waveform follows by its two-moment transfer from the driver pin. The estimate is the greatest over those taps. Without the mutual capacitance each pi model grounds it. A pulse that peaks short of its rail at a tap is refused by the estimate as a fail. Beside both stands the users' present method: the zero-length constraint of `lib/udspine_full_tt.lib` at the macro-pin transitions plus the far-tap Elmore delay of the spine whose lateness makes the constraint larger (RESET_B for recovery, CLK for removal and hold, none for setup and pulse widths).
+The direct search starts from a bracket about the model estimate whose half-width is 2 ps plus the estimate's worst measured error of that figure at the nearest tap count, doubled up to four times either way, and a bracket that holds no change of outcome after that is an error naming the estimate. The measured errors are the generated file `data/estimate_errors_tt.csv`, which `udspine study macro` writes. A figure of several cases searches first the case that the estimate finds binding, and tries each other case at the value found, searching it only where it fails there. The estimate searches one bare dfrtp_1 on each tap that can bind: the D pin's own tap, or both ends and every tap where the modelled arrivals turn. The first tap's search starts from the zero-length constraint moved by the driver model's arrivals at that tap, and each later tap is tried at the greatest value so far. The tap cell's CLK and RESET_B come from one ngspice run of both driver cells' netlists, each into the pi model of its spine with the mutual capacitance joined between their far ends, and each tap's waveform follows by its two-moment transfer from the driver pin. The estimate is the greatest over those taps. Without the mutual capacitance each pi model grounds it. A pulse that does not pass the cell's input threshold at a tap is refused by the estimate as a fail; one that passes it and peaks short of the band of its rail is kept, and the report notes it as a triangle. Beside both stands the users' present method: the zero-length constraint of `lib/udspine_full_tt.lib` at the macro-pin transitions plus the far-tap Elmore delay of the spine whose lateness makes the constraint larger (RESET_B for recovery, CLK for removal and hold, none for setup and pulse widths).
 
 `udspine check macro` runs every figure of the 8-tap pair and recovery and the CLK high pulse width of the 64-tap pair, at 0.1/0.1 ns, and fails when a figure is not found or recovery plus removal or setup plus hold is not positive. `udspine study macro` runs every figure of both pairs at 0.35/0.7 ns and of the 64-tap pair at 0.1/0.1 ns. The macro row deck forms a simulator-settings family of its own (section 1), chosen by `udspine study settings --family macro`.
 
