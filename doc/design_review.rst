@@ -1046,7 +1046,12 @@ names were run on the row outside the checks while this change was built.
        470 ps macro delay although 185 ps past a bare cell's 320 ps);
        tests/test_macro_recovery.py (the written 8-tap recovery passes
        0.1 ps past and fails 0.6 ps short in a deck written apart from the
-       project's decks); ``udspine check macro``.
+       project's decks); tests/test_macro_figures.py (the written 8-tap
+       removal, CLK high width, D_FAR rising setup and D_NEAR rising hold
+       each pass 1 ps past and fail 1 ps short in decks and rules written
+       apart from the project's; a probe run outside the suite moved each
+       written value 5 ps either way, and the test failed on all four
+       each way); ``udspine check macro``.
    * - K1
      - The clock spine couples into the RESET_B spine where one edge falls
        inside the other's ramp. At the 8-tap recovery boundary the RESET_B
@@ -1125,11 +1130,21 @@ names were run on the row outside the checks while this change was built.
      - The direct search's walk down takes as many doublings as its walk
        up, and no fail inside them is an error naming the estimate.
      - tests/test_macro.py (a width far below its estimate is an error).
+   * - K7
+     - Two commands run in one tree at once that extract the same pair
+       layout write into one Magic folder, and one run of
+       ``udspine study macro`` beside ``udspine check macro`` ended on a
+       missing ``flat.ext``.
+     - low
+     - None in this change. The commands of one tree must be run one at a
+       time, as ``make test`` and ``make study`` run them.
+     - None; an open weakness.
 
-The study of ``udspine study macro`` at commit bd57e08
+The study of ``udspine study macro --no-cache`` at commit 4fb8003
 (reports/macro_study_tt.md) ran every figure of both pairs at 0.35/0.7 ns
-and of the 64-tap pair at 0.1/0.1 ns, 39 searches and 1814 transients in
-3078 s on 5 workers. The table below gives the estimate's worst error per
+and of the 64-tap pair at 0.1/0.1 ns, 39 searches and 1686 transients in
+2616 s on 6 workers. Its figures equal those of the first study, run with
+the cache at commit bd57e08 in 3078 s on 5 workers. The table below gives the estimate's worst error per
 kind over its points, against the direct search; these errors size the
 direct search's bracket in CI (``data/estimate_errors_tt.csv``).
 

@@ -2,10 +2,8 @@
 # test_macro_recovery.py  written macro recovery against a deck of its own
 # ------------------------------------------------------------------------------
 
-import re
-
 import pytest
-from conftest import CASES, ROOT, measures, ngspice_batch
+from conftest import CASES, ROOT, measures, ngspice_batch, written_macro_figure
 
 from udspine.checks import extraction
 from udspine.checks.macro import POINT, SHORT_TAPS, pair_of
@@ -18,21 +16,6 @@ EARLY_NS  = 1.5
 CLOCK_NS  = 2.0
 RAMP_NS   = 0.1 / 0.6
 VOUT      = 0.9
-
-
-def written_recovery(name):
-    """The direct recovery of a macro at 0.1/0.1 ns in the committed report, in ns."""
-    if not REPORT.is_file():
-        pytest.fail(f"{REPORT} is missing; run udspine check macro and commit its report", pytrace=False)
-    text = REPORT.read_text()
-    section = re.search(rf"^## \d+ {re.escape(name)} at {POINT.clock_ns:g}/{POINT.other_ns:g} ns$(.*?)(?=^## |\Z)",
-                        text, re.M | re.S)
-    if section is None:
-        pytest.fail(f"{REPORT} has no section of {name}", pytrace=False)
-    row = re.search(rf"^\| {re.escape(FIGURE)} \| (-?[0-9.]+) \|", section.group(1), re.M)
-    if row is None:
-        pytest.fail(f"{REPORT} gives no direct {FIGURE} of {name}", pytrace=False)
-    return float(row.group(1)) / 1000
 
 
 def ramp(start_high, at_ns):
@@ -60,7 +43,7 @@ def macro(label, recovery_ns, taps):
 @pytest.mark.spice
 def test_written_macro_recovery_against_a_deck_of_its_own(kit, tmp_path):
     drawn = pair_of(kit, SHORT_TAPS)
-    recovery = written_recovery(drawn.name)
+    recovery = written_macro_figure(REPORT, drawn.name, POINT, FIGURE)
     result = extraction.extract_layout(str(ROOT), "tt", drawn, kit)
     assert result["refused"] is None, result["refused"]
     network = ROOT / "build" / "tt" / "spines" / drawn.name / "network.sp"
