@@ -185,10 +185,6 @@ MACRO_BRACKETS_NS = {"recovery_rising RESET_B rise": (-0.15, -0.05), "removal_ri
 MACRO_NEAR_NS     = -0.18
 
 
-def _near_text():
-    return "its boundary" if MACRO_NEAR_NS is None else f"{MACRO_NEAR_NS * 1000:g} ps"
-
-
 def macro_sample(root, corner, setting, kit, prepared):
     figures = {}
     for taps, entry in prepared["macros"].items():
@@ -446,7 +442,7 @@ def report(samples, chosen, kit, command, commit, seconds, workers):
                          for label, (low, high) in MACRO_BRACKETS_NS.items())
     rows["macro"] = [f"| macro | macro.sp | the {macro_check.SHORT_TAPS}-tap {_short(FLOP)} pair at "
                      f"{macro_check.POINT.label}: {brackets}; the {macro_check.LONG_TAPS}-tap pair: every tap's "
-                     f"clock-to-output delay of recovery undisturbed and at {_near_text()} | "
+                     f"clock-to-output delay of recovery undisturbed and at {MACRO_NEAR_NS * 1000:g} ps | "
                      f"{counts.get(('macro', 'constraint'), 0)} constraints, {counts.get(('macro', 'delay'), 0)} "
                      f"delays |"]
     rows["driver and pi"] = []
