@@ -1140,11 +1140,12 @@ names were run on the row outside the checks while this change was built.
        time, as ``make test`` and ``make study`` run them.
      - None; an open weakness.
 
-The study of ``udspine study macro --no-cache`` at commit 4fb8003
-(reports/macro_study_tt.md) ran every figure of both pairs at 0.35/0.7 ns
-and of the 64-tap pair at 0.1/0.1 ns, 39 searches and 1686 transients in
-2616 s on 6 workers. Its figures equal those of the first study, run with
-the cache at commit bd57e08 in 3078 s on 5 workers. The table below gives the estimate's worst error per
+The study of ``udspine study macro --jobs 8 --no-cache`` at commit
+b043c7c (reports/macro_study_tt.md) ran every figure of both pairs at
+0.35/0.7 ns and of the 64-tap pair at 0.1/0.1 ns, 39 searches and 1686
+transients in 1962 s on 8 workers. Its figures equal those of the runs at
+commit 4fb8003 (6 workers, without the cache) and at commit bd57e08 (5
+workers, with the cache). The table below gives the estimate's worst error per
 kind over its points, against the direct search; these errors size the
 direct search's bracket in CI (``data/estimate_errors_tt.csv``).
 
