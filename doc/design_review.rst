@@ -1016,7 +1016,8 @@ names were run on the row outside the checks while this change was built.
      - The 64-tap pair must run in CI, inside section 4's limits.
      - high
      - The 64-tap pair of section 7 (clkbuf_8 on both spines, RESET_B load
-       332.50 fF against 909.13 fF) runs recovery and the CLK high width at
+       332.50 fF against 909.13 fF in ``udspine check extraction`` at commit
+       07b7209) runs recovery and the CLK high width at
        0.1/0.1 ns in ``udspine check macro``: recovery −202.5 ps and the
        CLK high width 399.1 ps, both bound at tap64, against estimates of
        −181.5 and 357.4 ps and the present method's −123.2 and 175.2 ps
@@ -1044,14 +1045,13 @@ names were run on the row outside the checks while this change was built.
      - tests/test_macro.py (a tap's delay from the macro clock pin just
        inside and just past 10% of its macro delay, 505 ps passing against a
        470 ps macro delay although 185 ps past a bare cell's 320 ps);
-       tests/test_macro_recovery.py (the written 8-tap recovery passes
-       0.1 ps past and fails 0.6 ps short in a deck written apart from the
-       project's decks); tests/test_macro_figures.py (the written 8-tap
-       removal, CLK high width, D_FAR rising setup and D_NEAR rising hold
-       each pass 1 ps past and fail 1 ps short in decks and rules written
-       apart from the project's; a probe run outside the suite moved each
-       written value 5 ps either way, and the test failed on all four
-       each way); ``udspine check macro``.
+       tests/test_macro_figures.py (in decks and rules written apart from
+       the project's, the written 8-tap recovery passes 0.1 ps past and
+       fails 0.6 ps short, and the removal, CLK high width, D_FAR rising
+       setup and D_NEAR rising hold each pass 1 ps past and fail 1 ps
+       short; probes run outside the suite moved the recovery 1 ps and each
+       other value 5 ps either way, and the test failed on each figure each
+       way); ``udspine check macro``.
    * - K1
      - The clock spine couples into the RESET_B spine where one edge falls
        inside the other's ramp. At the 8-tap recovery boundary the RESET_B

@@ -2,7 +2,6 @@
 # conftest.py  repository paths, kit and built library
 # ------------------------------------------------------------------------------
 
-import re
 import subprocess
 from pathlib import Path
 
@@ -103,20 +102,6 @@ def ngspice_batch(folder, deck, timeout=300):
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL, timeout=timeout)
     return result.stdout.splitlines(), result.stdout[-2000:] + result.stderr[-2000:]
-
-
-def written_macro_figure(report, name, point, figure):
-    """A figure's direct value at a point in a committed macro report, in ns; a missing one fails the test."""
-    if not report.is_file():
-        pytest.fail(f"{report} is missing; run udspine check macro and commit its report", pytrace=False)
-    section = re.search(rf"^## \d+ {re.escape(name)} at {point.clock_ns:g}/{point.other_ns:g} ns$(.*?)(?=^## |\Z)",
-                        report.read_text(), re.M | re.S)
-    if section is None:
-        pytest.fail(f"{report} has no section of {name}", pytrace=False)
-    row = re.search(rf"^\| {re.escape(figure)} \| (-?[0-9.]+) \|", section.group(1), re.M)
-    if row is None:
-        pytest.fail(f"{report} gives no direct {figure} of {name}", pytrace=False)
-    return float(row.group(1)) / 1000
 
 
 def measures(lines, names, scale=1.0):

@@ -233,7 +233,7 @@ def test_triangle_note_of_the_estimate_is_reported():
                                                                 "note": "a triangle at tap64, peaking at 1.270 V"}}},
                                     1: {"cases": {"Q rising": {"value": None, "passes_at": 0.3574}}}}}}
     assert search_notes(result) == ["- min_pulse_width CLK high, estimate at tap64, Q rising: "
-                              "a triangle at tap64, peaking at 1.270 V"]
+                                    "a triangle at tap64, peaking at 1.270 V"]
 
 
 def test_no_note_gives_no_line():

@@ -2,12 +2,13 @@
 # test_macro_figures.py  written macro figures against decks of their own
 # ------------------------------------------------------------------------------
 
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
 import pytest
-from conftest import CASES, FLOP, ROOT, ngspice_batch, written_macro_figure
+from conftest import CASES, FLOP, ROOT, ngspice_batch
 
 from udspine.checks import extraction
 from udspine.checks.macro import POINT, SHORT_TAPS, pair_of
@@ -16,7 +17,9 @@ REPORT       = ROOT / "reports" / "macro_tt.md"
 CLOCK_DRIVER = "sky130_fd_sc_hd__clkbuf_8"
 RESET_DRIVER = "sky130_fd_sc_hd__buf_2"
 TAPS         = list(range(1, SHORT_TAPS + 1))
-STEP_NS      = 0.001
+# steps past and short of each written value; recovery's are the tightest its 0.5 ps search allows
+STEPS_NS     = {"recovery": (0.0001, 0.0006), "removal": (0.001, 0.001), "width": (0.001, 0.001),
+                "setup": (0.001, 0.001), "hold": (0.001, 0.001)}
 RAMP_NS      = 0.1 / 0.6
 LEAD_NS      = RAMP_NS / 2
 WORKERS      = 2
@@ -28,6 +31,8 @@ RELEASE      = 0.3
 FIRST_NS     = 1.5
 MEASURED_NS  = FIRST_NS + 2 * HALF_NS
 FOLLOWING_NS = FIRST_NS + 4 * HALF_NS
+RECOVERY_NS  = 2.0
+RELEASED_NS  = 1.5
 REMOVAL_NS   = 1.0
 PULSE_NS     = 2.0
 LONG_NS      = 2.0
@@ -36,8 +41,8 @@ SETTLE_NS    = 1.5
 EARLY_NS     = 1.0
 LATE_NS      = 1.2
 
-FIGURES = {"removal": "removal_rising RESET_B rise", "width": "min_pulse_width CLK high",
-           "setup": "setup_rising D_FAR rise", "hold": "hold_rising D_NEAR rise"}
+FIGURES = {"recovery": "recovery_rising RESET_B rise", "removal": "removal_rising RESET_B rise",
+           "width": "min_pulse_width CLK high", "setup": "setup_rising D_FAR rise", "hold": "hold_rising D_NEAR rise"}
 
 
 # ------------------------------------------------------------------------------
@@ -83,28 +88,45 @@ def scenarios(figures):
     """The cases of each figure at the macro pins, times in ns: the written value a step past and a step short,
     and a reference where the rule needs the undisturbed output."""
     high, released = (True, []), (False, [RELEASE])
+    cases = {kind: (("past", figures[kind] + past), ("short", figures[kind] - short))
+             for kind, (past, short) in STEPS_NS.items()}
     found = {
+        "recovery": {"stop": RECOVERY_NS + SETTLE_NS, "cases": {
+            label: {"clk": (False, [RECOVERY_NS]), "reset_b": (False, [RECOVERY_NS - value]), "d_near": high,
+                    "d_far": high}
+            for label, value in (("reference", RELEASED_NS),) + cases["recovery"]}},
         "removal": {"stop": REMOVAL_NS + 2 * HALF_NS + SETTLE_NS, "cases": {
             label: {"clk": clock(REMOVAL_NS, 3), "reset_b": (False, [REMOVAL_NS + value]), "d_near": high,
                     "d_far": high}
-            for label, value in (("past", figures["removal"] + STEP_NS), ("short", figures["removal"] - STEP_NS))}},
+            for label, value in cases["removal"]}},
         "width": {"stop": PULSE_NS + LONG_NS + HELD_NS, "cases": {
             label: {"clk": (False, [PULSE_NS, PULSE_NS + value]), "reset_b": released, "d_near": high,
                     "d_far": high}
-            for label, value in (("reference", LONG_NS), ("past", figures["width"] + STEP_NS),
-                                 ("short", figures["width"] - STEP_NS))}},
+            for label, value in (("reference", LONG_NS),) + cases["width"]}},
         "setup": {"stop": MEASURED_NS + SETTLE_NS, "cases": {
             label: {"clk": clock(FIRST_NS, 3), "reset_b": released, "d_near": high,
                     "d_far": (False, [MEASURED_NS - value])}
-            for label, value in (("reference", EARLY_NS), ("past", figures["setup"] + STEP_NS),
-                                 ("short", figures["setup"] - STEP_NS))}},
+            for label, value in (("reference", EARLY_NS),) + cases["setup"]}},
         "hold": {"stop": FOLLOWING_NS + SETTLE_NS, "cases": {
             label: {"clk": clock(FIRST_NS, 5), "reset_b": released,
                     "d_near": (True, [MEASURED_NS - EARLY_NS, MEASURED_NS + value]), "d_far": high}
-            for label, value in (("reference", LATE_NS), ("past", figures["hold"] + STEP_NS),
-                                 ("short", figures["hold"] - STEP_NS))}},
+            for label, value in (("reference", LATE_NS),) + cases["hold"]}},
     }
     return found
+
+
+def written_macro_figure(report, name, point, figure):
+    """A figure's direct value at a point in a committed macro report, in ns; a missing one fails the test."""
+    if not report.is_file():
+        pytest.fail(f"{report} is missing; run udspine check macro and commit its report", pytrace=False)
+    section = re.search(rf"^## \d+ {re.escape(name)} at {point.clock_ns:g}/{point.other_ns:g} ns$(.*?)(?=^## |\Z)",
+                        report.read_text(), re.M | re.S)
+    if section is None:
+        pytest.fail(f"{report} has no section of {name}", pytrace=False)
+    row = re.search(rf"^\| {re.escape(figure)} \| (-?[0-9.]+) \|", section.group(1), re.M)
+    if row is None:
+        pytest.fail(f"{report} gives no direct {figure} of {name}", pytrace=False)
+    return float(row.group(1)) / 1000
 
 
 def read_outputs(path):
@@ -122,7 +144,7 @@ def read_outputs(path):
 
 @pytest.fixture(scope="module")
 def outputs(kit, tmp_path_factory):
-    """Every Q of every case of the four figures, one ngspice run a figure, two runs at a time."""
+    """Every Q of every case of the five figures, one ngspice run a figure, two runs at a time."""
     drawn = pair_of(kit, SHORT_TAPS)
     result = extraction.extract_layout(str(ROOT), "tt", drawn, kit)
     assert result["refused"] is None, result["refused"]
@@ -134,8 +156,11 @@ def outputs(kit, tmp_path_factory):
     found = scenarios(figures)
     template = (CASES / "macro_figures.sp").read_text()
 
+    # pytest's temporary folders are made here, because two threads making the first of them race
+    folders = {kind: tmp_path_factory.mktemp(kind) for kind in FIGURES}
+
     def run(kind):
-        folder = tmp_path_factory.mktemp(kind)
+        folder = folders[kind]
         cases = found[kind]["cases"]
         deck = template.format(
             models=kit.section_path, flop=kit.netlist_path(FLOP), clock_driver=kit.netlist_path(CLOCK_DRIVER),
@@ -232,6 +257,11 @@ class Judge:
         return level >= self.vdd * (1 - self.share) if high else level <= self.vdd * self.share
 
 
+def recovery_fails(judge, label):
+    """Taps whose Q rises from the CLK edge later than its push-out."""
+    return [tap for tap in TAPS if not judge.pushed_out(label, tap, RECOVERY_NS, True)]
+
+
 def removal_fails(judge, label):
     """Taps that rise through the CLK edge after RESET_B is released, or that the next edge does not set."""
     start, following = REMOVAL_NS - LEAD_NS, REMOVAL_NS + 2 * HALF_NS - LEAD_NS
@@ -261,7 +291,8 @@ def hold_fails(judge, label):
                                     if not judge.held(label, tap, MEASURED_NS - LEAD_NS, judge.stop, True)]
 
 
-RULES = {"removal": removal_fails, "width": width_fails, "setup": setup_fails, "hold": hold_fails}
+RULES = {"recovery": recovery_fails, "removal": removal_fails, "width": width_fails, "setup": setup_fails,
+         "hold": hold_fails}
 
 
 # ------------------------------------------------------------------------------
@@ -273,9 +304,10 @@ RULES = {"removal": removal_fails, "width": width_fails, "setup": setup_fails, "
 def test_written_macro_figure_against_a_deck_of_its_own(outputs, kind):
     judge = Judge(outputs, kind)
     where = f"{FIGURES[kind]} {outputs['figures'][kind] * 1000:.1f} ps of {outputs['name']}"
+    past_ns, short_ns = STEPS_NS[kind]
     past, short = RULES[kind](judge, "past"), RULES[kind](judge, "short")
-    assert not past, f"taps {past} fail {STEP_NS * 1000:g} ps past the written {where}"
-    assert short, f"every tap passes {STEP_NS * 1000:g} ps short of the written {where}"
+    assert not past, f"taps {past} fail {past_ns * 1000:g} ps past the written {where}"
+    assert short, f"every tap passes {short_ns * 1000:g} ps short of the written {where}"
 
 
 # ------------------------------------------------------------------------------

@@ -262,7 +262,7 @@ def report(results, counts, kit, command, commit, seconds, workers, title):
                          f"{result['seconds']:.0f} |")
         notes = [line for result in members for line in search_notes(result)]
         if notes:
-            lines += ["", "The searches left the notes below at the values they found."] + [""] + notes
+            lines += ["", "The searches left the notes below at the values they found.", ""] + notes
         section += 1
         lines.append("")
     lines += [f"## {section} Windows", "",
