@@ -10,7 +10,7 @@ BIN    := $(VENV)/bin
 # run from the working tree, so that a patched copy of the project runs its own sources
 UDSPINE := $(BIN)/python -m udspine.cli
 
-.PHONY: lib lib-full test bench calibration extraction crosstalk playback macro study study-settings lecture
+.PHONY: lib lib-full signoff-full test bench calibration extraction crosstalk playback macro study study-settings lecture
 
 $(BIN)/udspine: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -31,6 +31,12 @@ lib-full: $(BIN)/udspine
 	$(UDSPINE) check offgrid --corner $(CORNER) --full
 	cp build/$(CORNER)/offgrid_full.md reports/offgrid_full_$(CORNER).md
 	$(UDSPINE) histograms --corner $(CORNER) --library $(FULL) --to reports
+	$(MAKE) --no-print-directory signoff-full
+
+# the sign-off of the committed full library, written with the library's SHA-256 to the report that
+# udspine check full ties the library to
+signoff-full: $(BIN)/udspine
+	mkdir -p build
 	signoff run signoff/udspine_full.toml > build/signoff_full_$(CORNER).txt 2>&1; \
 	  $(UDSPINE) verdict --corner $(CORNER) --output build/signoff_full_$(CORNER).txt \
 	    --command "signoff run signoff/udspine_full.toml" --to reports/signoff_full_$(CORNER).md

@@ -226,14 +226,21 @@ def verdict_line(output, command):
     return last
 
 
-def verdict_report(output, command, made_at, library, writer, written_at):
-    """The sign-off of a library as a short report: the verdict and what the run printed."""
+def verdict_path(root, corner):
+    """The report of the full library's sign-off, which `make lib-full` writes and `udspine check full` reads."""
+    return Path(root) / "reports" / f"signoff_full_{corner}.md"
+
+
+def verdict_report(output, command, made_at, library, writer, written_at, sha256):
+    """The sign-off of a library as a short report: the verdict, the library's SHA-256 and what the run
+    printed."""
     lines = [line.rstrip() for line in output.splitlines()]
     last = verdict_line(output, command)
     text = [f"# Sign-off of {library}", "",
             f"Made by `{command}` at commit {made_at}, on the library that `{writer}` wrote at commit {written_at}.",
             "",
-            f"The verdict is `{last}`.", "",
+            full_library.VERDICT_LINE.format(last), "",
+            full_library.DIGEST_LINE.format(sha256), "",
             "## 1 Output", "",
             "The run printed the lines below.", "", "```", *lines, "```"]
     return "\n".join(text) + "\n"
@@ -251,7 +258,7 @@ def verdict(arguments):
         raise BuildError(f"{library} does not say what wrote it and at which commit")
     header, made_at = found.groups()
     text = verdict_report(output.read_text(), arguments.command, commit(root), library.relative_to(root), header,
-                          made_at)
+                          made_at, full_library.digest(library))
     write_report(Path(arguments.to), text)
     if not verdict_line(output.read_text(), arguments.command).startswith("SIGNOFF PASS"):
         raise BuildError(f"the full library is not signed off; see {arguments.to}")
@@ -359,10 +366,13 @@ def check_full(arguments):
     kit = Kit(corner=arguments.corner, root=root)
     cell = kit.cell_name(arguments.cell)
     paths = (Path(arguments.library or full_library_path(root, kit.corner)),
-             Path(arguments.sample or liberty.library_path(root, kit.corner)))
-    full = full_library.read(paths[0], "full library")
+             Path(arguments.sample or liberty.library_path(root, kit.corner)),
+             Path(arguments.verdict or verdict_path(root, kit.corner)))
+    sha256 = full_library.signed_off(paths[0], paths[2])
+    full = full_library.read(paths[0], "full library", full_library.REMEDY)
     sample = full_library.read(paths[1], "sample library")
-    sample_rows = full_library.compare_sample(full_library.figures(full), full_library.figures(sample))
+    sample_rows = full_library.compare_sample(full_library.figures(full, paths[0], full_library.REMEDY),
+                                              full_library.figures(sample, paths[1]))
     fresh_rows = []
     for point in full_library.points(full, kit, cell):
         fresh, _ = offgrid.fresh(str(root), kit.corner, cell, point["pin"], point["kind"], point["side"], point["at"],
@@ -372,7 +382,7 @@ def check_full(arguments):
     shown = tuple(path.relative_to(root) if path.is_relative_to(root) else path for path in paths)
     write_report(root / "build" / kit.corner / "full_library.md",
                  full_library.report(sample_rows, fresh_rows, shown, f"udspine check full --corner {kit.corner}",
-                                     commit(root)))
+                                     commit(root), sha256))
     found = full_library.misses(sample_rows, fresh_rows)
     if found:
         raise BuildError(f"{full_library.REMEDY}:\n" + "\n".join(found))
@@ -623,127 +633,185 @@ def lecture_claims(arguments):
 # entry
 # ------------------------------------------------------------------------------
 
-def main(argv=None):
+CELL = "sky130_fd_sc_hd__dfrtp_1"
+
+
+def refusal(arguments):
+    """The message refusing a count or factor out of its range, or None."""
+    jobs = getattr(arguments, "jobs", None)
+    if jobs is not None and jobs < 1:
+        return f"--jobs must be 1 or more, got {jobs}"
+    miller = getattr(arguments, "miller", None)
+    if miller is not None and not miller >= 0:
+        return f"--miller must be 0 or more, got {miller:g}"
+    return None
+
+
+def _corner(command):
+    command.add_argument("--corner", default="tt", help="process corner (default %(default)s)")
+
+
+def _jobs(command):
+    command.add_argument("--jobs", type=int, default=None, help="ngspice workers, 1 or more (default one per core)")
+
+
+def _no_cache(command):
+    command.add_argument("--no-cache", action="store_true",
+                         help="simulate every step, neither reading nor writing build/cache (default off)")
+
+
+def _cell(command, what="flop"):
+    command.add_argument("--cell", default=CELL, help=f"{what} to judge (default %(default)s)")
+
+
+def parser():
+    """The command line, every option with its help, unit and default."""
     parser = argparse.ArgumentParser(prog="udspine")
-    parser.add_argument("--root", default=os.getcwd())
+    parser.add_argument("--root", default=os.getcwd(),
+                        help="project root, which holds build/, lib/ and reports/ (default the current folder)")
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("lib", help="characterise the kit cells at zero spine length")
-    command.add_argument("--corner", default="tt")
-    command.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS))
-    command.add_argument("--jobs", type=int, default=None)
-    command.add_argument("--no-cache", action="store_true")
-    command.add_argument("--full", action="store_true", help="every table, written to lib/udspine_full_CORNER.lib")
+    _corner(command)
+    command.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS),
+                         help="cells to characterise; a set other than the sample's is written to a library of its "
+                              "own under build/lib/CORNER/cells/ (default the sample's: "
+                              + ", ".join(cell.split("__")[-1] for cell in DEFAULT_CELLS) + ")")
+    _jobs(command)
+    _no_cache(command)
+    command.add_argument("--full", action="store_true",
+                         help="every table, written to lib/udspine_full_CORNER.lib (default the CI sample, written "
+                              "to build/lib/CORNER/udspine_cells_CORNER.lib)")
     command.set_defaults(run=lib)
     command = commands.add_parser("verdict", help="the full library's sign-off as a report")
-    command.add_argument("--corner", default="tt")
-    command.add_argument("--output", required=True, help="what `signoff run` printed")
-    command.add_argument("--command", required=True)
-    command.add_argument("--to", required=True)
+    _corner(command)
+    command.add_argument("--output", required=True, help="file holding what `signoff run` printed")
+    command.add_argument("--command", required=True, help="the sign-off command, as the report names it")
+    command.add_argument("--to", required=True, help="report to write")
     command.set_defaults(run=verdict)
     command = commands.add_parser("bench", help="search cost of the recovery and removal tables")
-    command.add_argument("--corner", default="tt")
-    command.add_argument("--cell", default="sky130_fd_sc_hd__dfrtp_1")
-    command.add_argument("--jobs", type=int, default=None)
+    _corner(command)
+    _cell(command)
+    _jobs(command)
     command.set_defaults(run=bench)
     command = commands.add_parser("spine", help="hand model, limits and ladder of one spine")
-    command.add_argument("--corner", default="tt")
-    command.add_argument("--layer", default="met2")
-    command.add_argument("--width", type=float, default=0.14)
-    command.add_argument("--cell", default="sky130_fd_sc_hd__dfrtp_1")
-    command.add_argument("--pin", default=None)
-    command.add_argument("--taps", type=int, default=8)
-    command.add_argument("--neighbours", action="store_true")
-    command.add_argument("--driver", default="sky130_fd_sc_hd__clkbuf_8")
-    command.add_argument("--lead", type=float, default=0.0)
-    command.add_argument("--kind", choices=network.LADDERS, default="pi")
-    command.add_argument("--sections", type=int, default=1)
-    command.add_argument("--miller", type=float, default=1.0)
+    _corner(command)
+    command.add_argument("--layer", default="met2", help="routing layer, met1 to met4 (default %(default)s)")
+    command.add_argument("--width", type=float, default=0.14,
+                         help="width in um, 1 to 4 times the layer's minimum (default %(default)s)")
+    command.add_argument("--cell", default=CELL, help="tap cell (default %(default)s)")
+    command.add_argument("--pin", default=None, help="tap pin (default the cell's first spine pin)")
+    command.add_argument("--taps", type=int, default=8, help="number of taps, 8 to 64 (default %(default)s)")
+    command.add_argument("--neighbours", action="store_true",
+                         help="two neighbours at minimum spacing (default none)")
+    command.add_argument("--driver", default="sky130_fd_sc_hd__clkbuf_8",
+                         help="driver cell, clkbuf_8 or buf_2 (default %(default)s)")
+    command.add_argument("--lead", type=float, default=0.0,
+                         help="lead from the driver pin to the first tap in um, 0 to 20 (default %(default)s)")
+    command.add_argument("--kind", choices=network.LADDERS, default="pi", help="ladder sections (default %(default)s)")
+    command.add_argument("--sections", type=int, default=1,
+                         help="sections a segment, 1 or more (default %(default)s)")
+    command.add_argument("--miller", type=float, default=1.0,
+                         help="Miller factor of the coupling to the neighbours, 0 or more (default %(default)s)")
     command.set_defaults(run=spine)
     command = commands.add_parser("macro", help="constraints at the macro pins of one clock and async pair")
     command.add_argument("id", help="layout name of the pair, as udspine check extraction writes it")
-    command.add_argument("--corner", default="tt")
+    _corner(command)
     command.add_argument("--clock", type=float, default=macro_check.POINT.clock_ns,
                          help="transition of the macro CLK pin in ns (default %(default)s)")
     command.add_argument("--other", type=float, default=macro_check.POINT.other_ns,
                          help="transition of the async or D pin a figure constrains, in ns (default %(default)s)")
     command.add_argument("--figure", action="append", default=[], help="one figure, such as "
-                         "'recovery_rising RESET_B rise'; every figure when not given")
-    command.add_argument("--jobs", type=int, default=None, help="ngspice workers (default one per core)")
-    command.add_argument("--no-cache", action="store_true")
+                         "'recovery_rising RESET_B rise', and again for more (default every figure)")
+    _jobs(command)
+    _no_cache(command)
     command.set_defaults(run=macro_pins)
     command = commands.add_parser("lecture", help="the lecture's wire claims measured in ngspice")
-    command.add_argument("--no-cache", action="store_true")
+    _no_cache(command)
     command.set_defaults(run=lecture_claims)
     command = commands.add_parser("histograms", help="zero-length constraints against the kit's tables")
-    command.add_argument("--corner", default="tt")
-    command.add_argument("--library", required=True)
-    command.add_argument("--to", required=True)
+    _corner(command)
+    command.add_argument("--library", required=True, help="Liberty file whose constraints are compared")
+    command.add_argument("--to", required=True, help="folder for the report, the histograms and their CSV")
     command.set_defaults(run=histograms)
     command = commands.add_parser("check", help="own checks")
     checks = command.add_subparsers(dest="check", required=True)
     command = checks.add_parser("offgrid", help="fresh constraint searches between table points")
-    command.add_argument("--corner", default="tt")
-    command.add_argument("--cell", default="sky130_fd_sc_hd__dfrtp_1")
-    command.add_argument("--library", default=None)
-    command.add_argument("--full", action="store_true", help="every constraint table of the full library")
+    _corner(command)
+    _cell(command)
+    command.add_argument("--library", default=None, help="Liberty file to check (default the sample "
+                         "build/lib/CORNER/udspine_cells_CORNER.lib, or with --full lib/udspine_full_CORNER.lib)")
+    command.add_argument("--full", action="store_true", help="every constraint table of the full library "
+                                                             "(default the sample's recovery table)")
     command.set_defaults(run=check_offgrid)
-    command = checks.add_parser("full", help="committed full library against the sample and fresh searches")
-    command.add_argument("--corner", default="tt")
-    command.add_argument("--cell", default="sky130_fd_sc_hd__dfrtp_1")
-    command.add_argument("--library", default=None)
-    command.add_argument("--sample", default=None)
+    command = checks.add_parser("full", help="committed full library against its sign-off, the sample and fresh "
+                                             "searches")
+    _corner(command)
+    _cell(command)
+    command.add_argument("--library", default=None, help="full library (default lib/udspine_full_CORNER.lib)")
+    command.add_argument("--sample", default=None,
+                         help="sample just built (default build/lib/CORNER/udspine_cells_CORNER.lib)")
+    command.add_argument("--verdict", default=None,
+                         help="report of the library's sign-off (default reports/signoff_full_CORNER.md)")
     command.set_defaults(run=check_full)
     command = checks.add_parser("calibration", help="hand wire model against Magic on calibration layouts")
-    command.add_argument("--corner", default="tt")
-    command.add_argument("--jobs", type=int, default=None)
+    _corner(command)
+    _jobs(command)
     command.set_defaults(run=check_calibration)
     command = checks.add_parser("extraction", help="hand spine totals against Magic on the fixed set of spines")
-    command.add_argument("--corner", default="tt")
-    command.add_argument("--jobs", type=int, default=None)
+    _corner(command)
+    _jobs(command)
     command.set_defaults(run=check_extraction)
     command = checks.add_parser("crosstalk", help="hand ladders at M = 0, 1, 2 against coupled runs")
-    command.add_argument("--corner", default="tt")
-    command.add_argument("--jobs", type=int, default=None)
+    _corner(command)
+    _jobs(command)
     command.add_argument("--spine", action="append", default=[], help="LAYER:TAPS of a dfrtp_1 spine with "
-                                                                      "neighbours; the CI set when not given")
-    command.add_argument("--no-cache", action="store_true")
+                         "neighbours, such as met2:8, and again for more (default the CI set)")
+    _no_cache(command)
     command.set_defaults(run=check_crosstalk)
     command = checks.add_parser("playback", help="driver and pi models against the transistor netlist")
-    command.add_argument("--corner", default="tt")
-    command.add_argument("--jobs", type=int, default=None)
-    command.add_argument("--no-cache", action="store_true")
+    _corner(command)
+    _jobs(command)
+    _no_cache(command)
     command.set_defaults(run=check_playback)
     command = checks.add_parser("macro", help="macro-pin constraints of the 8- and 64-tap pairs, direct and "
                                               "estimated")
-    command.add_argument("--corner", default="tt")
-    command.add_argument("--jobs", type=int, default=None)
-    command.add_argument("--no-cache", action="store_true")
+    _corner(command)
+    _jobs(command)
+    _no_cache(command)
     command.set_defaults(run=check_macro)
     command = checks.add_parser("reset-pulse", help="short clear pulses against the delay-only pulse rule")
-    command.add_argument("--corner", default="tt")
-    command.add_argument("--cell", default="sky130_fd_sc_hd__dfrtp_1")
+    _corner(command)
+    _cell(command)
     command.set_defaults(run=check_reset_pulse)
     command = commands.add_parser("study", help="runs that do not fit in CI")
     studies = command.add_subparsers(dest="study", required=True)
     command = studies.add_parser("crosstalk", help="crosstalk runs of the 64-tap spines")
-    command.add_argument("--corner", default="tt")
-    command.add_argument("--jobs", type=int, default=None)
-    command.add_argument("--no-cache", action="store_true")
+    _corner(command)
+    _jobs(command)
+    _no_cache(command)
     command.set_defaults(run=study_crosstalk)
     command = studies.add_parser("macro", help="every macro-pin figure of both pairs at a second point and of "
                                                "the 64-tap pair at 0.1/0.1 ns")
-    command.add_argument("--corner", default="tt")
-    command.add_argument("--jobs", type=int, default=None)
-    command.add_argument("--no-cache", action="store_true")
+    _corner(command)
+    _jobs(command)
+    _no_cache(command)
     command.set_defaults(run=study_macro)
     command = studies.add_parser("settings", help="ngspice settings of each deck family against a tight reference")
-    command.add_argument("--corner", default="tt")
+    _corner(command)
     command.add_argument("--family", action="append", default=[], choices=list(settings_study.ORDER),
-                         help="one deck family; every family when not given")
-    command.add_argument("--jobs", type=int, default=None)
-    command.add_argument("--no-cache", action="store_true")
+                         help="one deck family, and again for more (default every family)")
+    _jobs(command)
+    _no_cache(command)
     command.set_defaults(run=study_settings)
-    arguments = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    refused = refusal(arguments)
+    if refused:
+        print(f"udspine: {refused}", file=sys.stderr)
+        return 2
     try:
         arguments.run(arguments)
     except (KitError, SpiceError, SearchError, BuildError, BenchError,

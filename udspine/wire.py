@@ -209,6 +209,8 @@ def bare_terms(tech, layer, width_um, spacing_um, miller, others=()):
 
     spacing_um places a neighbour on each side; others holds the spacing of a wire on one side.
     """
+    if not miller >= 0:
+        raise SpineError(f"a Miller factor must be 0 or more, got {miller:g}")
     terms = tech.layers[layer]
     sides = [spacing_um, spacing_um] if spacing_um is not None else []
     sides += list(others)
@@ -294,6 +296,8 @@ def row_terms(kit, tech, layer, width_um, spacing_um, cell, track_um, miller, ot
     wire of the same layer along the row, such as the second spine of a pair. The shapes of
     the cells' pin on the spine's net, when pin is given, take nothing.
     """
+    if not miller >= 0:
+        raise SpineError(f"a Miller factor must be 0 or more, got {miller:g}")
     key = (str(kit.pdk), tech.source, tech.variant, layer, width_um, spacing_um, cell, track_um, tuple(others), pin)
     if key not in _ROWS:
         _ROWS[key] = _row_terms(kit, tech, layer, width_um, spacing_um, cell, track_um, tuple(others), pin)

@@ -2,23 +2,30 @@
 # full_library.py  committed full library against the sample and fresh searches
 # ------------------------------------------------------------------------------
 
+import hashlib
+import re
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from ..liberty import LibertyError, constraint_tables, table_value, text, timing_tables
+from ..liberty import CONSTRAINTS, LibertyError, constraint_tables, table_value, text, timing_tables
 
-# agreement with the sample just built: a time within 0.5 ps or 1%, a capacitance within 1%
+# agreement with the sample just built: a constraint within 0.5 ps, a delay, slew or capacitance within 1%
 SAMPLE_PS   = 0.5
 SAMPLE_PCT  = 1.0
 # agreement of a fresh search with the written point
 FRESH_PS    = 0.5
 
+# the lines of the sign-off report that tie the full library to its verdict
+VERDICT_LINE = "The verdict is `{}`."
+DIGEST_LINE  = "The SHA-256 of the library judged is `{}`."
+
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 
-# Points of the tables that the sample does not hold, one or more of each table kind, as positions
-# on the kit's seven-point transition index of the related and the constrained pin.
-POINTS = (
+# Points of the tables that the sample does not hold, as positions on the kit's seven-point transition
+# index of the related and the constrained pin: the first grid point of each table kind, where the
+# library is read most, and one inside it.
+KINDS = (
     ("RESET_B", "removal_rising",  "rise_constraint", (3, 2)),
     ("D",       "setup_rising",    "rise_constraint", (2, 3)),
     ("D",       "setup_rising",    "fall_constraint", (4, 1)),
@@ -28,8 +35,9 @@ POINTS = (
     ("CLK",     "min_pulse_width", "fall_constraint", (4,)),
     ("RESET_B", "min_pulse_width", "fall_constraint", (1,)),
 )
+POINTS = tuple((pin, kind, side, (0,) * len(inside)) for pin, kind, side, inside in KINDS) + KINDS
 
-REMEDY = "the committed full library is stale; rebuild it with `make lib-full` and commit it"
+REMEDY = "the committed full library is stale; rebuild it with `make lib-full` and commit it with its reports"
 
 
 class FullLibraryError(Exception):
@@ -40,18 +48,51 @@ class FullLibraryError(Exception):
 # reading
 # ------------------------------------------------------------------------------
 
-def read(path, what):
+def read(path, what, remedy=None):
     path = Path(path)
+    tail = f"; {remedy}" if remedy else ""
     if not path.is_file():
-        raise FullLibraryError(f"{what} not found: {path}")
+        raise FullLibraryError(f"{what} not found: {path}{tail}")
     try:
         return parse_liberty(path.read_text())
     except Exception as error:
-        raise FullLibraryError(f"{what} {path} does not parse: {error}") from error
+        raise FullLibraryError(f"{what} {path} does not parse: {error}{tail}") from error
 
 
-def figures(library):
-    """Every table and pin capacitance of a parsed library, keyed by cell, pin, group and name."""
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def signed_off(library_path, verdict_path):
+    """The full library must be the file whose passing sign-off the verdict report records."""
+    library_path, verdict_path = Path(library_path), Path(verdict_path)
+    if not library_path.is_file():
+        raise FullLibraryError(f"full library not found: {library_path}; {REMEDY}")
+    if not verdict_path.is_file():
+        raise FullLibraryError(f"sign-off report not found: {verdict_path}; {REMEDY}")
+    report = verdict_path.read_text()
+    verdicts = re.findall(_pattern(VERDICT_LINE, "(.*)"), report, re.M)
+    digests = re.findall(_pattern(DIGEST_LINE, "([0-9a-f]{64})"), report, re.M)
+    if len(verdicts) != 1 or len(digests) != 1:
+        raise FullLibraryError(f"{verdict_path} gives {len(verdicts)} verdicts and {len(digests)} SHA-256 lines, "
+                               f"not one of each; {REMEDY}")
+    if not verdicts[0].startswith("SIGNOFF PASS"):
+        raise FullLibraryError(f"{verdict_path} records `{verdicts[0]}`, not a pass; {REMEDY}")
+    found = digest(library_path)
+    if found != digests[0]:
+        raise FullLibraryError(f"{library_path} is not the library that signed off: its SHA-256 is {found[:16]}, "
+                               f"{verdict_path} records {digests[0][:16]}; {REMEDY}")
+    return found
+
+
+def _pattern(line, field):
+    before, after = line.split("{}")
+    return f"^{re.escape(before)}{field}{re.escape(after)}$"
+
+
+def figures(library, where="the library", remedy=None):
+    """Every table and pin capacitance of a parsed library, keyed by cell, pin, group and name; a table
+    that cannot be read is an error, with the remedy if one is given."""
     found = {}
     try:
         for cell in library.get_groups("cell"):
@@ -65,9 +106,10 @@ def figures(library):
                     for table, values in timing["tables"].items():
                         found[(name, pin_name, f"{kind} to {timing['related_pin']}", table)] = values
     except (LibertyError, KeyError, ValueError, IndexError) as error:
-        raise FullLibraryError(f"a table of the library cannot be read: {error}") from error
+        raise FullLibraryError(f"a table of {where} cannot be read: {error}" + (f"; {remedy}" if remedy else "")) \
+            from error
     if not found:
-        raise FullLibraryError("the library holds no table")
+        raise FullLibraryError(f"{where} holds no table")
     return found
 
 
@@ -75,9 +117,13 @@ def figures(library):
 # the sample's tables
 # ------------------------------------------------------------------------------
 
-def allowed(sample_value, time=True):
-    share = abs(sample_value) * SAMPLE_PCT / 100
-    return max(share, SAMPLE_PS / 1000) if time else share
+def is_constraint(key):
+    return key[2].split(" to ")[0] in CONSTRAINTS.values()
+
+
+def allowed(sample_value, constraint):
+    """A constraint within 0.5 ps, any other figure within 1% of the sample's value."""
+    return SAMPLE_PS / 1000 if constraint else abs(sample_value) * SAMPLE_PCT / 100
 
 
 def _flat(table):
@@ -87,7 +133,7 @@ def _flat(table):
 
 def compare_sample(full, sample):
     """Rows of every sample figure against the full library's: the worst difference and whether it
-    lies within 0.5 ps or 1% (1% for a capacitance)."""
+    lies within 0.5 ps for a constraint and 1% for a delay, slew or capacitance."""
     rows = []
     for key, theirs in sample.items():
         label = "/".join(key)
@@ -97,18 +143,26 @@ def compare_sample(full, sample):
             continue
         if isinstance(theirs, float):
             difference = mine - theirs
-            rows.append({"figure": label, "difference": difference, "allowed": allowed(theirs, time=False),
-                         "passed": abs(difference) <= allowed(theirs, time=False), "reason": ""})
+            rows.append({"figure": label, "difference": difference, "allowed": allowed(theirs, False),
+                         "passed": abs(difference) <= allowed(theirs, False), "reason": ""})
             continue
         if (mine["index_1"], mine["index_2"]) != (theirs["index_1"], theirs["index_2"]):
             rows.append({"figure": label, "passed": False, "reason": "its index differs from the sample's"})
             continue
+        constraint = is_constraint(key)
         pairs = list(zip(_flat(mine), _flat(theirs)))
-        worst = max(pairs, key=lambda pair: abs(pair[0] - pair[1]) / allowed(pair[1]))
-        rows.append({"figure": label, "difference": worst[0] - worst[1], "allowed": allowed(worst[1]),
-                     "passed": all(abs(first - second) <= allowed(second) for first, second in pairs),
+        worst = max(pairs, key=lambda pair: _share(pair, constraint))
+        rows.append({"figure": label, "difference": worst[0] - worst[1], "allowed": allowed(worst[1], constraint),
+                     "passed": all(abs(first - second) <= allowed(second, constraint) for first, second in pairs),
                      "reason": ""})
     return rows
+
+
+def _share(pair, constraint):
+    """The part of its allowance that a difference takes; any difference from a zero with no allowance is
+    taken as infinite."""
+    difference, limit = abs(pair[0] - pair[1]), allowed(pair[1], constraint)
+    return difference / limit if limit else (float("inf") if difference else 0.0)
 
 
 # ------------------------------------------------------------------------------
@@ -121,7 +175,7 @@ def points(library, kit, cell):
     try:
         tables = constraint_tables(library, cell)
     except LibertyError as error:
-        raise FullLibraryError(f"the constraint tables of {cell} cannot be read: {error}") from None
+        raise FullLibraryError(f"the constraint tables of {cell} cannot be read: {error}; {REMEDY}") from None
     chosen = []
     for pin, kind, side, positions in POINTS:
         table = tables.get((pin, kind, side))
@@ -151,15 +205,18 @@ def judge(table_ns, fresh_ns):
 # report
 # ------------------------------------------------------------------------------
 
-def report(sample_rows, fresh_rows, paths, command, made_at):
-    full_path, sample_path = paths
-    lines = ["# Full library against the sample and fresh searches", "",
+def report(sample_rows, fresh_rows, paths, command, made_at, sha256):
+    full_path, sample_path, verdict_path = paths
+    lines = ["# Full library against its sign-off, the sample and fresh searches", "",
              f"Made by `{command}` at commit {made_at}.", "",
-             "## 1 Tables the sample holds", "",
+             "## 1 Sign-off", "",
+             f"The SHA-256 of {full_path} is `{sha256}`, the one that {verdict_path} records with a passing "
+             "verdict.", "",
+             "## 2 Tables the sample holds", "",
              f"Each figure of the sample just built ({sample_path}) is compared with the same figure of the "
-             f"committed full library ({full_path}). A time must agree within {SAMPLE_PS:g} ps or "
-             f"{SAMPLE_PCT:g}%, a capacitance within {SAMPLE_PCT:g}%. The difference given is the table's worst, "
-             "full library minus sample.", "",
+             f"committed full library ({full_path}). A constraint must agree within {SAMPLE_PS:g} ps, a delay, "
+             f"slew or capacitance within {SAMPLE_PCT:g}%. The difference given is the table's worst, full library "
+             "minus sample.", "",
              "| figure | difference | allowed | result |", "|---|---|---|---|"]
     for row in sample_rows:
         if "difference" in row:
@@ -168,9 +225,10 @@ def report(sample_rows, fresh_rows, paths, command, made_at):
                          f"| {row['allowed'] * scale:.4g} {unit} | {'pass' if row['passed'] else 'FAIL'} |")
         else:
             lines.append(f"| {row['figure']} | none | none | FAIL: {row['reason']} |")
-    lines += ["", "## 2 Fresh searches", "",
+    lines += ["", "## 3 Fresh searches", "",
               f"Each point below was searched afresh in ngspice, from a bracket about the written value, and must "
-              f"agree with it within {FRESH_PS:g} ps.", "",
+              f"agree with it within {FRESH_PS:g} ps. The list holds the first grid point of every table kind "
+              "that the sample does not hold, and one point inside each.", "",
               "| pin | constraint | table | related_pin | transitions (ns) | written (ps) | search (ps) "
               "| difference (ps) | result |",
               "|---|---|---|---|---|---|---|---|---|"]

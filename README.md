@@ -16,7 +16,7 @@ make lib
 make test
 ```
 
-`make lib` characterises the CI sample at tt and writes `build/lib/tt/udspine_cells_tt.lib` with a short report, `build/lib/tt/report.md`. `make test` builds the sample, runs the pytest suite, the off-grid constraint check `udspine check offgrid`, the wire calibration `udspine check calibration`, the spine extraction check `udspine check extraction`, the crosstalk check `udspine check crosstalk`, the playback of the reduced spine and driver models `udspine check playback`, the macro-pin constraints of the CI pairs `udspine check macro`, the lecture claims `udspine lecture`, the checks of the committed full library (`udspine check full` and `signoff run signoff/udspine_full.toml`), and then `signoff run signoff/udspine.toml`. `make lib-full` builds the full library outside CI (section 3). `make study` runs what does not fit in CI: the crosstalk runs of the 64-tap spines and the macro-pin study (section 7). `make study-settings` compares the ngspice settings of each deck family against a tight reference and names the cheapest setting within the rules. `make test` prints the wall time of each of its steps and keeps them in `build/steps.txt`. Each table row's worth of points runs in an ngspice session of its own, so that no session runs long. Every deck includes the kit's process section written out as `build/CORNER/models/SECTION.spice`, the section's own lines with their includes made absolute, because ngspice reads a section through `.lib` several times slower than the same lines included (review row S1). Results are cached in `build/cache/` by the complete input of each ngspice session, so a second run simulates only what changed. A session that misses after steps read from the cache runs those steps in ngspice first, so that the missed step starts from the state its key stands for. An entry that cannot be read, or that does not hold a finite value of every measure of its step, is taken as a miss: the step is simulated again, the entry is rewritten, and a note naming the entry is printed.
+`make lib` characterises the CI sample at tt and writes `build/lib/tt/udspine_cells_tt.lib` with a short report, `build/lib/tt/report.md`. The sample holds only the arcs that CI simulates again: it has no setup, hold, removal or min_pulse_width tables, and its header says so, so OpenSTA given the sample reports flop-to-flop paths as unconstrained. The library for timing analysis is `lib/udspine_full_tt.lib` (section 3). The command `udspine` is installed in `.venv/bin`, so it runs as `.venv/bin/udspine` or with `.venv/bin` on PATH, and `udspine COMMAND --help` gives every option with its unit and default. `udspine lib --cells CELL ...` with a set of cells other than the sample's writes `build/lib/CORNER/cells/NAMES/udspine_NAMES_CORNER.lib` with its report beside it, where NAMES joins the cells' short names, so it never overwrites the sample that later stages read. `make test` builds the sample, runs the pytest suite, the off-grid constraint check `udspine check offgrid`, the wire calibration `udspine check calibration`, the spine extraction check `udspine check extraction`, the crosstalk check `udspine check crosstalk`, the playback of the reduced spine and driver models `udspine check playback`, the macro-pin constraints of the CI pairs `udspine check macro`, the lecture claims `udspine lecture`, the checks of the committed full library (`udspine check full` and `signoff run signoff/udspine_full.toml`), and then `signoff run signoff/udspine.toml`. `make lib-full` builds the full library outside CI (section 3). `make study` runs what does not fit in CI: the crosstalk runs of the 64-tap spines and the macro-pin study (section 7). `make study-settings` compares the ngspice settings of each deck family against a tight reference and names the cheapest setting within the rules. `make test` prints the wall time of each of its steps and keeps them in `build/steps.txt`. Each table row's worth of points runs in an ngspice session of its own, so that no session runs long. Every deck includes the kit's process section written out as `build/CORNER/models/SECTION.spice`, the section's own lines with their includes made absolute, because ngspice reads a section through `.lib` several times slower than the same lines included (review row S1). Results are cached in `build/cache/` by the complete input of each ngspice session, so a second run simulates only what changed. A session that misses after steps read from the cache runs those steps in ngspice first, so that the missed step starts from the state its key stands for. An entry that cannot be read, or that does not hold a finite value of every measure of its step, is taken as a miss: the step is simulated again, the entry is rewritten, and a note naming the entry is printed. A command interrupted with Ctrl-C (SIGINT) stops its ngspice workers and ends with exit status 130 and one line giving the number of cache entries it finished, which are kept. On a terminal the progress of a command is a bar; elsewhere, as in CI logs, it is one line per finished table, spine or setting.
 
 ## 2 Tools
 
@@ -54,13 +54,40 @@ A pulse narrower than the point at which its two ramps meet at the rail cannot c
 
 Each point is bisected to 0.5 ps from a bracket centred on a prediction from the points already found, with a half-width of twice the worst error of that kind of prediction so far in the table and at least 1 ps; the centre is tried first and then the bracket's end on the side its outcome points to, and the bracket is doubled up to four times before the point is an error. A point between two found points is interpolated and corrected by the same interpolation's deviation on the neighbouring line, a point with found neighbours in its row and the rows above is extrapolated along both axes, the first row is extrapolated along the row and the first point of a row along its column. The first point of a table is searched over the whole clock phase, a point with a single found neighbour takes the neighbour seed, and the first prediction of each kind takes the neighbour seed's half-width. A midpoint between entries of a two-axis table is first tested at half the limit either side of the interpolated value, and searched only where it lies outside.
 
-In CI the sign-off compares the sample just built with `lib/udspine_cells_tt.lib`. The committed full library is judged in three ways, and a miss of any fails CI with a message naming `make lib-full`. `signoff run signoff/udspine_full.toml` judges it whole. `udspine check full` requires its tables and capacitances that the sample also holds to equal the sample's within 0.5 ps or 1%, and searches a fixed list of its other points afresh (at least one of each table kind), each to agree within 0.5 ps. `make lib-full` runs the off-grid check on every constraint table of the full library, compares its dfrtp_1 constraints with the kit's tables, and ends with `signoff run signoff/udspine_full.toml`, whose verdict it writes with the command and commit to `reports/signoff_full_tt.md`. The full library's header names the command and commit that wrote it. Run it on a clean tree and commit the library with its reports.
+In CI the sign-off compares the sample just built with `lib/udspine_cells_tt.lib`. The committed full library is judged in three ways, and a miss of any fails CI with a message naming `make lib-full`. `signoff run signoff/udspine_full.toml` judges it whole. `udspine check full` first requires the library's SHA-256 to equal the one that `reports/signoff_full_tt.md` records with a passing verdict, so a library edited after its sign-off fails. It then requires the tables and capacitances that the sample also holds to equal the sample's, a constraint within 0.5 ps and a delay, slew or capacitance within 1%, and searches a fixed list of its other points afresh, each to agree within 0.5 ps. The list holds the first grid point of every table kind, where the library is read most, and one point inside each. `make lib-full` runs the off-grid check on every constraint table of the full library, compares its dfrtp_1 constraints with the kit's tables, and ends with `make signoff-full`. That target runs `signoff run signoff/udspine_full.toml` and writes its verdict, with the command, the commit and the SHA-256 of the library judged, to `reports/signoff_full_tt.md`. The full library's header names the command and commit that wrote it. Run it on a clean tree and commit the library with its reports.
 
 ## 4 Spine model
 
-A spine is described by its layer (met1 to met4), width (1 to 4 times the layer minimum), tap cell and pin, number of taps (8 to 64, one cell each at the cell's LEF width), neighbours (none, or two at minimum spacing), driver (clkbuf_8 or buf_2) and lead (0 to 20 um from the driver pin to the first tap). A field out of range is refused with an error that names it and its range. A spine whose driver load exceeds the driver's max_capacitance, or whose far-end slew would exceed the tap pin's max_transition, is refused in the same way. The far-end slew is estimated as the root sum of squares of the driver's slowest output transition at the whole load and ln 4 times the spine's Elmore delay, both with quiet neighbours (M = 1). The two spines of a clock and async pair are held to the same limits one by one, each with its own driver. Over the run they share, each takes the other's sidewall coupling as grounded capacitance (M = 1) and loses the fringe the other shields, and a pair with either spine past a limit is refused with an error that names the spine.
+A spine is described by the fields below, which `udspine spine` takes as options. Each tap is one cell at the cell's LEF width, and neighbours are two wires at minimum spacing on the spine's layer, one each side.
 
-The hand model reads the corner's variant of Magic's extract style ngspice from the installed tech file: nominal for tt, with hrhc and lrlc selectable. Resistance per um is the sheet resistance over the width. Over the length of each via stack's top pad the spine is as wide as the pad, where the pad is the wider (the via1 pad on a minimum-width met2 spine, the met1 pad over the mcon on met1), and the spine between two stacks takes half a pad at each end. Capacitance carries the terms that Magic applies: area and fringe to the substrate, fringe shielded by a neighbour inside the side halo, sidewall coupling to each neighbour scaled by the Miller factor M, and, over the tap cells, overlap and side overlap to their poly, diffusion, li1 and met1 together with the fringe of those shapes' edges up into the spine. A met2 to met4 spine runs over the centre of the tap pin, and a met1 spine takes the nearest track inside the cell that clears the cell's own met1. Tap pin capacitances come from the zero-length library where it holds the cell, and from the pin-capacitance deck otherwise.
+| option | field | range | default |
+|---|---|---|---|
+| `--layer` | layer | met1 to met4 | met2 |
+| `--width` | width in um | 1 to 4 times the layer's minimum (0.14 um on met1 and met2, 0.3 um on met3 and met4) | 0.14 |
+| `--cell` | tap cell | the six cells of the table below | sky130_fd_sc_hd__dfrtp_1 |
+| `--pin` | tap pin | the cell's spine pins | the cell's first spine pin |
+| `--taps` | number of taps | 8 to 64 | 8 |
+| `--neighbours` | two neighbours at minimum spacing | given or not | none |
+| `--driver` | driver cell | sky130_fd_sc_hd__clkbuf_8 or sky130_fd_sc_hd__buf_2 | clkbuf_8 |
+| `--lead` | lead from the driver pin to the first tap, in um | 0 to 20 | 0 |
+| `--kind` | ladder | pi, T or L | pi |
+| `--sections` | sections a segment | 1 or more | 1 |
+| `--miller` | Miller factor M of the coupling to the neighbours | 0 or more | 1 |
+
+The tap cells and their spine pins are given in the table below.
+
+| tap cell | spine pins |
+|---|---|
+| sky130_fd_sc_hd__dfrtp_1 | CLK, RESET_B |
+| sky130_fd_sc_hd__dfrtp_4 | CLK, RESET_B |
+| sky130_fd_sc_hd__dfstp_2 | CLK, SET_B |
+| sky130_fd_sc_hd__dfbbp_1 | CLK, RESET_B, SET_B |
+| sky130_fd_sc_hd__dlrtp_1 | GATE, RESET_B |
+| sky130_fd_sc_hd__dlclkp_4 | CLK, GATE |
+
+A field out of range is refused with an error that names it and its range. A spine whose driver load exceeds the driver's max_capacitance, or whose far-end slew would exceed the tap pin's max_transition, is refused in the same way. The far-end slew is estimated as the root sum of squares of the driver's slowest output transition at the whole load and ln 4 times the spine's Elmore delay, both with quiet neighbours (M = 1). The two spines of a clock and async pair are held to the same limits one by one, each with its own driver. Over the run they share, each takes the other's sidewall coupling as grounded capacitance (M = 1) and loses the fringe the other shields, and a pair with either spine past a limit is refused with an error that names the spine.
+
+The hand model reads Magic's extract style ngspice from the installed tech file, in the variant that the corner's entry in the kit's corner table names. The tt corner takes the nominal variant. The tech file also holds the hrhc and lrlc variants, which no corner of this release names and no option selects. Resistance per um is the sheet resistance over the width. Over the length of each via stack's top pad the spine is as wide as the pad, where the pad is the wider (the via1 pad on a minimum-width met2 spine, the met1 pad over the mcon on met1), and the spine between two stacks takes half a pad at each end. Capacitance carries the terms that Magic applies: area and fringe to the substrate, fringe shielded by a neighbour inside the side halo, sidewall coupling to each neighbour scaled by the Miller factor M, and, over the tap cells, overlap and side overlap to their poly, diffusion, li1 and met1 together with the fringe of those shapes' edges up into the spine. A met2 to met4 spine runs over the centre of the tap pin, and a met1 spine takes the nearest track inside the cell that clears the cell's own met1. Tap pin capacitances come from the zero-length library where it holds the cell, and from the pin-capacitance deck otherwise.
 
 Above met1 the driver and every tap reach the spine through a via stack, whose resistance from the stack's second contact up and whose pad capacitance, by Magic's terms over the cell, belong to the spine. The spine becomes a ladder of pi, T or L sections between the driver node and each tap node (`tap1` to `tapN`), in memory and as a SPICE subcircuit. Elmore delay is computed per resistor, per capacitor and by nodal analysis (G·m(k) = C·m(k−1)), which also accepts loops. `udspine spine` prints the figures and limits of one spine and writes its ladder under `build/CORNER/spines/ID/`.
 
