@@ -271,7 +271,17 @@ def test_pool_counts_the_transients_of_every_worker(capsys):
     results = run_jobs([(bump, (n,)) for n in range(1, 6)], workers=2, counts=counts)
     assert results == [1, 2, 3, 4, 5]
     assert counts == {"jobs": 5, "transients": 15}
-    assert "transients=15" in capsys.readouterr().err
+    assert capsys.readouterr().err.splitlines()[-1] == "ngspice: 5 of 5 tables done, 15 transients"
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_progress_off_a_terminal_is_a_plain_line_a_job(capsys, workers):
+    run_jobs([(bump, (n,)) for n in (1, 2, 3)], workers=workers, label="Magic", unit="search")
+    err = capsys.readouterr().err
+    lines = err.splitlines()
+    assert "\r" not in err and len(lines) == 3
+    assert [line.split(",")[0] for line in lines] == [f"Magic: {done} of 3 searches done" for done in (1, 2, 3)]
+    assert lines[-1] == "Magic: 3 of 3 searches done, 6 transients"
 
 
 def test_inline_jobs_count_transients_too(capsys):

@@ -755,6 +755,11 @@ def main(argv=None):
             macro.MacroError, macro_check.MacroCheckError, RowError, TapModelError) as error:
         print(f"udspine: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        from .spice import interrupted
+        print(f"udspine: {interrupted(Path(arguments.root).resolve() / 'build' / 'cache')}", file=sys.stderr,
+              flush=True)
+        return 130
     return 0
 
 

@@ -9,11 +9,13 @@ import multiprocessing
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import threading
 import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from contextlib import contextmanager
 from functools import lru_cache
 from pathlib import Path
 
@@ -173,6 +175,7 @@ class Cache:
         partial = path.with_suffix(f".{os.getpid()}.part")
         partial.write_text(json.dumps({"values": values}, sort_keys=True))
         os.replace(partial, path)
+        count_entry()
 
 
 # ------------------------------------------------------------------------------
@@ -233,6 +236,7 @@ class Session:
         self.spiceinit = tuple(spiceinit)
         self.cache     = cache
         self.process   = None
+        self.busy      = False
         self.count     = 0
         self.simulated = 0
         self.unsent    = []
@@ -259,14 +263,17 @@ class Session:
             os.replace(partial, self.folder / name)
 
     def _start(self):
+        # ngspice runs in a session of its own, so that a Ctrl-C at the terminal never cuts a
+        # transient short and lets its measures be read from part of the waveform.
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         try:
             self.process = subprocess.Popen(
                 [self.binary, "-p", "deck.sp"], cwd=self.folder, env=environment,
                 stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                text=True, bufsize=1)
+                text=True, bufsize=1, start_new_session=True)
         except OSError as error:
             raise SpiceError(f"cannot start {self.binary}: {error}") from error
+        _running.add(self.process)
         self._exchange("echo @@ready", "@@ready")
 
     def _exchange(self, commands, marker):
@@ -282,12 +289,14 @@ class Session:
             except (BrokenPipeError, OSError) as error:
                 failed.append(error)
 
+        self.busy = True
         writer = threading.Thread(target=send, daemon=True)
         writer.start()
         lines = []
         for line in self.process.stdout:
             if PROMPT.sub("", line).strip() == marker:
                 writer.join()
+                self.busy = False
                 return lines
             lines.append(line)
         writer.join()
@@ -354,14 +363,22 @@ class Session:
         return values
 
     def close(self):
-        if self.process is not None:
+        if self.process is None:
+            return
+        if self.busy:
+            # A step cut short, by an interrupt or an error, leaves its output unread and may
+            # run on for long, so its ngspice is ended rather than asked to quit.
+            self.process.kill()
+        else:
             try:
                 self.process.stdin.write("quit\n")
                 self.process.stdin.flush()
             except (BrokenPipeError, OSError):
                 pass
-            self.process.wait()
-            self.process = None
+        self.process.wait()
+        _running.discard(self.process)
+        self.process = None
+        self.busy = False
 
     def __enter__(self):
         return self
@@ -376,10 +393,11 @@ def step_seconds():
 
 
 # ------------------------------------------------------------------------------
-# transient count
+# transient and cache entry counts
 # ------------------------------------------------------------------------------
 
 _transients = None
+_entries    = None
 
 
 def _share_transients(counter):
@@ -394,20 +412,166 @@ def count_transient():
             _transients.value += 1
 
 
+def _entry_counter():
+    global _entries
+    if _entries is None:
+        _entries = multiprocessing.Value("q", 0)
+    return _entries
+
+
+def count_entry():
+    counter = _entry_counter()
+    with counter.get_lock():
+        counter.value += 1
+
+
+def entries_written():
+    """Cache entries that this process and its pool workers have written."""
+    return _entry_counter().value
+
+
+# ------------------------------------------------------------------------------
+# interrupt
+# ------------------------------------------------------------------------------
+
+_running = set()
+
+
+def _end_worker(signum, frame):
+    for process in list(_running):
+        process.kill()
+    os._exit(128 + signum)
+
+
+def _start_worker(transients, entries):
+    """Pool worker set-up: a Ctrl-C is the parent's to handle, and the parent's SIGTERM ends the
+    worker's ngspice runs with it."""
+    global _entries
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.pthread_sigmask(signal.SIG_UNBLOCK, {signal.SIGINT})
+    signal.signal(signal.SIGTERM, _end_worker)
+    _running.clear()
+    _share_transients(transients)
+    _entries = entries
+
+
+@contextmanager
+def _sigint_held():
+    """Holds a Ctrl-C back until the block ends, so that workers forked in it start with SIGINT
+    blocked and never see it before their set-up ignores it."""
+    previous = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT})
+    try:
+        yield
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, previous)
+
+
+@contextmanager
+def _sigint_ignored():
+    if threading.current_thread() is not threading.main_thread():
+        yield
+        return
+    previous = signal.signal(signal.SIGINT, signal.SIG_IGN)
+    try:
+        yield
+    finally:
+        signal.signal(signal.SIGINT, previous)
+
+
+def _stop(pool):
+    """Cancels the jobs not started and ends the workers at once, without waiting for the running
+    jobs; a second Ctrl-C meanwhile is dropped."""
+    # ProcessPoolExecutor has no public call that ends busy workers, so its own table of them is read.
+    processes = list((pool._processes or {}).values())
+    with _sigint_ignored():
+        pool.shutdown(wait=False, cancel_futures=True)
+        for process in processes:
+            process.terminate()
+        for process in processes:
+            process.join()
+
+
+def remove_partials(folder):
+    """Removes the partial entries that writers ended part-way left in a cache folder."""
+    for path in Path(folder).glob("*/*.part"):
+        path.unlink(missing_ok=True)
+
+
+def interrupted(folder):
+    """The line that ends an interrupted run: what it leaves in the cache folder, once the partial
+    entries are gone. A further Ctrl-C is ignored from here on, because the run is ending."""
+    if threading.current_thread() is threading.main_thread():
+        signal.signal(signal.SIGINT, signal.SIG_IGN)
+    remove_partials(folder)
+    count = entries_written()
+    try:
+        shown = Path(folder).resolve().relative_to(Path.cwd())
+    except ValueError:
+        shown = folder
+    if count == 0:
+        return f"interrupted; no cache entry was finished before it, so {shown} holds what it held before"
+    entries = ("the 1 cache entry finished before it is" if count == 1
+               else f"the {count} cache entries finished before it are")
+    return f"interrupted; {entries} kept in {shown}, so a new run simulates only what is missing"
+
+
 # ------------------------------------------------------------------------------
 # job pool
 # ------------------------------------------------------------------------------
 
+def _plural(unit):
+    return unit + ("es" if unit.endswith(("s", "sh", "ch", "x")) else "s")
+
+
+class _Progress:
+    """Finished jobs on stderr: tqdm's bar on a terminal, and elsewhere, such as a CI log, one
+    plain line a job."""
+
+    def __init__(self, total, enabled, label, unit, counter):
+        self.total      = total
+        self.enabled    = enabled
+        self.label      = label
+        self.noun       = unit if total == 1 else _plural(unit)
+        self.counter    = counter
+        self.done       = 0
+        self.transients = 0
+        self.bar        = None
+        if enabled and sys.stderr.isatty():
+            from tqdm import tqdm
+            self.bar = tqdm(total=total, desc=label, unit=unit)
+
+    def update(self, finished):
+        transients = self.counter.value
+        if self.bar is not None:
+            if transients != self.transients:
+                self.bar.set_postfix(transients=transients)
+            self.bar.update(finished)
+        elif self.enabled:
+            for _ in range(finished):
+                self.done += 1
+                line = f"{self.label}: {self.done} of {self.total} {self.noun} done"
+                if transients:
+                    line += f", {transients} transient" + ("" if transients == 1 else "s")
+                print(line, file=sys.stderr, flush=True)
+        self.transients = transients
+
+    def close(self):
+        if self.bar is not None:
+            self.bar.close()
+
+
 def run_jobs(jobs, workers=None, progress=True, label="ngspice", unit="table", counts=None):
     """Runs (function, arguments) pairs, one worker per core; returns results in order.
 
-    The bar counts finished jobs and shows the transients finished so far beside them.
-    A counts dictionary, if given, receives the final number of jobs and transients.
+    The progress counts finished jobs and shows the transients finished so far beside them.
+    A counts dictionary, if given, receives the final number of jobs and transients. On a Ctrl-C
+    the jobs not started are cancelled and the workers are ended without waiting for theirs.
     """
     jobs = list(jobs)
     workers = workers or len(os.sched_getaffinity(0))
     results = [None] * len(jobs)
     counter = multiprocessing.Value("q", 0)
+    report = _Progress(len(jobs), progress, label, unit, counter)
 
     # inline jobs
     if workers == 1:
@@ -416,34 +580,35 @@ def run_jobs(jobs, workers=None, progress=True, label="ngspice", unit="table", c
         try:
             for index, (function, arguments) in enumerate(jobs):
                 results[index] = function(*arguments)
+                report.update(1)
         finally:
             _share_transients(previous)
+            report.close()
         if counts is not None:
             counts.update(jobs=len(jobs), transients=counter.value)
         return results
 
     # pooled jobs
-    from tqdm import tqdm
-    shown = 0
-    with ProcessPoolExecutor(max_workers=workers, initializer=_share_transients,
-                             initargs=(counter,)) as pool:
-        futures = {pool.submit(function, *arguments): index
-                   for index, (function, arguments) in enumerate(jobs)}
-        pending = set(futures)
-        with tqdm(total=len(futures), disable=not progress, desc=label, unit=unit) as bar:
-            try:
-                while pending:
-                    done, pending = wait(pending, timeout=POLL_SECONDS, return_when=FIRST_COMPLETED)
-                    for future in done:
-                        results[futures[future]] = future.result()
-                    transients = counter.value
-                    if transients != shown:
-                        shown = transients
-                        bar.set_postfix(transients=shown)
-                    bar.update(len(done))
-            except BaseException:
-                pool.shutdown(wait=False, cancel_futures=True)
-                raise
+    with ProcessPoolExecutor(max_workers=workers, initializer=_start_worker,
+                             initargs=(counter, _entry_counter())) as pool:
+        try:
+            with _sigint_held():
+                futures = {pool.submit(function, *arguments): index
+                           for index, (function, arguments) in enumerate(jobs)}
+            pending = set(futures)
+            while pending:
+                done, pending = wait(pending, timeout=POLL_SECONDS, return_when=FIRST_COMPLETED)
+                for future in done:
+                    results[futures[future]] = future.result()
+                report.update(len(done))
+        except KeyboardInterrupt:
+            _stop(pool)
+            raise
+        except BaseException:
+            pool.shutdown(wait=False, cancel_futures=True)
+            raise
+        finally:
+            report.close()
     if counts is not None:
         counts.update(jobs=len(jobs), transients=counter.value)
     return results
