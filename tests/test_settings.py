@@ -3,14 +3,16 @@
 # ------------------------------------------------------------------------------
 
 import hashlib
+import shutil
 
 import pytest
+from conftest import ROOT
 
-from udspine import settings
+from udspine import settings, spice
 from udspine.checks import settings as study
 from udspine.checks.settings import SettingsStudyError
 from udspine.settings import BASELINE, FAMILIES, Setting, SettingError
-from udspine.spice import Deck
+from udspine.spice import Cache, Deck, Session, SpiceError
 
 # ------------------------------------------------------------------------------
 # rendering
@@ -194,3 +196,62 @@ def test_missing_figure_fails():
              "figures": {"other": {"kind": "constraint", "value": 1.0}}}
     with pytest.raises(SettingsStudyError, match="figure figure is missing"):
         chosen([sample("reference", 9.0, 1.0), short])
+
+
+# ------------------------------------------------------------------------------
+# timed samples
+# ------------------------------------------------------------------------------
+
+RC_DECK = """* rc step response
+v1 in 0 pwl(0 0 1n 0 1.1n 1 10n 1)
+r1 in out 1k
+c1 out 0 1p
+.end
+"""
+
+TIMED = "the cell sample at reltol 1e-3, gear, 100 ps"
+
+
+class Started(Exception):
+    pass
+
+
+def test_timed_guard_refuses_a_cached_session(tmp_path):
+    cache = Cache(tmp_path / "cache")
+    with spice.simulated_only(TIMED):
+        with pytest.raises(SpiceError, match=f"^{TIMED} is timed, so it must be simulated, but a session on "
+                                             f"the cache {tmp_path / 'cache'} was opened inside it$"):
+            Session(RC_DECK, tmp_path / "runs", cache)
+        Session(RC_DECK, tmp_path / "runs", None)
+        Session(RC_DECK, tmp_path / "runs", Cache(None))
+    Session(RC_DECK, tmp_path / "runs", cache)
+
+
+def test_timed_guard_outlasts_an_inner_one(tmp_path):
+    with spice.simulated_only(TIMED):
+        with spice.simulated_only("the capacitance sample"):
+            pass
+        with pytest.raises(SpiceError, match=f"^{TIMED} is timed"):
+            Session(RC_DECK, tmp_path / "runs", Cache(tmp_path / "cache"))
+
+
+@pytest.fixture
+def netlist_root(tmp_path):
+    """Repository stand-in holding the sample's cell netlists, so that session folders stay in tmp_path."""
+    netlists = tmp_path / "build" / "tt" / "netlists"
+    netlists.mkdir(parents=True)
+    for cell in (study.FLOP, *study.BUFFERS):
+        shutil.copy(ROOT / "build" / "tt" / "netlists" / f"{cell}.spice", netlists)
+    return str(tmp_path)
+
+
+# the families whose samples need no extracted networks or driver fits
+@pytest.mark.parametrize("family", ["cell", "capacitance", "driver and pi"])
+def test_timed_sample_reaches_ngspice_uncached(netlist_root, monkeypatch, family):
+    def start(session):
+        raise Started(session.deck.split("\n", 1)[0])
+
+    monkeypatch.setattr(Session, "_start", start)
+    label, members = study.candidates(family)[0]
+    with pytest.raises(Started):
+        study.run_sample(netlist_root, "tt", family, label, members, {})

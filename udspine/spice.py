@@ -179,6 +179,25 @@ class Cache:
 
 
 # ------------------------------------------------------------------------------
+# timed runs
+# ------------------------------------------------------------------------------
+
+_timed = None
+
+
+@contextmanager
+def simulated_only(what):
+    """Refuses a session on a cache while something is timed, because a step read from the cache
+    takes no simulation time."""
+    global _timed
+    outer, _timed = _timed, what
+    try:
+        yield
+    finally:
+        _timed = outer
+
+
+# ------------------------------------------------------------------------------
 # session
 # ------------------------------------------------------------------------------
 
@@ -230,6 +249,9 @@ class Session:
 
     def __init__(self, deck, runs, cache, files=None, binary="ngspice", spiceinit=SPICEINIT, private=False):
         """A private session runs in a folder of its worker's own, for decks that write files."""
+        if _timed is not None and cache is not None and cache.folder is not None:
+            raise SpiceError(f"{_timed} is timed, so it must be simulated, but a session on the cache "
+                             f"{cache.folder} was opened inside it")
         self.deck      = deck
         self.files     = dict(files or {})
         self.binary    = binary

@@ -12,7 +12,7 @@ from ..constraints import Recovery, Removal
 from ..kit import Kit
 from ..search import Search
 from ..settings import BASELINE, STUDIED, plain
-from ..spice import run_jobs, step_seconds
+from ..spice import run_jobs, simulated_only, step_seconds
 from . import macro as macro_check
 from . import playback
 
@@ -237,16 +237,17 @@ def run_sample(root, corner, family, label, settings, prepared):
     """One family's sample at one setting, never from the cache, so that its seconds are its own."""
     kit = Kit(corner=corner, root=root)
     started, simulated = time.monotonic(), step_seconds()
-    if family == "cell":
-        figures = cell_sample(root, corner, settings["cell"], kit)
-    elif family == "capacitance":
-        figures = capacitance_sample(root, corner, settings["capacitance"], kit)
-    elif family == "row":
-        figures = row_sample(root, corner, settings["row"], kit, prepared)
-    elif family == "macro":
-        figures = macro_sample(root, corner, settings["macro"], kit, prepared)
-    else:
-        figures = driver_sample(root, corner, settings, kit, prepared)
+    with simulated_only(f"the {family} sample at {label}"):
+        if family == "cell":
+            figures = cell_sample(root, corner, settings["cell"], kit)
+        elif family == "capacitance":
+            figures = capacitance_sample(root, corner, settings["capacitance"], kit)
+        elif family == "row":
+            figures = row_sample(root, corner, settings["row"], kit, prepared)
+        elif family == "macro":
+            figures = macro_sample(root, corner, settings["macro"], kit, prepared)
+        else:
+            figures = driver_sample(root, corner, settings, kit, prepared)
     return {"family": family, "label": label, "settings": {member: setting.label for member, setting in settings.items()},
             "seconds": step_seconds() - simulated, "wall_seconds": time.monotonic() - started,
             "figures": {name: {"kind": kind, "value": value} for name, (kind, value) in figures.items()}}
