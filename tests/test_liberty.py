@@ -122,6 +122,53 @@ def test_written_flop_reads_back(kit):
 
 
 # ------------------------------------------------------------------------------
+# garbled tables
+# ------------------------------------------------------------------------------
+
+RECOVERY = f"{FLOP}/RESET_B recovery_rising rise_constraint"
+
+
+def garbled(kit, old, new):
+    """The made-up flop's library with one line of its recovery table changed."""
+    text = liberty.write(kit, [made_up_flop()], "udspine_cells_test", "made-up")
+    start = text.index("recovery_rising")
+    at = text.index(old, start)
+    assert at < text.index("}", start)
+    return parse_liberty(text[:at] + new + text[at + len(old):])
+
+
+def test_good_table_reads_row_by_row(kit):
+    library = parse_liberty(liberty.write(kit, [made_up_flop()], "udspine_cells_test", "made-up"))
+    recovery = liberty.constraint_tables(library, FLOP)[("RESET_B", "recovery_rising", "rise_constraint")]
+    assert recovery["index_1"] == SLEWS and recovery["index_2"] == LOADS
+    assert recovery["values"] == [[-1.0, 0.0, 2.0, 5.0], [1.0, 3.0, 6.0, 11.0], [4.0, 7.0, 13.0, 22.0]]
+    clear = liberty.timing_tables(library, FLOP, "Q")["clear"]["tables"]["cell_fall"]
+    assert clear["values"] == VALUES
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('"4, 7, 13, 22"', '"4, 7, 13"', "is not 3 by 4: row 3 holds 3 values where index_2 has 4"),
+    ('"1, 3, 6, 11"', '"1, 3, 6, 11, 12"', "is not 3 by 4: row 2 holds 5 values where index_2 has 4"),
+    ('"1, 3, 6, 11"', '"1, 3, x, 11"', "does not read as numbers: row 2 holds 'x', which is not a number"),
+    ('"-1, 0, 2, 5"', '"-1, 0, , 5"', "does not read as numbers: row 1 holds an empty value"),
+    ('"1, 2, 4, 8"', '"1, 2, 4.0.1, 8"', "does not read as numbers: index_2 holds '4.0.1', which is not a number"),
+    ('"0.1, 0.3, 0.7"', '"0.1, 0.3, 0.3"', ": index_1 does not rise from point 2 to 3 (0.3 to 0.3)"),
+], ids=["short row", "long row", "word in a row", "empty value", "word in an index", "flat index"])
+def test_garbled_table_names_its_row(kit, old, new, message):
+    library = garbled(kit, old, new)
+    with pytest.raises(liberty.LibertyError) as error:
+        liberty.constraint_tables(library, FLOP)
+    assert str(error.value) == RECOVERY + ("" if message.startswith(":") else " ") + message
+
+
+def test_table_of_too_few_rows_fails(kit):
+    library = garbled(kit, ', \\\n            "4, 7, 13, 22"', "")
+    with pytest.raises(liberty.LibertyError) as error:
+        liberty.constraint_tables(library, FLOP)
+    assert str(error.value) == f"{RECOVERY} is not 3 by 4: it holds 2 rows where index_1 has 3"
+
+
+# ------------------------------------------------------------------------------
 # built library
 # ------------------------------------------------------------------------------
 

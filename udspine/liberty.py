@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import re
 from pathlib import Path
 
 HEADER_SKIP = {"revision", "default_wire_load", "default_wire_load_mode", "library_features"}
@@ -340,25 +341,61 @@ def constraint_tables(library, cell):
     return tables
 
 
+NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
+
+
+def _items(group, attribute, name):
+    """The raw entries of an attribute: quoted rows, or numbers written bare."""
+    items = group.get_attribute(attribute)
+    if items is None:
+        raise LibertyError(f"{name} has no {attribute}")
+    return items if isinstance(items, list) else [items]
+
+
+def _numbers(item, what, name):
+    """Numbers of one quoted row of a table."""
+    if isinstance(item, (int, float)) and not isinstance(item, bool):
+        return [float(item)]
+    text = str(getattr(item, "value", item)).replace("\\\n", "")
+    fields = [field.strip() for field in text.split(",")]
+    for field in fields:
+        if not NUMBER.match(field):
+            held = f"{field!r}, which is not a number" if field else "an empty value"
+            raise LibertyError(f"{name} does not read as numbers: {what} holds {held}")
+    return [float(field) for field in fields]
+
+
+def _index(group, attribute, name):
+    index = [value for item in _items(group, attribute, name) for value in _numbers(item, attribute, name)]
+    for position in range(1, len(index)):
+        if not index[position] > index[position - 1]:
+            raise LibertyError(f"{name}: {attribute} does not rise from point {position} to {position + 1} "
+                               f"({index[position - 1]:g} to {index[position]:g})")
+    return index
+
+
 def read_table(group, where):
-    """Index and values of one table group; a table without index_2 has one axis and a flat row of values."""
+    """Index and values of one table group; a table without index_2 has one axis and a flat row of values.
+
+    The rows are read here rather than by numpy, so that a fault is told by its row."""
     name = f"{where} {group.group_name}"
-    try:
-        index_1 = [float(value) for value in group.get_array("index_1").ravel()]
-        if group.get_attribute("index_2") is None:
-            index_2 = None
-            values = [float(value) for value in group.get_array("values").ravel()]
-            flat = values
-        else:
-            index_2 = [float(value) for value in group.get_array("index_2").ravel()]
-            values = [[float(value) for value in row] for row in group.get_array("values").tolist()]
-            flat = [value for row in values for value in row]
-    except (TypeError, ValueError) as error:
-        raise LibertyError(f"{name} does not read as numbers: {error}") from None
-    if index_2 is None and len(values) != len(index_1):
-        raise LibertyError(f"{name} holds {len(values)} values on {len(index_1)} points")
-    if index_2 is not None and (len(values) != len(index_1) or any(len(row) != len(index_2) for row in values)):
-        raise LibertyError(f"{name} is not {len(index_1)} by {len(index_2)}")
+    index_1 = _index(group, "index_1", name)
+    index_2 = None if group.get_attribute("index_2") is None else _index(group, "index_2", name)
+    rows = [_numbers(item, f"row {number}", name) for number, item in enumerate(_items(group, "values", name), 1)]
+    if index_2 is None:
+        values = [value for row in rows for value in row]
+        flat = values
+        if len(values) != len(index_1):
+            raise LibertyError(f"{name} holds {len(values)} values on {len(index_1)} points")
+    else:
+        values = rows
+        flat = [value for row in rows for value in row]
+        shape = f"{name} is not {len(index_1)} by {len(index_2)}"
+        for number, row in enumerate(rows, start=1):
+            if len(row) != len(index_2):
+                raise LibertyError(f"{shape}: row {number} holds {len(row)} values where index_2 has {len(index_2)}")
+        if len(rows) != len(index_1):
+            raise LibertyError(f"{shape}: it holds {len(rows)} rows where index_1 has {len(index_1)}")
     if not all(math.isfinite(value) for value in index_1 + (index_2 or []) + flat):
         raise LibertyError(f"{name} holds a value that is not a finite number")
     return {"index_1": index_1, "index_2": index_2, "values": values}
