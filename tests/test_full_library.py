@@ -270,3 +270,36 @@ def test_fixed_points_hold_the_first_point_of_every_kind(kit):
     assert {(point["pin"], point["kind"], point["side"]) for point in chosen
             if all(value == first for value in point["at"])} == kinds
     assert len(chosen) == 2 * len(kinds)
+
+
+def _garbled(tmp_path, garble):
+    """A copy of the full library with the third row of D's setup_rising rise_constraint garbled, and a
+    sign-off report that records the copy, so that the check reaches its tables."""
+    text = FULL.read_text()
+    table = text.index("rise_constraint", text.index('timing_type : "setup_rising"'))
+    row = text.index('"', text.index('"', text.index('"', text.index("values (", table)) + 1) + 1)
+    row = text.index('"', text.index('"', row + 1) + 1)
+    end = text.index('"', row + 1)
+    values = text[row + 1:end].split(", ")
+    values = values[:-1] if garble == "short" else values[:4] + ["x"] + values[5:]
+    path = tmp_path / "udspine_full_tt.lib"
+    path.write_text(text[:row + 1] + ", ".join(values) + text[end:])
+    return path, _report(tmp_path, path)
+
+
+@pytest.mark.parametrize("garble, message", [
+    ("short", "row 3 holds 10 values where index_2 has 11"),
+    ("word", "row 3 holds 'x', which is not a number"),
+])
+def test_garbled_row_names_library_cell_pin_table_row_and_remedy(tmp_path, capsys, garble, message):
+    path, report = _garbled(tmp_path, garble)
+    with pytest.raises(FullLibraryError) as raised:
+        figures(read(path, "full library"), path, full_library.REMEDY)
+    text = str(raised.value)
+    assert str(path) in text and message in text and "`make lib-full`" in text
+    assert "sky130_fd_sc_hd__dfrtp_1/D setup_rising rise_constraint" in text
+    assert "inhomogeneous" not in text and "could not be read" not in text
+
+    assert cli.main(["--root", str(ROOT), "check", "full", "--library", str(path), "--verdict", str(report)]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and message in error and "`make lib-full`" in error
