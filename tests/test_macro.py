@@ -9,10 +9,9 @@ from conftest import CASES
 from test_waves import levels
 
 from udspine import layout
-from udspine.checks.macro import (MacroCheckError, misses, pair_named, pair_of, read_errors, search_notes,
-                                   windows)
+from udspine.checks.macro import misses, search_notes, windows
 from udspine.macro import (Figure, MacroError, Outcomes, Plan, Recovery, Verdict, greatest_over_taps, half_width_ns,
-                           search_direct)
+                           pair_named, pair_of, read_errors, search_direct)
 from udspine.row import MacroRow, RowError, read_pair
 from udspine.search import SearchError
 
@@ -253,12 +252,12 @@ def test_pair_name_round_trips(kit):
 
 @pytest.mark.parametrize("name", ["met2_w0p14_dfrtp_1_CLK_t8_n0_clkbuf_8_l10_pair_RESET_B", "pair_RESET_B_buf_2"])
 def test_garbled_pair_name(kit, name):
-    with pytest.raises(MacroCheckError):
+    with pytest.raises(MacroError):
         pair_named(kit, name)
 
 
 def test_single_spine_name_is_not_a_pair(kit):
-    with pytest.raises(MacroCheckError):
+    with pytest.raises(MacroError):
         pair_named(kit, pair_of(kit, TAPS).spine.name)
 
 
@@ -327,5 +326,5 @@ def test_missing_or_garbled_errors_fail(tmp_path, text, match):
     path = tmp_path / "errors.csv"
     if text is not None:
         path.write_text(text)
-    with pytest.raises(MacroCheckError, match=match):
+    with pytest.raises(MacroError, match=match):
         read_errors(path)

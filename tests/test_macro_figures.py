@@ -10,8 +10,8 @@ import numpy
 import pytest
 from conftest import CASES, FLOP, ROOT, ngspice_batch
 
-from udspine.checks import extraction
-from udspine.checks.macro import POINT, SHORT_TAPS, pair_of
+from udspine import spines
+from udspine.macro import POINT, SHORT_TAPS, pair_of
 
 REPORT       = ROOT / "reports" / "macro_tt.md"
 CLOCK_DRIVER = "sky130_fd_sc_hd__clkbuf_8"
@@ -146,7 +146,7 @@ def read_outputs(path):
 def outputs(kit, tmp_path_factory):
     """Every Q of every case of the five figures, one ngspice run a figure, two runs at a time."""
     drawn = pair_of(kit, SHORT_TAPS)
-    result = extraction.extract_layout(str(ROOT), "tt", drawn, kit)
+    result = spines.extract_layout(str(ROOT), "tt", drawn, kit)
     assert result["refused"] is None, result["refused"]
     network = ROOT / "build" / "tt" / "spines" / drawn.name / "network.sp"
     figures = {kind: written_macro_figure(REPORT, drawn.name, POINT, label) for kind, label in FIGURES.items()}

@@ -5,9 +5,8 @@
 import pytest
 from conftest import ROOT, measures, ngspice_batch
 
-from udspine import driver, layout, reduce
-from udspine.checks import extraction, playback
-from udspine.checks.playback import PlaybackError
+from udspine import driver, layout, playback, reduce, spines
+from udspine.checks.playback import PlaybackCheckError, judge, worst
 
 
 @pytest.mark.parametrize("model, reference, passed", [
@@ -15,13 +14,13 @@ from udspine.checks.playback import PlaybackError
     (21.99, 20.0, True), (22.01, 20.0, False), (17.99, 20.0, False),
 ])
 def test_five_percent_or_two_ps(model, reference, passed):
-    assert playback.judge(model, reference)[2] is passed
+    assert judge(model, reference)[2] is passed
 
 
 @pytest.mark.parametrize("model, reference", [(None, 10.0), (10.0, None), (10.0, 0.0), (10.0, -1.0)])
 def test_missing_figure_fails(model, reference):
-    with pytest.raises(PlaybackError, match="missing or not positive"):
-        playback.judge(model, reference)
+    with pytest.raises(PlaybackCheckError, match="missing or not positive"):
+        judge(model, reference)
 
 
 def row(node, error_ps, reference_ps):
@@ -33,12 +32,12 @@ def row(node, error_ps, reference_ps):
 def test_worst_tap_in_both_orders(order):
     # 3 ps of a 2 ps allowance outweighs 4 ps of a 5 ps one
     rows = [row("tap1", 4.0, 100.0), row("tap2", -3.0, 20.0), row("tap3", 1.0, 10.0)][::order]
-    assert playback.worst(rows)["node"] == "tap2"
+    assert worst(rows)["node"] == "tap2"
 
 
 def test_no_point_fails():
-    with pytest.raises(PlaybackError, match="no point"):
-        playback.worst([])
+    with pytest.raises(PlaybackCheckError, match="no point"):
+        worst([])
 
 
 # ------------------------------------------------------------------------------
@@ -56,7 +55,7 @@ def test_reduction_against_the_full_network(kit, tmp_path):
     driver pin, at a near tap (a pole and a zero) and at the far tap (two poles)."""
     described = playback.spine(kit, "met2", 64, CLKBUF)
     drawn = layout.SpineLayout(described, variant=kit.variant)
-    result = extraction.extract_layout(str(ROOT), "tt", drawn, kit)
+    result = spines.extract_layout(str(ROOT), "tt", drawn, kit)
     assert not result["refused"]
     fitted = driver.DriverModel(driver.characterise(str(ROOT), "tt", CLKBUF))
     farads = playback.tap_farads(kit, ROOT, described, True)

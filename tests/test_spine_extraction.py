@@ -5,7 +5,7 @@
 import pytest
 from conftest import CASES, FLOP, ROOT, measures, ngspice_batch
 
-from udspine import extract, layout, liberty, network, wire
+from udspine import extract, layout, liberty, network, spines, wire
 from udspine.checks import extraction, pending
 from udspine.extract import ExtractError
 from udspine.kit import KitError, netlist_pin_farad
@@ -166,9 +166,9 @@ def test_four_tap_cut(tmp_path, kit):
     drawn = SpineLayout(spine)
     script = layout.write_spine(tmp_path, "tt", drawn, kit, limits=False)
     folder, style = extract.magic(script, kit)
-    nets = extraction.members(drawn)
+    nets = spines.members(drawn)
     labels = {net: names for net, (_, names) in nets.items()}
-    networks = extract.read_spine(folder, labels, extraction.cells_farad(kit, drawn, nets), style)
+    networks = extract.read_spine(folder, labels, spines.cells_farad(kit, drawn, nets), style)
     for net, names in labels.items():
         assert set(names) <= set(networks[net]["network"].taps)
         assert set(networks[net]["network"].taps.values()) <= set(networks[net]["network"].nodes)

@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import pytest
 from conftest import CASES, ConstraintStandIn
 
-from udspine import bench, cli, constraints, extract, tables, wire
+from udspine import assembly, bench, cli, constraints, extract, tables, wire
 from udspine.bench import BenchError, Levels
 from udspine.tables import SIDE_STATES
 
@@ -177,7 +177,7 @@ def test_max_capacitance_is_the_least_last_load(clock_last, clear_last):
     kit = SimpleNamespace(size_um=lambda cell: (9.2, 2.72), header={"default_max_transition": "1.5"},
                           degrade_pct=lambda cell: 10.0)
     results = [{"cell": FLOP, "pins": {}}, arc("CLK", [0.0005, clock_last]), arc("RESET_B", [0.0005, clear_last])]
-    record = cli.assemble(kit, [FLOP], results)[0]
+    record = assembly.assemble(kit, [FLOP], results)[0]
     assert record["max_capacitance"] == min(clock_last, clear_last)
 
 
@@ -283,12 +283,12 @@ def made_up_result(errors, longest_s=1.0):
 
 @pytest.mark.parametrize("errors", [(1.6, 2.6, None), (None, 2.6, 1.6)])
 def test_cell_report_prints_the_worst_midpoint_error(tmp_path, errors):
-    text = cli.report(SimpleNamespace(corner="tt"), [], [made_up_result(errors)], "udspine lib", tmp_path, 1.0)
+    text = assembly.report(SimpleNamespace(corner="tt"), [], [made_up_result(errors)], "udspine lib", tmp_path, 1.0)
     assert "| 3 | 2 | 2.60 |" in text
 
 
 def test_cell_report_without_a_searched_midpoint_says_so(tmp_path):
-    text = cli.report(SimpleNamespace(corner="tt"), [], [made_up_result((None, None))], "udspine lib", tmp_path, 1.0)
+    text = assembly.report(SimpleNamespace(corner="tt"), [], [made_up_result((None, None))], "udspine lib", tmp_path, 1.0)
     assert "| 2 | 0 | none searched |" in text
 
 
@@ -296,7 +296,7 @@ def test_cell_report_without_a_searched_midpoint_says_so(tmp_path):
 def test_cell_report_names_the_longest_session(tmp_path, longest):
     results = [made_up_result((), seconds) for seconds in longest]
     results[longest.index(7.25)]["kind"] = "removal"
-    text = cli.report(SimpleNamespace(corner="tt"), [], results, "udspine lib", tmp_path, 1.0)
+    text = assembly.report(SimpleNamespace(corner="tt"), [], results, "udspine lib", tmp_path, 1.0)
     assert "The longest session ran 7.2 s, in the removal table" in text
 
 

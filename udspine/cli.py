@@ -3,23 +3,23 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import functools
 import json
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
-from . import constraints, driver, histogram, lecture, liberty, macro, network, pulses, reduce, tables, wire
-from .bench import CELLS, BenchError
+from . import assembly, constraints, driver, histogram, lecture, liberty, macro, network, pulses, reduce, wire
+from .assembly import DEFAULT_CELLS, commit, full_library_path
+from .bench import BenchError
 from .checks import calibration, crosstalk, extraction, full_library, offgrid, pending, playback, reset_pulse
 from .checks import macro as macro_check
 from .checks import settings as settings_study
 from .extract import ExtractError
 from .layout import LayoutError
 from .network import NetworkError
+from .playback import PlaybackError
 from .wire import SpineError
 from .kit import Kit, KitError
 from .predict import KINDS, PredictError
@@ -27,9 +27,8 @@ from .row import RowError
 from .taps import TapModelError
 from .search import SearchError
 from .settings import SettingError
+from .spines import FLOP
 from .spice import SpiceError, run_jobs
-
-DEFAULT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__dfrtp_1")
 
 
 class BuildError(Exception):
@@ -43,171 +42,16 @@ def write_report(path, text):
     print(text)
 
 
-def commit(root):
-    result = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=12"], cwd=root,
-                            capture_output=True, text=True)
-    return result.stdout.strip() or "no commit"
-
-
 # ------------------------------------------------------------------------------
 # udspine lib
 # ------------------------------------------------------------------------------
-
-def jobs_for(root, corner, cells, cache, full=False):
-    """The sample's tables of each cell, or with full every table; the longest first."""
-    jobs = []
-    for cell in cells:
-        spec = CELLS[cell]
-        if spec["kind"] == "flop":
-            if full:
-                jobs += [(functools.partial(constraints.constraint_table, edge=edge), (root, corner, cell, kind, cache))
-                         for kind in ("setup", "hold") for edge in ("rise", "fall")]
-                jobs.append((constraints.constraint_table, (root, corner, cell, "removal", cache)))
-                jobs += [(pulses.pulse_table, (root, corner, cell, pin, level, cache))
-                         for pin, level in pulses.pulses_of(spec)]
-            jobs += [(constraints.constraint_table, (root, corner, cell, "recovery", cache)),
-                     (tables.clear_table, (root, corner, cell, cache)),
-                     (tables.clk_to_q_table, (root, corner, cell, cache))]
-        else:
-            jobs.append((tables.delay_table, (root, corner, cell, cache)))
-        jobs.append((tables.pin_caps, (root, corner, cell, cache)))
-    return jobs
-
-
-def assemble(kit, cells, results):
-    """Liberty cell records from the job results; recovery plus removal and setup plus hold must be
-    positive."""
-    records = []
-    for cell in cells:
-        mine = [result for result in results if result["cell"] == cell]
-        spec = CELLS[cell]
-        width, height = kit.size_um(cell)
-        record = {"name": cell, "area": round(width * height, 6), "output": spec["output"],
-                  "max_transition": float(kit.header["default_max_transition"]), "arcs": []}
-        caps = next(result for result in mine if "pins" in result)["pins"]
-        record["inputs"] = caps
-        for result in mine:
-            if "tables" in result:
-                kind = ("combinational" if spec["kind"] == "buffer" else
-                        "clear" if result["related_pin"] == spec.get("clear") else "rising_edge")
-                record["arcs"].append({"kind": kind, **result})
-            elif "kind" in result:
-                record["arcs"].append({**result, "degrade_pct": kit.degrade_pct(cell)})
-        loads = [arc["index_2"][-1] for arc in record["arcs"] if "tables" in arc]
-        record["max_capacitance"] = min(loads)
-        if spec["kind"] == "buffer":
-            record["function"] = spec["input"]
-        else:
-            record["function"] = "IQ"
-            record["clock"] = spec["clock"]
-            record["ff"] = {"clear": f"!{spec['clear']}", "clocked_on": spec["clock"], "next_state": spec["data"]}
-            check_windows(record)
-        records.append(record)
-    return records
-
-
-# constraints whose sum is the width of the window a pin must be steady in
-WINDOWS = (("recovery", "removal"), ("setup", "hold"))
-
-
-def check_windows(record):
-    """Each pair of tables of one edge sums above zero; the sample holds recovery without removal,
-    so a pair with one table is passed over."""
-    for first, second in WINDOWS:
-        for side in liberty.SIDES:
-            tables = {arc["kind"]: arc for arc in record["arcs"]
-                      if arc["kind"] in (first, second) and arc.get("constraint", "rise_constraint") == side}
-            if set(tables) == {first, second}:
-                constraints.check_window(tables[first], tables[second])
-
-
-def report(kit, records, results, command, root, seconds):
-    sessions = [(result["stats"]["longest_session_s"], result) for result in results]
-    longest, slowest = max(sessions, key=lambda entry: entry[0])
-    lines = [f"# udspine cells at {kit.corner}", "",
-             f"Made by `{command}` at commit {commit(root)}, in {seconds:.0f} s.", "",
-             "## 1 Tables", "",
-             "The tables below were characterised in ngspice, each row's worth of points in a session of its own. "
-             f"The longest session ran {longest:.1f} s, in the {_table_name(slowest)} table of {slowest['cell']}.", "",
-             "| cell | table | points | transients | simulated | sessions | longest session (s) | seconds |",
-             "|---|---|---|---|---|---|---|---|"]
-    for result in results:
-        stats = result["stats"]
-        lines.append(f"| {result['cell']} | {_table_name(result)} | {stats['points']} | {stats['steps']} | "
-                     f"{stats['simulated']} | {stats['sessions']} | {stats['longest_session_s']} | {stats['seconds']} |")
-    lines += ["", "## 2 Constraints", "",
-              "The table below gives each constraint at the fastest slews, the transients per table "
-              "point of the points' own searches and tests, the transients of the whole table per table point, "
-              "which adds the midpoint tests whose lines were not added, and the midpoint tests that added points. "
-              "A midpoint within half the off-grid limit of the interpolated value is tested, not searched, so its "
-              "error is not known; the worst error is over the midpoints of the added lines.", "",
-              "| cell | constraint | table | at fastest slews (ps) | search transients per point "
-              "| all transients per point | intervals checked | intervals added | worst midpoint error (ps) | size |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
-    for result in results:
-        if result.get("kind") in liberty.CONSTRAINTS:
-            stats = result["stats"]
-            errors = [entry["error_ps"] for entry in result["between"] if entry["error_ps"] is not None]
-            worst_ps = f"{max(errors):.2f}" if errors else "none searched"
-            added = sum(1 for entry in result["between"] if entry["added"])
-            first = result["values"][0] if result["index_2"] is None else result["values"][0][0]
-            size = (f"{len(result['index_1'])}" if result["index_2"] is None
-                    else f"{len(result['index_1'])} by {len(result['index_2'])}")
-            lines.append(f"| {result['cell']} | {_table_name(result)} | {result.get('constraint', 'rise_constraint')} "
-                         f"| {first * 1000:.1f} | {stats['search_steps'] / stats['points']:.2f} "
-                         f"| {stats['steps'] / stats['points']:.2f} | {len(result['between'])} | {added} | {worst_ps} "
-                         f"| {size} |")
-    return "\n".join(lines) + "\n"
-
-
-def _table_name(result):
-    if result.get("kind") == "min_pulse_width":
-        return f"min_pulse_width of {result['pin']}"
-    if result.get("kind") in ("setup", "hold"):
-        return f"{result['kind']} of {result['pin']}"
-    return result.get("kind") or ("pin capacitance" if "pins" in result else
-                                  f"{result['related_pin']} to {result['pin']}")
-
-
-def full_library_path(root, corner):
-    """The committed library of every cell and arc, which `udspine lib --full` writes."""
-    return Path(root) / "lib" / f"udspine_full_{corner}.lib"
-
 
 def lib(arguments):
     root = Path(arguments.root).resolve()
     kit = Kit(corner=arguments.corner, root=root)
     cells = [kit.cell_name(cell) for cell in arguments.cells]
-    unknown = [cell for cell in cells if cell not in CELLS]
-    if unknown:
-        raise BuildError(f"no bench for {', '.join(unknown)}")
-    kit.extract(cells)
-    made_at = commit(root)
-    started = time.monotonic()
-    jobs = jobs_for(str(root), arguments.corner, cells, not arguments.no_cache, arguments.full)
-    results = run_jobs(jobs, arguments.jobs)
-    records = assemble(kit, cells, results)
-    command = (f"udspine lib --corner {kit.corner}" + (" --full" if arguments.full else "")
-               + (" --no-cache" if arguments.no_cache else ""))
-    if arguments.full:
-        path = full_library_path(root, kit.corner)
-        comment = (f"Generated file: written by `{command}` at commit {made_at} from its own ngspice runs at "
-                   f"{kit.corner}, every cell and arc at zero spine length; header attributes from the kit "
-                   f"Liberty of the corner. Rebuild it with make lib-full.")
-        folder = root / "build" / "lib" / kit.corner / "full"
-    else:
-        path = liberty.library_path(root, kit.corner)
-        comment = (f"Written by udspine lib from its own ngspice runs at {kit.corner}; "
-                   f"header attributes from the kit Liberty of the corner.")
-        folder = path.parent
-    folder.mkdir(parents=True, exist_ok=True)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(liberty.write(kit, records, path.stem, comment))
-    (root / "build" / kit.corner).mkdir(parents=True, exist_ok=True)
-    (folder / "results.json" if arguments.full else root / "build" / kit.corner / "results.json").write_text(
-        json.dumps(results, indent=1))
-    seconds = time.monotonic() - started
-    write_report(folder / "report.md", report(kit, records, results, command, root, seconds))
+    path, _, _, text = assembly.build(root, kit, cells, arguments.jobs, not arguments.no_cache, arguments.full)
+    print(text)
     print(f"wrote {path}")
 
 
@@ -463,7 +307,7 @@ def check_playback(arguments):
 
 
 def playback_cells(kit):
-    return [kit.cell_name(cell) for cell in (*wire.DRIVERS, extraction.FLOP)]
+    return [kit.cell_name(cell) for cell in (*wire.DRIVERS, FLOP)]
 
 
 def _spine_choice(text):
@@ -505,12 +349,11 @@ def _macros(root, kit, selection, arguments, command, title, stem, errors_to=Non
     kit.extract(sorted({kit.cell_name(cell) for drawn, _, _ in selection.values()
                         for cell in (drawn.spine.cell, drawn.spine.driver, drawn.partner.driver)}))
     command += " --no-cache" if arguments.no_cache else ""
-    errors, half_width = {}, macro_check.STUDY_HALF_WIDTH_NS
+    errors, half_width = {}, macro.STUDY_HALF_WIDTH_NS
     if errors_to is None:
-        errors, half_width = macro_check.read_errors(macro_check.errors_path(root, kit.corner)), None
+        errors, half_width = macro.read_errors(macro.errors_path(root, kit.corner)), None
     started = time.monotonic()
-    results, counts = macro_check.run(root, kit, selection, arguments.jobs, not arguments.no_cache, errors,
-                                      half_width)
+    results, counts = macro.run(root, kit, selection, arguments.jobs, not arguments.no_cache, errors, half_width)
     seconds = time.monotonic() - started
     folder = root / "build" / kit.corner
     folder.mkdir(parents=True, exist_ok=True)
@@ -519,7 +362,7 @@ def _macros(root, kit, selection, arguments, command, title, stem, errors_to=Non
     write_report(folder / f"{stem}.md", macro_check.report(results, counts, kit, command, commit(root), seconds,
                                                            workers, title))
     if errors_to is not None:
-        macro_check.write_errors(errors_to, results, command, commit(root))
+        macro.write_errors(errors_to, results, command, commit(root))
     found = macro_check.misses(results)
     if found:
         raise BuildError("windows that are not positive:\n" + "\n".join(found))
@@ -528,7 +371,7 @@ def _macros(root, kit, selection, arguments, command, title, stem, errors_to=Non
 def macro_pins(arguments):
     root = Path(arguments.root).resolve()
     kit = Kit(corner=arguments.corner, root=root)
-    drawn = macro_check.pair_named(kit, arguments.id)
+    drawn = macro.pair_named(kit, arguments.id)
     labels = arguments.figure or [figure.label for figure in macro.figures(drawn.partner.pin)]
     for label in labels:
         macro.figure_named(drawn.partner.pin, label)
@@ -551,7 +394,7 @@ def study_macro(arguments):
     kit = Kit(corner=arguments.corner, root=root)
     _macros(root, kit, macro_check.study_selection(kit), arguments,
             f"udspine study macro --corner {kit.corner}" + (f" --jobs {arguments.jobs}" if arguments.jobs else ""),
-            "Macro-pin constraints of the study", "macro_study", macro_check.errors_path(root, kit.corner))
+            "Macro-pin constraints of the study", "macro_study", macro.errors_path(root, kit.corner))
 
 
 # ------------------------------------------------------------------------------
@@ -749,10 +592,10 @@ def main(argv=None):
     except (KitError, SpiceError, SearchError, BuildError, BenchError,
             offgrid.CheckError, lecture.LectureError, calibration.CalibrationError, ExtractError,
             LayoutError, NetworkError, SpineError, extraction.ExtractionCheckError,
-            pending.PendingError, crosstalk.CrosstalkError, histogram.HistogramError, playback.PlaybackError,
-            reduce.ReduceError, driver.DriverError, PredictError, SettingError,
+            pending.PendingError, crosstalk.CrosstalkError, histogram.HistogramError, playback.PlaybackCheckError,
+            PlaybackError, reduce.ReduceError, driver.DriverError, PredictError, SettingError,
             settings_study.SettingsStudyError, full_library.FullLibraryError, pulses.PulseError,
-            macro.MacroError, macro_check.MacroCheckError, RowError, TapModelError) as error:
+            macro.MacroError, assembly.AssemblyError, RowError, TapModelError) as error:
         print(f"udspine: {error}", file=sys.stderr)
         return 1
     return 0

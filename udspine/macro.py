@@ -2,17 +2,21 @@
 # macro.py  boundary constraints at the macro pins, direct and estimated
 # ------------------------------------------------------------------------------
 
+import csv
 import math
+import re
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import liberty, taps, wire
+from . import layout, liberty, taps, wire
 from .bench import CELLS, EDGE_NS, Bench, BenchError, Levels, Wave
 from .kit import Kit
 from .pulses import least_width
 from .row import CLOCK, DATA_PINS, MacroRow
 from .search import WIDENINGS, Search, SearchError, delay_within, held_and_captured, on_rail, worst
+from .spice import run_jobs
+from .spines import DRIVER, FLOP, PAIR_LAYER, PAIRS, extract_layout
 
 # macro-pin timing
 START_NS = 0.2
@@ -27,6 +31,8 @@ MEET_NS  = 1e-6
 DIRECT_HALF_WIDTH_NS   = 0.002
 ESTIMATE_HALF_WIDTH_NS = 0.005
 ESTIMATE_WIDENINGS     = 6
+# the study measures the estimate's errors, so it brackets every figure as wide as the largest seen
+STUDY_HALF_WIDTH_NS    = 0.032
 
 TAP_DECK = "tap.sp"
 # kinds whose two spines switch within each other's settling, so that the estimate without the mutual
@@ -994,11 +1000,10 @@ def prepare(root, kit, drawn, points, cache=True, library_path=None, errors=None
     pins' capacitance at each point's far-tap slews, and the present method of each figure."""
     from liberty.parser import parse_liberty
 
-    from . import driver, layout
-    from .checks import extraction, playback
+    from . import driver, playback
 
     root = str(root)
-    result = extraction.extract_layout(root, kit.corner, drawn, kit)
+    result = extract_layout(root, kit.corner, drawn, kit)
     if result["refused"]:
         raise MacroError(f"{drawn.name}: {result['refused']}")
     network = layout.spine_folder(root, kit.corner, drawn) / "network.sp"
@@ -1047,3 +1052,115 @@ def jobs(root, corner, prepared, selection, cache=True):
 
 def label_kind(label):
     return next(kind for kind in KINDS if label.startswith(liberty.CONSTRAINTS[kind]))
+
+
+def run(root, kit, selection, workers=None, cache=True, errors=None, half_width=None):
+    """Prepares each macro once, then runs every figure as a job of its own, its bracket from the measured
+    errors or of the half-width given."""
+    prepared, chosen = {}, {}
+    for name, (drawn, points, labels) in selection.items():
+        prepared[name] = prepare(root, kit, drawn, points, cache, errors=errors, half_width=half_width)
+        chosen[name] = (points, labels)
+    counts = {}
+    results = run_jobs(jobs(root, kit.corner, prepared, chosen, cache), workers, label="ngspice",
+                       unit="search", counts=counts)
+    return results, counts
+
+
+# ------------------------------------------------------------------------------
+# pairs and points
+# ------------------------------------------------------------------------------
+
+SHORT_TAPS   = 8
+LONG_TAPS    = 64
+POINT        = Point(0.1, 0.1)
+SECOND_POINT = Point(0.35, 0.7)
+
+ID = re.compile(r"^(?P<layer>met[1-4])_w(?P<width>[0-9p]+)_(?P<cell>\w+?_\d)_(?P<pin>[A-Z_]+?)_t(?P<taps>\d+)_n0_"
+                r"(?P<driver>[a-z]\w*?_\d)_l(?P<lead>[0-9p]+)_pair_(?P<partner>[A-Z_]+?)_"
+                r"(?P<partner_driver>[a-z]\w*?_\d)$")
+
+
+def pair_of(kit, taps):
+    """The extraction set's dfrtp_1 clock and RESET_B pair of a tap count."""
+    pair = PAIRS[taps]
+    width = kit.rules(PAIR_LAYER)["width_um"]
+    spine = wire.describe(kit, PAIR_LAYER, width, FLOP, taps, False, DRIVER, pair["lead_um"])
+    return layout.pair(kit, spine, wire.SPINE_PINS[FLOP][1], pair["driver"])
+
+
+def pair_named(kit, name):
+    """The clock and async pair whose layout name is given."""
+    found = ID.match(name)
+    if found is None:
+        raise MacroError(f"{name!r} is not the name of a clock and async pair, such as "
+                         f"{pair_of(kit, SHORT_TAPS).name}")
+    number = lambda text: float(text.replace("p", "."))
+    try:
+        spine = wire.describe(kit, found["layer"], number(found["width"]), found["cell"], int(found["taps"]), False,
+                              found["driver"], number(found["lead"]), found["pin"])
+        drawn = layout.pair(kit, spine, found["partner"], found["partner_driver"])
+    except (wire.SpineError, layout.LayoutError) as error:
+        raise MacroError(f"{name}: {error}") from None
+    if drawn.name != name:
+        raise MacroError(f"{name} names a pair whose layout is {drawn.name}; give that name")
+    return drawn
+
+
+# ------------------------------------------------------------------------------
+# estimate errors
+# ------------------------------------------------------------------------------
+
+ERROR_FIELDS = ["figure", "taps", "error_ps", "point"]
+
+
+def errors_path(root, corner):
+    return Path(root) / "data" / f"estimate_errors_{corner}.csv"
+
+
+def read_errors(path):
+    """Measured estimate error in ps by figure and tap count, from the file `udspine study macro` writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise MacroError(f"estimate errors not found: {path}; `udspine study macro` writes them")
+    errors = {}
+    rows = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    reader = csv.DictReader(rows)
+    if reader.fieldnames != ERROR_FIELDS:
+        raise MacroError(f"{path}: its columns are {reader.fieldnames}, not {ERROR_FIELDS}")
+    for number, row in enumerate(reader, 2):
+        try:
+            figure, taps, error = row["figure"], int(row["taps"]), float(row["error_ps"])
+        except (TypeError, ValueError):
+            raise MacroError(f"{path}: row {number} does not read as a figure, a tap count and an error in "
+                             f"ps: {row}") from None
+        if not any(figure.startswith(f"{liberty.CONSTRAINTS[kind]} ") for kind in KINDS):
+            raise MacroError(f"{path}: row {number} names {figure!r}, which is no figure of a macro")
+        if (figure, taps) in errors:
+            raise MacroError(f"{path}: row {number} gives {figure} at {taps} taps twice")
+        errors[(figure, taps)] = error
+    return errors
+
+
+def figure_errors(results):
+    """Error of the estimate against the direct search of each figure and tap count, worst over points."""
+    worst = {}
+    for result in results:
+        error = (result["estimate"]["value"] - result["direct"]["value"]) * 1000
+        key = (result["figure"], result["taps"])
+        if key not in worst or abs(error) > abs(worst[key][0]):
+            worst[key] = (error, tuple(result["point"]))
+    return worst
+
+
+def write_errors(path, results, command, commit):
+    """The worst estimate error of each figure and tap count of a run, as a generated file."""
+    lines = [f"# Generated by `{command}` at commit {commit}: the worst error of the model estimate against the "
+             f"direct search of each figure and tap count over its points, in ps, which sizes the direct "
+             f"search's bracket",
+             ",".join(ERROR_FIELDS)]
+    for (figure, taps), (error, point) in sorted(figure_errors(results).items(), key=lambda item: (item[0][1],
+                                                                                                 item[0][0])):
+        lines.append(f"{figure},{taps},{error:.1f},{point[0]:g}/{point[1]:g}")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")

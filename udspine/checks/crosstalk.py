@@ -9,7 +9,7 @@ from ..bench import Levels, Wave, settle_ns
 from ..kit import Kit
 from ..row import EDGES, FIGURES, instance, measure_nodes, open_session, row_instances
 from ..spice import run_jobs
-from . import extraction
+from ..spines import DRIVER, FLOP, LEAD_UM, extract_layout, members
 
 LIMIT_PCT   = 10.0
 BIN_PCT     = 1.0
@@ -36,7 +36,7 @@ class CrosstalkError(Exception):
 
 def spine(kit, layer, taps):
     width = kit.rules(layer)["width_um"]
-    return wire.describe(kit, layer, width, extraction.FLOP, taps, True, extraction.DRIVER, extraction.LEAD_UM)
+    return wire.describe(kit, layer, width, FLOP, taps, True, DRIVER, LEAD_UM)
 
 
 def spines(kit, chosen):
@@ -49,7 +49,7 @@ def spines(kit, chosen):
 
 def extracted_instances(kit, described, tap_farad):
     """The extracted row: the victim with its tap cells, each neighbour from its own driver."""
-    nets = extraction.members(layout.SpineLayout(described, variant=kit.variant))
+    nets = members(layout.SpineLayout(described, variant=kit.variant))
     ports = [label for _, labels in nets.values() for label in labels]
     victim = nets["driver"][1]
     lines = row_instances(kit, described, "", ports, victim[1:], "spine", "in")
@@ -106,7 +106,7 @@ def run_spine(root, corner, described, cache=True):
     """Delay and slew at the driver pin and every tap, extracted against hand, for each case."""
     kit = Kit(corner=corner, root=root)
     drawn = layout.SpineLayout(described, variant=kit.variant)
-    result = extraction.extract_layout(root, corner, drawn, kit)
+    result = extract_layout(root, corner, drawn, kit)
     if result["refused"]:
         raise CrosstalkError(f"{described.name}: {result['refused']}")
     network_text = (layout.spine_folder(root, corner, drawn) / "network.sp").read_text()
@@ -178,7 +178,7 @@ def report(results, summaries, kit, command, commit, found, stem, pending_rows, 
     lines = [f"# Crosstalk: hand ladders against coupled runs at {kit.corner}", "",
              f"Made by `{command}` at commit {commit}.", "",
              f"Each spine is extracted as by `udspine check extraction` and run in ngspice from its "
-             f"{extraction.DRIVER.split('__')[-1]} driver, with the tap cells' C-extracted netlists at the taps, "
+             f"{DRIVER.split('__')[-1]} driver, with the tap cells' C-extracted netlists at the taps, "
              f"while both neighbours are driven from their own drivers in the same direction, held low, or in "
              f"the opposite direction. Each neighbour is loaded with the tap pin capacitance at each tap, so that "
              f"it switches at the spine's rate. The hand model's pi ladder ({SECTIONS} sections a segment) with "

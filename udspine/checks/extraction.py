@@ -2,31 +2,19 @@
 # extraction.py  hand spine totals against Magic extraction
 # ------------------------------------------------------------------------------
 
-from .. import extract, layout, wire
-from ..kit import Kit, netlist_pin_farad
+from .. import layout, wire
+from ..kit import Kit
 from ..spice import run_jobs
+from ..spines import DRIVER, FLOP, LEAD_UM, PAIR_LAYER, PAIRS, extract_layout, members
 
 # Lecture 9, "Wire extraction": extraction is good to 5-10%
 LIMIT_PCT     = {"resistance": 5.0, "capacitance": 10.0, "coupling": 10.0}
 CUT_LIMIT_PCT = 0.1
 
-LEAD_UM      = 10.0
 TAPS         = (8, 64)
 OTHER_TAPS   = 16
 OTHER_LAYER  = "met2"
-DRIVER       = "sky130_fd_sc_hd__clkbuf_8"
-PAIR_LAYER   = "met2"
-FLOP         = "sky130_fd_sc_hd__dfrtp_1"
 AREA         = "extraction"
-
-# RESET_B driver and CLK lead of each pair, by taps
-# The 64-tap RESET_B spine is past buf_2's max_capacitance and max_transition, so that pair
-# takes clkbuf_8 on both spines. The wider clkbuf_8 moves the row right and would stretch the
-# RESET_B lead past its 20 um range (20.485 um), so the CLK lead is cut to 9.5 um (RESET_B 19.985 um).
-PAIRS = {
-    8:  {"driver": "sky130_fd_sc_hd__buf_2",    "lead_um": 10.0},
-    64: {"driver": "sky130_fd_sc_hd__clkbuf_8", "lead_um": 9.5},
-}
 
 
 class ExtractionCheckError(Exception):
@@ -58,54 +46,18 @@ def fixed_set(kit):
     return layouts
 
 
-def members(drawn):
-    """Each drawn spine with its net name and labels, spine first."""
-    spines = [(drawn.spine, "")] + ([(drawn.partner, f"{drawn.partner.pin.lower()}_")] if drawn.partner else [])
-    nets = {}
-    for spine, prefix in spines:
-        nets[f"{prefix}driver"] = (spine, [f"{prefix}driver"] + [f"{prefix}tap{index}"
-                                                                  for index in range(1, spine.taps + 1)])
-        if spine.neighbours:
-            for name in layout.NEIGHBOURS:
-                nets[name] = (None, [name] + [f"{name}{index}" for index in range(1, spine.taps + 1)])
-    return nets
-
-
-def cells_farad(kit, drawn, nets):
-    """Pin capacitance of each cell netlist at its label, and the part of it to the other spine."""
-    pins = {net: spine.pin for net, (spine, _) in nets.items() if spine is not None}
-    result = {}
-    for net, (spine, labels) in nets.items():
-        if spine is None:
-            continue
-        tap = netlist_pin_farad(kit.netlist(spine.cell), kit.cell_name(spine.cell), spine.pin)
-        driver = kit.cell_name(spine.driver)
-        result[labels[0]] = {"total": netlist_pin_farad(kit.netlist(driver), driver,
-                                                        kit.outputs(driver)[0])["total"], "to": {}}
-        to = {other: tap["to"].get(pin, 0.0) for other, pin in pins.items() if other != net}
-        for label in labels[1:]:
-            result[label] = {"total": tap["total"], "to": {other: farad for other, farad in to.items() if farad}}
-    return result
-
-
 # ------------------------------------------------------------------------------
 # one layout
 # ------------------------------------------------------------------------------
 
-def extract_layout(root, corner, drawn, kit=None):
+def compare_layout(root, corner, drawn, kit=None):
     """Magic's networks of one layout and their figures against the hand model."""
     kit = kit or Kit(corner=corner, root=root)
-    try:
-        script = layout.write_spine(root, corner, drawn, kit)
-    except layout.LayoutError as error:
-        return {"layout": drawn.name, "refused": str(error), "nets": []}
-    folder, style = extract.magic(script, kit)
+    extracted = extract_layout(root, corner, drawn, kit)
+    if extracted["refused"]:
+        return {"layout": drawn.name, "refused": extracted["refused"], "nets": []}
+    networks = extracted["networks"]
     nets = members(drawn)
-    networks = extract.read_spine(folder, {net: labels for net, (_, labels) in nets.items()},
-                                  cells_farad(kit, drawn, nets), style)
-    (folder / "network.sp").write_text(extract.subcircuit(
-        networks, "spine", f"{drawn.name} at {corner}, extracted by Magic with style {style}, "
-                           f"cut at its labels; written by udspine check extraction"))
     geometry = layout.spine_geometry(kit, drawn)
     limits = layout.check_pair(kit, drawn, root) if drawn.partner is not None else {}
     rows = []
@@ -182,7 +134,7 @@ def misses(results):
 def run(root, kit, workers=None):
     layouts = fixed_set(kit)
     kit.extract(sorted({cell for drawn in layouts for cell in _cells(drawn)}))
-    results = run_jobs([(extract_layout, (str(root), kit.corner, drawn)) for drawn in layouts], workers,
+    results = run_jobs([(compare_layout, (str(root), kit.corner, drawn)) for drawn in layouts], workers,
                        label="Magic", unit="layout")
     for result in results:
         for row in result["nets"]:

@@ -2,64 +2,18 @@
 # macro.py  macro-pin constraints of the CI pairs and the study
 # ------------------------------------------------------------------------------
 
-import csv
-import re
-from pathlib import Path
-
-from .. import layout, liberty, macro, wire
-from ..macro import DIRECT_HALF_WIDTH_NS, KINDS, Point
+from .. import macro
+from ..macro import (DIRECT_HALF_WIDTH_NS, KINDS, LONG_TAPS, POINT, SECOND_POINT, SHORT_TAPS, STUDY_HALF_WIDTH_NS,
+                     pair_of)
 from ..search import WIDENINGS
-from ..spice import run_jobs
-from . import extraction
 
-POINT        = Point(0.1, 0.1)
-SECOND_POINT = Point(0.35, 0.7)
-LONG_TAPS    = 64
-SHORT_TAPS   = 8
 # the 64-tap pair of CI carries recovery and the CLK high pulse width
-LONG_LABELS  = ("recovery_rising RESET_B rise", "min_pulse_width CLK high")
-# the study measures the estimate's errors, so it brackets every figure as wide as the largest seen
-STUDY_HALF_WIDTH_NS = 0.032
-
-ID = re.compile(r"^(?P<layer>met[1-4])_w(?P<width>[0-9p]+)_(?P<cell>\w+?_\d)_(?P<pin>[A-Z_]+?)_t(?P<taps>\d+)_n0_"
-                r"(?P<driver>[a-z]\w*?_\d)_l(?P<lead>[0-9p]+)_pair_(?P<partner>[A-Z_]+?)_"
-                r"(?P<partner_driver>[a-z]\w*?_\d)$")
-
-
-class MacroCheckError(Exception):
-    pass
+LONG_LABELS = ("recovery_rising RESET_B rise", "min_pulse_width CLK high")
 
 
 # ------------------------------------------------------------------------------
 # macros
 # ------------------------------------------------------------------------------
-
-def pair_of(kit, taps):
-    """The extraction set's dfrtp_1 clock and RESET_B pair of a tap count."""
-    pair = extraction.PAIRS[taps]
-    width = kit.rules(extraction.PAIR_LAYER)["width_um"]
-    spine = wire.describe(kit, extraction.PAIR_LAYER, width, extraction.FLOP, taps, False, extraction.DRIVER,
-                          pair["lead_um"])
-    return layout.pair(kit, spine, wire.SPINE_PINS[extraction.FLOP][1], pair["driver"])
-
-
-def pair_named(kit, name):
-    """The clock and async pair whose layout name is given."""
-    found = ID.match(name)
-    if found is None:
-        raise MacroCheckError(f"{name!r} is not the name of a clock and async pair, such as "
-                              f"{pair_of(kit, SHORT_TAPS).name}")
-    number = lambda text: float(text.replace("p", "."))
-    try:
-        spine = wire.describe(kit, found["layer"], number(found["width"]), found["cell"], int(found["taps"]), False,
-                              found["driver"], number(found["lead"]), found["pin"])
-        drawn = layout.pair(kit, spine, found["partner"], found["partner_driver"])
-    except (wire.SpineError, layout.LayoutError) as error:
-        raise MacroCheckError(f"{name}: {error}") from None
-    if drawn.name != name:
-        raise MacroCheckError(f"{name} names a pair whose layout is {drawn.name}; give that name")
-    return drawn
-
 
 def ci_selection(kit):
     """Every figure of the 8-tap pair and the two of the 64-tap pair, at 0.1/0.1 ns."""
@@ -73,74 +27,6 @@ def study_selection(kit):
     short, long = pair_of(kit, SHORT_TAPS), pair_of(kit, LONG_TAPS)
     every = [figure.label for figure in macro.figures(short.partner.pin)]
     return {short.name: (short, [SECOND_POINT], every), long.name: (long, [POINT, SECOND_POINT], every)}
-
-
-def errors_path(root, corner):
-    return Path(root) / "data" / f"estimate_errors_{corner}.csv"
-
-
-def read_errors(path):
-    """Measured estimate error in ps by figure and tap count, from the file `udspine study macro` writes."""
-    path = Path(path)
-    if not path.is_file():
-        raise MacroCheckError(f"estimate errors not found: {path}; `udspine study macro` writes them")
-    errors = {}
-    rows = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    reader = csv.DictReader(rows)
-    if reader.fieldnames != ERROR_FIELDS:
-        raise MacroCheckError(f"{path}: its columns are {reader.fieldnames}, not {ERROR_FIELDS}")
-    for number, row in enumerate(reader, 2):
-        try:
-            figure, taps, error = row["figure"], int(row["taps"]), float(row["error_ps"])
-        except (TypeError, ValueError):
-            raise MacroCheckError(f"{path}: row {number} does not read as a figure, a tap count and an error in "
-                                  f"ps: {row}") from None
-        if not any(figure.startswith(f"{liberty.CONSTRAINTS[kind]} ") for kind in KINDS):
-            raise MacroCheckError(f"{path}: row {number} names {figure!r}, which is no figure of a macro")
-        if (figure, taps) in errors:
-            raise MacroCheckError(f"{path}: row {number} gives {figure} at {taps} taps twice")
-        errors[(figure, taps)] = error
-    return errors
-
-
-ERROR_FIELDS = ["figure", "taps", "error_ps", "point"]
-
-
-def figure_errors(results):
-    """Error of the estimate against the direct search of each figure and tap count, worst over points."""
-    worst = {}
-    for result in results:
-        error = (result["estimate"]["value"] - result["direct"]["value"]) * 1000
-        key = (result["figure"], result["taps"])
-        if key not in worst or abs(error) > abs(worst[key][0]):
-            worst[key] = (error, tuple(result["point"]))
-    return worst
-
-
-def write_errors(path, results, command, commit):
-    """The worst estimate error of each figure and tap count of a run, as a generated file."""
-    lines = [f"# Generated by `{command}` at commit {commit}: the worst error of the model estimate against the "
-             f"direct search of each figure and tap count over its points, in ps, which sizes the direct "
-             f"search's bracket",
-             ",".join(ERROR_FIELDS)]
-    for (figure, taps), (error, point) in sorted(figure_errors(results).items(), key=lambda item: (item[0][1],
-                                                                                                 item[0][0])):
-        lines.append(f"{figure},{taps},{error:.1f},{point[0]:g}/{point[1]:g}")
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
-def run(root, kit, selection, workers=None, cache=True, errors=None, half_width=None):
-    """Prepares each macro once, then runs every figure as a job of its own, its bracket from the measured
-    errors or of the half-width given."""
-    prepared, chosen = {}, {}
-    for name, (drawn, points, labels) in selection.items():
-        prepared[name] = macro.prepare(root, kit, drawn, points, cache, errors=errors, half_width=half_width)
-        chosen[name] = (points, labels)
-    counts = {}
-    results = run_jobs(macro.jobs(root, kit.corner, prepared, chosen, cache), workers, label="ngspice",
-                       unit="search", counts=counts)
-    return results, counts
 
 
 # ------------------------------------------------------------------------------

@@ -6,15 +6,14 @@ import math
 import time
 from dataclasses import replace
 
-from .. import driver, macro, tables
+from .. import driver, macro, playback, tables
 from ..bench import Bench
 from ..constraints import Recovery, Removal
 from ..kit import Kit
 from ..search import Search
 from ..settings import BASELINE, STUDIED, plain
 from ..spice import run_jobs, step_seconds
-from . import macro as macro_check
-from . import playback
+from .playback import SLEWS_NS
 
 # candidates and reference
 RELTOLS          = (1e-3, 1e-4)
@@ -39,7 +38,7 @@ BUFFERS       = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_8")
 ROW_DRIVER    = "sky130_fd_sc_hd__clkbuf_8"
 SPINES        = (("met2", 8), ("met2", 64))
 CROSSING_PINS = ("CLK", "RESET_B")
-SLEW_NS       = playback.SLEWS_NS[0]
+SLEW_NS       = SLEWS_NS[0]
 RESOLUTION_NS = 1e-5
 # half the clock phase, so that a release at either end stays inside the bench at 1.5 ns slews
 WINDOW_NS     = 2.0
@@ -189,10 +188,10 @@ def macro_sample(root, corner, setting, kit, prepared):
     figures = {}
     for taps, entry in prepared["macros"].items():
         row = macro.MacroRow(kit, entry["drawn"], entry["network"])
-        labels = MACRO_BRACKETS_NS if taps == macro_check.SHORT_TAPS else {"recovery_rising RESET_B rise": None}
+        labels = MACRO_BRACKETS_NS if taps == macro.SHORT_TAPS else {"recovery_rising RESET_B rise": None}
         for label, bracket in labels.items():
             figure = macro.figure_named(row.pin, label)
-            plan = macro.plan_for(kit, figure, macro_check.POINT, row.taps, row.pin, row.cell)
+            plan = macro.plan_for(kit, figure, macro.POINT, row.taps, row.pin, row.cell)
             case = macro.cases(plan, figure)[0]
             engine = macro.RowEngine(row, root, corner, plan, entry["load_pf"], False, setting)
             try:
@@ -263,9 +262,9 @@ def prepare(root, kit, cache, families):
             prepared["tap_farads"][taps] = playback.tap_farads(kit, root, described, cache)
         prepared["fitted"] = driver.DriverModel(driver.characterise(str(root), kit.corner, ROW_DRIVER, cache))
     if "macro" in families:
-        for taps in (macro_check.SHORT_TAPS, macro_check.LONG_TAPS):
-            drawn = macro_check.pair_of(kit, taps)
-            entry = macro.prepare(root, kit, drawn, [macro_check.POINT], cache)
+        for taps in (macro.SHORT_TAPS, macro.LONG_TAPS):
+            drawn = macro.pair_of(kit, taps)
+            entry = macro.prepare(root, kit, drawn, [macro.POINT], cache)
             prepared["macros"][taps] = {key: entry[key] for key in ("drawn", "network", "load_pf")}
     return prepared
 
@@ -440,8 +439,8 @@ def report(samples, chosen, kit, command, commit, seconds, workers):
                    f"{counts.get(('row', 'slew'), 0)} slews |"]
     brackets = ", ".join(f"{label.split()[0]} in {low * 1000:g} to {high * 1000:g} ps"
                          for label, (low, high) in MACRO_BRACKETS_NS.items())
-    rows["macro"] = [f"| macro | macro.sp | the {macro_check.SHORT_TAPS}-tap {_short(FLOP)} pair at "
-                     f"{macro_check.POINT.label}: {brackets}; the {macro_check.LONG_TAPS}-tap pair: every tap's "
+    rows["macro"] = [f"| macro | macro.sp | the {macro.SHORT_TAPS}-tap {_short(FLOP)} pair at "
+                     f"{macro.POINT.label}: {brackets}; the {macro.LONG_TAPS}-tap pair: every tap's "
                      f"clock-to-output delay of recovery undisturbed and at {MACRO_NEAR_NS * 1000:g} ps | "
                      f"{counts.get(('macro', 'constraint'), 0)} constraints, {counts.get(('macro', 'delay'), 0)} "
                      f"delays |"]
