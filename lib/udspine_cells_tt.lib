@@ -1,4 +1,4 @@
-/* Written by udspine lib from its own ngspice runs at tt; header attributes from the kit Liberty of the corner. */
+/* CI sample, written by udspine lib from its own ngspice runs at tt; header attributes from the kit Liberty of the corner. It leaves out the setup_rising, hold_rising, removal_rising and min_pulse_width tables of sky130_fd_sc_hd__dfrtp_1, so timing analysis on it leaves flop-to-flop paths unconstrained. The library for timing analysis is lib/udspine_full_tt.lib. */
 library ("udspine_cells_tt") {
   define (def_sim_opt, library, string);
   define (default_arc_mode, library, string);

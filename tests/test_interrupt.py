@@ -129,3 +129,26 @@ def test_partial_entries_are_never_read(tmp_path, capsys):
     assert cache.get(kept, ["delay"]) == {"delay": 1.5e-10}
     assert cache.get(cut, ["delay"]) is None
     assert capsys.readouterr().err == ""
+
+
+# ------------------------------------------------------------------------------
+# a set of cells of its own
+# ------------------------------------------------------------------------------
+
+def test_fewer_cells_than_the_sample_write_a_library_of_their_own(stand_in):
+    root, _, environment = stand_in
+    result = subprocess.run(
+        [sys.executable, "-m", "udspine.cli", "--root", str(root), "lib", "--cells", CELL, "--jobs", "2"],
+        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    folder = root / "build" / "lib" / "tt" / "cells" / "buf_2"
+    written = folder / "udspine_buf_2_tt.lib"
+    assert f"wrote {written}" in result.stdout
+    assert written.is_file() and (folder / "report.md").is_file() and (folder / "results.json").is_file()
+    assert sorted(path.name for path in (root / "build" / "lib" / "tt").iterdir()) == ["cells"]
+    assert not (root / "build" / "tt" / "results.json").exists()
+    header = written.read_text().split("\n", 1)[0]
+    assert "a set of cells of its own" in header and "CI sample" not in header
+    assert "\r" not in result.stderr
+    assert [line for line in result.stderr.splitlines() if "tables done" in line][-1].startswith(
+        "ngspice: 2 of 2 tables done")

@@ -14,6 +14,9 @@ from .spice import run_jobs
 
 DEFAULT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__dfrtp_1")
 
+# flop constraints that only the full library holds
+FULL_ONLY = ("setup", "hold", "removal", "min_pulse_width")
+
 
 class AssemblyError(Exception):
     pass
@@ -28,6 +31,34 @@ def commit(root):
 def full_library_path(root, corner):
     """The committed library of every cell and arc, which `udspine lib --full` writes."""
     return Path(root) / "lib" / f"udspine_full_{corner}.lib"
+
+
+def _short(cell):
+    return cell.split("__")[-1]
+
+
+def outputs(root, corner, cells, full):
+    """The library path and the folder of its results and report. A set of cells other than the sample's
+    gets a folder of its own, because later stages read the sample and the full library."""
+    root = Path(root)
+    if sorted(set(cells)) != sorted(DEFAULT_CELLS):
+        names = "_".join(dict.fromkeys(_short(cell) for cell in cells))
+        folder = root / "build" / "lib" / corner / "cells" / (names + ("_full" if full else ""))
+        return folder / f"udspine_{names}{'_full' if full else ''}_{corner}.lib", folder
+    if full:
+        return full_library_path(root, corner), root / "build" / "lib" / corner / "full"
+    path = liberty.library_path(root, corner)
+    return path, path.parent
+
+
+def left_out(cells):
+    """What the sample leaves out of the full library, as a sentence."""
+    flops = [cell for cell in cells if CELLS[cell]["kind"] == "flop"]
+    if not flops:
+        return ""
+    kinds = [liberty.CONSTRAINTS[kind] for kind in FULL_ONLY]
+    return (f" It leaves out the {', '.join(kinds[:-1])} and {kinds[-1]} tables of {', '.join(flops)}, so timing "
+            "analysis on it leaves flop-to-flop paths unconstrained.")
 
 
 # ------------------------------------------------------------------------------
@@ -163,6 +194,7 @@ def build(root, kit, cells, workers=None, cache=True, full=False):
     """Characterises the cells and writes the sample library, or with full the full one, with its results and
     report; returns the library's path, the records, the results and the report text."""
     root = Path(root)
+    cells = list(DEFAULT_CELLS) if sorted(set(cells)) == sorted(DEFAULT_CELLS) else list(dict.fromkeys(cells))
     unknown = [cell for cell in cells if cell not in CELLS]
     if unknown:
         raise AssemblyError(f"no bench for {', '.join(unknown)}")
@@ -174,22 +206,25 @@ def build(root, kit, cells, workers=None, cache=True, full=False):
     records = assemble(kit, cells, results)
     command = (f"udspine lib --corner {kit.corner}" + (" --full" if full else "")
                + (" --no-cache" if not cache else ""))
-    if full:
-        path = full_library_path(root, kit.corner)
+    path, folder = outputs(root, kit.corner, cells, full)
+    if full and path == full_library_path(root, kit.corner):
         comment = (f"Generated file: written by `{command}` at commit {made_at} from its own ngspice runs at "
                    f"{kit.corner}, every cell and arc at zero spine length; header attributes from the kit "
                    f"Liberty of the corner. Rebuild it with make lib-full.")
-        folder = root / "build" / "lib" / kit.corner / "full"
+    elif path == liberty.library_path(root, kit.corner):
+        comment = (f"CI sample, written by udspine lib from its own ngspice runs at {kit.corner}; header attributes "
+                   f"from the kit Liberty of the corner.{left_out(cells)} The library for timing analysis is "
+                   f"lib/{full_library_path(root, kit.corner).name}.")
     else:
-        path = liberty.library_path(root, kit.corner)
-        comment = (f"Written by udspine lib from its own ngspice runs at {kit.corner}; "
-                   f"header attributes from the kit Liberty of the corner.")
-        folder = path.parent
+        comment = (f"Written by `{command} --cells {' '.join(cells)}` at commit {made_at} from its own ngspice runs "
+                   f"at {kit.corner}, a set of cells of its own; header attributes from the kit Liberty of the "
+                   f"corner.{'' if full else left_out(cells)}")
     folder.mkdir(parents=True, exist_ok=True)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(liberty.write(kit, records, path.stem, comment))
+    sample = path == liberty.library_path(root, kit.corner)
     (root / "build" / kit.corner).mkdir(parents=True, exist_ok=True)
-    (folder / "results.json" if full else root / "build" / kit.corner / "results.json").write_text(
+    (root / "build" / kit.corner / "results.json" if sample else folder / "results.json").write_text(
         json.dumps(results, indent=1))
     seconds = time.monotonic() - started
     text = report(kit, records, results, command, root, seconds)

@@ -10,25 +10,30 @@ import sys
 import time
 from pathlib import Path
 
-from . import assembly, constraints, driver, histogram, lecture, liberty, macro, network, pulses, reduce, wire
-from .assembly import DEFAULT_CELLS, commit, full_library_path
-from .bench import BenchError
-from .checks import calibration, crosstalk, extraction, full_library, offgrid, pending, playback, reset_pulse
-from .checks import macro as macro_check
-from .checks import settings as settings_study
-from .extract import ExtractError
-from .layout import LayoutError
-from .network import NetworkError
-from .playback import PlaybackError
-from .wire import SpineError
-from .kit import Kit, KitError
-from .predict import KINDS, PredictError
-from .row import RowError
-from .taps import TapModelError
-from .search import SearchError
-from .settings import SettingError
-from .spines import FLOP
-from .spice import SpiceError, run_jobs
+# A Ctrl-C while the modules load ends the command as one during a run does, without a traceback.
+try:
+    from . import assembly, constraints, driver, histogram, lecture, liberty, macro, network, pulses, reduce, wire
+    from .assembly import DEFAULT_CELLS, commit, full_library_path
+    from .bench import BenchError
+    from .checks import calibration, crosstalk, extraction, full_library, offgrid, pending, playback, reset_pulse
+    from .checks import macro as macro_check
+    from .checks import settings as settings_study
+    from .extract import ExtractError
+    from .layout import LayoutError
+    from .network import NetworkError
+    from .playback import PlaybackError
+    from .wire import SpineError
+    from .kit import Kit, KitError
+    from .predict import KINDS, PredictError
+    from .row import RowError
+    from .taps import TapModelError
+    from .search import SearchError
+    from .settings import SettingError
+    from .spines import FLOP
+    from .spice import SpiceError, run_jobs
+except KeyboardInterrupt:
+    print("udspine: interrupted while starting; nothing was run", file=sys.stderr)
+    sys.exit(130)
 
 
 class BuildError(Exception):
@@ -650,12 +655,13 @@ def parser():
 
 
 def main(argv=None):
-    arguments = parser().parse_args(argv)
-    refused = refusal(arguments)
-    if refused:
-        print(f"udspine: {refused}", file=sys.stderr)
-        return 2
+    arguments = None
     try:
+        arguments = parser().parse_args(argv)
+        refused = refusal(arguments)
+        if refused:
+            print(f"udspine: {refused}", file=sys.stderr)
+            return 2
         arguments.run(arguments)
     except (KitError, SpiceError, SearchError, BuildError, BenchError,
             offgrid.CheckError, lecture.LectureError, calibration.CalibrationError, ExtractError,
@@ -668,8 +674,8 @@ def main(argv=None):
         return 1
     except KeyboardInterrupt:
         from .spice import interrupted
-        print(f"udspine: {interrupted(Path(arguments.root).resolve() / 'build' / 'cache')}", file=sys.stderr,
-              flush=True)
+        root = Path(arguments.root if arguments is not None else os.getcwd()).resolve()
+        print(f"udspine: {interrupted(root / 'build' / 'cache')}", file=sys.stderr, flush=True)
         return 130
     return 0
 
