@@ -1179,3 +1179,125 @@ points of the arrival difference allow. D_FAR's hold on the 64-tap pair is
 table gives −44.8 and −38.2 ps (case C1). At 0.35/0.7 ns every pulse width
 of both pairs lies at the macro-pin floor, where the two ramps of the pin's
 own transition meet (583.3 ps for CLK, 1166.7 ps for RESET_B).
+
+
+10 Findings of the command-line repair
+======================================
+
+The project was run as a new user runs it, from a clean clone, with OpenSTA
+and Yosys on the written libraries. The table below gives the review's G3
+and the faults that this trial and a draw of ten single-site mutants of the
+Python sources found, each with its fix and the test that covers it. The
+library assembly left the command line for ``udspine/assembly.py``, and the
+spine extraction, the playback models and the macro pairs that later stages
+share left ``udspine/checks/`` for the stage modules ``udspine/spines.py``,
+``udspine/playback.py`` and ``udspine/macro.py``, with the committed
+libraries and reports unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covering test or run
+   * - G3
+     - The full library's comparison with the CI sample allowed 0.5 ps or
+       1%. At recovery CLK 1.5 ns, RESET_B 0.01 ns the value is −445.4 ps,
+       so a full library 4.45 ps stale passed, past the 3 ps class limit of
+       recovery and removal.
+     - medium
+     - Constraints are compared within 0.5 ps absolute, and delays, slews
+       and capacitances within 1%.
+     - tests/test_full_library.py (recovery 0.6 ps off at that point of
+       the built sample fails, 0.4 ps passes, either sign).
+   * - U1
+     - A hand edit of +50 ps at setup_rising rise_constraint (0.01, 0.01)
+       of the full library passed ``udspine check full``, because the point
+       was not on the fixed list, and ``signoff run
+       signoff/udspine_full.toml``, which notes that it compares
+       constraints only roughly.
+     - high
+     - ``make signoff-full``, the last step of ``make lib-full``, writes
+       the SHA-256 of the library judged beside its verdict, and
+       ``udspine check full`` fails on any other file, naming
+       ``make lib-full``. The fixed list gains the first grid point of
+       every table kind. The sign-off's rough comparison is the tool's own,
+       and this check stands in for it.
+     - tests/test_full_library.py (the 50 ps edit fails the command, the
+       committed library matches its report, a missing or garbled report
+       fails); ``udspine check full`` in CI.
+   * - U2
+     - The CI sample has no setup, hold, removal or pulse-width tables, and
+       OpenSTA given it reported flop-to-flop paths as unconstrained with
+       no warning.
+     - medium
+     - The sample's header says that it is the CI sample, which tables it
+       leaves out, and that ``lib/udspine_full_tt.lib`` is the library for
+       timing analysis, as README section 1 does.
+     - tests/test_assembly.py (the header names exactly the timing types
+       that the full library holds and the sample does not).
+   * - U3
+     - ``--jobs 0`` ran one worker per core, and ``--jobs -1`` ended in a
+       traceback from the process pool.
+     - low
+     - A count below 1 is refused in one line naming ``--jobs``.
+     - tests/test_cli.py.
+   * - U4
+     - A Ctrl-C printed tracebacks from the command and from every pool
+       worker, and ngspice, which on SIGINT stops its analysis and goes on
+       reading commands, could hand a cut-short transient's measures to the
+       cache.
+     - medium
+     - Workers ignore SIGINT and ngspice runs in a session of its own. The
+       command stops its workers, keeps the cache entries already finished
+       and ends with one line that counts them and exit status 130. A
+       Ctrl-C while the modules load ends in one line as well, except in the
+       first tens of milliseconds, while Python itself starts.
+     - tests/test_interrupt.py (a stand-in ngspice, pooled and inline: exit
+       130, one line, every entry readable, no stand-in left and none
+       reached by the interrupt).
+   * - U5
+     - A short row or a non-number in a table was reported in numpy's words
+       ("inhomogeneous shape", "could not be read to its end").
+     - low
+     - Tables are read row by row, and a fault is named with the library,
+       cell, pin, timing type, table and row; ``udspine check full`` adds
+       ``make lib-full``.
+     - tests/test_liberty.py; tests/test_full_library.py.
+   * - U6
+     - ``udspine lib --cells`` with fewer cells wrote over
+       ``build/lib/CORNER/udspine_cells_CORNER.lib``, which later stages
+       and the sign-off read.
+     - medium
+     - A set of cells other than the sample's is written under
+       ``build/lib/CORNER/cells/`` with its report, outside the sign-off's
+       pattern.
+     - tests/test_assembly.py; tests/test_interrupt.py (a whole buf_2
+       library through the stand-in).
+   * - U7
+     - ``udspine spine --miller -1`` wrote a ladder with negative coupling,
+       and with ``--neighbours`` it ended on a negative capacitor at a via.
+     - low
+     - The command refuses a negative factor naming ``--miller``, and the
+       hand model refuses one of its own.
+     - tests/test_cli.py (with and without neighbours).
+   * - U8
+     - Progress off a terminal was written as carriage-return updates,
+       which fill the CI logs.
+     - low
+     - Off a terminal each finished table, spine or setting is one line.
+     - tests/test_spice.py; tests/test_interrupt.py.
+   * - U9
+     - The mutant of checks/settings.py that opens the cell sample's
+       recovery and removal benches on the cache survived the suite. The
+       study would then time cache reads and choose the cheapest setting
+       on them.
+     - medium
+     - Each timed sample runs in a context that refuses a session on the
+       cache.
+     - tests/test_settings.py (each family's first step reaches ngspice
+       without the cache); the fault ``settings_cached_sample`` of
+       ``signoff run signoff/udspine.toml``.

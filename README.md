@@ -99,7 +99,8 @@ The reports below are committed under `reports/`. Each names the command and com
 |---|---|
 | `reports/cells_tt.md` | `make lib` (written as `build/lib/tt/report.md`) |
 | `reports/offgrid_tt.md` | `udspine check offgrid` (written as `build/tt/offgrid.md`) |
-| `reports/cells_full_tt.md`, `reports/offgrid_full_tt.md`, `reports/signoff_full_tt.md` | `make lib-full` |
+| `reports/cells_full_tt.md`, `reports/offgrid_full_tt.md` | `make lib-full` |
+| `reports/signoff_full_tt.md` | `make signoff-full`, the last step of `make lib-full` |
 | `reports/bench_tt.md` | `make bench` (written as `build/tt/bench.md`) |
 | `reports/reset_pulse_tt.md` | `udspine check reset-pulse` (written as `build/tt/reset_pulse.md`) |
 | `reports/calibration_tt.md` | `udspine check calibration` (written as `build/tt/calibration.md`) |
