@@ -58,7 +58,7 @@ In CI the sign-off compares the sample just built with `lib/udspine_cells_tt.lib
 
 ## 4 Spine model
 
-A spine is described by the fields below, which `udspine spine` takes as options. Each tap is one cell at the cell's LEF width, and neighbours are two wires at minimum spacing on the spine's layer, one each side.
+A spine is described by the fields below, and its ladder by the last three. `udspine spine` takes them as options. Each tap is one cell at the cell's LEF width, and neighbours are two wires at minimum spacing on the spine's layer, one each side.
 
 | option | field | range | default |
 |---|---|---|---|
@@ -89,7 +89,7 @@ A field out of range is refused with an error that names it and its range. A spi
 
 The hand model reads Magic's extract style ngspice from the installed tech file, in the variant that the corner's entry in the kit's corner table names. The tt corner takes the nominal variant. The tech file also holds the hrhc and lrlc variants, which no corner of this release names and no option selects. Resistance per um is the sheet resistance over the width. Over the length of each via stack's top pad the spine is as wide as the pad, where the pad is the wider (the via1 pad on a minimum-width met2 spine, the met1 pad over the mcon on met1), and the spine between two stacks takes half a pad at each end. Capacitance carries the terms that Magic applies: area and fringe to the substrate, fringe shielded by a neighbour inside the side halo, sidewall coupling to each neighbour scaled by the Miller factor M, and, over the tap cells, overlap and side overlap to their poly, diffusion, li1 and met1 together with the fringe of those shapes' edges up into the spine. A met2 to met4 spine runs over the centre of the tap pin, and a met1 spine takes the nearest track inside the cell that clears the cell's own met1. Tap pin capacitances come from the zero-length library where it holds the cell, and from the pin-capacitance deck otherwise.
 
-Above met1 the driver and every tap reach the spine through a via stack, whose resistance from the stack's second contact up and whose pad capacitance, by Magic's terms over the cell, belong to the spine. The spine becomes a ladder of pi, T or L sections between the driver node and each tap node (`tap1` to `tapN`), in memory and as a SPICE subcircuit. Elmore delay is computed per resistor, per capacitor and by nodal analysis (G·m(k) = C·m(k−1)), which also accepts loops. `udspine spine` prints the figures and limits of one spine and writes its ladder under `build/CORNER/spines/ID/`.
+Above met1 the driver and every tap reach the spine through a via stack, whose resistance from the stack's second contact up and whose pad capacitance, by Magic's terms over the cell, belong to the spine. The spine becomes a ladder of pi, T or L sections between the driver node and each tap node (`tap1` to `tapN`), in memory and as a SPICE subcircuit. Elmore delay is computed per resistor, per capacitor and by nodal analysis (G·m(k) = C·m(k−1)), which also accepts loops. `.venv/bin/udspine spine` (the command is installed in `.venv/bin`, section 1) prints the figures and limits of one spine and writes its ladder under `build/CORNER/spines/ID/`.
 
 ## 5 Reports
 
