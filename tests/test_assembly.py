@@ -15,7 +15,8 @@ BUF, CLKBUF, FLOP = DEFAULT_CELLS
 def test_the_sample_cells_in_any_order_take_the_sample_or_full_path(tmp_path, full):
     expected = full_library_path(tmp_path, "tt") if full else liberty.library_path(tmp_path, "tt")
     for cells in (list(DEFAULT_CELLS), [FLOP, BUF, CLKBUF], [CLKBUF, FLOP, BUF, FLOP]):
-        assert outputs(tmp_path, "tt", cells, full)[0] == expected
+        assert outputs(tmp_path, "tt", cells, full)[1:2] == (expected,)
+        assert outputs(tmp_path, "tt", cells, full)[0] == ("full" if full else "sample")
 
 
 @pytest.mark.parametrize("cells, full, name", [
@@ -26,7 +27,8 @@ def test_the_sample_cells_in_any_order_take_the_sample_or_full_path(tmp_path, fu
      "buf_2_clkbuf_8_dfrtp_1_dfrtp_4/udspine_buf_2_clkbuf_8_dfrtp_1_dfrtp_4_tt.lib"),
 ])
 def test_another_set_of_cells_writes_a_library_of_its_own(tmp_path, cells, full, name):
-    path, folder = outputs(tmp_path, "tt", cells, full)
+    kind, path, folder = outputs(tmp_path, "tt", cells, full)
+    assert kind == "cells"
     assert path == tmp_path / "build" / "lib" / "tt" / "cells" / name
     assert folder == path.parent
     assert path not in (liberty.library_path(tmp_path, "tt"), full_library_path(tmp_path, "tt"))

@@ -294,7 +294,7 @@ def _garbled(tmp_path, garble):
 def test_garbled_row_names_library_cell_pin_table_row_and_remedy(tmp_path, capsys, garble, message):
     path, report = _garbled(tmp_path, garble)
     with pytest.raises(FullLibraryError) as raised:
-        figures(read(path, "full library"), path, full_library.REMEDY)
+        full_library.read_full(path)
     text = str(raised.value)
     assert str(path) in text and message in text and "`make lib-full`" in text
     assert "sky130_fd_sc_hd__dfrtp_1/D setup_rising rise_constraint" in text

@@ -366,3 +366,37 @@ def test_landing_takes_the_point_nearest_the_track(order, off_track, expected_x)
     rects = [off_track, (2.0, 1.1, 2.4, 1.6)][::order]
     spot = wire.landing(PinKit(rects), "cell", "A", "met2", 1.3)
     assert (spot.x_um, spot.y_um) == (pytest.approx(expected_x), pytest.approx(1.3))
+
+
+# ------------------------------------------------------------------------------
+# worst estimate error per key
+# ------------------------------------------------------------------------------
+
+def _estimated(figure, estimate_ns, direct_ns, point):
+    return {"figure": figure, "kind": figure.split("_")[0], "taps": 8, "point": point,
+            "estimate": {"value": estimate_ns}, "direct": {"value": direct_ns}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_estimate_error_is_the_largest_in_either_order(order):
+    from udspine import macro
+    from udspine.checks import macro as macro_check
+
+    results = [_estimated("recovery_rising RESET_B rise", -0.100, -0.103, (0.1, 0.1)),
+               _estimated("recovery_rising RESET_B rise", -0.090, -0.112, (0.35, 0.7)),
+               _estimated("removal_rising RESET_B rise", 0.231, 0.246, (0.1, 0.1))][::order]
+    worst = macro.figure_errors(results)
+    assert worst[("recovery_rising RESET_B rise", 8)][0] == pytest.approx(22.0)
+    assert worst[("recovery_rising RESET_B rise", 8)][1] == (0.35, 0.7)
+    assert worst[("removal_rising RESET_B rise", 8)][0] == pytest.approx(-15.0)
+    kinds = macro_check.estimate_errors(results)
+    assert kinds[("recovery", 8)] == (pytest.approx(22.0), "recovery_rising RESET_B rise", (0.35, 0.7))
+
+
+def test_equal_estimate_errors_keep_the_first():
+    from udspine import macro
+
+    results = [_estimated("setup_rising D_NEAR rise", 0.010, 0.008, (0.1, 0.1)),
+               _estimated("setup_rising D_NEAR rise", 0.006, 0.008, (0.35, 0.7))]
+    assert macro.figure_errors(results)[("setup_rising D_NEAR rise", 8)][1] == (0.1, 0.1)
+    assert macro.figure_errors(results[::-1])[("setup_rising D_NEAR rise", 8)][1] == (0.35, 0.7)

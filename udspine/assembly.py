@@ -10,6 +10,7 @@ from pathlib import Path
 
 from . import constraints, liberty, pulses, tables
 from .bench import CELLS
+from .kit import short_name
 from .spice import run_jobs
 
 DEFAULT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__dfrtp_1")
@@ -33,22 +34,19 @@ def full_library_path(root, corner):
     return Path(root) / "lib" / f"udspine_full_{corner}.lib"
 
 
-def _short(cell):
-    return cell.split("__")[-1]
-
-
 def outputs(root, corner, cells, full):
-    """The library path and the folder of its results and report. A set of cells other than the sample's
-    gets a folder of its own, because later stages read the sample and the full library."""
+    """The library's kind (sample, full or cells), its path and the folder of its results and report. A set
+    of cells other than the sample's gets a folder of its own, because later stages read the sample and the
+    full library."""
     root = Path(root)
     if sorted(set(cells)) != sorted(DEFAULT_CELLS):
-        names = "_".join(dict.fromkeys(_short(cell) for cell in cells))
-        folder = root / "build" / "lib" / corner / "cells" / (names + ("_full" if full else ""))
-        return folder / f"udspine_{names}{'_full' if full else ''}_{corner}.lib", folder
+        names = "_".join(dict.fromkeys(short_name(cell) for cell in cells)) + ("_full" if full else "")
+        folder = root / "build" / "lib" / corner / "cells" / names
+        return "cells", folder / f"udspine_{names}_{corner}.lib", folder
     if full:
-        return full_library_path(root, corner), root / "build" / "lib" / corner / "full"
+        return "full", full_library_path(root, corner), root / "build" / "lib" / corner / "full"
     path = liberty.library_path(root, corner)
-    return path, path.parent
+    return "sample", path, path.parent
 
 
 def left_out(cells):
@@ -206,12 +204,12 @@ def build(root, kit, cells, workers=None, cache=True, full=False):
     records = assemble(kit, cells, results)
     command = (f"udspine lib --corner {kit.corner}" + (" --full" if full else "")
                + (" --no-cache" if not cache else ""))
-    path, folder = outputs(root, kit.corner, cells, full)
-    if full and path == full_library_path(root, kit.corner):
+    kind, path, folder = outputs(root, kit.corner, cells, full)
+    if kind == "full":
         comment = (f"Generated file: written by `{command}` at commit {made_at} from its own ngspice runs at "
                    f"{kit.corner}, every cell and arc at zero spine length; header attributes from the kit "
                    f"Liberty of the corner. Rebuild it with make lib-full.")
-    elif path == liberty.library_path(root, kit.corner):
+    elif kind == "sample":
         comment = (f"CI sample, written by udspine lib from its own ngspice runs at {kit.corner}; header attributes "
                    f"from the kit Liberty of the corner.{left_out(cells)} The library for timing analysis is "
                    f"lib/{full_library_path(root, kit.corner).name}.")
@@ -222,9 +220,8 @@ def build(root, kit, cells, workers=None, cache=True, full=False):
     folder.mkdir(parents=True, exist_ok=True)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(liberty.write(kit, records, path.stem, comment))
-    sample = path == liberty.library_path(root, kit.corner)
     (root / "build" / kit.corner).mkdir(parents=True, exist_ok=True)
-    (root / "build" / kit.corner / "results.json" if sample else folder / "results.json").write_text(
+    (root / "build" / kit.corner / "results.json" if kind == "sample" else folder / "results.json").write_text(
         json.dumps(results, indent=1))
     seconds = time.monotonic() - started
     text = report(kit, records, results, command, root, seconds)

@@ -23,7 +23,7 @@ try:
     from .network import NetworkError
     from .playback import PlaybackError
     from .wire import SpineError
-    from .kit import Kit, KitError
+    from .kit import Kit, KitError, short_name
     from .predict import KINDS, PredictError
     from .row import RowError
     from .taps import TapModelError
@@ -218,10 +218,9 @@ def check_full(arguments):
              Path(arguments.sample or liberty.library_path(root, kit.corner)),
              Path(arguments.verdict or verdict_path(root, kit.corner)))
     sha256 = full_library.signed_off(paths[0], paths[2])
-    full = full_library.read(paths[0], "full library", full_library.REMEDY)
-    sample = full_library.read(paths[1], "sample library")
-    sample_rows = full_library.compare_sample(full_library.figures(full, paths[0], full_library.REMEDY),
-                                              full_library.figures(sample, paths[1]))
+    full, full_figures = full_library.read_full(paths[0])
+    sample = full_library.figures(full_library.read(paths[1], "sample library"), paths[1])
+    sample_rows = full_library.compare_sample(full_figures, sample)
     fresh_rows = []
     for point in full_library.points(full, kit, cell):
         fresh, _ = offgrid.fresh(str(root), kit.corner, cell, point["pin"], point["kind"], point["side"], point["at"],
@@ -523,7 +522,7 @@ def parser():
     command.add_argument("--cells", nargs="+", default=list(DEFAULT_CELLS),
                          help="cells to characterise; a set other than the sample's is written to a library of its "
                               "own under build/lib/CORNER/cells/ (default the sample's: "
-                              + ", ".join(cell.split("__")[-1] for cell in DEFAULT_CELLS) + ")")
+                              + ", ".join(short_name(cell) for cell in DEFAULT_CELLS) + ")")
     _jobs(command)
     _no_cache(command)
     command.add_argument("--full", action="store_true",

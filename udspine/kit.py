@@ -49,6 +49,11 @@ HEADER_THRESHOLDS = (
 )
 
 
+def short_name(cell):
+    """A kit cell's name without its library, such as dfrtp_1."""
+    return cell.split("__")[-1]
+
+
 def _need(path, what):
     path = Path(path)
     if not path.is_file():

@@ -1142,15 +1142,22 @@ def read_errors(path):
     return errors
 
 
-def figure_errors(results):
-    """Error of the estimate against the direct search of each figure and tap count, worst over points."""
+def worst_errors(results, key):
+    """Error in ps of the estimate against the direct search, worst for each key of a result, with the
+    result that gave it; the first of equal errors is kept."""
     worst = {}
     for result in results:
         error = (result["estimate"]["value"] - result["direct"]["value"]) * 1000
-        key = (result["figure"], result["taps"])
-        if key not in worst or abs(error) > abs(worst[key][0]):
-            worst[key] = (error, tuple(result["point"]))
+        found = key(result)
+        if found not in worst or abs(error) > abs(worst[found][0]):
+            worst[found] = (error, result)
     return worst
+
+
+def figure_errors(results):
+    """Error of the estimate against the direct search of each figure and tap count, worst over points."""
+    worst = worst_errors(results, lambda result: (result["figure"], result["taps"]))
+    return {key: (error, tuple(result["point"])) for key, (error, result) in worst.items()}
 
 
 def write_errors(path, results, command, commit):

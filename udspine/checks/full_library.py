@@ -8,7 +8,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from ..liberty import CONSTRAINTS, LibertyError, constraint_tables, table_value, text, timing_tables
+from ..liberty import SIDES, LibertyError, constraint_tables, table_value, text, timing_tables
 
 # agreement with the sample just built: a constraint within 0.5 ps, a delay, slew or capacitance within 1%
 SAMPLE_PS   = 0.5
@@ -48,15 +48,23 @@ class FullLibraryError(Exception):
 # reading
 # ------------------------------------------------------------------------------
 
-def read(path, what, remedy=None):
+def read(path, what):
     path = Path(path)
-    tail = f"; {remedy}" if remedy else ""
     if not path.is_file():
-        raise FullLibraryError(f"{what} not found: {path}{tail}")
+        raise FullLibraryError(f"{what} not found: {path}")
     try:
         return parse_liberty(path.read_text())
     except Exception as error:
-        raise FullLibraryError(f"{what} {path} does not parse: {error}{tail}") from error
+        raise FullLibraryError(f"{what} {path} does not parse: {error}") from error
+
+
+def read_full(path):
+    """The full library parsed and its figures; a fault in it names the remedy."""
+    try:
+        library = read(path, "full library")
+        return library, figures(library, path)
+    except FullLibraryError as error:
+        raise FullLibraryError(f"{error}; {REMEDY}") from None
 
 
 def digest(path):
@@ -90,9 +98,8 @@ def _pattern(line, field):
     return f"^{re.escape(before)}{field}{re.escape(after)}$"
 
 
-def figures(library, where="the library", remedy=None):
-    """Every table and pin capacitance of a parsed library, keyed by cell, pin, group and name; a table
-    that cannot be read is an error, with the remedy if one is given."""
+def figures(library, where="the library"):
+    """Every table and pin capacitance of a parsed library, keyed by cell, pin, group and name."""
     found = {}
     try:
         for cell in library.get_groups("cell"):
@@ -106,8 +113,7 @@ def figures(library, where="the library", remedy=None):
                     for table, values in timing["tables"].items():
                         found[(name, pin_name, f"{kind} to {timing['related_pin']}", table)] = values
     except (LibertyError, KeyError, ValueError, IndexError) as error:
-        raise FullLibraryError(f"a table of {where} cannot be read: {error}" + (f"; {remedy}" if remedy else "")) \
-            from error
+        raise FullLibraryError(f"a table of {where} cannot be read: {error}") from error
     if not found:
         raise FullLibraryError(f"{where} holds no table")
     return found
@@ -118,7 +124,7 @@ def figures(library, where="the library", remedy=None):
 # ------------------------------------------------------------------------------
 
 def is_constraint(key):
-    return key[2].split(" to ")[0] in CONSTRAINTS.values()
+    return key[3] in SIDES
 
 
 def allowed(sample_value, constraint):

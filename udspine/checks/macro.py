@@ -59,13 +59,8 @@ def misses(results):
 
 def estimate_errors(results):
     """Worst error of the estimate against the direct search, per kind and tap count, with its figure."""
-    worst = {}
-    for result in results:
-        error = (result["estimate"]["value"] - result["direct"]["value"]) * 1000
-        key = (result["kind"], result["taps"])
-        if key not in worst or abs(error) > abs(worst[key][0]):
-            worst[key] = (error, result["figure"], tuple(result["point"]))
-    return worst
+    worst = macro.worst_errors(results, lambda result: (result["kind"], result["taps"]))
+    return {key: (error, result["figure"], tuple(result["point"])) for key, (error, result) in worst.items()}
 
 
 # ------------------------------------------------------------------------------

@@ -10,6 +10,7 @@ from .. import driver, macro, playback, tables
 from ..bench import Bench
 from ..constraints import Recovery, Removal
 from ..kit import Kit
+from ..kit import short_name as _short
 from ..search import Search
 from ..settings import BASELINE, STUDIED, plain
 from ..spice import run_jobs, simulated_only, step_seconds
@@ -117,10 +118,6 @@ def _label(family, settings):
 def _points(axes):
     xs, ys = axes
     return [(xs[0], ys[0]), (xs[len(xs) // 2], ys[len(ys) // 2]), (xs[-1], ys[-1])]
-
-
-def _short(cell):
-    return cell.split("__")[-1]
 
 
 def cell_sample(root, corner, setting, kit):
