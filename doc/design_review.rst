@@ -1205,9 +1205,11 @@ libraries and reports unchanged.
      - covering test or run
    * - G3
      - The full library's comparison with the CI sample allowed 0.5 ps or
-       1%. At recovery CLK 1.5 ns, RESET_B 0.01 ns the value is −445.4 ps,
-       so a full library 4.45 ps stale passed, past the 3 ps class limit of
-       recovery and removal.
+       1%. At recovery CLK 1.5 ns, RESET_B 0.01 ns the value is −445.4 ps
+       (``lib/udspine_full_tt.lib``, written by
+       ``udspine lib --corner tt --full`` at commit 880676047574), so a full
+       library 4.45 ps stale passed, past the 3 ps class limit of recovery
+       and removal.
      - medium
      - Constraints are compared within 0.5 ps absolute, and delays, slews
        and capacitances within 1%.
@@ -1218,7 +1220,9 @@ libraries and reports unchanged.
        of the full library passed ``udspine check full``, because the point
        was not on the fixed list, and ``signoff run
        signoff/udspine_full.toml``, which notes that it compares
-       constraints only roughly.
+       constraints only roughly (the sign-off run again on a scratch copy
+       of commit 2c421e5 with the edit, 77.1 ps made 127.1 ps, ended
+       ``SIGNOFF PASS``).
      - high
      - ``make signoff-full``, the last step of ``make lib-full``, writes
        the SHA-256 of the library judged beside its verdict, and
@@ -1254,8 +1258,9 @@ libraries and reports unchanged.
      - Workers ignore SIGINT and ngspice runs in a session of its own. The
        command stops its workers, keeps the cache entries already finished
        and ends with one line that counts them and exit status 130. A
-       Ctrl-C while the modules load ends in one line as well, except in the
-       first tens of milliseconds, while Python itself starts.
+       Ctrl-C while the modules load ends in one line as well. Sent by hand
+       at commit 91aa43d 0.1 to 0.8 s after the start, it did; sent at
+       0.05 s, while Python itself starts, it still gave a traceback.
      - tests/test_interrupt.py (a stand-in ngspice, pooled and inline: exit
        130, one line, every entry readable, no stand-in left and none
        reached by the interrupt).
